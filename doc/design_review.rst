@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand
+(headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run).
+A second reading of the plan added cases 15 to 19. Each row gives the failing case, how serious it is, what was done
+about it, and the test or run that covers it. Where the covering test belongs to later work, the row says so and the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The loss-of-reference monitor sampled a reference toggle on the divider edge, which lock aligns with the
+       reference edge. MASH 1-1 moves that edge by a ring period either way, so up to 62% of divider edges saw no
+       change and cp_hold would assert within a few cycles of lock. ``lock_detect`` had the same flaw.
+     - serious
+     - The reference advances a count on its falling edge, 10 ns from the aligned edges, sampled by one timed divider
+       flop. ``lock_detect`` counts reference minus divider edges and calls a slip at a change of 2.
+     - ``ref_monitor`` and ``lock_detect`` unit tests (``tests/rtl``). The locked-cycle logic bench at the three ratios
+       and the model's ``freeze_edges`` are later work (pending).
+   * - 2
+     - ``band_search`` sampled the divider output with the reference, above Nyquist, so counts folded and the search
+       ended on code 7 with a false failure.
+     - serious
+     - Count divider edges in the divider's own domain, in a window opened and closed by synchronised reference toggles.
+     - Band search and its logic bench are later work (pending ``logic_bench``).
+   * - 3
+     - A binary search on vmid counts keeps the floor code of the bracketing pair, leaving a blind gap at each band
+       boundary, and the end-band failure flag had the same blind spot.
+     - serious
+     - Count the other code of the pair and keep the nearer; at an end code count again with vctrl at vlow or vhigh.
+     - Later work: model ``lock_time`` over N = 9.00 to 12.00 and logic cases at 8% overlap (pending).
+   * - 4
+     - The ring's range could not survive layout: the planned top of 1100 MHz at tt, after extraction and the slow
+       corner, lands at 340 to 550 MHz.
+     - serious
+     - Every ring and bank node carries junction areas and 10 fF of wiring, and the schematic top band reaches
+       700 MHz at ss_125c_1v71.
+     - ``osc`` bench at every corner (``tuning_high``, ``tuning_low``, ``band_overlap``); the extracted ring is later
+       work (pending ``drawn_ring``).
+   * - 5
+     - A plain pfet_01v8 input pair in the pump's amplifier stops conducting near 0.4 V at slow-cold while the NMOS
+       pair starts near 0.75 V, so the replica loop opens near vmid.
+     - serious
+     - The PMOS pair of ``cp_ota`` is pfet_01v8_lvt.
+     - ``pump`` bench (``pump_mismatch`` and ``pump_mismatch_mc`` at -40 and 125 C at every corner), and the amplifier's
+       common-mode gain sweep recorded in the datasheet.
+   * - 6
+     - ``clkmux`` had no reset, so from an unknown power-up state the loop side could stay enabled with the ring off,
+       and disabling the ring before the mux let go hung it.
+     - serious
+     - A reset clears both enables while the ring is off; ``pll_ctrl`` drops sel and waits for ack before it turns the
+       regulator off.
+     - ``mux`` bench (``mux_min_phase``); the initial-state and stopped-ring cases are listed in the datasheet.
+   * - 7
+     - The planned filter gave 41.6 degrees at tt with the pump's sampling delay and 33 degrees at ss, and the jitter
+       and supply budgets were understated.
+     - serious, rows still met
+     - Zero at fc/5, C1 pole at 5 fc, third pole at 20 fc (about 130 pF); budgets restated.
+     - ``ip/lpf.sp`` carries these values; the model's margin and crossover per band, corner and ratio are later work.
+   * - 8
+     - The loop bench repeats block benches and the model before a long transistor loop, which meets the default
+       30-minute run limit.
+     - minor
+     - ``minutes = 60`` on the loop bench; its first typical run is timed.
+     - ``loop`` bench CPU time in the datasheet and the CI log.
+   * - 9
+     - A preset through R2 alone charges C2 with a 0.8 us time constant, too slow for band search windows.
+     - serious
+     - Preset switches on both the vctrl and the C2 node, fed from buffered taps in ``bias``.
+     - ``ip/lpf.sp``; the preset-step bench is later work with band search.
+   * - 10
+     - A ``pll_ctrl`` starting from reset runs soft-start and band search longer than the 3.5 us loop run, and the
+       start phase was undefined.
+     - serious
+     - Fast relock mode (regulator up, band known, modulator from a given state); divider and ring nodes set by
+       ``.ic``; the first phase and frequency errors are measured.
+     - ``loop`` bench prints ``first_phase_error_ps`` and ``first_freq_error_ppm``.
+   * - 11
+     - Stepping the regulator target in eighths ends at 7/8 of 1.5 V, and a ladder fed straight from vref loads the
+       reference's source resistance.
+     - serious
+     - Target (ss + 1) / 8 of 1.5 V from a ladder on vrefb, a buffered copy made in ``bias``.
+     - ``osc`` bench (``regulator_low``, ``regulator_high``); the supply-ramp power-up run is later work with the model.
+   * - 12
+     - The pump switches conduct for the reset delay every cycle, so injection and charge sharing shift the static
+       phase, which a DC bench cannot see.
+     - serious
+     - A PFD-and-pump transient near lock gives charge against phase for the model.
+     - The transistor loop's static phase (``lock_phase_tt``); ``model_match`` is later work.
+   * - 13
+     - The pump output was named like the ring's vctrl, so a by-name netlist would bypass R3.
+     - minor
+     - The pump output is ``out`` and drives ``lpf.in``; the amplifier senses ``out``.
+     - ``ip/pll.sp`` and the ``loop`` bench.
+   * - 14
+     - The power row's transistor bench leaves out ``pll_ctrl``.
+     - minor
+     - The datasheet reports the logic's power from the flow beside the row.
+     - Later work with the ``power`` bench and the flow (pending).
+   * - 15
+     - A band chosen hot leaves vctrl near the top of the window; cooled to -40 C an NMOS V-to-I asks about 0.165 V
+       more and leaves the window, where the ring saturates, and no new search is planned.
+     - serious
+     - Keep the band's vctrl within 0.35 to 1.25 V from one temperature end to the other, by compensating the V-to-I or
+       narrowing the band spacing.
+     - Not built yet: a bench that picks the band at one end and holds it to the other (pending
+       ``temperature_band_hold``).
+   * - 16
+     - A single reference toggle sampled near its own edge can see two toggles as none, so the monitor froze the pump on
+       a healthy reference near half a cycle of phase error.
+     - serious
+     - A two-bit Gray count of reference falling edges; cp_hold only when the whole sampled count is unchanged over two
+       divider edges.
+     - ``ref_monitor`` unit test in ``tests/rtl``.
+   * - 17
+     - The supply-jitter bench left out the bias block, whose vrefb buffer can carry most of the ripple to the
+       regulator.
+     - serious
+     - The supply bench includes the transistor bias block on the rippled supply; vrefb rejects 40 dB or more at 1 MHz.
+     - Not built yet: the ``supply`` bench (pending ``supply_bench``); vrefb's rejection is recorded in the datasheet.
+   * - 18
+     - Range checks on separate NINT and NFRAC writes refuse valid ratio changes and can leave a wrong ratio.
+     - serious
+     - Accept both writes while disabled and check the combined ratio when enable is set, refusing the enable with a flag.
+     - Not built yet: ``pll_regs`` and its logic bench (pending ``regs_ratio_check``).
+   * - 19
+     - Fast relock needs the regulator up, but the ratio could only be written with the PLL disabled and the regulator
+       off.
+     - serious
+     - A relock state that opens the loop, keeps the regulator on and allows the ratio to be written; fast relock only
+       from there, with a band valid for the new ratio.
+     - Not built yet: the relock state and its logic bench (pending ``relock_state``).

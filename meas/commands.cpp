@@ -1,0 +1,329 @@
+#include "commands.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <limits>
+#include <map>
+#include <set>
+#include <utility>
+
+#include "waveform.h"
+
+namespace meas {
+
+namespace {
+
+const char* const usage_text =
+    "usage:\n"
+    "  pllmeas loop FILE --ref NAME --fb NAME --out NAME --thr VOLTS --fref HZ --ratio N\n"
+    "               [--cycles 64] [--window 32] [--skip 0] [--hyst 0.05] [--tstop T] [--trace FILE]\n"
+    "  pllmeas freq FILE --sig NAME --thr VOLTS [--from T] [--to T] [--hyst 0.05]\n"
+    "  pllmeas edges FILE --sig NAME --thr VOLTS [--hyst 0.05]\n"
+    "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
+    "NAME is a column name such as v(fb), or the bare node name fb.\n";
+
+const double default_hysteresis = 0.05;
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Arguments {
+    std::string file;
+    std::map<std::string, std::string> options;
+
+    bool has(const std::string& name) const { return options.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        const auto found = options.find(name);
+        if (found == options.end())
+            throw UsageError("--" + name + " is required");
+        return found->second;
+    }
+
+    // Takes SPICE scale suffixes and a unit, as in 1.4u, 50meg or 3.5us.
+    double number(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        char* end = nullptr;
+        errno = 0;
+        double result = std::strtod(value.c_str(), &end);
+        std::string suffix = end;
+        for (char& character : suffix)
+            character = static_cast<char>(std::tolower(static_cast<unsigned char>(character)));
+
+        static const std::pair<const char*, double> scales[] = {
+            {"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+            {"m", 1e-3},  {"k", 1e3},   {"g", 1e9},   {"t", 1e12}};
+        for (const auto& [prefix, scale] : scales)
+            if (suffix.rfind(prefix, 0) == 0) {
+                result *= scale;
+                suffix.erase(0, std::strlen(prefix));
+                break;
+            }
+        const bool unit = suffix.empty() || suffix == "s" || suffix == "hz" || suffix == "v";
+        if (end == value.c_str() || !unit || errno == ERANGE || !std::isfinite(result))
+            throw UsageError("--" + name + " needs a number, not '" + value + "'");
+        return result;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return has(name) ? number(name) : fallback;
+    }
+
+    std::size_t count(const std::string& name, std::size_t fallback) const
+    {
+        if (!has(name))
+            return fallback;
+        const std::string& value = text(name);
+        if (value.empty() || value.find_first_not_of("0123456789") != std::string::npos)
+            throw UsageError("--" + name + " needs a whole number, not '" + value + "'");
+        return static_cast<std::size_t>(std::stoull(value));
+    }
+};
+
+Arguments parse_arguments(const std::vector<std::string>& arguments, const std::set<std::string>& allowed)
+{
+    Arguments parsed;
+    for (std::size_t index = 1; index < arguments.size(); ++index) {
+        const std::string& argument = arguments[index];
+        if (argument.rfind("--", 0) != 0) {
+            if (!parsed.file.empty())
+                throw UsageError("unexpected argument '" + argument + "'");
+            parsed.file = argument;
+            continue;
+        }
+
+        std::string name = argument.substr(2);
+        std::string value;
+        const std::size_t equals = name.find('=');
+        if (equals != std::string::npos) {
+            value = name.substr(equals + 1);
+            name.erase(equals);
+        } else {
+            if (index + 1 >= arguments.size())
+                throw UsageError(argument + " needs a value");
+            value = arguments[++index];
+        }
+        if (allowed.count(name) == 0)
+            throw UsageError("unknown option " + argument);
+        if (parsed.has(name))
+            throw UsageError(argument + " given twice");
+        parsed.options[name] = value;
+    }
+    if (parsed.file.empty())
+        throw UsageError("no input FILE");
+    return parsed;
+}
+
+std::string format(double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+void print(std::ostream& out, const char* name, double value)
+{
+    out << name << " = " << format(value) << '\n';
+}
+
+Table load(const std::string& path, std::ostream& err)
+{
+    Table table = read_table(path);
+    if (table.truncated)
+        err << "pllmeas: warning: " << path << " line " << table.truncated_line
+            << " is cut off mid-row and was ignored\n";
+    return table;
+}
+
+// A gap of over 1.5 nominal periods between rising edges is a missing edge.
+void require_edges(const std::vector<double>& rising, double from, double to, double period, const std::string& name)
+{
+    std::vector<double> points = {from};
+    points.insert(points.end(), std::lower_bound(rising.begin(), rising.end(), from),
+                  std::upper_bound(rising.begin(), rising.end(), to));
+    points.push_back(to);
+    for (std::size_t index = 1; index < points.size(); ++index)
+        if (points[index] - points[index - 1] > 1.5 * period)
+            throw MeasureError(name + " has no rising edge from " + format(points[index - 1]) + " s to " +
+                               format(points[index]) + " s");
+}
+
+int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Arguments parsed = parse_arguments(
+        arguments, {"ref", "fb", "out", "thr", "fref", "ratio", "cycles", "window", "skip", "hyst", "tstop", "trace"});
+    const double threshold = parsed.number("thr");
+    const double reference_frequency = parsed.number("fref");
+    const double ratio = parsed.number("ratio");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    const std::size_t cycles = parsed.count("cycles", 64);
+    const std::size_t window = parsed.count("window", 32);
+    const std::size_t skip = parsed.count("skip", 0);
+    if (!(reference_frequency > 0.0) || !(ratio > 0.0))
+        throw UsageError("--fref and --ratio must be positive");
+    if (cycles == 0 || window == 0)
+        throw UsageError("--cycles and --window must be at least 1");
+
+    const Table table = read_table(parsed.file);
+    if (table.truncated)
+        throw MeasureError(parsed.file + " was cut off at line " + std::to_string(table.truncated_line) +
+                           ", so the last cycles of the run are missing");
+
+    const std::vector<double>& time = table.time();
+    const double period = 1.0 / reference_frequency;
+    if (parsed.has("tstop") && time.back() < parsed.number("tstop") - 1e-3 * period)
+        throw MeasureError(parsed.file + " ends at " + format(time.back()) + " s, before --tstop " +
+                           parsed.text("tstop") + " s");
+
+    const std::string reference_name = "reference " + parsed.text("ref");
+    const std::string output_name = "output " + parsed.text("out");
+    const EdgeTimes reference = find_edges(time, table.column(parsed.text("ref")), threshold, hysteresis);
+    const EdgeTimes feedback = find_edges(time, table.column(parsed.text("fb")), threshold, hysteresis);
+    const EdgeTimes output = find_edges(time, table.column(parsed.text("out")), threshold, hysteresis);
+    if (reference.rising.size() < 2)
+        throw MeasureError(reference_name + " has fewer than 2 rising edges");
+
+    // A wrong --fref or --ref column would shift every figure, so stop here. The
+    // median period is used, so a missing edge is reported as that instead.
+    std::vector<double> reference_periods = periods(reference.rising);
+    const auto middle = reference_periods.begin() + reference_periods.size() / 2;
+    std::nth_element(reference_periods.begin(), middle, reference_periods.end());
+    if (std::abs(*middle * reference_frequency - 1.0) > 0.01)
+        throw MeasureError(reference_name + " runs at " + format(1.0 / *middle) + " Hz, not --fref " +
+                           parsed.text("fref") + " Hz");
+    require_edges(reference.rising, reference.rising.front(), reference.rising.back(), period, reference_name);
+
+    // Cycle k runs from reference edge k to edge k + 1, so the last edge only closes a cycle.
+    const std::size_t complete = reference.rising.size() - 1;
+    std::vector<PhaseSample> samples =
+        phase_errors(reference.rising, feedback.rising, period, skip, time.front(), time.back());
+    samples.erase(std::remove_if(samples.begin(), samples.end(),
+                                 [&](const PhaseSample& sample) { return sample.cycle >= complete; }),
+                  samples.end());
+
+    if (parsed.has("trace")) {
+        std::ofstream trace(parsed.text("trace"));
+        trace << "# cycle t_ref_s phase_error_ps\n";
+        for (const PhaseSample& sample : samples) {
+            char line[96];
+            std::snprintf(line, sizeof line, "%zu %.12e %.6f\n", sample.cycle, sample.reference, sample.error * 1e12);
+            trace << line;
+        }
+        if (!trace)
+            throw MeasureError(parsed.text("trace") + ": cannot write the trace");
+    }
+
+    if (samples.empty())
+        throw MeasureError("no reference cycle has a feedback edge");
+
+    const PhaseSample& first = samples.front();
+    const double target = ratio * reference_frequency;
+    const double first_start = reference.rising[first.cycle];
+    const double first_end = reference.rising[first.cycle + 1];
+    require_edges(output.rising, first_start, first_end, 1.0 / target, output_name);
+    const double first_frequency = mean_frequency(output.rising, first_start, first_end);
+
+    // judged cycles
+    const std::size_t needed = std::max(cycles, 2 * window);
+    if (complete < needed)
+        throw MeasureError("only " + std::to_string(complete) + " whole reference cycles, " + std::to_string(needed) +
+                           " needed");
+    const std::size_t start = complete - needed;
+    const auto judged = std::find_if(samples.begin(), samples.end(),
+                                     [&](const PhaseSample& sample) { return sample.cycle >= start; });
+    if (static_cast<std::size_t>(samples.end() - judged) != needed)
+        throw MeasureError("the last " + std::to_string(needed) + " reference cycles do not all have a phase error");
+
+    std::vector<double> errors;
+    for (auto sample = samples.end() - 2 * window; sample != samples.end(); ++sample)
+        errors.push_back(sample->error);
+    const std::vector<double> means = window_means(errors, window);
+    const double worst = std::max(std::abs(means[0]), std::abs(means[1]));
+
+    const double last_start = reference.rising[complete - cycles];
+    const double last_end = reference.rising[complete];
+    require_edges(output.rising, last_start, last_end, 1.0 / target, output_name);
+    const double last_frequency = mean_frequency(output.rising, last_start, last_end);
+
+    print(out, "first_phase_error_ps", first.error * 1e12);
+    print(out, "first_freq_error_ppm", 1e6 * (first_frequency / target - 1.0));
+    print(out, "phase_error_ps", worst * 1e12);
+    print(out, "phase_mean_last_ps", means[1] * 1e12);
+    print(out, "freq_error_ppm", 1e6 * std::abs(last_frequency / target - 1.0));
+    out << "cycles = " << samples.size() << '\n';
+    return 0;
+}
+
+int freq_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    const Arguments parsed = parse_arguments(arguments, {"sig", "thr", "from", "to", "hyst"});
+    const double threshold = parsed.number("thr");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    const double from = parsed.number("from", -std::numeric_limits<double>::infinity());
+    const double to = parsed.number("to", std::numeric_limits<double>::infinity());
+    const std::string& signal = parsed.text("sig");
+
+    const Table table = load(parsed.file, err);
+    const EdgeTimes edges = find_edges(table.time(), table.column(signal), threshold, hysteresis);
+    print(out, "freq_hz", mean_frequency(edges.rising, from, to));
+    print(out, "duty", duty_cycle(edges, from, to));
+    return 0;
+}
+
+int edges_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    const Arguments parsed = parse_arguments(arguments, {"sig", "thr", "hyst"});
+    const double threshold = parsed.number("thr");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    const std::string& signal = parsed.text("sig");
+
+    const Table table = load(parsed.file, err);
+    const EdgeTimes edges = find_edges(table.time(), table.column(signal), threshold, hysteresis);
+    for (double edge : edges.rising) {
+        char line[48];
+        std::snprintf(line, sizeof line, "%.12e\n", edge);
+        out << line;
+    }
+    return 0;
+}
+
+}  // namespace
+
+int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (arguments.empty())
+            throw UsageError("no command");
+        const std::string& command = arguments.front();
+        if (command == "-h" || command == "--help" || command == "help") {
+            out << usage_text;
+            return 0;
+        }
+        if (command == "loop")
+            return loop_command(arguments, out);
+        if (command == "freq")
+            return freq_command(arguments, out, err);
+        if (command == "edges")
+            return edges_command(arguments, out, err);
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        err << "pllmeas: " << error.what() << '\n' << usage_text;
+        return 2;
+    } catch (const std::exception& error) {
+        err << "pllmeas: " << error.what() << '\n';
+        return 1;
+    }
+}
+
+}  // namespace meas

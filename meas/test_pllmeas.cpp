@@ -1,0 +1,445 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "commands.h"
+#include "synthetic.h"
+#include "unit_test.h"
+
+namespace {
+
+const double reference_frequency = 50e6;
+const double reference_period = 1.0 / reference_frequency;
+const double ratio = 9.8304;
+const double first_edge = 5e-9;
+const std::size_t reference_edges = 70;
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+    std::vector<std::string> names;
+    std::map<std::string, double> figures;
+};
+
+Result run(const std::vector<std::string>& arguments)
+{
+    std::ostringstream out;
+    std::ostringstream err;
+    Result result;
+    result.status = meas::run_pllmeas(arguments, out, err);
+    result.out = out.str();
+    result.err = err.str();
+
+    std::istringstream lines(result.out);
+    std::string name;
+    std::string equals;
+    double value = 0.0;
+    while (lines >> name >> equals >> value && equals == "=") {
+        result.names.push_back(name);
+        result.figures[name] = value;
+    }
+    return result;
+}
+
+// Reference at 50 MHz, feedback late by offsets[k] on reference edge k (none
+// where the offset is NaN), output at ratio * fref * (1 + ppm).
+std::string write_loop(const std::string& file, const std::vector<double>& offsets, double ppm,
+                       std::size_t edges = reference_edges)
+{
+    std::vector<double> feedback_rising;
+    std::vector<double> feedback_falling;
+    for (std::size_t cycle = 0; cycle < edges; ++cycle) {
+        if (std::isnan(offsets[cycle]))
+            continue;
+        feedback_rising.push_back(first_edge + cycle * reference_period + offsets[cycle]);
+        feedback_falling.push_back(feedback_rising.back() + 0.5 * reference_period);
+    }
+
+    const double stop = first_edge + (edges - 0.4) * reference_period;
+    const double output_period = 1.0 / (ratio * reference_frequency * (1.0 + 1e-6 * ppm));
+    const auto output_edges = static_cast<std::size_t>((stop - 2e-9) / output_period);
+
+    const std::string path = synthetic::scratch(file);
+    synthetic::write_table(path,
+                           {synthetic::clock("v(ref)", first_edge, reference_period, edges),
+                            synthetic::square("v(fb)", feedback_rising, feedback_falling),
+                            synthetic::clock("v(out)", 1e-9, output_period, output_edges)},
+                           stop, 100e-12);
+    return path;
+}
+
+std::vector<std::string> loop_arguments(const std::string& path)
+{
+    return {"loop", path, "--ref", "ref", "--fb", "v(fb)", "--out", "out", "--thr", "0.9", "--fref", "50e6",
+            "--ratio", "9.8304"};
+}
+
+const double missing = std::numeric_limits<double>::quiet_NaN();
+
+std::vector<double> constant(double offset)
+{
+    return std::vector<double>(reference_edges, offset);
+}
+
+}  // namespace
+
+// loop figures
+
+TEST(loop_reports_constant_phase_offset)
+{
+    const Result result = run(loop_arguments(write_loop("offset.txt", constant(123e-12), 0.0)));
+    CHECK(result.status == 0);
+    CHECK(result.err.empty());
+    const std::vector<std::string> expected = {"first_phase_error_ps", "first_freq_error_ppm", "phase_error_ps",
+                                               "phase_mean_last_ps",   "freq_error_ppm",       "cycles"};
+    CHECK(result.names == expected);
+    CHECK_NEAR(result.figures.at("first_phase_error_ps"), 123.0, 1.0);
+    CHECK_NEAR(result.figures.at("phase_error_ps"), 123.0, 1.0);
+    CHECK_NEAR(result.figures.at("phase_mean_last_ps"), 123.0, 1.0);
+    CHECK_NEAR(result.figures.at("first_freq_error_ppm"), 0.0, 2.0);
+    CHECK_NEAR(result.figures.at("freq_error_ppm"), 0.0, 2.0);
+    CHECK(result.figures.at("cycles") == reference_edges - 1);
+}
+
+TEST(loop_swapped_reference_and_feedback)
+{
+    std::vector<std::string> arguments = loop_arguments(write_loop("swap.txt", constant(123e-12), 0.0));
+    arguments[3] = "fb";
+    arguments[5] = "ref";
+    const Result result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("first_phase_error_ps"), -123.0, 1.0);
+    CHECK_NEAR(result.figures.at("phase_error_ps"), 123.0, 1.0);
+    CHECK_NEAR(result.figures.at("phase_mean_last_ps"), -123.0, 1.0);
+}
+
+TEST(loop_reports_frequency_error)
+{
+    const Result fast = run(loop_arguments(write_loop("fast.txt", constant(0.0), 150.0)));
+    CHECK(fast.status == 0);
+    CHECK_NEAR(fast.figures.at("first_freq_error_ppm"), 150.0, 2.0);
+    CHECK_NEAR(fast.figures.at("freq_error_ppm"), 150.0, 2.0);
+
+    const Result slow = run(loop_arguments(write_loop("slow.txt", constant(0.0), -150.0)));
+    CHECK(slow.status == 0);
+    CHECK_NEAR(slow.figures.at("first_freq_error_ppm"), -150.0, 2.0);
+    CHECK_NEAR(slow.figures.at("freq_error_ppm"), 150.0, 2.0);
+}
+
+TEST(loop_frequency_windows)
+{
+    // output at +1000 ppm over the first reference cycle, +400 ppm until edge 5, where
+    // the judged 64 cycles start, then -150 ppm
+    const double second = first_edge + reference_period;
+    const double change = first_edge + 5 * reference_period;
+    const double stop = first_edge + (reference_edges - 0.4) * reference_period;
+    std::vector<double> rising;
+    std::vector<double> falling;
+    for (double edge = 1e-9; edge < stop - 2e-9;) {
+        const double ppm = edge < second ? 1000.0 : edge < change ? 400.0 : -150.0;
+        const double period = 1.0 / (ratio * reference_frequency * (1.0 + 1e-6 * ppm));
+        rising.push_back(edge);
+        falling.push_back(edge + 0.5 * period);
+        edge += period;
+    }
+
+    const std::string path = synthetic::scratch("windows.txt");
+    synthetic::write_table(path,
+                           {synthetic::clock("v(ref)", first_edge, reference_period, reference_edges),
+                            synthetic::clock("v(fb)", first_edge, reference_period, reference_edges),
+                            synthetic::square("v(out)", rising, falling)},
+                           stop, 100e-12);
+    const Result result = run(loop_arguments(path));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("first_freq_error_ppm"), 1000.0, 2.0);
+    CHECK_NEAR(result.figures.at("freq_error_ppm"), 150.0, 2.0);
+}
+
+TEST(loop_picks_worse_window_in_either_order)
+{
+    // judged cycles 5 to 68; edge 69 only closes cycle 68
+    std::vector<double> offsets(reference_edges, 500e-12);
+    for (std::size_t cycle = 5; cycle < 37; ++cycle)
+        offsets[cycle] = 30e-12;
+    for (std::size_t cycle = 37; cycle < 69; ++cycle)
+        offsets[cycle] = -10e-12;
+    offsets[69] = 900e-12;
+
+    const Result early = run(loop_arguments(write_loop("early.txt", offsets, 0.0)));
+    CHECK(early.status == 0);
+    CHECK_NEAR(early.figures.at("first_phase_error_ps"), 500.0, 0.01);
+    CHECK_NEAR(early.figures.at("phase_error_ps"), 30.0, 0.01);
+    CHECK_NEAR(early.figures.at("phase_mean_last_ps"), -10.0, 0.01);
+
+    for (std::size_t cycle = 5; cycle < 37; ++cycle)
+        offsets[cycle] = 10e-12;
+    for (std::size_t cycle = 37; cycle < 69; ++cycle)
+        offsets[cycle] = -30e-12;
+    const Result late = run(loop_arguments(write_loop("late.txt", offsets, 0.0)));
+    CHECK(late.status == 0);
+    CHECK_NEAR(late.figures.at("phase_error_ps"), 30.0, 0.01);
+    CHECK_NEAR(late.figures.at("phase_mean_last_ps"), -30.0, 0.01);
+}
+
+TEST(loop_writes_trace)
+{
+    std::vector<double> offsets = constant(50e-12);
+    offsets[3] = 80e-12;
+    const std::string trace = synthetic::scratch("trace.txt");
+    std::vector<std::string> arguments = loop_arguments(write_loop("traced.txt", offsets, 0.0));
+    arguments.insert(arguments.end(), {"--trace", trace});
+    CHECK(run(arguments).status == 0);
+
+    std::istringstream lines(synthetic::read_text(trace));
+    std::string header;
+    std::getline(lines, header);
+    CHECK(header == "# cycle t_ref_s phase_error_ps");
+    std::size_t rows = 0;
+    std::size_t cycle = 0;
+    double time = 0.0;
+    double error = 0.0;
+    while (lines >> cycle >> time >> error) {
+        CHECK(cycle == rows);
+        CHECK_NEAR(time, first_edge + cycle * reference_period, 1e-15);
+        CHECK_NEAR(error, cycle == 3 ? 80.0 : 50.0, 0.01);
+        ++rows;
+    }
+    CHECK(rows == reference_edges - 1);
+}
+
+TEST(loop_takes_spice_suffixes)
+{
+    std::vector<std::string> arguments = loop_arguments(write_loop("suffix.txt", constant(-77e-12), 0.0));
+    arguments[9] = "900mV";
+    arguments[11] = "50Meg";
+    arguments.insert(arguments.end(), {"--tstop", "1.39u", "--hyst", "0.1"});
+    const Result result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("phase_mean_last_ps"), -77.0, 0.01);
+
+    arguments[11] = "50e";
+    CHECK(run(arguments).status == 2);
+}
+
+// loop failures
+
+TEST(loop_fails_on_file_cut_off)
+{
+    const std::string path = write_loop("cut.txt", constant(0.0), 0.0);
+    const std::string text = synthetic::read_text(path);
+    synthetic::write_text(path, text.substr(0, text.size() - 7));
+    const Result result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("was cut off at line") != std::string::npos);
+}
+
+TEST(loop_fails_on_run_cut_short)
+{
+    // rows end cleanly after about 60 reference cycles
+    const std::string path = write_loop("short.txt", constant(0.0), 0.0);
+    const std::string text = synthetic::read_text(path);
+    synthetic::write_text(path, text.substr(0, text.find('\n', text.size() * 6 / 7) + 1));
+    const Result result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("whole reference cycles, 64 needed") != std::string::npos);
+
+    const std::string ended = write_loop("tstop.txt", constant(0.0), 0.0);
+    std::vector<std::string> arguments = loop_arguments(ended);
+    arguments.insert(arguments.end(), {"--tstop", "1.5e-6"});
+    const Result early = run(arguments);
+    CHECK(early.status == 1);
+    CHECK(early.err.find("before --tstop") != std::string::npos);
+}
+
+TEST(loop_fails_on_missing_feedback_edge)
+{
+    std::vector<double> offsets = constant(0.0);
+    offsets[40] = missing;
+    const Result result = run(loop_arguments(write_loop("missing.txt", offsets, 0.0)));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("reference edge 40 ") != std::string::npos);
+
+    // a late feedback edge more than half a period away is missing too
+    offsets[40] = 10.5e-9;
+    offsets[41] = missing;
+    CHECK(run(loop_arguments(write_loop("late_edge.txt", offsets, 0.0))).status == 1);
+}
+
+TEST(loop_fails_on_missing_output_or_reference_edge)
+{
+    // output stops 10 reference cycles before the end
+    const double stop = first_edge + (reference_edges - 0.4) * reference_period;
+    const double output_period = 1.0 / (ratio * reference_frequency);
+    const auto output_edges = static_cast<std::size_t>((stop - 10 * reference_period) / output_period);
+    std::string path = synthetic::scratch("stalled.txt");
+    synthetic::write_table(path,
+                           {synthetic::clock("v(ref)", first_edge, reference_period, reference_edges),
+                            synthetic::clock("v(fb)", first_edge, reference_period, reference_edges),
+                            synthetic::clock("v(out)", 1e-9, output_period, output_edges)},
+                           stop, 100e-12);
+    Result result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("output out has no rising edge from") != std::string::npos);
+
+    // reference edge 30 and its feedback edge are gone
+    std::vector<double> reference = synthetic::series(first_edge, reference_period, reference_edges);
+    reference.erase(reference.begin() + 30);
+    std::vector<double> falling = reference;
+    for (double& edge : falling)
+        edge += 0.5 * reference_period;
+    path = synthetic::scratch("no_reference.txt");
+    synthetic::write_table(path,
+                           {synthetic::square("v(ref)", reference, falling),
+                            synthetic::square("v(fb)", reference, falling),
+                            synthetic::clock("v(out)", 1e-9, output_period, output_edges + 400)},
+                           stop, 100e-12);
+    result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("reference ref has no rising edge from") != std::string::npos);
+}
+
+TEST(loop_skips_early_missing_edges)
+{
+    std::vector<double> offsets = constant(-20e-12);
+    offsets[0] = missing;
+    offsets[2] = missing;
+    const std::string path = write_loop("skip.txt", offsets, 0.0);
+
+    CHECK(run(loop_arguments(path)).status == 1);
+    std::vector<std::string> arguments = loop_arguments(path);
+    arguments.insert(arguments.end(), {"--skip", "3"});
+    const Result result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("first_phase_error_ps"), -20.0, 0.01);
+    CHECK(result.figures.at("cycles") == reference_edges - 3);
+}
+
+TEST(loop_fails_on_garbled_file)
+{
+    const std::string path = write_loop("garbled.txt", constant(0.0), 0.0);
+    const std::string text = synthetic::read_text(path);
+
+    std::string letter = text;
+    letter[letter.find("e-0", letter.size() / 2) - 2] = 'x';
+    synthetic::write_text(path, letter);
+    Result result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("is not a number") != std::string::npos);
+
+    std::string field = text;
+    const std::size_t row = field.find('\n', field.size() / 2) + 1;
+    field.erase(row, 16);
+    synthetic::write_text(path, field);
+    result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("3 fields, but the header") != std::string::npos);
+
+    std::string name = text;
+    name.replace(name.find("v(fb)"), 5, "     ");
+    synthetic::write_text(path, name);
+    result = run(loop_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("line 2: 4 fields") != std::string::npos);
+}
+
+TEST(loop_fails_on_bad_input_or_arguments)
+{
+    Result result = run(loop_arguments(synthetic::scratch("absent.txt")));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("cannot open") != std::string::npos);
+
+    const std::string path = write_loop("arguments.txt", constant(0.0), 0.0);
+    std::vector<std::string> arguments = loop_arguments(path);
+    arguments[11] = "25e6";
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("not --fref") != std::string::npos);
+
+    arguments = loop_arguments(path);
+    arguments[3] = "clk";
+    CHECK(run(arguments).status == 1);
+
+    arguments = loop_arguments(path);
+    arguments.resize(arguments.size() - 2);
+    result = run(arguments);
+    CHECK(result.status == 2);
+    CHECK(result.err.find("--ratio is required") != std::string::npos);
+
+    arguments = loop_arguments(path);
+    arguments.insert(arguments.end(), {"--cycles", "6x"});
+    CHECK(run(arguments).status == 2);
+    CHECK(run({"lock", path}).status == 2);
+}
+
+// freq and edges
+
+TEST(freq_reports_frequency_and_duty)
+{
+    const double period = 1.0 / 491.52e6;
+    const std::string path = synthetic::scratch("clock.txt");
+    synthetic::write_table(path, {synthetic::clock("v(out)", 0.3e-9, period, 200, 0.4)}, 200 * period, 50e-12);
+
+    Result result = run({"freq", path, "--sig", "out", "--thr", "0.9"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("freq_hz"), 491.52e6, 1.0);
+    CHECK_NEAR(result.figures.at("duty"), 0.4, 1e-6);
+
+    result = run({"freq", path, "--sig", "out", "--thr", "0.9", "--from", "100e-9", "--to", "200e-9"});
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("freq_hz"), 491.52e6, 1.0);
+
+    // a cut-off file is still measured, with a warning
+    const std::string text = synthetic::read_text(path);
+    synthetic::write_text(path, text.substr(0, text.size() - 20));
+    result = run({"freq", path, "--sig", "out", "--thr", "0.9"});
+    CHECK(result.status == 0);
+    CHECK(result.err.find("cut off mid-row") != std::string::npos);
+    CHECK_NEAR(result.figures.at("freq_hz"), 491.52e6, 1.0);
+
+    CHECK(run({"freq", path, "--sig", "out", "--thr", "2.5"}).status == 1);
+}
+
+TEST(edges_lists_rising_edges)
+{
+    const double period = 7.5e-9;
+    const std::string path = synthetic::scratch("edges.txt");
+    synthetic::write_table(path, {synthetic::clock("v(div)", 2e-9, period, 5)}, 40e-9, 200e-12);
+
+    const Result result = run({"edges", path, "--sig", "div", "--thr", "0.9"});
+    CHECK(result.status == 0);
+    std::istringstream lines(result.out);
+    std::vector<double> edges;
+    double edge = 0.0;
+    while (lines >> edge)
+        edges.push_back(edge);
+    CHECK(edges.size() == 5);
+    for (std::size_t index = 0; index < edges.size(); ++index)
+        CHECK_NEAR(edges[index], 2e-9 + index * period, 1e-16);
+}
+
+TEST(binary_exit_status)
+{
+    const std::string& binary = unit_test::option("pllmeas");
+    CHECK(!binary.empty());
+
+    const std::string good = write_loop("binary.txt", constant(123e-12), 0.0);
+    const std::string output = synthetic::scratch("binary.out");
+    std::string command = binary + " loop " + good +
+                          " --ref ref --fb fb --out out --thr 0.9 --fref 50e6 --ratio 9.8304 > " + output;
+    CHECK(std::system(command.c_str()) == 0);
+    const std::string printed = synthetic::read_text(output);
+    const std::size_t figure = printed.find("phase_mean_last_ps = ");
+    CHECK(figure != std::string::npos);
+    CHECK_NEAR(std::strtod(printed.c_str() + figure + 21, nullptr), 123.0, 1.0);
+
+    command = binary + " loop " + synthetic::scratch("absent.txt") +
+              " --ref ref --fb fb --out out --thr 0.9 --fref 50e6 --ratio 9.8304 2> " + output;
+    CHECK(std::system(command.c_str()) != 0);
+    CHECK(synthetic::read_text(output).find("cannot open") != std::string::npos);
+}

@@ -1,0 +1,5 @@
+MAKEFLAGS += --no-print-directory
+
+.PHONY: all test
+all test:
+	@./run.sh
