@@ -61,24 +61,25 @@ xm_s2_l_n v0 ss2_b vsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xm_s2_l_p v0 ss2 vsel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s2_h_n v1 ss2 vsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s2_h_p v1 ss2_b vsel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc_sel vsel vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  * filters the code steps and switch kicks
+xc_sel vsel vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  * pole near 150 kHz with the 280 kohm tap, so tree and vrefb ripple stays under -45 dB at 1 MHz
 
 * error amplifier, lvt p pair for taps down to 75 mV
-xm_ea_tail ea_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  * 20 uA
-xm_ea_ref ea_d vsel ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm_ea_fb n1 fb ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm_ea_ld ea_d ea_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ea_lm n1 ea_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ea_tail ea_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  * 60 uA, gain at 1 MHz sets the supply rejection
+xm_ea_ref ea_d vsel ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xm_ea_fb n1 fb ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xm_ea_ld ea_d ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm_ea_lm n1 ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xc_n1 n1_z vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xr_n1 n1 n1_z vss sky130_fd_pr__res_high_po_0p35 l=19.14  * zero near 2 MHz leaves the output pole dominant up to the 30 to 60 MHz crossover
+xr_n1 n1 n1_z vss sky130_fd_pr__res_high_po_0p35 l=10.5  * zero near 4 MHz, below the 0.1 mA crossover
 
-* gate driver and pass device, mirror ratio 20
-xm_drv pgate n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm_dio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xm_pass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.3 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5  * 3 mA with 0.21 V across at ss
+* gate driver and pass device, mirror ratio 10
+xm_drv pgate n1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  * sinks 300 uA from a 0.85 V gate at ff 125 C
+xm_dio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=10 ad=13.92 as=16.704 pd=98.9 ps=118.68
+xm_pass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.3 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42  * 3 mA from 1.71 V, out of triode up to 2 mA at ss
 
-* feedback divider, 0.4 of vreg
+* feedback divider, 0.4 of vreg, and load floor
 xr_fb1 vreg fb vss sky130_fd_pr__res_high_po_0p35 l=89.49
 xr_fb0 fb vss vss sky130_fd_pr__res_high_po_0p35 l=59.34
-xc_out vreg vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xc_out vreg vss sky130_fd_pr__cap_mim_m3_1 w=244.9 l=244.9  * 0.06 mm2, the whole MIM budget
+xr_bleed vreg vss vss sky130_fd_pr__res_high_po_0p35 l=20  * 80 uA floor keeps 45 degrees at 0.1 mA
 .ends ldo

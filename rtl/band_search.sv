@@ -1,14 +1,14 @@
-// Band search with vctrl preset, by counting divider edges against a window of 64 reference cycles.
-// The reference domain holds a window level high for 64 cycles; the divider domain takes it through two flops
-// and counts its own edges while it is high, so the count is not folded by sampling (it may run at 2.5 times
-// the reference), and returns a toggle when the count is final. A three-step binary search at vmid brackets
-// the target between a slow code and the next fast one; we keep the one whose count is nearer to 64, and an
-// end code is counted again at vhigh (code 7) or vlow (code 0), failing only if that count still misses.
+// Band search with vctrl preset, counting divider edges against a window of 64 reference cycles.
+// The reference domain holds a window level high for 64 cycles, and the divider domain takes it through two
+// flops and counts its own edges while it is high, so a divider faster than the reference cannot fold the
+// count. A three-step binary search at vmid brackets the target between a slow code and the next fast one,
+// and we keep the one whose count is nearer to 64. An end code is counted again at vhigh (code 7) or vlow
+// (code 0), and the search fails only if that count still misses.
 module band_search (
     input  logic       ref_clk,
     input  logic       div_clk,
     input  logic       rst_n,
-    input  logic       start,    // level; low aborts and clears
+    input  logic       start,    // level, low aborts and clears
     output logic [2:0] band,
     output logic [1:0] preset,   // 00 none, 01 vlow, 10 vmid, 11 vhigh
     output logic       done,
@@ -182,7 +182,7 @@ module band_search (
           endcase
         end
 
-        // Code 7 still slow or code 0 still fast at vmid are counted again; otherwise the nearer of the pair
+        // code 7 still slow or code 0 still fast at vmid is counted again, otherwise the nearer one is kept
         CHOOSE: begin
           timer <= '0;
           if (decided == 3'd7) begin

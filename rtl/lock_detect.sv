@@ -1,8 +1,8 @@
 // Lock detector on the count of reference edges minus divider edges.
 // The divider domain keeps a Gray count of its edges, which the reference domain takes through two flops
 // and subtracts from its own count. A sample near a divider edge reads one count early or late, so the
-// difference wanders by one on a locked loop; lock is declared after 128 reference cycles within one of
-// the anchor value, and a move of two (a cycle slip) drops lock and restarts the count from the new value.
+// difference wanders by one on a locked loop. Lock is declared after 128 reference cycles within one of an
+// anchor value, and a move of two (a cycle slip) drops lock and restarts the count from the new value.
 module lock_detect (
     input  logic ref_clk,
     input  logic div_clk,

@@ -87,6 +87,8 @@ module pll_ctrl #(
   assign mux_reset   = !fast_relock && !ring_started;
 
   // modulator, divider domain
+  // rst_n reaches both domains without a synchroniser, so that fast relock starts on the first divider edge.
+  // Its release must keep clear of both clocks' edges (recovery and removal checks in STA).
   logic mod_started;
 
   always_ff @(posedge div_clk or negedge rst_n) begin

@@ -1,7 +1,7 @@
 // APB3 registers of the PLL: CTRL, NINT, NFRAC, BAND and STATUS.
 // The ratio is written a field at a time while disabled or in relock, and checked (9.0 to 12.0) only when
 // enable or a fast relock is requested, so a refused request leaves the mode as it was and sets a flag.
-// Relock opens the loop with the regulator kept up; a fast relock back to running also needs a band marked
+// Relock opens the loop with the regulator kept up. A fast relock back to running also needs a band marked
 // valid, which a BAND write or a successful band search sets and any ratio write clears.
 module pll_regs (
     input  logic        pclk,

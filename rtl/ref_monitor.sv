@@ -1,9 +1,9 @@
 // Loss-of-reference monitor.
 // The reference steps a two-bit Gray count on its falling edge, 10 ns away from the edges that lock aligns,
-// and one divider flop samples it on each divider rising edge. A sample taken near a count step can only
-// read the old or the new count, so the samples stay apart on a healthy reference even when the divider
-// edge wanders onto the falling edge. ref_lost rises when three samples in a row (two divider intervals)
-// read the same count, and falls on the first divider edge after the count moves again.
+// and one divider flop samples it on each divider rising edge. A sample near a count step reads either the
+// old or the new count, so samples differ on a healthy reference even when a divider edge wanders onto the
+// falling edge. ref_lost rises when three samples in a row (two divider intervals) read the same count, and
+// falls one divider edge after a sample reads a new count.
 module ref_monitor (
     input  logic ref_clk,
     input  logic div_clk,

@@ -108,7 +108,7 @@ module tb_band_search;
           $sformatf("worst count error %0.3f", worst_error_milli / 1000.0));
     fixed_rate = 0.0;
 
-    // Bands with 8% overlap at the window ends; the target sweeps from 2% below band 0 to 2% above band 7
+    // bands overlapping by 8%, target swept from 2% below band 0 to 2% above band 7
     begin
       real low_end, high_end, target;
       int wrong_choice, wrong_flag, unfinished;

@@ -1,7 +1,5 @@
 `timescale 1ns / 1ps
 
-// Ideal locked loop: each divider cycle lasts (8 + p) ring periods of TREF / N, so the divider edges wander
-// around the reference edges exactly as the modulator moves them.
 module tb_pll_ctrl_locked;
 
   localparam realtime TREF = 20.0;
@@ -42,6 +40,8 @@ module tb_pll_ctrl_locked;
   // reference rising edges at multiples of TREF, from time 0
   always #(TREF / 2) ref_clk = ~ref_clk;
 
+  // Ideal locked loop. Each divider cycle lasts 8 + p ring periods of TREF / N, so the divider edges wander
+  // around the reference edges exactly as the modulator moves them.
   task automatic locked_run(input int ni, input real fraction, input bit dither, input string name);
     realtime tvco, t_edge, t_first;
     real worst_phase;
@@ -57,7 +57,6 @@ module tb_pll_ctrl_locked;
     rst_n = 1'b0;
     #1 rst_n = 1'b1;
     t_first = TREF * $ceil($realtime / TREF) + TREF;
-    // the cycle before the first edge ran at modulus 8 + P_RESET
     t_edge = t_first;
     holds = 0;
     lock_losses = 0;

@@ -42,7 +42,7 @@ module tb_pll_regs;
 
   always #5 pclk = ~pclk;
 
-  // APB3 transfers: setup phase, then access phase; pready is always high
+  // APB3 transfers, setup then access (pready is always high)
   task automatic apb_write(input logic [4:0] address, input logic [31:0] data, output bit error);
     @(posedge pclk);
     #1 psel = 1'b1;

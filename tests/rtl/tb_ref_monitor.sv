@@ -24,7 +24,7 @@ module tb_ref_monitor;
     end
   endtask
 
-  // Reference: runs from t0 until stop_at, then holds its level; restarts at restart_at
+  // reference, held at its level from stop_at until restart_at
   realtime ref_t0, stop_at, restart_at;
   realtime last_fall;
   logic [1:0] gray_before_fall;
@@ -57,7 +57,7 @@ module tb_ref_monitor;
     #0.5 rst_n = 1'b1;
   endtask
 
-  // One divider edge near t_edge; a sample within 100 ps of a falling edge may resolve either way
+  // One divider edge near t_edge. A sample within 100 ps of a falling edge may resolve either way.
   task automatic divider_edge(input realtime t_edge);
     realtime t, next_fall;
     logic [1:0] old_count, new_count;
