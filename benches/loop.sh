@@ -36,79 +36,93 @@ done
 cat kit_buf_2.spice kit_dfxtp_1.spice > kit_cells.spice
 
 level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
-
 # Ring characterisation
-# The regulator, ring, ring buffer and divider load are those of the loop; each point is a short transient
-# from a kicked ring, timed over six periods after start-up.
-{
+# The regulator, ring and ring buffer of the loop, with the divider's input as load. One transient steps the
+# band code at vmid, a second steps vctrl on the band picked; each step is timed over six periods.
+segment=30              # ns a step
+char_deck() {           # $1 band PWL points, $2 vctrl PWL points, $3 steps
     echo "* ring characterisation at $corner"
     echo ".include $header"
     echo ".include $netlist"
-    cat <<'DECK'
+    cat <<DECK
 vsupply vdd 0 {vdd}
 vrefsrc vref_src 0 {vref}
 rvref vref_src vref 10k
-vctl vctrl 0 0.8
-vb0 band0 0 0
-vb1 band1 0 0
-vb2 band2 0 0
+vctl vctrl 0 pwl($2)
+vb0 band0 0 pwl($(cut -d'|' -f1 <<<"$1"))
+vb1 band1 0 pwl($(cut -d'|' -f2 <<<"$1"))
+vb2 band2 0 pwl($(cut -d'|' -f3 <<<"$1"))
 xbias vref vrefb ibias_cp ibias_ota ibias_ldo vlow vmid vhigh vdd 0 bias
 xldo vrefb vdd vdd vdd vreg ibias_ldo vdd 0 ldo
 xvco vctrl band0 band1 band2 ring vreg 0 vco
 xringbuf ring pll_clk vdd 0 ringbuf
-xmmd pll_clk 0 0 0 div_out vdd 0 mmd
 rcp_load ibias_cp vdd 20k
 rota_load ibias_ota vdd 20k
 cw_ring ring 0 10f
-cw_pll_clk pll_clk 0 30f
-cw_div_out div_out 0 20f
+cw_pll_clk pll_clk 0 45f
 cw_vreg vreg 0 50f
 .ic v(xvco.r1)=0 v(xvco.r2)=1.5
 .save v(pll_clk)
 .control
 set num_threads=1
-let vhalf = vdd / 2
+tran 20p $(( $3 * segment ))n
 DECK
-    for band in 0 1 2 3 4 5 6 7; do
-        echo "alter vb0 dc = $(level $(( band & 1 )))"
-        echo "alter vb1 dc = $(level $(( band & 2 )))"
-        echo "alter vb2 dc = $(level $(( band & 4 )))"
-        for volt in 0.35 0.575 0.8 1.025 1.25; do
-            cat <<POINT
-alter vctl dc = $volt
-tran 10p 80n
-meas tran t1 when v(pll_clk)=vhalf rise=3
-meas tran t2 when v(pll_clk)=vhalf rise=9
-echo "point $band $volt \$&t1 \$&t2"
-destroy all
-POINT
-        done
+    for (( k = 0; k < $3; k++ )); do
+        echo "meas tran ta$k when v(pll_clk)=$half rise=1 td=$(( k * segment + 8 ))n"
+        echo "meas tran tb$k when v(pll_clk)=$half rise=7 td=$(( k * segment + 8 ))n"
+        echo "echo \"step $k \$&ta$k \$&tb$k\""
     done
     echo ".endc"
     echo ".end"
-} > char.sp
-ngspice -b char.sp > char.log 2>&1 || fail "ring characterisation failed (see $run/char.log)"
+}
 
-# Band and control voltage for the target: the band whose curve holds it with vctrl nearest the middle
-read -r band vctrl <<<"$(awk -v target="$target_mhz" '
-    /^point / {
-        if ($4 !~ /^[0-9.eE+-]+$/ || $5 !~ /^[0-9.eE+-]+$/ || $5 <= $4 || $4 <= 0) { print "bad point: " $0 > "/dev/stderr"; bad = 1; exit 1 }
-        n[$2]++; v[$2, n[$2]] = $3; f[$2, n[$2]] = 6e-6 / ($5 - $4); points++
+# PWL of a held level per step: $1 values, one a step
+staircase() {
+    local k=0 out="" value
+    for value in "$@"; do
+        out+="$(( k * segment ))n $value $(( (k + 1) * segment - 1 ))n $value "
+        k=$(( k + 1 ))
+    done
+    echo "${out% }"
+}
+
+# MHz of each step, from a characterisation log
+step_mhz() {
+    awk '/^step / {
+        if ($3 !~ /^[0-9.eE+-]+$/ || $4 !~ /^[0-9.eE+-]+$/ || $4 <= $3) { print "bad step: " $0 > "/dev/stderr"; bad = 1; exit 1 }
+        printf "%.3f\n", 6e-6 / ($4 - $3)
     }
-    END {
-        if (bad) exit 1
-        if (points != 40) { print "expected 40 ring points, found " points > "/dev/stderr"; exit 1 }
-        best = -1
-        for (b = 0; b < 8; b++)
-            for (i = 1; i < n[b]; i++)
-                if ((f[b, i] - target) * (f[b, i + 1] - target) <= 0 && f[b, i + 1] != f[b, i]) {
-                    volts = v[b, i] + (target - f[b, i]) * (v[b, i + 1] - v[b, i]) / (f[b, i + 1] - f[b, i])
-                    if (best < 0 || (volts - 0.8) ^ 2 < (vbest - 0.8) ^ 2) { best = b; vbest = volts }
-                }
-        if (best < 0) { print "no band reaches " target " MHz" > "/dev/stderr"; exit 1 }
-        printf "%d %.4f\n", best, vbest
-    }' char.log)" || fail "ring characterisation gave no band (see $run/char.log)"
+    END { if (bad) exit 1 }' "$1"
+}
+
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+bits() { local k; for k in 0 1 2 3 4 5 6 7; do level $(( k >> $1 & 1 )); done; }
+band_pwl="$(staircase $(bits 0))|$(staircase $(bits 1))|$(staircase $(bits 2))"
+char_deck "$band_pwl" "$(staircase 0.8 0.8 0.8 0.8 0.8 0.8 0.8 0.8)" 8 > bands.sp
+ngspice -b bands.sp > bands.log 2>&1 || fail "band characterisation failed (see $run/bands.log)"
+mapfile -t at_mid < <(step_mhz bands.log) || fail "band characterisation gave no frequency (see $run/bands.log)"
+[ "${#at_mid[@]}" -eq 8 ] || fail "expected 8 band frequencies, found ${#at_mid[@]} (see $run/bands.log)"
+
+# The band nearest the target at vmid, on the log scale
+band=$(printf '%s\n' "${at_mid[@]}" | awk -v t="$target_mhz" '
+    { d = log($1 / t); d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; pick = NR - 1 } } END { print pick }')
+volts=(0.6 0.8 1.0)
+fixed=$(staircase $(level $(( band & 1 ))) $(level $(( band & 1 ))) $(level $(( band & 1 ))))
+fixed+="|$(staircase $(level $(( band >> 1 & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( band >> 1 & 1 ))))"
+fixed+="|$(staircase $(level $(( band >> 2 & 1 ))) $(level $(( band >> 2 & 1 ))) $(level $(( band >> 2 & 1 ))))"
+char_deck "$fixed" "$(staircase "${volts[@]}")" 3 > curve.sp
+ngspice -b curve.sp > curve.log 2>&1 || fail "tuning characterisation failed (see $run/curve.log)"
+mapfile -t curve < <(step_mhz curve.log) || fail "tuning characterisation gave no frequency (see $run/curve.log)"
+[ "${#curve[@]}" -eq 3 ] || fail "expected 3 tuning points, found ${#curve[@]} (see $run/curve.log)"
+
+# vctrl for the target, from the fitted curve
+vctrl=$(awk -v t="$target_mhz" -v f0="${curve[0]}" -v f1="${curve[1]}" -v f2="${curve[2]}" 'BEGIN {
+    if (t < f1) { v = 0.6 + 0.2 * (t - f0) / (f1 - f0) } else { v = 0.8 + 0.2 * (t - f1) / (f2 - f1) }
+    if (v < 0.35 || v > 1.25) { print "vctrl " v " is outside the window" > "/dev/stderr"; exit 1 }
+    printf "%.4f", v }') || fail "the target is outside band $band's window"
+for k in 0 1 2 3 4 5 6 7; do echo "char_f_b${k}_v0p80_mhz = ${at_mid[$k]}"; done
 echo "char_band = $band"
+echo "char_kvco_mhz_per_v = $(awk -v a="${curve[0]}" -v b="${curve[2]}" 'BEGIN { printf "%.1f", (b - a) / 0.4 }')"
 echo "char_vctrl_v = $vctrl"
 
 # Logic for this run, built with the band found
@@ -159,9 +173,14 @@ DECK
     done
     cat <<DECK
 
-* fast-relock state: filter at the band's control voltage, ring kicked
+* fast-relock state: the logic's codes, the filter at the band's control voltage, PFD cleared, ring kicked
+* The codes are set for the operating point too, because the co-simulated outputs are only defined after t = 0.
+.ic v(ss0)=$vdd v(ss1)=$vdd v(ss2)=$vdd v(band0)=$(level $(( band & 1 ))) v(band1)=$(level $(( band >> 1 & 1 )))
++ v(band2)=$(level $(( band >> 2 & 1 ))) v(hold)=0 v(preset0)=0 v(preset1)=0 v(sel)=0 v(mux_reset)=0
++ v(p0)=$(level $(( (nint - 8) & 1 ))) v(p1)=$(level $(( (nint - 8) >> 1 & 1 ))) v(p2)=$(level $(( (nint - 8) >> 2 & 1 )))
 .ic v(vctrl)=$vctrl v(xpll.cp_out)=$vctrl v(xpll.xlpf.c2top)=$vctrl
-.ic v(xpll.xvco.r1)=0 v(xpll.xvco.r2)=1.5
+.ic v(xpll.xpfd.up_q)=0 v(xpll.xpfd.dn_q)=0
+.ic v(xpll.xvco.r1)=0 v(xpll.xvco.r2)=1.5 v(xpll.xvco.r3)=0 v(xpll.xvco.r4)=1.5 v(xpll.xvco.r5)=1.5 v(xpll.pll_clk)=0
 $(mmd_ic)
 .save v(ref_clk) v(div_out) v(xpll.pll_clk) v(vctrl)
 
@@ -177,8 +196,14 @@ wrdata $3 v(ref_clk) v(div_out) v(xpll.pll_clk) v(vctrl)
 DECK
 }
 
-# Divider state at t = 0; the divider helper names the nodes
-mmd_ic() { [ -f "$root/benches/loop_mmd.ic" ] && sed 's/XMMD/xpll.xmmd/g' "$root/benches/loop_mmd.ic" || true; }
+# Divider state at t = 0: out rises on the seventh rising edge of its input, and the period after it is 8 + p
+mmd_ic() {
+    local code=$(( nint - 8 )) node
+    echo -n ".ic v(xpll.xmmd.x1.qb)=0 v(xpll.xmmd.x2.qc)=0 v(xpll.xmmd.x3.qc)=0"
+    for node in x1.mb x1.sb x2.mc x2.sc x3.mc x3.sc; do echo -n " v(xpll.xmmd.$node)=$vdd"; done
+    echo
+    echo ".ic v(xpll.xmmd.r0c)=$(level $(( ! (code & 1) ))) v(xpll.xmmd.r1c)=$(level $(( ! (code >> 1 & 1) ))) v(xpll.xmmd.r2c)=$(level $(( ! (code >> 2 & 1) )))"
+}
 
 # Short run with no reference edge, to find the first divider edge
 loop_deck 40n 1u pre.dat > pre.sp

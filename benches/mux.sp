@@ -10,10 +10,13 @@ rref_src ref_src ref_in 1k
 xrefbuf ref_in ref vdd 0 refbuf
 cref_load ref 0 33f
 
-* loop clock: 600 MHz, 100 ps edges, 500 ohm source
-vpll_src pll_src 0 pulse(0 {vdd} 0.3n 100p 100p 733.3p 1.6667n)
-rpll_src pll_src pll 500
-cpll_load pll 0 10f
+* loop clock: 600 MHz ring swing (0 to 1.5 V), 100 ps edges, 500 ohm source, through the ring buffer
+vring_src ring_src 0 pulse(0 1.5 0.3n 100p 100p 733.3p 1.6667n)
+rring_src ring_src ring 500
+cring_load ring 0 10f
+xringbuf ring pll vdd 0 ringbuf
+* divider input and wire
+cpll_load pll 0 30f
 
 * sel and reset from kit cells, sel edges placed on clock edges and one reversal mid-handshake
 vsel_src sel_src 0 pwl(0 0 95.45n 0 95.5n {vdd} 175.45n {vdd} 175.5n 0 256.05n 0 256.1n {vdd}

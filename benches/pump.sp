@@ -2,7 +2,12 @@
 .param uphigh=1 dnhigh=0
 
 vsup vdd 0 {vdd}
-ibias ibias 0 10u
+rvref vref vrefin 10k
+vvref vrefin 0 {vref}
+xbias vref vrefb ibias ibias_ota ibias_ldo vlow vmid vhigh vdd 0 bias
+* unused sinks draw from the supply
+vota ibias_ota vdd 0
+vldo ibias_ldo vdd 0
 
 vup up 0 {vdd*uphigh}
 vupb upb 0 {vdd*(1-uphigh)}
@@ -16,8 +21,11 @@ xpump up upb dn dnb hold ibias out vdd 0 cp
 .control
 set num_threads=1
 
+* the replica loop defeats Newton at most sweep points, so give up early and let gmin stepping take over
+option itl2=10
+
 * UP alone, current into vout
-dc vout 0.35 1.25 0.005
+dc vout 0.35 1.25 0.01
 let iup = i(vout)
 let vo = v(out)
 
@@ -25,12 +33,12 @@ let vo = v(out)
 alterparam uphigh=0
 alterparam dnhigh=1
 reset
-dc vout 0.35 1.25 0.005
+dc vout 0.35 1.25 0.01
 let idn = -i(vout)
 
 let iup = dc1.iup
 let mismatch = 100 * abs(iup - idn) / ((iup + idn) / 2)
-let mid = 90
+let mid = 45
 let worst = vecmax(mismatch)
 let iup_ua = iup[mid] * 1e6
 let idn_ua = idn[mid] * 1e6

@@ -2,22 +2,27 @@
 .subckt bias vref vrefb ibias_cp ibias_ota ibias_ldo vlow vmid vhigh vdd vss
 
 * reference current, vref over R
-xr_ref vr vss vss sky130_fd_pr__res_high_po_0p35 l=119.64  * 10 uA at 1.2 V
-xm_ref vr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  * lvt keeps 0.5 V across it at 1.71 V
+* 10 uA at 1.2 V
+xr_ref vr vss vss sky130_fd_pr__res_high_po_0p35 l=119.64
+* lvt keeps 0.5 V across it at 1.71 V
+xm_ref vr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_a1_in pg vref a1_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_a1_fb a1_d vr a1_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_a1_ld a1_d a1_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_a1_lm pg a1_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_a1_tail a1_tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  * 5 uA
+* 5 uA
+xm_a1_tail a1_tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc_a1 pg a1_z sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xr_a1 a1_z vr vss sky130_fd_pr__res_high_po_0p35 l=4.06
 
 * n bias line
 xm_copy nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  * 10 uA, 0.15 V overdrive, L 4 for rout
+* 10 uA, 0.15 V overdrive, L 4 for rout
+xm_nb nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * start-up
-xm_su_pu su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  * under 1 uA
+* under 1 uA
+xm_su_pu su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm_su_sense su nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_su_kick pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -46,8 +51,10 @@ xm_t_ld t_d t_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4
 xm_t_lm pt t_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_t_src t_top pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xc_t pt t_z sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xr_t t_z t_top vss sky130_fd_pr__res_high_po_0p35 l=9.09  * above 1/gm of m_t_src, so the zero is in the left half plane
-xr_t1 t_top t_fb vss sky130_fd_pr__res_high_po_0p35 l=4.06  * 10 uA ladder, 25 units of 50 mV
+* above 1/gm of m_t_src, so the zero is in the left half plane
+xr_t t_z t_top vss sky130_fd_pr__res_high_po_0p35 l=9.09
+* 10 uA ladder, 25 units of 50 mV
+xr_t1 t_top t_fb vss sky130_fd_pr__res_high_po_0p35 l=4.06
 xr_t2 t_fb t_08 vss sky130_fd_pr__res_high_po_0p35 l=39.24
 xr_t3 t_08 t_035 vss sky130_fd_pr__res_high_po_0p35 l=44.26
 xr_t4 t_035 vss vss sky130_fd_pr__res_high_po_0p35 l=34.21
@@ -90,7 +97,8 @@ xc_m_res vmid vss sky130_fd_pr__cap_mim_m3_1 w=50.0 l=50.0
 
 * vlow buffer, p input, quasi-floating-gate class AB output
 xm_l_tail l_tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm_l_in l_1 t_035 l_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  * well on vdd lifts the tail for headroom when hot
+* well on vdd lifts the tail for headroom when hot
+xm_l_in l_1 t_035 l_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_l_fb l_d vlow l_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_l_ld l_d l_d vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_l_lm l_1 l_d vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

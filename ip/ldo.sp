@@ -5,7 +5,8 @@
 xm_bias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * target ladder, taps k/16 of vrefb
-xr_lad8 vrefb t8 vss sky130_fd_pr__res_high_po_0p35 l=602.05  * 1 uA keeps the vrefb buffer's offset small
+* 1 uA keeps the vrefb buffer's offset small
+xr_lad8 vrefb t8 vss sky130_fd_pr__res_high_po_0p35 l=602.05
 xr_lad7 t8 t7 vss sky130_fd_pr__res_high_po_0p35 l=74.41
 xr_lad6 t7 t6 vss sky130_fd_pr__res_high_po_0p35 l=74.41
 xr_lad5 t6 t5 vss sky130_fd_pr__res_high_po_0p35 l=74.41
@@ -61,25 +62,32 @@ xm_s2_l_n v0 ss2_b vsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xm_s2_l_p v0 ss2 vsel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s2_h_n v1 ss2 vsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm_s2_h_p v1 ss2_b vsel vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc_sel vsel vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  * pole near 150 kHz with the 280 kohm tap, so tree and vrefb ripple stays under -45 dB at 1 MHz
+* pole near 150 kHz with the 280 kohm tap, so tree and vrefb ripple stays under -45 dB at 1 MHz
+xc_sel vsel vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * error amplifier, lvt p pair for taps down to 75 mV
-xm_ea_tail ea_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  * 60 uA, gain at 1 MHz sets the supply rejection
+* 60 uA, gain at 1 MHz sets the supply rejection
+xm_ea_tail ea_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xm_ea_ref ea_d vsel ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xm_ea_fb n1 fb ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xm_ea_ld ea_d ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xm_ea_lm n1 ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xc_n1 n1_z vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
-xr_n1 n1 n1_z vss sky130_fd_pr__res_high_po_0p35 l=10.5  * zero near 4 MHz, below the 0.1 mA crossover
+* zero near 4 MHz, below the 0.1 mA crossover
+xr_n1 n1 n1_z vss sky130_fd_pr__res_high_po_0p35 l=10.5
 
 * gate driver and pass device, mirror ratio 10
-xm_drv pgate n1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  * sinks 300 uA from a 0.85 V gate at ff 125 C
+* sinks 300 uA from a 0.85 V gate at ff 125 C
+xm_drv pgate n1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xm_dio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=10 ad=13.92 as=16.704 pd=98.9 ps=118.68
-xm_pass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.3 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42  * 3 mA from 1.71 V, out of triode up to 2 mA at ss
+* 3 mA from 1.71 V, out of triode up to 2 mA at ss
+xm_pass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.3 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42
 
 * feedback divider, 0.4 of vreg, and load floor
 xr_fb1 vreg fb vss sky130_fd_pr__res_high_po_0p35 l=89.49
 xr_fb0 fb vss vss sky130_fd_pr__res_high_po_0p35 l=59.34
-xc_out vreg vss sky130_fd_pr__cap_mim_m3_1 w=244.9 l=244.9  * 0.06 mm2, the whole MIM budget
-xr_bleed vreg vss vss sky130_fd_pr__res_high_po_0p35 l=20  * 80 uA floor keeps 45 degrees at 0.1 mA
+* 0.06 mm2, the whole MIM budget
+xc_out vreg vss sky130_fd_pr__cap_mim_m3_1 w=244.9 l=244.9
+* 80 uA floor keeps 45 degrees at 0.1 mA
+xr_bleed vreg vss vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends ldo

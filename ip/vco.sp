@@ -34,11 +34,11 @@ cw_sel2 sel2 vss 10f
 * stage 1
 * starving devices 10x the mirror diodes, L 0.5 um for flicker and rout
 xmps1 vp1 vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-* switching pair at minimum length (0.35 um is the lvt PMOS minimum); lvt keeps the cold slow corner alive at 1.5 V
+* switching pair at minimum length (0.35 um is the lvt PMOS minimum); the plain PMOS loses half its drive at ss -40 C from 1.5 V
 xmp1 r1 r5 vp1 vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xmn1 r1 r5 vn1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 xmns1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* bank: transmission gate at the ring node, so an open bit leaves only its gate junctions on the ring
+* bank: transmission gate at the ring node, so an open bit leaves only the switch junctions on the ring
 * 22, 44 and 88 fF; switch widths scale with the bit
 xmsn0_1 bk0_1 sel0 r1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsp0_1 bk0_1 band0 r1 vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
