@@ -17,7 +17,7 @@ nfrac=13931800          # round(0.8304 * 2^24)
 ratio=9.8304
 target_mhz=491.52
 step_ns=4               # phase step at the start
-settle_us=3.5           # 2 us to settle, then 64 reference cycles
+run_us=3.0              # 1.7 us to settle, then 64 reference cycles
 max_step=40p            # 50 points a ring cycle
 
 fail() { echo "loop: $*" >&2; exit 1; }
@@ -184,6 +184,10 @@ DECK
 $(mmd_ic)
 .save v(ref_clk) v(div_out) v(xpll.pll_clk) v(vctrl)
 
+* reltol 3e-3 saves about a third of the loop's CPU time. It moves the free-running ring period by about 0.2%
+* against reltol 1e-3 (a 40 ns run at tt), an offset that the loop takes out with a few millivolts of vctrl.
+.option reltol=3e-3
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -214,7 +218,7 @@ first_div=$("$pllmeas" edges pre.dat --sig div_out --thr "$(awk -v v="$vdd" 'BEG
 ref_delay=$(awk -v t="$first_div" -v s="$step_ns" 'BEGIN { printf "%.4gn", t * 1e9 - s - 0.5 }')
 
 # Closed loop
-loop_deck "$(awk -v s="$settle_us" -v d="$ref_delay" 'BEGIN { printf "%.6gn", s * 1000 + d }')" "$ref_delay" loop.dat > loop.sp
+loop_deck "$(awk -v s="$run_us" -v d="$ref_delay" 'BEGIN { printf "%.6gn", s * 1000 + d }')" "$ref_delay" loop.dat > loop.sp
 ngspice -b loop.sp > loop.log 2>&1 || fail "loop run failed (see $run/loop.log)"
 grep -q "^Error\|Timestep too small" loop.log && fail "ngspice reported an error (see $run/loop.log)"
 

@@ -130,11 +130,13 @@ item stands in ``signoff/pending``.
      - Range checks on separate NINT and NFRAC writes refuse valid ratio changes and can leave a wrong ratio.
      - serious
      - Accept both writes while disabled and check the combined ratio when enable is set, refusing the enable with a flag.
-     - Not built yet: ``pll_regs`` and its logic bench (pending ``regs_ratio_check``).
+     - ``pll_regs`` tests in ``tests/rtl`` (fields written while disabled, enable at 12.0, enable refused below 9.0
+       and above 12.0). The logic bench around the model is later work (pending ``logic_bench``).
    * - 19
      - Fast relock needs the regulator up, but the ratio could only be written with the PLL disabled and the regulator
        off.
      - serious
      - A relock state that opens the loop, keeps the regulator on and allows the ratio to be written; fast relock only
        from there, with a band valid for the new ratio.
-     - Not built yet: the relock state and its logic bench (pending ``relock_state``).
+     - ``pll_regs`` has the relock mode and refuses a fast relock outside it or without a valid band (tests in
+       ``tests/rtl``); ``pll_ctrl`` does not act on it yet (pending ``relock_state``).

@@ -109,11 +109,11 @@ cw_dn_nq dn_nq vss 2f
 cw_dn_x dn_x vss 2f
 cw_dn_y dn_y vss 2f
 
-* AND reset with delay, about 300 ps minimum pulse at tt so both pump switches turn fully on
-xmn39 rst_n0 up_q rst_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn40 rst_x dn_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp39 rst_n0 up_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp40 rst_n0 dn_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* AND reset with delay, about 290 ps minimum pulse at tt so both pump switches turn fully on
+xmn39 rst_n0 up_q rst_x vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmn40 rst_x dn_q vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xmp39 rst_n0 up_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xmp40 rst_n0 dn_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmn41 rst_d1 rst_n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp41 rst_d1 rst_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_rst_d1 rst_d1 vss 2f

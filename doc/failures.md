@@ -70,3 +70,59 @@ says otherwise.
 - **Soft-start codes 0 to 3 miss their targets by more than 2% (open).** The amplifier's input range bottoms out near
   0.3 V, so taps at 75 to 300 mV put its reference-side device in triode (code 0 gives 0.57 V, not 0.19 V). It needs
   an input stage that works down to 75 mV; lvt NMOS loads helped codes 1 to 7 but not code 0.
+
+## Phase detector, reference buffer and clock mux
+
+- **PFD gave no up pulses.** The weak cross-coupled pair reached the flip-flop's Q through the always-on pass gate and
+  held Q at 0.43 V. Fix: Q is buffered by an inverter before the split into up and upb.
+- **Reset pulse of 1.2 ns.** Four long-channel delay inverters sat on top of a flip-flop reset loop of about 230 ps.
+  Fix: two minimum-length inverters.
+- **up/upb skew of 35 to 46 ps.** The pass-gate side was slower than the inverter side. Fix: pass gate 0.8/3.0 and
+  inverter 0.84/2.5, 6 ps or less.
+- **Reset pulse of 367 ps at ss.** Fix: a stronger reset NAND (288, 343 and 257 ps at tt, ss and ff). At the slow-cold
+  crossing (ss, -40 C, 1.71 V) it is still 403 ps (open; no row binds it, the pump sees a longer overlap).
+- **The usual cross-coupled mux turned both sides on.** Each request waited only on the other side's final enable, so
+  reversing sel in mid-switch left both enables high for 2.1 ns at tt. Fix: the requests and second stages also wait
+  for the other side's first flip-flop.
+- **refbuf rise of 163 ps at ss.** Fix: output stage 2.6/6.0 um with two fingers, 137 ps.
+- **A mux run that never switched could pass.** The measurement defaulted to 1 ns. Fix: it reports 0, and fails, when
+  it counts fewer than 100 edges.
+- **mux_reset cuts a reference phase short** when asserted with the reference side on, since the clear is asynchronous.
+  `pll_ctrl` asserts it only while the ring is off and `clk_out` is not in use.
+
+## Charge pump
+
+- **Newton stalled on the hold gating.** NAND pull-downs of 1.26 to 2 um at l = 0.15 stalled the DC solution at zero
+  drain voltage. Fix: w = 1.
+- **Gmin stepping at almost every sweep point.** The replica loop defeats Newton in the DC sweep, so a pump run took
+  about 100 s. Fix: `itl2=10` in the bench gives up early and lets gmin stepping take over, 45% faster with the same
+  figures.
+- **First amplifier compensation too weak.** 5 uA tails, a 20 uA output stage and 5 kohm with 10 pF gave 37 to 42
+  degrees in the replica loop. Fix: 1.25 uA tails, a 50 uA output stage, 20 kohm with 10 pF to ground on the replica
+  node and a 6 pF Miller capacitor, at least 68.9 degrees over 108 cases.
+- **Charge sharing at the drain switches (open).** The source and sink nodes swing to the rails while their switches
+  are off and dump charge into the output at turn-on, 8 to 34 fC a cycle depending on the output voltage. Switching on
+  the source side would remove most of this.
+- **Tight mismatch margin (open).** Random mismatch is about 0.7% in mid-range and 1.3% at 0.35 V (two samples), so the
+  worst of 60 samples may reach 2 to 2.5% against 3%. Doubling the source areas would cut it by about 1.4.
+
+## Divider
+
+- **All cells on rising edges.** The second cell's modulus output took 290 ps after its clock at tt and straddled the
+  TSPC cell's sampling edge near 2.0 GHz, so output edges came 2 and 6 input cycles apart instead of 8. Fix: the
+  static cells capture on the falling edge of their clock, so their modulus output has a whole period to settle.
+- **p sampled too early.** At modulus 8 the raw chain samples p2 two input cycles after an output edge, 0.7 ns at
+  2.9 GHz, before p is due from the logic. Fix: p is registered on the internal modulus-output edge ahead of the output
+  buffer, so a new p sets the period two periods later, at every frequency and corner.
+
+## Closing the loop
+
+- **Two co-simulated models crash ngspice.** ngspice 45 stops with a segmentation fault with two d_cosim models in one
+  run. Fix: a deck has one d_cosim model; the behavioural divider is made of XSPICE gates.
+- **The logic's codes are undefined at the operating point.** The co-simulated outputs are 0 until the logic is
+  evaluated after t = 0, so the regulator started from code 0 (0.57 V) and the ring gave no edges for 180 ns. Fix: the
+  loop bench sets the code pins with `.ic` for the operating point; the logic drives the same codes from t = 0.
+- **The ring's band came from the plan's table.** The plan's band 4 runs at 644 MHz on the transistor ring. Fix: the
+  loop bench characterises the ring at its corner first and picks the band and control voltage from that.
+- **The transistor PFD starts with up asserted.** At the operating point both flip-flops were set, doubling the first
+  cycle's UP charge. Fix: `.ic` clears both flip-flops in the loop bench.
