@@ -106,13 +106,14 @@ item stands in ``signoff/pending``.
      - The datasheet reports the logic's power from the flow beside the row.
      - Later work with the ``power`` bench and the flow (pending).
    * - 15
-     - A band chosen hot leaves vctrl near the top of the window; cooled to -40 C an NMOS V-to-I asks about 0.165 V
-       more and leaves the window, where the ring saturates, and no new search is planned.
+     - A band chosen hot leaves vctrl near the top of the window; cooled to -40 C, an NMOS V-to-I was expected to ask
+       0.165 V more and leave the window, where the ring saturates, with no new search planned. On the transistor ring
+       the cold ring is faster and asks less (0.77 to 0.60 V at tt); the tight direction is the reverse, a band chosen
+       cold and held hot (0.82 to 1.17 V at ff).
      - serious
-     - Keep the band's vctrl within 0.35 to 1.25 V from one temperature end to the other, by compensating the V-to-I or
-       narrowing the band spacing.
-     - Not built yet: a bench that picks the band at one end and holds it to the other (pending
-       ``temperature_band_hold``).
+     - The ring's floor current mixes a part that rises and a part that falls with temperature, and the window holds
+       both directions with margin.
+     - ``band_hold`` bench, own rows ``hold_vctrl_low`` and ``hold_vctrl_high`` at the three corners.
    * - 16
      - A single reference toggle sampled near its own edge can see two toggles as none, so the monitor froze the pump on
        a healthy reference near half a cycle of phase error.

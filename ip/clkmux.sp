@@ -51,6 +51,7 @@ cw_go_ref go_ref vss 2f
 cw_go_pll go_pll vss 2f
 
 * ref_s1, falling edge, asynchronous clear
+* 0.42/0.84 um gates, FO4 74 ps for the 0.5/1 um inverter (invdelay_tt_27c_1v80)
 xmn18 ref_s1_ckb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp18 ref_s1_ckb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn19 ref_s1_ckd ref_s1_ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -187,6 +188,7 @@ xmn68 gate_pll pll gate_x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xmn69 gate_x2 en_pll vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp68 gate_pll pll vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp69 gate_pll en_pll vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output nand, 1 um stack and 1.5 um pull-ups, FO4 74 ps for the 0.5/1 um inverter (invdelay_tt_27c_1v80)
 xmn70 out gate_ref gate_x3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn71 gate_x3 gate_pll vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp70 out gate_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

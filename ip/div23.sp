@@ -2,6 +2,7 @@
 .subckt div23 clk p modin modout out vdd vss
 
 * clock buffer, 1.26/0.64 um input keeps the load on the previous cell small
+* FO4 74 ps for the 0.5/1 um inverter and 70 ps for 1/2 um (invdelay_tt_27c_1v80)
 xc1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xc2 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xc3 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -30,6 +31,7 @@ xd18 ds dsb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * Every flop captures on the falling clk edge. The previous cell samples modout on the clock edge that
 * drops its out, so modout changes just after that sample and has a whole clk period to settle.
 * divide-by-2 state, 1.26/0.64 um output drives the next cell and 5 fF of wire
+* 1.26x the 0.5/1 um inverter at 10 fF per unit, 100 ps (invdelay_tt_27c_1v80)
 xq1 dq ck qa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xq2 dq ckb qa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xq3 qab qa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -15,6 +15,7 @@ xq9 qb q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xq10 qb q2 q3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xq11 q3n clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 1.26/0.64 um drives the next cell's clock buffer, two gates here and 5 fF of wire
+* 1.26x the 0.5/1 um inverter at 9 fF per unit, about 95 ps (invdelay_tt_27c_1v80)
 xq12 out qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xq13 out qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 

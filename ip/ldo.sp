@@ -2,6 +2,8 @@
 .subckt ldo vrefb ss0 ss1 ss2 vreg ibias vdd vss
 
 * bias from the 10 uA sink in bias
+* gm/ID 4.9 at 2.6 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80 read at 5.2 uA/um, L 2 um, table at 1 um)
+* Past 1 um the 1 um table is read at the density times L in um, which tracks the simulated gm/ID within 5%.
 xm_bias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * target ladder, taps k/16 of vrefb
@@ -67,9 +69,12 @@ xc_sel vsel vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * error amplifier, lvt p pair for taps down to 75 mV
 * 60 uA, gain at 1 MHz sets the supply rejection
+* gm/ID 4.9 at 2.5 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80 read at 5.1 uA/um, L 2 um, table at 1 um)
 xm_ea_tail ea_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* pair 30 uA a side, gm/ID 10.5 at 0.63 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80)
 xm_ea_ref ea_d vsel ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xm_ea_fb n1 fb ea_tail ea_tail sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* gm/ID 9.4 at 5.1 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80)
 xm_ea_ld ea_d ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xm_ea_lm n1 ea_d vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xc_n1 n1_z vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
@@ -78,9 +83,13 @@ xr_n1 n1 n1_z vss sky130_fd_pr__res_high_po_0p35 l=10.5
 
 * gate driver and pass device, mirror ratio 10
 * sinks 300 uA from a 0.85 V gate at ff 125 C
+* 150 uA at tt, gm/ID 13 at 4.7 uA/um (gmid_nfet_01v8_l0p5_tt_27c_1v80)
 xm_drv pgate n1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* gm/ID 13.6 at 1.6 uA/um (gmid_pfet_01v8_l0p15_tt_27c_1v80, L 0.3 um, table at 0.15 um)
 xm_dio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.3 nf=10 ad=13.92 as=16.704 pd=98.9 ps=118.68
 * 3 mA from 1.71 V, out of triode up to 2 mA at ss
+* 1.2 mA at tt with the ring at its DC point, gm/ID 14 at 1.3 uA/um
+* (gmid_pfet_01v8_l0p15_tt_27c_1v80, L 0.3 um, table at 0.15 um)
 xm_pass vreg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.3 nf=96 ad=139.2 as=142.1 pd=987.84 ps=1008.42
 
 * feedback divider, 0.4 of vreg, and load floor

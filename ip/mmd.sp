@@ -2,6 +2,7 @@
 .subckt mmd in p0 p1 p2 out vdd vss
 
 * input buffer, about 3 fF on in; 2.52/1.26 um drives the clocks of three TSPC flops
+* FO4 70 ps for the 1/2 um inverter (invdelay_tt_27c_1v80)
 xi1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xi2 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xi3 ck0 inb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -20,7 +21,7 @@ xr2 rckb mod0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xr3 rck rckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xr4 rck rckb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* p register
+* p register, 0.42/0.84 um gates, FO4 74 ps for the 0.5/1 um inverter (invdelay_tt_27c_1v80)
 * p is registered on the rising edge of mod0, so a value presented after out edge k sets the period from
 * edge k+2 to k+3 at any input frequency. At modulus 8 the raw chain samples p2 two input cycles after
 * an out edge, 0.7 ns at 2.9 GHz, before p is due.
@@ -74,6 +75,7 @@ xr215 r2c rckb r2gn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xr216 r2gn pr2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output buffer, 3.36/1.68 um gives 90 ps rise and 67 ps fall into 20 fF at tt
+* 1.68x the 1/2 um inverter at 12 fF per unit, about 65 ps delay (invdelay_tt_27c_1v80)
 xo1 outb mod0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xo2 outb mod0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xo3 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3

@@ -2,6 +2,7 @@
 .subckt pfd ref fb up upb dn dnb vdd vss
 
 * up flop, D tied high, static so nothing droops over a 20 ns cycle at 125 C
+* 0.42/0.84 um gates, FO4 74 ps for the 0.5/1 um inverter (invdelay_tt_27c_1v80)
 xmn1 up_ckb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp1 up_ckb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn2 up_ckd up_ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,6 +80,7 @@ xmp28 up_y up_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218
 xmn29 up_x up_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp29 up_x up_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drives a pump switch gate (5 fF) and 10 fF of wire
+* 1.5x the 1/2 um inverter at 10 fF per unit, 55 ps (invdelay_tt_27c_1v80)
 xmn30 up up_y vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp30 up up_y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn31 upb up_x vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -110,6 +112,7 @@ cw_dn_x dn_x vss 2f
 cw_dn_y dn_y vss 2f
 
 * AND reset with delay, about 290 ps minimum pulse at tt so both pump switches turn fully on
+* about four FO4 of 70 ps (invdelay_tt_27c_1v80) through the nand, three inverters and the slave clear
 xmn39 rst_n0 up_q rst_x vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmn40 rst_x dn_q vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmp39 rst_n0 up_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38

@@ -2,18 +2,21 @@
 .subckt vco vctrl band0 band1 band2 out vreg vss
 
 * V-to-I input, on from about 0.45 V; the drain runs out of headroom above 1.3 V, so the current saturates
+* 26 uA at vctrl 0.8 V, gm/ID 16 at 2.6 uA/um (gmid_nfet_01v8_lvt_l0p5_tt_27c_1v80)
 xmin vbp vctrl sin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrin sin vss vss sky130_fd_pr__res_high_po_0p35 l=6.2
 
-* floor current, so the ring runs with vctrl at 0 V
+* floor current, 62 uA at tt, so the ring runs with vctrl at 0 V
 * xmfl rises with temperature and xmct falls with it (mobility), so the sum is nearly flat
 xmfl vbp vreg sfl vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrfl sfl vss vss sky130_fd_pr__res_high_po_0p35 l=17
 xmct vbp vreg vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * bias mirrors, 1:10 into the starving devices
+* 86 uA at vctrl 0.8 V, gm/ID 5.1 at 8.6 uA/um (gmid_pfet_01v8_lvt_l0p5_tt_27c_1v80)
 xmpd vbp vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmpm vbn vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 82 uA, gm/ID 7.4 at 16 uA/um (gmid_nfet_01v8_l0p5_tt_27c_1v80)
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 cw_vbp vbp vss 10f
 cw_vbn vbn vss 10f
@@ -33,8 +36,10 @@ cw_sel2 sel2 vss 10f
 
 * stage 1
 * starving devices 10x the mirror diodes, L 0.5 um for flicker and rout
+* 0.82 mA (n) and 0.86 mA (p) at vctrl 0.8 V, at the diodes' gm/ID
 xmps1 vp1 vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
 * switching pair at minimum length (0.35 um is the lvt PMOS minimum); the plain PMOS loses half its drive at ss -40 C from 1.5 V
+* 9x the table stage, so 91 uA and 10 fF per unit give about 200 ps a stage (starved_tt_27c_1v80)
 xmp1 r1 r5 vp1 vreg sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 xmn1 r1 r5 vn1 vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
 xmns1 vn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48

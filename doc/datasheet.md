@@ -24,7 +24,19 @@ RESULTS_ROWS
 
 ## Blocks
 
-BLOCKS
+| block | design | figures (schematic) and the run that made them |
+|---|---|---|
+| `bias` | Iref = vref / 120 kohm through an opamp, three 10 uA sinks, vrefb buffer, class-AB tap buffers for 0.35, 0.8 and 1.25 V, start-up kick | vrefb 1.195 V, taps 0.349, 0.796, 1.244 V, ibias 10.35 uA at tt; Iref -10% to +19% over the corners (resistor spread and tempco); vrefb rejection 51 dB at 1 MHz at tt, 40.0 dB worst (ff 125 C 1.71 V); supply-ramp start-up at every corner (design decks in `benches/reg_scratch`) |
+| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (below the 40 dB budget); soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`) |
+| `vco` | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5, V-to-I with a floor that is nearly flat in temperature, 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows; gain 0.47 to 0.66 of the band's frequency per volt at tt (0.4 planned), ring power 1.49 mW at 600 MHz (scratch run, vreg at 1.49 V) |
+| `ringbuf` | two inverters on vdd | duty cycle 48.7 to 53.0% over the corners (`osc` bench) |
+| `cp`, `cp_ota` | 50 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, rail-to-rail folded-cascode amplifier with a 50 uA output stage | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C, replica-loop phase margin 68.9 degrees or more over 108 cases (design decks); charge a cycle with both switches on for 300 ps: +33 to -23 fC over 0.35 to 1.25 V (design transient) |
+| `lpf` | C1 5.1 pF, R2 6.5 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 200 kHz, 60 degrees of filter phase at 1 MHz for Kvco 200 MHz/V (AC run of the filter); preset to 1% within 0.2 us from stiff taps, but not from the bias tap buffers (open, see `doc/failures.md`) |
+| `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
+| `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |
+| `mmd`, `div23_tspc`, `div23` | three 2/3 cells, the first in TSPC, p registered inside the divider | divides up to 3.1 GHz at tt, 2.4 GHz at ss_125c_1v71, 4.0 GHz at ff_m40c_1v89 (modulus 15); a new p sets the period two periods after the output edge that follows it; 0.22 mW at 600 MHz (design decks) |
+| `clkmux` | glitch-free mux, two falling-edge flip-flops a side with asynchronous clear, each side waits for the other side's first flip-flop | see the `mux` row |
+| `outbuf` | inverter chain | edges 178/139 ps at tt into 200 fF and a flip-flop clock pin |
 
 ## Open items
 

@@ -71,6 +71,26 @@ says otherwise.
   0.3 V, so taps at 75 to 300 mV put its reference-side device in triode (code 0 gives 0.57 V, not 0.19 V). It needs
   an input stage that works down to 75 mV; lvt NMOS loads helped codes 1 to 7 but not code 0.
 
+## Ring oscillator
+
+- **Starving mirror without headroom.** A plain pfet_01v8 at L 0.5 needs about 1.0 V (1.14 V at ss -40 C) for 1 uA/um,
+  so from 1.5 V the ring stalled. Fix: pfet_01v8_lvt for the mirror diodes and starving devices.
+- **Bank switches at the bottom plate cost the top band.** With 10 fF of wire on each switch node, every ring node
+  carried about 36 fF with all bits open and the top band fell from 1.59 to 1.03 GHz. Fix: a transmission gate at the
+  ring node and the MIM's bottom plate to ground.
+- **Plain PMOS switching pairs were 26% slower at ss -40 C** than at ss 125 C for the same bias. Fix: lvt PMOS at
+  L 0.35 brings it within 3%.
+- **The floor current rose with temperature.** Both Vgs and the res_high_po temperature coefficient push a
+  (vreg - Vgs) / R floor the same way. Fix: a long NMOS with its gate at vreg, whose current falls with temperature.
+- **Negative overlap between bands 6 and 7.** The binary bank makes the top step the largest while the top band's gain
+  compresses, so the first cut had -1%. Fix: a stronger switching pair, no fixed MIM and more V-to-I gain, hence a gain
+  of 0.5 to 0.65 of the band's frequency per volt instead of the planned 0.4 (open for the loop's bandwidth).
+- **The oscillator bench printed its helpers as figures.** `meas` prints `name = value`, which the sign-off tool
+  judges. Fix: measures go to /dev/null and only figures are printed.
+- **Scratch decks ran 2% fast.** The sign-off tool runs ngspice in its `hsa` compatibility mode. Fix: scratch
+  `.spiceinit` files set `ngbehavior=hsa`.
+- **`compose` read `125 -40` as one value (85).** Fix: negative values in parentheses.
+
 ## Phase detector, reference buffer and clock mux
 
 - **PFD gave no up pulses.** The weak cross-coupled pair reached the flip-flop's Q through the always-on pass gate and
