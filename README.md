@@ -44,7 +44,21 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by the
+sign-off run `signoff run signoff/pll.toml` of the project's CI (`make test`), unless a row says otherwise. Limits are
+the specification's; rows not listed here are open and stand in `signoff/pending`.
+
+| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|---|
+| tuning_low, lowest band at 0.35 V | <= 450 MHz | 278.0 | 221.2 | 354.0 |
+| tuning_high, highest band at 1.25 V | >= 600 MHz | 1218 | 964 | 1519 |
+| band_overlap | >= 8% | 21.1 | 18.9 | 22.0 |
+| regulator_low / regulator_high | 1.45 to 1.55 V | 1.489 / 1.499 | 1.504 / 1.515 | 1.473 / 1.483 |
+| pump_mismatch at -40 / 125 C | <= 3% | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 |
+| pump_mismatch_mc, worst of 10 samples at -40 / 125 C | <= 3% | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 |
+| mux_min_phase | >= 0.5 ns | 0.804 | 0.781 | 0.813 |
+| hold_vctrl_low / hold_vctrl_high (own rows) | 0.35 to 1.25 V | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 |
+LOOP_ROWS
 
 ## Layout of the repository
 
