@@ -50,8 +50,8 @@ item stands in ``signoff/pending``.
        pair starts near 0.75 V, so the replica loop opens near vmid.
      - serious
      - The PMOS pair of ``cp_ota`` is pfet_01v8_lvt.
-     - ``pump`` bench (``pump_mismatch`` and ``pump_mismatch_mc`` at -40 and 125 C at every corner), and the amplifier's
-       common-mode gain sweep recorded in the datasheet.
+     - ``pump`` bench (``pump_mismatch`` and ``pump_mismatch_mc`` at -40 and 125 C at every corner), and the ``ota``
+       bench's own row ``ota_gain`` (gain over a common mode of 0.3 to 1.3 V, at -40 and 125 C at every corner).
    * - 6
      - ``clkmux`` had no reset, so from an unknown power-up state the loop side could stay enabled with the ring off,
        and disabling the ring before the mux let go hung it.
