@@ -7,7 +7,7 @@ for file in "$run/phase.tsv" "$run/vctrl.tsv"; do
     [ -s "$file" ] || { echo "plot_lock: $file is missing or empty" >&2; exit 1; }
 done
 gnuplot <<PLOT
-set terminal pngcairo size 800,560 font ",10"
+set terminal pngcairo size 800,560 font ",10" noenhanced
 set output "$png"
 set multiplot layout 2,1 title "Transistor loop, 491.52 MHz, $(basename "$run") (schematic)"
 set grid
