@@ -22,6 +22,10 @@ max_step=40p            # 50 points a ring cycle
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
+# The whole loop takes 70 to 90 minutes of CPU a corner, so CI runs it at the typical corner alone; the slow and
+# fast corners wait for the split into a behavioural settling run and ten transistor cycles, which needs the model.
+[ "${SIGNOFF_PROCESS:-}" = tt ] || fail "the whole transistor loop runs at the typical corner only until the loop model splits it"
+
 cd "$run"
 [ -x "$pllmeas" ] || fail "$pllmeas is not built (make meas)"
 start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
@@ -122,8 +126,7 @@ vctrl=$(awk -v t="$target_mhz" -v f0="${curve[0]}" -v f1="${curve[1]}" -v f2="${
     printf "%.4f", v }') || fail "the target is outside band $band's window"
 for k in 0 1 2 3 4 5 6 7; do echo "char_f_b${k}_v0p80_mhz = ${at_mid[$k]}"; done
 echo "char_band = $band"
-kvco=$(awk -v a="${curve[0]}" -v b="${curve[2]}" 'BEGIN { printf "%.1f", (b - a) / 0.4 }')
-echo "char_kvco_mhz_per_v = $kvco"
+echo "char_kvco_mhz_per_v = $(awk -v a="${curve[0]}" -v b="${curve[2]}" 'BEGIN { printf "%.1f", (b - a) / 0.4 }')"
 echo "char_vctrl_v = $vctrl"
 
 # Logic for this run, built with the band found
@@ -131,7 +134,7 @@ make -s -C "$root/cosim" BUILD="$run/cosim" BAND_9p8304="$band" "$run/cosim/loop
     || fail "co-simulation build failed (see $run/cosim.log)"
 
 # Whole loop on transistors
-# $1 run length, $2 delay of the first reference edge, $3 data file, $4 "open" to hold the pump open
+# $1 run length, $2 delay of the first reference edge, $3 data file
 loop_deck() {
     cat <<DECK
 * transistor loop at $corner
@@ -169,12 +172,7 @@ adac [d_p2 d_p1 d_p0 d_hold d_band2 d_band1 d_band0 d_ss2 d_ss1 d_ss0 d_preset1 
 * logic output drivers
 DECK
     for pin in p2 p1 p0 hold band2 band1 band0 ss2 ss1 ss0 preset1 preset0 sel mux_reset; do
-        if [ "$pin" = hold ] && [ "${4:-}" = open ]; then
-            echo "vhold_open l_open 0 {vdd}"
-            echo "xdrv_hold l_open 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2"
-        else
-            echo "xdrv_$pin l_$pin 0 0 vdd vdd $pin sky130_fd_sc_hd__buf_2"
-        fi
+        echo "xdrv_$pin l_$pin 0 0 vdd vdd $pin sky130_fd_sc_hd__buf_2"
         echo "cw_$pin $pin 0 10f"
     done
     cat <<DECK
@@ -215,21 +213,12 @@ mmd_ic() {
     echo ".ic v(xpll.xmmd.r0c)=$(level $(( ! (code & 1) ))) v(xpll.xmmd.r1c)=$(level $(( ! (code >> 1 & 1) ))) v(xpll.xmmd.r2c)=$(level $(( ! (code >> 2 & 1) )))"
 }
 
-# Open-loop run of the same deck, with no reference edge and the pump held open. It gives the first divider
-# edge, and the ring's frequency once the regulator and bias have settled, which corrects the characterised vctrl:
-# a C2 charged to the wrong voltage would settle through the zero, far slower than the phase step.
-loop_deck 300n 1u pre.dat open > pre.sp
-ngspice -b pre.sp > pre.log 2>&1 || fail "open-loop run failed (see $run/pre.log)"
-first_div=$("$pllmeas" edges pre.dat --sig div_out --thr "$half" | awk '$1 > 6e-9 { print; exit }')
-[ -n "$first_div" ] || fail "the divider gave no edge after 6 ns in the open-loop run (see $run/pre.log)"
-f_open=$("$pllmeas" freq pre.dat --sig xpll.pll_clk --thr "$half" --from 150n --to 300n | awk '$1 == "freq_hz" { print $3 }')
-[ -n "$f_open" ] || fail "no ring frequency in the open-loop run (see $run/pre.log)"
-read -r vctrl first_div <<<"$(awk -v v="$vctrl" -v f="$f_open" -v t="$target_mhz" -v k="$kvco" -v e="$first_div" 'BEGIN {
-    vnew = v + (t - f / 1e6) / k
-    if (vnew < 0.35 || vnew > 1.25) { print "corrected vctrl " vnew " is outside the window" > "/dev/stderr"; exit 1 }
-    printf "%.4f %.6g\n", vnew, e * f / (t * 1e6) }')" || fail "the open-loop frequency puts vctrl outside the window"
-echo "open_f_mhz = $(awk -v f="$f_open" 'BEGIN { printf "%.3f", f / 1e6 }')"
-echo "start_vctrl_v = $vctrl"
+# Short run with no reference edge, to find the first divider edge
+loop_deck 40n 1u pre.dat > pre.sp
+ngspice -b pre.sp > pre.log 2>&1 || fail "pre-run failed (see $run/pre.log)"
+first_div=$("$pllmeas" edges pre.dat --sig div_out --thr "$(awk -v v="$vdd" 'BEGIN {print v / 2}')" \
+    | awk '$1 > 6e-9 { print; exit }')
+[ -n "$first_div" ] || fail "the divider gave no edge after 6 ns in the pre-run (see $run/pre.log)"
 ref_delay=$(awk -v t="$first_div" -v s="$step_ns" 'BEGIN { printf "%.4gn", t * 1e9 - s - 0.5 }')
 
 # Closed loop

@@ -59,7 +59,8 @@ the specification's; rows not listed here are open and stand in `signoff/pending
 | mux_min_phase | >= 0.5 ns | 0.804 | 0.781 | 0.813 |
 | ota_gain at -40 / 125 C (own row) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
 | hold_vctrl_low / hold_vctrl_high (own rows) | 0.35 to 1.25 V | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 |
-LOOP_ROWS
+| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open |
+| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open |
 
 ## Layout of the repository
 

@@ -20,7 +20,42 @@ extracted layout, and none is from the loop model, which is not built yet.
 
 ## Results against the specification
 
-RESULTS_ROWS
+The sign-off run of CI (`signoff run signoff/pll.toml`, from `make test`) made these figures, on schematic
+netlists. The mismatch row draws 10 fixed-seed samples at each corner and temperature.
+
+| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
+|---|---|---|---|---|---|
+| tuning_low (MHz) | <= 450 | 278.0 | 221.2 | 354.0 | `osc` |
+| tuning_high (MHz) | >= 600 | 1218 | 964 | 1519 | `osc` |
+| band_overlap (%) | >= 8 | 21.1 | 18.9 | 22.0 | `osc` |
+| regulator_low (V) | >= 1.45 | 1.489 | 1.504 | 1.473 | `osc` |
+| regulator_high (V) | <= 1.55 | 1.499 | 1.515 | 1.483 | `osc` |
+| pump_mismatch (%), -40 / 125 C | <= 3 | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 | `pump` |
+| pump_mismatch_mc (%), worst of 10, -40 / 125 C | <= 3 | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 | `pump` |
+| mux_min_phase (ns) | >= 0.5 | 0.804 | 0.781 | 0.813 | `mux` |
+| ota_gain (dB), own row, -40 / 125 C | >= 60 | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 | `ota` |
+| hold_vctrl_low / high (V), own rows | 0.35 to 1.25 | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 | `band_hold` |
+| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open | `loop`
+| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open | `loop`
+
+The transistor loop (`loop` bench) characterises the ring at its corner, picks the band and vctrl for
+491.52 MHz, starts pll_ctrl in fast relock with the divider and ring set by `.ic` and the first reference edge about
+4 ns ahead of the first divider edge, and runs 3.0 us with the modulator co-simulated through d_cosim and
+Verilator. At tt it picked band 2 at 0.913 V; the first phase error was 3.76 ns and the first-cycle frequency error
+-2.5%, because the regulator rises from its operating point during the first 150 ns. The run took 4825 s of CPU
+(80 minutes, on a machine shared with the other benches). An earlier sign-off run of the same bench at ss_125c_1v71,
+before the bench was limited to the typical corner, gave 195.6 ps and 50.7 ppm in 4185 s; the slow and fast corners
+are open until the loop model splits the run. `doc/plots/lock_transient.png` shows that tt run (phase error per
+reference cycle and vctrl): the loop settles within about 0.3 us and vctrl near 0.895 V, and the per-cycle phase
+error swings by about one ring period, as the MASH 1-1 output moves the divider edge.
+
+The `osc` bench sweeps every band at vctrl 0.35, 0.575, 0.8, 1.025 and 1.25 V with the regulator and bias in
+the deck; `doc/plots/tuning.png` shows the tt curves. The `pump` bench sweeps the output from 0.35 to 1.25 V with
+UP alone and DN alone, the pump biased from the `bias` block. The `band_hold` rows pick the band for 491.52 and
+451.584 MHz at one temperature end and hold it to the other, both ways.
+
+Not yet measured: jitter (integrated and supply-induced), fractional spurs, lock time, freeze, power and the logic's
+flow figures. These need the loop model, the supply and power benches and the flow, which are later work.
 
 ## Blocks
 

@@ -150,12 +150,13 @@ says otherwise.
   a Newton iteration, and 3.0 us of loop took about an hour of CPU at tt even with reltol 3e-3 (KLU, bypass, itl4
   and trtol changed nothing measurable on a 40 ns sample). Fix: none yet for the run itself; the bench's time-out is
   110 minutes, and the split into a behavioural settling run and ten transistor cycles comes with the loop model.
-- **Slow settling from a misloaded C2.** The ring characterisation timed the ring while the regulator was still
-  rising from its operating point (1.44 V, settling to 1.49 V over about 150 ns), so it read the ring 3.6% slow and
-  started the loop with vctrl 66 mV high. C2 then settled through the 200 kHz zero: 1.2 us into a tt run the mean
-  phase error was still near -0.9 ns. Fix: an open-loop run of the loop's own deck, pump held open, measures the
-  settled ring frequency and corrects the start vctrl and the reference delay.
+- **C2 starts misloaded (open).** The ring characterisation times the ring while the regulator is still rising from
+  its operating point (1.44 V, settling to 1.49 V over about 150 ns), so it reads the ring 3.6% slow and the loop
+  starts with vctrl about 60 mV high. C2 then settles through the 200 kHz zero: 1.2 us into a tt run the mean phase
+  error was still near -0.9 ns, though the full 3.0 us run met the lock rows. A correction from an open-loop run of
+  the loop's own deck (pump held open) was written, but its full loop run did not finish in time to be checked, so it
+  is not in the bench.
 - **The ring's frequency moved with the list of saved vectors (open).** Two 300 ns open-loop runs of the same loop
   deck at tt, one saving vreg as well, gave 495.5 and 509.3 MHz at the same vctrl; with reltol 3e-3 the ring's period
-  depends on the time-step sequence more than the 0.2% seen over 40 ns. The loop bench keeps its open-loop and
-  closed-loop runs on one deck and one list of saved vectors, so the correction is taken on the same numerics.
+  depends on the time-step sequence more than the 0.2% seen over 40 ns. The loop bench's short run and its closed
+  loop share one deck and one list of saved vectors.
