@@ -33,7 +33,8 @@ gnuplot-nox if it is missing, and build the C++ tools, the measurement code and 
 | `make loop` | the main job: the typical-corner closed loop at 491.52 MHz on transistors, printing its lock figures and writing `doc/plots/lock_transient.png` |
 | `make test` | the tests: unit tests of the measurement code and the logic, the open-items list, and the whole sign-off |
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. The closed loop takes over an hour of CPU (4825 s at tt in the last sign-off run), so
+`make loop` takes that long too.
 
 ## Sign-off
 
