@@ -40,6 +40,7 @@ done
 cat kit_buf_2.spice kit_dfxtp_1.spice > kit_cells.spice
 
 level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
+
 # Ring characterisation
 # The regulator, ring and ring buffer of the loop, with the divider's input as load. One transient steps the
 # band code at vmid, a second steps vctrl on the band picked; each step is timed over six periods.
@@ -216,8 +217,7 @@ mmd_ic() {
 # Short run with no reference edge, to find the first divider edge
 loop_deck 40n 1u pre.dat > pre.sp
 ngspice -b pre.sp > pre.log 2>&1 || fail "pre-run failed (see $run/pre.log)"
-first_div=$("$pllmeas" edges pre.dat --sig div_out --thr "$(awk -v v="$vdd" 'BEGIN {print v / 2}')" \
-    | awk '$1 > 6e-9 { print; exit }')
+first_div=$("$pllmeas" edges pre.dat --sig div_out --thr "$half" | awk '$1 > 6e-9 { print; exit }')
 [ -n "$first_div" ] || fail "the divider gave no edge after 6 ns in the pre-run (see $run/pre.log)"
 ref_delay=$(awk -v t="$first_div" -v s="$step_ns" 'BEGIN { printf "%.4gn", t * 1e9 - s - 0.5 }')
 
@@ -226,7 +226,7 @@ loop_deck "$(awk -v s="$run_us" -v d="$ref_delay" 'BEGIN { printf "%.6gn", s * 1
 ngspice -b loop.sp > loop.log 2>&1 || fail "loop run failed (see $run/loop.log)"
 grep -q "^Error\|Timestep too small" loop.log && fail "ngspice reported an error (see $run/loop.log)"
 
-"$pllmeas" loop loop.dat --ref ref_clk --fb div_out --out xpll.pll_clk --thr "$(awk -v v="$vdd" 'BEGIN {print v / 2}')" \
+"$pllmeas" loop loop.dat --ref ref_clk --fb div_out --out xpll.pll_clk --thr "$half" \
     --fref "$fref" --ratio "$ratio" --trace phase.tsv
 awk 'NR > 1 && NR % 50 == 2 { print $1, $5 }' loop.dat > vctrl.tsv
 

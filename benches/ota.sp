@@ -16,7 +16,6 @@ xota inp inn out ibias vdd 0 cp_ota
 .control
 set num_threads=1
 let worst = 1000
-let fails = 0
 foreach volts 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
   alter vcm dc = $volts
   ac dec 5 1 1e9

@@ -45,8 +45,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 ## Results
 
-All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by the
-sign-off run `signoff run signoff/pll.toml` of the project's CI (`make test`), unless a row says otherwise. Limits are
+All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by a
+sign-off run `signoff run signoff/pll.toml` from a clean clone (`make test`), which was stopped before it ended, so
+its verdict is not given here; a row that came from another run says so. Limits are
 the specification's; rows not listed here are open and stand in `signoff/pending`.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
@@ -58,7 +59,7 @@ the specification's; rows not listed here are open and stand in `signoff/pending
 | pump_mismatch at -40 / 125 C | <= 3% | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 |
 | pump_mismatch_mc, worst of 10 samples at -40 / 125 C | <= 3% | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 |
 | mux_min_phase | >= 0.5 ns | 0.804 | 0.781 | 0.813 |
-| ota_gain at -40 / 125 C (own row) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
+| ota_gain at -40 / 125 C (own row, `signoff sim signoff/pll.toml ota`) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
 | hold_vctrl_low / hold_vctrl_high (own rows) | 0.35 to 1.25 V | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 |
 | lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open |
 | lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open |

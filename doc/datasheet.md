@@ -20,8 +20,8 @@ extracted layout, and none is from the loop model, which is not built yet.
 
 ## Results against the specification
 
-The sign-off run of CI (`signoff run signoff/pll.toml`, from `make test`) made these figures, on schematic
-netlists. The mismatch row draws 10 fixed-seed samples at each corner and temperature.
+A sign-off run from a clean clone (`signoff run signoff/pll.toml`, from `make test`) made these figures, on
+schematic netlists; it was stopped before its fault check and verdict, and a row from another run says so. The mismatch row draws 10 fixed-seed samples at each corner and temperature.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ netlists. The mismatch row draws 10 fixed-seed samples at each corner and temper
 | pump_mismatch (%), -40 / 125 C | <= 3 | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 | `pump` |
 | pump_mismatch_mc (%), worst of 10, -40 / 125 C | <= 3 | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 | `pump` |
 | mux_min_phase (ns) | >= 0.5 | 0.804 | 0.781 | 0.813 | `mux` |
-| ota_gain (dB), own row, -40 / 125 C | >= 60 | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 | `ota` |
+| ota_gain (dB), own row, -40 / 125 C, from `signoff sim signoff/pll.toml ota` | >= 60 | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 | `ota` |
 | hold_vctrl_low / high (V), own rows | 0.35 to 1.25 | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 | `band_hold` |
 | lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open | `loop`
 | lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open | `loop`
