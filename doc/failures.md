@@ -160,3 +160,8 @@ says otherwise.
   deck at tt, one saving vreg as well, gave 495.5 and 509.3 MHz at the same vctrl; with reltol 3e-3 the ring's period
   depends on the time-step sequence more than the 0.2% seen over 40 ns. The loop bench's short run and its closed
   loop share one deck and one list of saved vectors.
+- **Open items that signoff does not count as failing.** The list of open items held a row for each leaf cell that
+  has no bench of its own (`pll:logic:<cell>/bench`), on the reading that signoff's logic check would flag such a
+  cell. The first whole CI run showed that check not applicable to this kind of project, so nothing failed under
+  those eight rows, and signoff failed the run for them ("nothing fails under the pending row"). Fix: the rows are
+  removed; `signoff run signoff/pll.toml --only logic` now reports the check not applicable.
