@@ -33,8 +33,8 @@ gnuplot-nox if it is missing, and build the C++ tools, the measurement code and 
 | `make loop` | the main job: the typical-corner closed loop at 491.52 MHz on transistors, printing its lock figures and writing `doc/plots/lock_transient.png` |
 | `make test` | the tests: unit tests of the measurement code and the logic, the open-items list, and the whole sign-off |
 
-`.ci/run` calls `make test`. The closed loop takes over an hour of CPU (4825 s at tt in the last sign-off run), so
-`make loop` takes that long too.
+`.ci/run` calls `make test`. The closed loop takes over an hour of CPU (4700 s at tt in the CI run named under Results), so
+`make loop` takes that long too, and the whole of `make test` took about 100 minutes on an 8-core machine.
 
 ## Sign-off
 
@@ -45,9 +45,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 ## Results
 
-All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by a
-sign-off run `signoff run signoff/pll.toml` from a clean clone (`make test`), which was stopped before it ended, so
-its verdict is not given here; a row that came from another run says so. Limits are
+All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by the
+whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean clone of commit 713614d with an empty
+HOME, which ended SIGNOFF OPEN; a row that came from another run says so. Limits are
 the specification's; rows not listed here are open and stand in `signoff/pending`.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
@@ -59,10 +59,10 @@ the specification's; rows not listed here are open and stand in `signoff/pending
 | pump_mismatch at -40 / 125 C | <= 3% | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 |
 | pump_mismatch_mc, worst of 10 samples at -40 / 125 C | <= 3% | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 |
 | mux_min_phase | >= 0.5 ns | 0.804 | 0.781 | 0.813 |
-| ota_gain at -40 / 125 C (own row, `signoff sim signoff/pll.toml ota`) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
+| ota_gain at -40 / 125 C (own row) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
 | hold_vctrl_low / hold_vctrl_high (own rows) | 0.35 to 1.25 V | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 |
-| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open |
-| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open |
+| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier sign-off run, before the bench was held to tt) | open |
+| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier sign-off run, before the bench was held to tt) | open |
 
 ## Layout of the repository
 

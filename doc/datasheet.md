@@ -20,8 +20,8 @@ extracted layout, and none is from the loop model, which is not built yet.
 
 ## Results against the specification
 
-A sign-off run from a clean clone (`signoff run signoff/pll.toml`, from `make test`) made these figures, on
-schematic netlists; it was stopped before its fault check and verdict, and a row from another run says so. The mismatch row draws 10 fixed-seed samples at each corner and temperature.
+The whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean clone of commit 713614d with an
+empty HOME made these figures, on schematic netlists; it ended SIGNOFF OPEN, and a row from another run says so. The mismatch row draws 10 fixed-seed samples at each corner and temperature.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | bench |
 |---|---|---|---|---|---|
@@ -33,17 +33,16 @@ schematic netlists; it was stopped before its fault check and verdict, and a row
 | pump_mismatch (%), -40 / 125 C | <= 3 | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 | `pump` |
 | pump_mismatch_mc (%), worst of 10, -40 / 125 C | <= 3 | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 | `pump` |
 | mux_min_phase (ns) | >= 0.5 | 0.804 | 0.781 | 0.813 | `mux` |
-| ota_gain (dB), own row, -40 / 125 C, from `signoff sim signoff/pll.toml ota` | >= 60 | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 | `ota` |
+| ota_gain (dB), own row, -40 / 125 C | >= 60 | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 | `ota` |
 | hold_vctrl_low / high (V), own rows | 0.35 to 1.25 | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 | `band_hold` |
-| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open | `loop`
-| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open | `loop`
+| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier run) | open | `loop` |
+| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier run) | open | `loop` |
 
 The transistor loop (`loop` bench) characterises the ring at its corner, picks the band and vctrl for
 491.52 MHz, starts pll_ctrl in fast relock with the divider and ring set by `.ic` and the first reference edge about
 4 ns ahead of the first divider edge, and runs 3.0 us with the modulator co-simulated through d_cosim and
 Verilator. At tt it picked band 2 at 0.913 V; the first phase error was 3.76 ns and the first-cycle frequency error
--2.5%, because the regulator rises from its operating point during the first 150 ns. The run took 4825 s of CPU
-(80 minutes, on a machine shared with the other benches). An earlier sign-off run of the same bench at ss_125c_1v71,
+-2.5%, because the regulator rises from its operating point during the first 150 ns. The run took 4700 s of CPU. An earlier sign-off run of the same bench at ss_125c_1v71,
 before the bench was limited to the typical corner, gave 195.6 ps and 50.7 ppm in 4185 s; the slow and fast corners
 are open until the loop model splits the run. `doc/plots/lock_transient.png` shows that tt run (phase error per
 reference cycle and vctrl): the loop settles within about 0.3 us and vctrl near 0.895 V, and the per-cycle phase
