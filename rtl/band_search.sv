@@ -7,7 +7,8 @@
 module band_search (
     input  logic       ref_clk,
     input  logic       div_clk,
-    input  logic       rst_n,
+    input  logic       ref_rst_n,
+    input  logic       div_rst_n,
     input  logic       start,    // level, low aborts and clears
     output logic [2:0] band,
     output logic [1:0] preset,   // 00 none, 01 vlow, 10 vmid, 11 vhigh
@@ -27,8 +28,8 @@ module band_search (
   logic [7:0] div_count;
   logic       count_toggle;
 
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
       window_meta  <= 1'b0;
       window_sync  <= 1'b0;
       window_prev  <= 1'b0;
@@ -56,8 +57,8 @@ module band_search (
   logic [2:0] decided, trial_bit;
   logic [7:0] slow_count, fast_count;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       toggle_meta <= 1'b0;
       toggle_sync <= 1'b0;
       toggle_prev <= 1'b0;
@@ -76,8 +77,8 @@ module band_search (
   assign slow_miss = 8'(WINDOW) - slow_count;
   assign fast_miss = fast_count - 8'(WINDOW);
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       state      <= IDLE;
       phase      <= BINARY;
       window     <= 1'b0;

@@ -6,7 +6,8 @@
 module lock_detect (
     input  logic ref_clk,
     input  logic div_clk,
-    input  logic rst_n,
+    input  logic ref_rst_n,
+    input  logic div_rst_n,
     input  logic enable,   // reference domain, loop closed
     output logic lock
 );
@@ -17,8 +18,8 @@ module lock_detect (
   // divider edge count, Gray coded
   logic [W-1:0] div_bin, div_gray;
 
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
       div_bin  <= '0;
       div_gray <= '0;
     end else begin
@@ -30,8 +31,8 @@ module lock_detect (
   // two-flop synchroniser into the reference domain
   logic [W-1:0] gray_meta, gray_sync;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
     end else begin
@@ -59,8 +60,8 @@ module lock_detect (
   assign offset     = difference - anchor;
   assign moved      = !(offset == '0 || offset == 1 || offset == '1);
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       ref_count <= '0;
       anchor    <= '0;
       steady    <= '0;

@@ -10,10 +10,10 @@ module loop_cosim #(
     parameter int START_ACC2   = 0,
     parameter int START_CARRY1 = 0,
     parameter int START_CARRY2 = 0,
-    parameter int START_Y      = 0          // modulator output of the divider cycle running at reset release
+    parameter int START_Y      = 0          // modulator output of the divider cycles before the start state loads
 ) (
     // d_cosim connects the first node of each list to the MSB, so the lists read left to right as below
-    input  logic [2:0]  din,   // {rst_n, div_clk, ref_clk}
+    input  logic [3:0]  din,   // {mux_ack, rst_n, div_clk, ref_clk}
     output logic [15:0] dout   // {p[2:0], cp_hold, band[2:0], ss[2:0], preset[1:0], sel, mux_reset, lock, ref_lost}
 );
 
@@ -23,10 +23,15 @@ module loop_cosim #(
   logic [1:0] preset;
   logic       cp_hold, sel, mux_reset, lock, ref_lost;
 
-  pll_ctrl #(.P_RESET(P_RESET)) u_pll_ctrl (
+  pll_ctrl #(
+      .P_RESET   (P_RESET),
+      .WARM_START(FAST_RELOCK != 0)
+  ) u_pll_ctrl (
       .ref_clk       (din[0]),
       .div_clk       (din[1]),
       .rst_n         (din[2]),
+      .enable        (1'b1),
+      .relock        (1'b0),
       .fast_relock   (FAST_RELOCK != 0),
       .nint          (4'(NINT)),
       .nfrac         (24'(NFRAC)),
@@ -37,6 +42,7 @@ module loop_cosim #(
       .start_acc2    (24'(START_ACC2)),
       .start_carry1  (START_CARRY1 != 0),
       .start_carry2  (START_CARRY2 != 0),
+      .mux_ack       (din[3]),
       .p             (p),
       .cp_hold       (cp_hold),
       .band          (band),
@@ -47,10 +53,11 @@ module loop_cosim #(
       .lock          (lock),
       .ref_lost      (ref_lost),
       /* verilator lint_off PINCONNECTEMPTY */
-      .band_fail     ()
+      .band_fail     (),
+      .search_done   (),
+      .search_band   ()
       /* verilator lint_on PINCONNECTEMPTY */
   );
-
 
   assign dout = {p, cp_hold, band, ss, preset, sel, mux_reset, lock, ref_lost};
 

@@ -2,7 +2,8 @@
 // The ratio is written a field at a time while disabled or in relock, and checked (9.0 to 12.0) only when
 // enable or a fast relock is requested, so a refused request leaves the mode as it was and sets a flag.
 // Relock opens the loop with the regulator kept up. A fast relock back to running also needs a band marked
-// valid, which a BAND write or a successful band search sets and any ratio write clears.
+// valid, which a BAND write or a successful band search sets and any ratio write clears. Leaving relock
+// without the fast bit runs the band search first when it is enabled.
 module pll_regs (
     input  logic        pclk,
     input  logic        presetn,
@@ -101,6 +102,8 @@ module pll_regs (
           end else if (mode == RELOCKING && want_enable && want_fast) begin
             refuse_ratio = !ratio_ok;
             refuse_band  = ratio_ok && !band_valid;
+          end else if (mode == RELOCKING && want_enable && !want_relock) begin
+            refuse_ratio = !ratio_ok;
           end
         end
         NINT, NFRAC, BAND: refuse_config = !config_open;
@@ -154,6 +157,9 @@ module pll_regs (
             end else if (mode == RELOCKING && want_fast) begin
               mode        <= RUNNING;
               fast_relock <= 1'b1;
+            end else if (mode == RELOCKING && !want_relock) begin
+              mode        <= RUNNING;
+              fast_relock <= 1'b0;
             end
           end
           NINT: begin

@@ -7,7 +7,8 @@
 module ref_monitor (
     input  logic ref_clk,
     input  logic div_clk,
-    input  logic rst_n,
+    input  logic ref_rst_n,
+    input  logic div_rst_n,
     output logic ref_lost   // freeze the pump and flag the reference
 );
 
@@ -15,15 +16,15 @@ module ref_monitor (
   logic [1:0] sample, sample_prev, sample_prev2;
 
   // 00 01 11 10
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) gray <= 2'b00;
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) gray <= 2'b00;
     else        gray <= {gray[0], ~gray[1]};
   end
 
   // Timed path, not a synchroniser: gray to sample is a single reference-to-divider sample that STA
   // covers with the half reference period between the falling edge and the aligned divider edge.
-  always_ff @(posedge div_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
       sample       <= 2'b00;
       sample_prev  <= 2'b01;
       sample_prev2 <= 2'b11;

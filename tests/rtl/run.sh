@@ -24,14 +24,23 @@ if ! grep -q '^Verilator 5' <<< "$verilator_version"; then
   echo "FAIL tools: $VERILATOR is not Verilator 5" >> "$log"
 fi
 
-# lint of the co-simulated tree and of the registers
-for top in loop_cosim pll_regs; do
+# lint of the digital top, the co-simulated tree and the registers
+for top in pll_digital loop_cosim pll_regs; do
   if "$VERILATOR" --lint-only -Wall -y "$rtl" "$rtl/$top.sv" > "$out/lint_$top.log" 2>&1; then
     echo "PASS lint $top" >> "$log"
   else
     echo "FAIL lint $top: see $out/lint_$top.log" >> "$log"
   fi
 done
+
+# synthesis of the digital top, which must leave no latch
+YOSYS=${YOSYS:-yosys}
+if (cd "$root" && "$YOSYS" -q -p 'read_slang rtl/*.sv --top pll_digital; synth -top pll_digital;
+    select -assert-none t:$_DLATCH_* t:$_DLATCHSR_* t:$dlatch t:$adlatch') > "$out/synth_pll_digital.log" 2>&1; then
+  echo "PASS synth pll_digital" >> "$log"
+else
+  echo "FAIL synth pll_digital: see $out/synth_pll_digital.log" >> "$log"
+fi
 
 # Icarus testbenches: name, then sources
 run_icarus() {
@@ -47,8 +56,9 @@ run_icarus() {
   fi
 }
 
-ctrl_sources=("$rtl/pll_ctrl.sv" "$rtl/soft_start.sv" "$rtl/band_search.sv" "$rtl/mash11.sv"
+ctrl_sources=("$rtl/pll_ctrl.sv" "$rtl/reset_sync.sv" "$rtl/soft_start.sv" "$rtl/band_search.sv" "$rtl/mash11.sv"
               "$rtl/ref_monitor.sv" "$rtl/lock_detect.sv")
+digital_sources=("$rtl/pll_digital.sv" "$rtl/pll_regs.sv" "${ctrl_sources[@]}")
 
 # two at a time: the machine is shared
 run_icarus mash11 "$rtl/mash11.sv" &
@@ -59,6 +69,20 @@ run_icarus lock_detect "$rtl/lock_detect.sv"
 run_icarus band_search "$rtl/band_search.sv"
 run_icarus pll_regs "$rtl/pll_regs.sv"
 run_icarus pll_ctrl "${ctrl_sources[@]}"
+run_icarus pll_sequence "${ctrl_sources[@]}"
+run_icarus reset_sync "${ctrl_sources[@]}"
+run_icarus pll_digital "${digital_sources[@]}"
+
+# reset test of the digital top
+if reset_line=$("$here/reset_check.sh" 2>> "$log"); then
+  if [ "$reset_line" = "unknown_outputs = 0" ]; then
+    echo "PASS reset_check $reset_line" >> "$log"
+  else
+    echo "FAIL reset_check $reset_line" >> "$log"
+  fi
+else
+  echo "FAIL reset_check: did not run" >> "$log"
+fi
 
 # co-simulation smoke run through ngspice
 if make -C "$root/cosim" > "$out/cosim_build.log" 2>&1; then

@@ -13,7 +13,7 @@ module tb_band_search;
   logic       done;
   logic       fail;
 
-  band_search dut (.*);
+  band_search dut (.*, .ref_rst_n(rst_n), .div_rst_n(rst_n));
 
   int passed = 0;
   int failed = 0;

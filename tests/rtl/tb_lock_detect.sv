@@ -10,7 +10,7 @@ module tb_lock_detect;
   logic enable = 1'b1;
   logic lock;
 
-  lock_detect dut (.*);
+  lock_detect dut (.*, .ref_rst_n(rst_n), .div_rst_n(rst_n));
 
   int passed = 0;
   int failed = 0;

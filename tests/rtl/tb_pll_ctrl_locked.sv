@@ -20,9 +20,10 @@ module tb_pll_ctrl_locked;
   logic        start_carry2 = 1'b0;
   logic [2:0]  p, band, ss;
   logic [1:0]  preset;
-  logic        cp_hold, sel, mux_reset, lock, ref_lost, band_fail;
+  logic        cp_hold, sel, mux_reset, lock, ref_lost, band_fail, search_done;
+  logic [2:0]  search_band;
 
-  pll_ctrl #(.P_RESET(3'd1)) dut (.*);
+  pll_ctrl #(.P_RESET(3'd1), .WARM_START(1'b1)) dut (.*, .enable(1'b1), .relock(1'b0), .mux_ack(1'b0));
 
   int passed = 0;
   int failed = 0;
@@ -70,7 +71,8 @@ module tb_pll_ctrl_locked;
       if (phase < 0.0 ? -phase > worst_phase : phase > worst_phase) worst_phase = phase < 0.0 ? -phase : phase;
       div_clk = 1'b1;
       #1.5 div_clk = 1'b0;
-      if (cp_hold) holds++;
+      // divider edges 1 and 2 clock the reset synchroniser, with the pump held
+      if (cp_hold && k >= 2) holds++;
       if (lock && !locked) begin
         locked = 1'b1;
         lock_at = k;
@@ -78,8 +80,9 @@ module tb_pll_ctrl_locked;
         locked = 1'b0;
         lock_losses++;
       end
-      // p was registered on this edge and sets the modulus of the cycle now starting
-      t_edge = t_edge + (8 + int'(p)) * tvco;
+      // p was registered on this edge and sets the modulus of the cycle now starting. Until the modulator
+      // loads on edge 3, the divider is kept on the reference.
+      t_edge = t_edge + (k < 2 ? TREF : (8 + int'(p)) * tvco);
     end
     $display("  %s: phase within +-%.3f ns, lock after %0d cycles", name, worst_phase, lock_at);
     check(holds == 0, {name, " no cp_hold"}, $sformatf("cp_hold seen on %0d divider edges", holds));

@@ -9,7 +9,7 @@ module tb_ref_monitor;
   logic rst_n = 1'b1;
   logic ref_lost;
 
-  ref_monitor dut (.*);
+  ref_monitor dut (.*, .ref_rst_n(rst_n), .div_rst_n(rst_n));
 
   int passed = 0;
   int failed = 0;
