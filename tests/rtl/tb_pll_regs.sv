@@ -144,6 +144,15 @@ module tb_pll_regs;
     apb_write(CTRL, ENABLE | FAST, error);
     check(error && relock, "fast relock refused above 12.0", "accepted");
 
+    // back to running without the fast bit, through the band search
+    apb_write(CTRL, ENABLE | SEARCH, error);
+    check(error && relock, "relock to running refused above 12.0", "accepted");
+    apb_write(NINT, 32'd10, error);
+    apb_write(CTRL, ENABLE | SEARCH, error);
+    check(!error && !relock && enable && !fast_relock, "relock to running with search",
+          $sformatf("error %b relock %b fast %b", error, relock, fast_relock));
+    apb_write(CTRL, ENABLE | RELOCK, error);
+
     // disable from relock
     apb_write(CTRL, 32'd0, error);
     check(!error && !enable && !relock && !fast_relock, "disable", "still enabled");
