@@ -21,12 +21,24 @@ namespace {
 
 const char* const usage_text =
     "usage:\n"
-    "  pllmeas loop FILE --ref NAME --fb NAME --out NAME --thr VOLTS --fref HZ --ratio N\n"
-    "               [--cycles 64] [--window 32] [--skip 0] [--hyst 0.05] [--tstop T] [--trace FILE]\n"
+    "  pllmeas loop FILE --ref NAME --fb NAME (--out NAME | --out-edges EDGES) --thr VOLTS --fref HZ\n"
+    "               --ratio N [--cycles 64] [--window 32] [--skip 0] [--hyst 0.05] [--tstop T] [--trace FILE]\n"
+    "  pllmeas cycles FILE --ref NAME --fb NAME --ring NAME --p2 NAME --p1 NAME --p0 NAME --charge NAME\n"
+    "               --thr VOLTS --fref HZ --icp AMPS [--min-periods 7] [--min-cycles 8] [--hyst 0.05]\n"
+    "               [--trace FILE]\n"
     "  pllmeas freq FILE --sig NAME --thr VOLTS [--from T] [--to T] [--hyst 0.05]\n"
     "  pllmeas edges FILE --sig NAME --thr VOLTS [--hyst 0.05]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
-    "NAME is a column name such as v(fb), or the bare node name fb.\n";
+    "NAME is a column name such as v(fb), or the bare node name fb.\n"
+    "EDGES lists the output's rising-edge times in seconds, one a line. Blank lines and lines\n"
+    "starting with # are skipped.\n"
+    "cycles numbers the divider rising edges on --fb from 0 at the start of FILE. The period from\n"
+    "edge j to edge j + 1 must hold 8 + p rising edges of --ring, where p = 4 p2 + 2 p1 + p0 is read\n"
+    "on the pins at edge j - 1. The first period checked runs from edge 2 to edge 3, because the\n"
+    "code read at edge 1 is the first one set after a recorded divider edge.\n"
+    "--charge is the charge delivered by the pump in coulombs. Its change over the reference period\n"
+    "centred on each reference edge is fitted against the phase error there (divider edge time\n"
+    "minus reference edge time).\n";
 
 const double default_hysteresis = 0.05;
 
@@ -69,7 +81,7 @@ struct Arguments {
                 suffix.erase(0, std::strlen(prefix));
                 break;
             }
-        const bool unit = suffix.empty() || suffix == "s" || suffix == "hz" || suffix == "v";
+        const bool unit = suffix.empty() || suffix == "s" || suffix == "hz" || suffix == "v" || suffix == "a";
         if (end == value.c_str() || !unit || errno == ERANGE || !std::isfinite(result))
             throw UsageError("--" + name + " needs a number, not '" + value + "'");
         return result;
@@ -146,6 +158,16 @@ Table load(const std::string& path, std::ostream& err)
     return table;
 }
 
+// Cut-off files fail here, because a short record would drop the last cycles.
+Table load_complete(const std::string& path)
+{
+    Table table = read_table(path);
+    if (table.truncated)
+        throw MeasureError(path + " was cut off at line " + std::to_string(table.truncated_line) +
+                           ", so the last cycles of the run are missing");
+    return table;
+}
+
 // A gap of over 1.5 nominal periods between rising edges is a missing edge.
 void require_edges(const std::vector<double>& rising, double from, double to, double period, const std::string& name)
 {
@@ -159,10 +181,26 @@ void require_edges(const std::vector<double>& rising, double from, double to, do
                                format(points[index]) + " s");
 }
 
+// A wrong --fref or --ref column would shift every figure, so stop here. The
+// median period is used, so a missing edge is reported as that instead.
+void check_reference(const std::vector<double>& rising, double frequency, const std::string& frequency_text,
+                     const std::string& name)
+{
+    if (rising.size() < 2)
+        throw MeasureError(name + " has fewer than 2 rising edges");
+    std::vector<double> reference_periods = periods(rising);
+    const auto middle = reference_periods.begin() + reference_periods.size() / 2;
+    std::nth_element(reference_periods.begin(), middle, reference_periods.end());
+    if (std::abs(*middle * frequency - 1.0) > 0.01)
+        throw MeasureError(name + " runs at " + format(1.0 / *middle) + " Hz, not --fref " + frequency_text + " Hz");
+    require_edges(rising, rising.front(), rising.back(), 1.0 / frequency, name);
+}
+
 int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Arguments parsed = parse_arguments(
-        arguments, {"ref", "fb", "out", "thr", "fref", "ratio", "cycles", "window", "skip", "hyst", "tstop", "trace"});
+        arguments, {"ref", "fb", "out", "out-edges", "thr", "fref", "ratio", "cycles", "window", "skip", "hyst",
+                    "tstop", "trace"});
     const double threshold = parsed.number("thr");
     const double reference_frequency = parsed.number("fref");
     const double ratio = parsed.number("ratio");
@@ -174,11 +212,10 @@ int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
         throw UsageError("--fref and --ratio must be positive");
     if (cycles == 0 || window == 0)
         throw UsageError("--cycles and --window must be at least 1");
+    if (parsed.has("out") == parsed.has("out-edges"))
+        throw UsageError("give exactly one of --out and --out-edges");
 
-    const Table table = read_table(parsed.file);
-    if (table.truncated)
-        throw MeasureError(parsed.file + " was cut off at line " + std::to_string(table.truncated_line) +
-                           ", so the last cycles of the run are missing");
+    const Table table = load_complete(parsed.file);
 
     const std::vector<double>& time = table.time();
     const double period = 1.0 / reference_frequency;
@@ -187,22 +224,21 @@ int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
                            parsed.text("tstop") + " s");
 
     const std::string reference_name = "reference " + parsed.text("ref");
-    const std::string output_name = "output " + parsed.text("out");
     const EdgeTimes reference = find_edges(time, table.column(parsed.text("ref")), threshold, hysteresis);
     const EdgeTimes feedback = find_edges(time, table.column(parsed.text("fb")), threshold, hysteresis);
-    const EdgeTimes output = find_edges(time, table.column(parsed.text("out")), threshold, hysteresis);
-    if (reference.rising.size() < 2)
-        throw MeasureError(reference_name + " has fewer than 2 rising edges");
 
-    // A wrong --fref or --ref column would shift every figure, so stop here. The
-    // median period is used, so a missing edge is reported as that instead.
-    std::vector<double> reference_periods = periods(reference.rising);
-    const auto middle = reference_periods.begin() + reference_periods.size() / 2;
-    std::nth_element(reference_periods.begin(), middle, reference_periods.end());
-    if (std::abs(*middle * reference_frequency - 1.0) > 0.01)
-        throw MeasureError(reference_name + " runs at " + format(1.0 / *middle) + " Hz, not --fref " +
-                           parsed.text("fref") + " Hz");
-    require_edges(reference.rising, reference.rising.front(), reference.rising.back(), period, reference_name);
+    // output edges from a column or from an edge list
+    std::string output_name;
+    std::vector<double> output;
+    if (parsed.has("out")) {
+        output_name = "output " + parsed.text("out");
+        output = find_edges(time, table.column(parsed.text("out")), threshold, hysteresis).rising;
+    } else {
+        output_name = "output edges " + parsed.text("out-edges");
+        output = read_edge_list(parsed.text("out-edges"));
+    }
+
+    check_reference(reference.rising, reference_frequency, parsed.text("fref"), reference_name);
 
     // Cycle k runs from reference edge k to edge k + 1, so the last edge only closes a cycle.
     const std::size_t complete = reference.rising.size() - 1;
@@ -231,8 +267,8 @@ int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
     const double target = ratio * reference_frequency;
     const double first_start = reference.rising[first.cycle];
     const double first_end = reference.rising[first.cycle + 1];
-    require_edges(output.rising, first_start, first_end, 1.0 / target, output_name);
-    const double first_frequency = mean_frequency(output.rising, first_start, first_end);
+    require_edges(output, first_start, first_end, 1.0 / target, output_name);
+    const double first_frequency = mean_frequency(output, first_start, first_end);
 
     // judged cycles
     const std::size_t needed = std::max(cycles, 2 * window);
@@ -253,8 +289,8 @@ int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
 
     const double last_start = reference.rising[complete - cycles];
     const double last_end = reference.rising[complete];
-    require_edges(output.rising, last_start, last_end, 1.0 / target, output_name);
-    const double last_frequency = mean_frequency(output.rising, last_start, last_end);
+    require_edges(output, last_start, last_end, 1.0 / target, output_name);
+    const double last_frequency = mean_frequency(output, last_start, last_end);
 
     print(out, "first_phase_error_ps", first.error * 1e12);
     print(out, "first_freq_error_ppm", 1e6 * (first_frequency / target - 1.0));
@@ -262,6 +298,137 @@ int loop_command(const std::vector<std::string>& arguments, std::ostream& out)
     print(out, "phase_mean_last_ps", means[1] * 1e12);
     print(out, "freq_error_ppm", 1e6 * std::abs(last_frequency / target - 1.0));
     out << "cycles = " << samples.size() << '\n';
+    return 0;
+}
+
+int cycles_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    const Arguments parsed =
+        parse_arguments(arguments, {"ref", "fb", "ring", "p2", "p1", "p0", "charge", "thr", "fref", "icp",
+                                    "min-periods", "min-cycles", "hyst", "trace"});
+    const double threshold = parsed.number("thr");
+    const double reference_frequency = parsed.number("fref");
+    const double pump_current = parsed.number("icp");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    const std::size_t minimum_periods = parsed.count("min-periods", 7);
+    const std::size_t minimum_cycles = parsed.count("min-cycles", 8);
+    if (!(reference_frequency > 0.0) || !(pump_current > 0.0))
+        throw UsageError("--fref and --icp must be positive");
+    if (minimum_periods == 0 || minimum_cycles < 2)
+        throw UsageError("--min-periods must be at least 1 and --min-cycles at least 2");
+
+    const Table table = load_complete(parsed.file);
+    const std::vector<double>& time = table.time();
+    const double period = 1.0 / reference_frequency;
+    const std::string pin_names[] = {parsed.text("p2"), parsed.text("p1"), parsed.text("p0")};
+    const std::vector<double>* const pins[] = {&table.column(pin_names[0]), &table.column(pin_names[1]),
+                                               &table.column(pin_names[2])};
+    const std::vector<double>& charge = table.column(parsed.text("charge"));
+
+    const EdgeTimes reference = find_edges(time, table.column(parsed.text("ref")), threshold, hysteresis);
+    const std::vector<double> divider =
+        find_edges(time, table.column(parsed.text("fb")), threshold, hysteresis).rising;
+    const std::vector<double> ring = find_edges(time, table.column(parsed.text("ring")), threshold, hysteresis).rising;
+    check_reference(reference.rising, reference_frequency, parsed.text("fref"), "reference " + parsed.text("ref"));
+
+    // divider count
+    std::size_t periods_checked = 0;
+    std::size_t count_errors = 0;
+    for (std::size_t edge = 2; edge + 1 < divider.size(); ++edge) {
+        const double read_time = divider[edge - 1];
+        int code = 0;
+        for (std::size_t pin = 0; pin < 3; ++pin) {
+            const double level = value_at(time, *pins[pin], read_time);
+            if (std::abs(level - threshold) < hysteresis)
+                throw MeasureError("pin " + pin_names[pin] + " is at " + format(level) + " V at divider edge " +
+                                   std::to_string(edge - 1) + " (" + format(read_time) +
+                                   " s), inside --thr +- --hyst");
+            code = 2 * code + (level > threshold ? 1 : 0);
+        }
+
+        const auto counted = std::lower_bound(ring.begin(), ring.end(), divider[edge + 1]) -
+                             std::lower_bound(ring.begin(), ring.end(), divider[edge]);
+        const long expected = 8 + code;
+        ++periods_checked;
+        if (counted != expected) {
+            ++count_errors;
+            err << "pllmeas: divider period from edge " << edge << " at " << format(divider[edge]) << " s holds "
+                << counted << " ring edges, " << expected << " expected\n";
+        }
+    }
+    if (periods_checked < minimum_periods)
+        throw MeasureError("only " + std::to_string(periods_checked) +
+                           " divider periods can be checked, --min-periods " + std::to_string(minimum_periods));
+
+    // charge per reference cycle
+    struct ChargeCycle {
+        std::size_t cycle;
+        double reference;
+        double error;
+        double charge;
+    };
+    std::vector<ChargeCycle> charges;
+    const std::vector<PhaseSample> samples =
+        phase_errors(reference.rising, divider, period, reference.rising.size(), time.front(), time.back());
+    for (const PhaseSample& sample : samples) {
+        const double from = sample.reference - 0.5 * period;
+        const double to = sample.reference + 0.5 * period;
+        if (from < time.front() || to > time.back())
+            continue;
+        const double delivered = value_at(time, charge, to) - value_at(time, charge, from);
+        charges.push_back({sample.cycle, sample.reference, sample.error, delivered});
+    }
+
+    if (parsed.has("trace")) {
+        std::ofstream trace(parsed.text("trace"));
+        trace << "# cycle t_ref_s phase_error_ps charge_fc\n";
+        for (const ChargeCycle& cycle : charges) {
+            char line[128];
+            std::snprintf(line, sizeof line, "%zu %.12e %.6f %.6f\n", cycle.cycle, cycle.reference,
+                          cycle.error * 1e12, cycle.charge * 1e15);
+            trace << line;
+        }
+        if (!trace)
+            throw MeasureError(parsed.text("trace") + ": cannot write the trace");
+    }
+
+    if (charges.size() < minimum_cycles)
+        throw MeasureError("only " + std::to_string(charges.size()) +
+                           " reference cycles have a divider edge and a whole period recorded, --min-cycles " +
+                           std::to_string(minimum_cycles));
+    const auto [lowest, highest] = std::minmax_element(
+        charges.begin(), charges.end(),
+        [](const ChargeCycle& left, const ChargeCycle& right) { return left.error < right.error; });
+    const double span = highest->error - lowest->error;
+    if (span < 100e-12)
+        throw MeasureError("phase errors span " + format(span * 1e12) +
+                           " ps, under the 100 ps needed to fit the charge slope");
+
+    // least-squares line
+    double mean_error = 0.0;
+    double mean_charge = 0.0;
+    for (const ChargeCycle& cycle : charges) {
+        mean_error += cycle.error;
+        mean_charge += cycle.charge;
+    }
+    mean_error /= static_cast<double>(charges.size());
+    mean_charge /= static_cast<double>(charges.size());
+    double spread = 0.0;
+    double covariance = 0.0;
+    for (const ChargeCycle& cycle : charges) {
+        spread += (cycle.error - mean_error) * (cycle.error - mean_error);
+        covariance += (cycle.error - mean_error) * (cycle.charge - mean_charge);
+    }
+    const double slope = covariance / spread;
+    const double offset = mean_charge - slope * mean_error;
+
+    out << "periods_checked = " << periods_checked << '\n';
+    out << "count_errors = " << count_errors << '\n';
+    out << "charge_cycles = " << charges.size() << '\n';
+    print(out, "charge_slope_ua", slope * 1e6);
+    print(out, "charge_offset_fc", offset * 1e15);
+    print(out, "charge_slope_ratio", slope / pump_current);
+    print(out, "phase_span_ps", span * 1e12);
     return 0;
 }
 
@@ -312,6 +479,8 @@ int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, st
         }
         if (command == "loop")
             return loop_command(arguments, out);
+        if (command == "cycles")
+            return cycles_command(arguments, out, err);
         if (command == "freq")
             return freq_command(arguments, out, err);
         if (command == "edges")

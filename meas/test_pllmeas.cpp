@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -5,11 +6,13 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "commands.h"
 #include "synthetic.h"
 #include "unit_test.h"
+#include "waveform.h"
 
 namespace {
 
@@ -375,6 +378,399 @@ TEST(loop_fails_on_bad_input_or_arguments)
     arguments.insert(arguments.end(), {"--cycles", "6x"});
     CHECK(run(arguments).status == 2);
     CHECK(run({"lock", path}).status == 2);
+}
+
+// loop with an edge list
+
+namespace {
+
+// Rising edges of the v(out) column, written at full precision.
+std::string write_output_edges(const std::string& table, const std::string& file)
+{
+    const meas::Table columns = meas::read_table(table);
+    const meas::EdgeTimes edges = meas::find_edges(columns.time(), columns.column("out"), 0.9, 0.05);
+    std::string text = "# rising edges of out\n\n";
+    for (double edge : edges.rising) {
+        char line[40];
+        std::snprintf(line, sizeof line, "%.17g\n", edge);
+        text += line;
+    }
+    const std::string path = synthetic::scratch(file);
+    synthetic::write_text(path, text);
+    return path;
+}
+
+std::vector<std::string> edge_list_arguments(const std::string& table, const std::string& edges)
+{
+    std::vector<std::string> arguments = loop_arguments(table);
+    arguments[6] = "--out-edges";
+    arguments[7] = edges;
+    return arguments;
+}
+
+}  // namespace
+
+TEST(loop_edge_list_matches_column)
+{
+    std::vector<double> offsets = constant(40e-12);
+    offsets[12] = -300e-12;
+    offsets[50] = 210e-12;
+    const std::string table = write_loop("listed.txt", offsets, 85.0);
+    const std::string edges = write_output_edges(table, "listed_edges.txt");
+
+    const Result column = run(loop_arguments(table));
+    const Result listed = run(edge_list_arguments(table, edges));
+    CHECK(column.status == 0);
+    CHECK(listed.status == 0);
+    CHECK(listed.err.empty());
+    CHECK(listed.out == column.out);
+    CHECK_NEAR(listed.figures.at("freq_error_ppm"), 85.0, 2.0);
+}
+
+TEST(loop_edge_list_fails_on_bad_times)
+{
+    const std::string table = write_loop("bad_list.txt", constant(0.0), 0.0);
+    const std::string edges = write_output_edges(table, "bad_edges.txt");
+    const std::string text = synthetic::read_text(edges);
+
+    // line 103 repeats line 102, then lines 103 and 104 are swapped
+    std::istringstream lines(text);
+    std::vector<std::string> rows;
+    for (std::string line; std::getline(lines, line);)
+        rows.push_back(line);
+    std::vector<std::string> repeated = rows;
+    repeated[102] = repeated[101];
+    std::string joined;
+    for (const std::string& row : repeated)
+        joined += row + "\n";
+    synthetic::write_text(edges, joined);
+    Result result = run(edge_list_arguments(table, edges));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("line 103: edge time") != std::string::npos);
+
+    std::swap(rows[102], rows[103]);
+    joined.clear();
+    for (const std::string& row : rows)
+        joined += row + "\n";
+    synthetic::write_text(edges, joined);
+    result = run(edge_list_arguments(table, edges));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("line 104: edge time") != std::string::npos);
+
+    synthetic::write_text(edges, text.substr(0, text.size() / 2) + "1.2e-9x\n" + text.substr(text.size() / 2));
+    result = run(edge_list_arguments(table, edges));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("is not a number") != std::string::npos);
+
+    synthetic::write_text(edges, "# no edges\n\n");
+    result = run(edge_list_arguments(table, edges));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("no edge times") != std::string::npos);
+
+    // edges stop 10 reference cycles before the end
+    synthetic::write_text(edges, text.substr(0, text.find('\n', text.size() * 6 / 7) + 1));
+    result = run(edge_list_arguments(table, edges));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("has no rising edge from") != std::string::npos);
+}
+
+TEST(loop_needs_one_output_option)
+{
+    const std::string table = write_loop("options.txt", constant(0.0), 0.0);
+    const std::string edges = write_output_edges(table, "options_edges.txt");
+
+    std::vector<std::string> both = loop_arguments(table);
+    both.insert(both.end(), {"--out-edges", edges});
+    Result result = run(both);
+    CHECK(result.status == 2);
+    CHECK(result.err.find("exactly one of --out and --out-edges") != std::string::npos);
+
+    std::vector<std::string> neither = loop_arguments(table);
+    neither.erase(neither.begin() + 6, neither.begin() + 8);
+    result = run(neither);
+    CHECK(result.status == 2);
+    CHECK(result.err.find("exactly one of --out and --out-edges") != std::string::npos);
+}
+
+// cycles
+
+namespace {
+
+const double cycle_first_edge = 12e-9;
+const std::size_t cycle_count = 10;
+const double cycle_stop = cycle_first_edge + (cycle_count - 1) * reference_period + 12e-9;
+const double pump_current = 100e-6;
+const double pump_offset = 15e-15;
+
+// Consecutive codes differ, and so do codes two apart, so a pipeline one
+// period short or long miscounts every period.
+const int code_pattern[] = {1, 3, 2, 4};
+
+struct CycleRun {
+    std::vector<double> errors = {1.2e-9, -0.7e-9, 2.0e-9, -2.0e-9, 0.3e-9, -1.4e-9, 0.9e-9, -0.2e-9, 1.6e-9, -1.1e-9};
+    double slope = pump_current;
+    int pipeline = 2;
+    int short_period = -1;
+    double pin_delay = 300e-12;
+};
+
+// Code on the pins after divider edge k, or before edge 0 for k = -1.
+int code_after(int edge)
+{
+    return code_pattern[(edge + 1) % 4];
+}
+
+synthetic::Signal piecewise(const std::string& name, const std::vector<double>& times,
+                            const std::vector<double>& values)
+{
+    synthetic::Signal signal;
+    signal.name = name;
+    signal.corners = times;
+    signal.value = [times, values](double time) {
+        if (time <= times.front())
+            return values.front();
+        if (time >= times.back())
+            return values.back();
+        const std::size_t after = std::upper_bound(times.begin(), times.end(), time) - times.begin();
+        const std::size_t before = after - 1;
+        return values[before] +
+               (values[after] - values[before]) * (time - times[before]) / (times[after] - times[before]);
+    };
+    return signal;
+}
+
+// Divider edge k late on reference edge k by errors[k]. The period from
+// divider edge j holds 8 + the code presented after edge j - pipeline, and the
+// pump delivers pump_offset + slope * errors[k] over its pulse in cycle k.
+std::string write_cycles(const std::string& file, const CycleRun& setup)
+{
+    const std::vector<double> reference = synthetic::series(cycle_first_edge, reference_period, cycle_count);
+    std::vector<double> divider;
+    std::vector<double> divider_falling;
+    for (std::size_t edge = 0; edge < cycle_count; ++edge) {
+        divider.push_back(reference[edge] + setup.errors[edge]);
+        divider_falling.push_back(divider.back() + 0.5 * reference_period);
+    }
+
+    // ring edges, free-running outside the divider periods
+    std::vector<double> ring;
+    const double free_period = 1.8e-9;
+    for (double edge = divider.front() - 0.5 * free_period; edge > 1e-9; edge -= free_period)
+        ring.insert(ring.begin(), edge);
+    std::vector<double> ring_falling;
+    for (double edge : ring)
+        ring_falling.push_back(edge + 0.5 * free_period);
+    for (std::size_t edge = 0; edge + 1 < cycle_count; ++edge) {
+        const int source = static_cast<int>(edge) - setup.pipeline;
+        const int count = 8 + (source >= -1 ? code_after(source) : 1);
+        const double step = (divider[edge + 1] - divider[edge]) / count;
+        for (int index = 0; index < count; ++index) {
+            if (static_cast<int>(edge) == setup.short_period && index == count / 2)
+                continue;
+            ring.push_back(divider[edge] + (index + 0.5) * step);
+            ring_falling.push_back(ring.back() + 0.5 * step);
+        }
+    }
+    for (double edge = divider.back() + 0.5 * free_period; edge < cycle_stop - 1e-9; edge += free_period) {
+        ring.push_back(edge);
+        ring_falling.push_back(edge + 0.5 * free_period);
+    }
+
+    // code pins
+    std::vector<synthetic::Signal> pins;
+    for (int bit = 2; bit >= 0; --bit) {
+        std::vector<double> rising;
+        std::vector<double> falling;
+        int level = (code_after(-1) >> bit) & 1;
+        for (std::size_t edge = 0; edge < cycle_count; ++edge) {
+            const int next = (code_after(static_cast<int>(edge)) >> bit) & 1;
+            if (next != level)
+                (next ? rising : falling).push_back(divider[edge] + setup.pin_delay);
+            level = next;
+        }
+        pins.push_back(synthetic::square("v(p" + std::to_string(bit) + ")", rising, falling));
+    }
+
+    // pump charge over each pulse, from an arbitrary start
+    std::vector<double> times = {0.0};
+    std::vector<double> charge = {2.5e-12};
+    for (std::size_t edge = 0; edge < cycle_count; ++edge) {
+        times.push_back(reference[edge] + std::min(0.0, setup.errors[edge]));
+        charge.push_back(charge.back());
+        times.push_back(reference[edge] + std::max(0.0, setup.errors[edge]) + 0.5e-9);
+        charge.push_back(charge.back() + pump_offset + setup.slope * setup.errors[edge]);
+    }
+
+    std::vector<double> reference_falling = reference;
+    for (double& edge : reference_falling)
+        edge += 0.5 * reference_period;
+    const std::string path = synthetic::scratch(file);
+    synthetic::write_table(path,
+                           {synthetic::square("v(ref)", reference, reference_falling),
+                            synthetic::square("v(fb)", divider, divider_falling),
+                            synthetic::square("v(ring)", ring, ring_falling), pins[0], pins[1], pins[2],
+                            piecewise("v(charge)", times, charge)},
+                           cycle_stop, 100e-12);
+    return path;
+}
+
+std::vector<std::string> cycles_arguments(const std::string& path)
+{
+    return {"cycles", path,    "--ref",    "ref",  "--fb",   "fb",    "--ring", "ring",
+            "--p2",   "p2",    "--p1",     "p1",   "--p0",   "p0",    "--charge", "charge",
+            "--thr",  "0.9",   "--fref",   "50meg", "--icp", "100u"};
+}
+
+}  // namespace
+
+TEST(cycles_recovers_count_and_charge)
+{
+    const Result result = run(cycles_arguments(write_cycles("cycles.txt", CycleRun())));
+    CHECK(result.status == 0);
+    CHECK(result.err.empty());
+    const std::vector<std::string> expected = {"periods_checked",  "count_errors",      "charge_cycles",
+                                               "charge_slope_ua",  "charge_offset_fc",  "charge_slope_ratio",
+                                               "phase_span_ps"};
+    CHECK(result.names == expected);
+    CHECK(result.figures.at("periods_checked") == cycle_count - 3);
+    CHECK(result.figures.at("count_errors") == 0);
+    CHECK(result.figures.at("charge_cycles") == cycle_count);
+    CHECK_NEAR(result.figures.at("charge_slope_ua"), 100.0, 0.1);
+    CHECK_NEAR(result.figures.at("charge_offset_fc"), 15.0, 0.015);
+    CHECK_NEAR(result.figures.at("charge_slope_ratio"), 1.0, 1e-3);
+    CHECK_NEAR(result.figures.at("phase_span_ps"), 4000.0, 0.01);
+}
+
+TEST(cycles_counts_short_period)
+{
+    CycleRun setup;
+    setup.short_period = 5;
+    const Result result = run(cycles_arguments(write_cycles("short_period.txt", setup)));
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("count_errors") == 1);
+    CHECK(result.err.find("period from edge 5 at ") != std::string::npos);
+    CHECK(result.err.find("holds 8 ring edges, 9 expected") != std::string::npos);
+}
+
+TEST(cycles_catches_pipeline_off_by_one)
+{
+    CycleRun setup;
+    setup.pipeline = 1;
+    Result result = run(cycles_arguments(write_cycles("pipeline_short.txt", setup)));
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("count_errors") == cycle_count - 3);
+
+    setup.pipeline = 3;
+    result = run(cycles_arguments(write_cycles("pipeline_long.txt", setup)));
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("count_errors") == cycle_count - 3);
+
+    // pins still switching at the divider edge
+    setup.pipeline = 2;
+    setup.pin_delay = 0.0;
+    result = run(cycles_arguments(write_cycles("pin_race.txt", setup)));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("inside --thr +- --hyst") != std::string::npos);
+}
+
+TEST(cycles_charge_sign_and_scale)
+{
+    CycleRun setup;
+    setup.slope = -pump_current;
+    Result result = run(cycles_arguments(write_cycles("reversed.txt", setup)));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("charge_slope_ratio"), -1.0, 1e-3);
+
+    std::vector<std::string> arguments = cycles_arguments(write_cycles("half.txt", CycleRun()));
+    arguments[21] = "50uA";
+    result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("charge_slope_ratio"), 2.0, 2e-3);
+}
+
+TEST(cycles_writes_trace)
+{
+    const CycleRun setup;
+    const std::string trace = synthetic::scratch("cycles_trace.txt");
+    std::vector<std::string> arguments = cycles_arguments(write_cycles("cycles_traced.txt", setup));
+    arguments.insert(arguments.end(), {"--trace", trace});
+    CHECK(run(arguments).status == 0);
+
+    std::istringstream lines(synthetic::read_text(trace));
+    std::string header;
+    std::getline(lines, header);
+    CHECK(header == "# cycle t_ref_s phase_error_ps charge_fc");
+    std::size_t rows = 0;
+    std::size_t cycle = 0;
+    double time = 0.0;
+    double error = 0.0;
+    double charge = 0.0;
+    while (lines >> cycle >> time >> error >> charge) {
+        CHECK(cycle == rows);
+        CHECK_NEAR(time, cycle_first_edge + cycle * reference_period, 1e-15);
+        CHECK_NEAR(error, setup.errors[cycle] * 1e12, 0.01);
+        CHECK_NEAR(charge, (pump_offset + pump_current * setup.errors[cycle]) * 1e15, 1e-3);
+        ++rows;
+    }
+    CHECK(rows == cycle_count);
+}
+
+TEST(cycles_fails_without_enough_data)
+{
+    CycleRun setup;
+    for (double& error : setup.errors)
+        error *= 0.02;
+    Result result = run(cycles_arguments(write_cycles("narrow.txt", setup)));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("phase errors span 80 ps") != std::string::npos);
+
+    const std::string path = write_cycles("few.txt", CycleRun());
+    std::vector<std::string> arguments = cycles_arguments(path);
+    arguments.insert(arguments.end(), {"--min-periods", "8"});
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("only 7 divider periods") != std::string::npos);
+
+    arguments = cycles_arguments(path);
+    arguments.insert(arguments.end(), {"--min-cycles", "11"});
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("only 10 reference cycles") != std::string::npos);
+}
+
+TEST(cycles_fails_on_bad_file_or_arguments)
+{
+    const std::string path = write_cycles("cycles_bad.txt", CycleRun());
+    const std::string text = synthetic::read_text(path);
+
+    synthetic::write_text(path, text.substr(0, text.size() - 7));
+    Result result = run(cycles_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("was cut off at line") != std::string::npos);
+
+    std::string letter = text;
+    letter[letter.find("e-1", letter.size() / 2) - 3] = 'x';
+    synthetic::write_text(path, letter);
+    result = run(cycles_arguments(path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("is not a number") != std::string::npos);
+
+    synthetic::write_text(path, text);
+    std::vector<std::string> arguments = cycles_arguments(path);
+    arguments[11] = "p9";
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("no column named 'p9'") != std::string::npos);
+
+    arguments = cycles_arguments(path);
+    arguments.resize(arguments.size() - 2);
+    result = run(arguments);
+    CHECK(result.status == 2);
+    CHECK(result.err.find("--icp is required") != std::string::npos);
+
+    arguments = cycles_arguments(path);
+    arguments[21] = "-100u";
+    CHECK(run(arguments).status == 2);
 }
 
 // freq and edges

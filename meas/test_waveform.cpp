@@ -121,6 +121,41 @@ TEST(rejects_nan_and_repeated_time)
     CHECK_THROWS(parse(" time  v(a)  time  v(b)\n 0 0 0 0\n 1 1 1 1\n"), "'time' repeats");
 }
 
+TEST(reads_edge_list)
+{
+    std::istringstream input("# edges of out\n\n  1.5e-9\n2e-9 \r\n   # comment\n+3.25e-09\n");
+    const std::vector<double> edges = parse_edge_list(input, "list");
+    CHECK(edges.size() == 3);
+    CHECK(edges[0] == 1.5e-9);
+    CHECK(edges[2] == 3.25e-9);
+}
+
+TEST(rejects_bad_edge_list)
+{
+    const auto parse_list = [](const std::string& text) {
+        std::istringstream input(text);
+        return parse_edge_list(input, "list");
+    };
+    CHECK_THROWS(parse_list("1e-9\n2e-9\n2e-9\n"), "list line 3: edge time 2e-09 s does not come after 2e-09 s");
+    CHECK_THROWS(parse_list("1e-9\n\n0.5e-9\n"), "list line 3: edge time");
+    CHECK_THROWS(parse_list("1e-9\n2,5e-9\n"), "list line 2: edge time value '2,5e-9' is not a number");
+    CHECK_THROWS(parse_list("1e-9 2e-9\n"), "list line 1: 2 fields");
+    CHECK_THROWS(parse_list("# none\n\n"), "list: no edge times");
+    CHECK_THROWS(read_edge_list(synthetic::scratch("absent_edges.txt")), "cannot open");
+}
+
+TEST(value_at_interpolates_inside_record)
+{
+    const std::vector<double> time = {0.0, 1.0, 3.0};
+    const std::vector<double> value = {2.0, 4.0, 0.0};
+    CHECK_NEAR(value_at(time, value, 0.5), 3.0, 1e-12);
+    CHECK_NEAR(value_at(time, value, 2.5), 1.0, 1e-12);
+    CHECK(value_at(time, value, 3.0) == 0.0);
+    CHECK(value_at(time, value, 0.0) == 2.0);
+    CHECK_THROWS(value_at(time, value, 3.5), "outside the record");
+    CHECK_THROWS(value_at(time, value, -0.1), "outside the record");
+}
+
 // edges
 
 TEST(square_edges_at_known_times)

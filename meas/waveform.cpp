@@ -190,6 +190,64 @@ Table read_table(const std::string& path)
     return parse_table(file, path);
 }
 
+std::vector<double> parse_edge_list(std::istream& input, const std::string& source)
+{
+    std::vector<double> edges;
+    std::vector<std::string_view> fields;
+    std::string line;
+    for (std::size_t line_number = 1; std::getline(input, line); ++line_number) {
+        split_fields(line, fields);
+        if (fields.empty() || fields.front().front() == '#')
+            continue;
+        if (fields.size() != 1)
+            throw MeasureError(where(source, line_number) + std::to_string(fields.size()) +
+                               " fields, one edge time expected");
+
+        const double edge = parse_number(fields.front(), "edge time", source, line_number);
+        if (!edges.empty() && edge <= edges.back()) {
+            std::ostringstream message;
+            message << std::setprecision(12);
+            message << where(source, line_number) << "edge time " << edge << " s does not come after "
+                    << edges.back() << " s";
+            throw MeasureError(message.str());
+        }
+        edges.push_back(edge);
+    }
+    if (input.bad())
+        throw MeasureError(source + ": read error");
+    if (edges.empty())
+        throw MeasureError(source + ": no edge times");
+    return edges;
+}
+
+std::vector<double> read_edge_list(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open");
+    return parse_edge_list(file, path);
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    if (time.size() != value.size())
+        throw MeasureError("time and value lengths differ");
+    if (time.empty())
+        throw MeasureError("no samples to interpolate");
+    if (!(at >= time.front() && at <= time.back())) {
+        std::ostringstream message;
+        message << std::setprecision(9);
+        message << at << " s lies outside the record, " << time.front() << " s to " << time.back() << " s";
+        throw MeasureError(message.str());
+    }
+
+    const std::size_t after = std::upper_bound(time.begin(), time.end(), at) - time.begin();
+    if (after == time.size())
+        return value.back();
+    const std::size_t before = after - 1;
+    return value[before] + (value[after] - value[before]) * (at - time[before]) / (time[after] - time[before]);
+}
+
 EdgeTimes find_edges(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                      double hysteresis)
 {

@@ -38,6 +38,14 @@ struct Table {
 Table parse_table(std::istream& input, const std::string& source);
 Table read_table(const std::string& path);
 
+// Edge times in seconds, one a line, strictly increasing. Blank lines and
+// lines starting with # are skipped.
+std::vector<double> parse_edge_list(std::istream& input, const std::string& source);
+std::vector<double> read_edge_list(const std::string& path);
+
+// Linear interpolation at `at`, which must lie inside the record.
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
+
 struct EdgeTimes {
     std::vector<double> rising;
     std::vector<double> falling;
