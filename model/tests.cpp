@@ -1,0 +1,403 @@
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "blocks.h"
+#include "params.h"
+#include "spectrum.h"
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+struct Failure {
+    std::string message;
+};
+
+std::vector<std::pair<std::string, std::function<void()>>>& tests() {
+    static std::vector<std::pair<std::string, std::function<void()>>> registry;
+    return registry;
+}
+
+struct Register {
+    Register(const char* name, std::function<void()> body) { tests().emplace_back(name, std::move(body)); }
+};
+
+std::map<std::string, std::string> options;
+
+void near(double actual, double expected, double tolerance, const std::string& what) {
+    if (!(std::abs(actual - expected) <= tolerance)) {
+        std::ostringstream text;
+        text.precision(10);
+        text << what << " = " << actual << ", expected " << expected << " +- " << tolerance;
+        throw Failure{text.str()};
+    }
+}
+
+void check(bool condition, const std::string& what) {
+    if (!condition) throw Failure{what};
+}
+
+void throws(const std::function<void()>& body, const std::string& fragment) {
+    try {
+        body();
+    } catch (const std::exception& error) {
+        if (std::string(error.what()).find(fragment) == std::string::npos)
+            throw Failure{std::string("message '") + error.what() + "' lacks '" + fragment + "'"};
+        return;
+    }
+    throw Failure{"no error, expected one with '" + fragment + "'"};
+}
+
+std::string cases(const std::string& name) { return options["root"] + "/tests/cases/model/" + name; }
+
+const Params& typical() {
+    static const Params params = read_params(cases("params_tt.txt"));
+    return params;
+}
+
+#define TEST(name)                                   \
+    void name();                                     \
+    const Register name##_registered(#name, name);   \
+    void name()
+
+// filter
+
+TEST(filter_impedance_matches_closed_form) {
+    const Params& params = typical();
+    const Filter filter(params);
+    for (double frequency : {1e3, 1e5, 1e6, 2e7}) {
+        const Complex modes = filter.impedance(frequency);
+        const Complex closed = filter_impedance(params, frequency);
+        near(std::abs(modes - closed) / std::abs(closed), 0, 1e-9, "difference at " + std::to_string(frequency));
+    }
+    // integrator below the zero, R2 and C1 near the crossover
+    const double total = params.lpf_c1_f + params.lpf_c2_f + params.lpf_c3_f;
+    const Complex low = filter_impedance(params, 100);
+    near(low.imag() * 2 * pi * 100 * total, -1, 1e-3, "Im Z(100 Hz) * w Ctot");
+    near(std::abs(filter_impedance(params, 1e6)), 6.04e3, 0.05e3, "|Z(1 MHz)|");
+}
+
+TEST(filter_charge_step) {
+    const Params& params = typical();
+    const Filter filter(params);
+    const double charge = 100e-15, start = 0.6;
+    FilterState state{start, start, start};
+    state = filter.advance(state, {charge / 1e-12, 0}, 1e-12);
+    near(state[0] - start, charge / params.lpf_c1_f, 1e-3 * charge / params.lpf_c1_f, "pump node just after");
+    near(state[1] - start, 0, 1e-6, "C2 node just after");
+
+    const FilterState middle = filter.advance(state, {0, 0}, 50e-9);
+    const double held = params.lpf_c1_f * (middle[0] - start) + params.lpf_c2_f * (middle[1] - start) +
+                        params.lpf_c3_f * (middle[2] - start);
+    near(held, charge, 1e-6 * charge, "charge held at 50 ns");
+
+    const FilterState late = filter.advance(state, {0, 0}, 100e-6);
+    const double total = params.lpf_c1_f + params.lpf_c2_f + params.lpf_c3_f;
+    for (int node = 0; node < 3; ++node)
+        near(late[node] - start, charge / total, 1e-6 * charge / total, "node " + std::to_string(node) + " settled");
+}
+
+TEST(filter_presets_pull_to_taps) {
+    const Params& params = typical();
+    const Filter filter(params);
+    const double taps[] = {params.vlow_v, params.vmid_v, params.vhigh_v};
+    for (int preset = 1; preset <= 3; ++preset) {
+        const FilterState state = filter.advance({0.6, 0.6, 0.6}, {0, preset}, 20 * params.preset_tau_s);
+        for (int node = 0; node < 3; ++node) near(state[node], taps[preset - 1], 1e-4, "preset node");
+    }
+    // C2 alone would fall to 1/e in one time constant; R2 to C1 slows it a little
+    const FilterState one = filter.advance({1.25, 1.25, 1.25}, {0, 2}, params.preset_tau_s);
+    near((one[1] - params.vmid_v) / (1.25 - params.vmid_v), std::exp(-1.0), 0.03, "C2 after one time constant");
+}
+
+// ring and divider
+
+TEST(ring_frequency_table) {
+    const Params& params = typical();
+    near(ring_frequency(params, 7, 1.25), 790e6 * (1 + 0.55 * 0.45), 1e3, "band 7 at 1.25 V");
+    near(ring_frequency(params, 0, 0.35), 278e6 * (1 - 0.55 * 0.45), 1e3, "band 0 at 0.35 V");
+    near(ring_gain(params, 4, 0.8), 0.55 * 480e6, 1e3, "band 4 gain");
+    near(*lock_voltage(params, 4, 491.52e6), 0.8 + (491.52 / 480 - 1) / 0.55, 1e-9, "lock voltage");
+    check(!lock_voltage(params, 0, 600e6), "band 0 reaches 600 MHz");
+}
+
+TEST(ring_phase_at_known_vctrl) {
+    const Params& params = typical();
+    const Filter filter(params);
+    const FilterState state{0.8, 0.8, 0.8};
+    near(ring_cycles(params, filter, state, {}, 4, 10e-9), 4.8, 1e-9, "cycles in 10 ns at 480 MHz");
+    near(ring_cycles(params, filter, state, {}, 2, 10e-9), 3.65, 1e-9, "cycles in 10 ns at 365 MHz");
+
+    // vctrl rising under a constant current, against a fine midpoint sum
+    const FilterDrive drive{50e-6, 0};
+    double sum = 0;
+    const int steps = 20000;
+    const double time = 20e-9;
+    for (int i = 0; i < steps; ++i)
+        sum += ring_frequency(params, 4, filter.advance(state, drive, (i + 0.5) * time / steps)[2]) * time / steps;
+    near(ring_cycles(params, filter, state, drive, 4, time), sum, 1e-6, "cycles with vctrl moving");
+    check(sum > 9.6 + 0.01, "ring faster as the pump charges");
+}
+
+TEST(divider_count) {
+    const Params& params = typical();
+    const Filter filter(params);
+    const FilterState state{0.8, 0.8, 0.8};
+    for (int p = 0; p < 8; ++p) check(divider_modulus(p) == 8 + p, "modulus of p = " + std::to_string(p));
+    const auto end = ring_crossing(params, filter, state, {}, 4, divider_modulus(2), 40e-9);
+    check(bool(end), "count of 10 ends within 40 ns");
+    near(*end, 10 / 480e6, 1e-15, "10 cycles at 480 MHz");
+    const auto partial = ring_crossing(params, filter, state, {}, 4, divider_modulus(6) - 3.5, 40e-9);
+    near(*partial, 10.5 / 480e6, 1e-15, "remaining 10.5 cycles");
+    check(!ring_crossing(params, filter, state, {}, 4, divider_modulus(7), 20e-9), "15 cycles within 20 ns");
+}
+
+TEST(regulator_steps_compose) {
+    near(regulator_settled({1e-6}, 300e-9), 1.3e-6, 1e-15, "one step");
+    near(regulator_settled({0, 0.5e-6, 1e-6}, 300e-9), 1.3e-6, 0.1e-9, "steps 0.5 us apart");
+    // two steps at once are twice the step, so they need one more 1% of settling
+    near(regulator_settled({1e-6, 1e-6}, 300e-9), 1e-6 + 300e-9 * (1 + std::log(2.0) / std::log(100.0)), 1e-15,
+         "two steps together");
+}
+
+// pump
+
+TEST(pump_charge_sign_and_extrapolation) {
+    const Params& params = typical();
+    near(pump_charge(params, -1e-9, 0.8), 50e-15, 1e-20, "reference leads by 1 ns");
+    near(pump_charge(params, 1e-9, 0.8), -50e-15, 1e-20, "divider leads by 1 ns");
+    near(pump_charge(params, 0, 0.8), 0, 1e-20, "zero phase");
+    near(pump_charge(params, -3e-9, 0.6), 150e-15, 1e-20, "beyond the table, UP alone");
+    near(pump_charge(params, 4e-9, 0.6), -200e-15, 1e-20, "beyond the table, DN alone");
+}
+
+TEST(pump_charge_interpolation) {
+    Params params = typical();
+    // bilinear in vout and phase, so the interpolation must be exact between rows
+    auto charge = [](double vout, double phase) { return -40e-6 * phase * (1 + vout) + 2e-15 * vout - 1e-15; };
+    params.cp_charge.clear();
+    for (double vout : {0.35, 0.8, 1.25}) {
+        // measured phases differ a little from one vout to the next
+        ChargeCurve curve{vout, {}};
+        for (int k = -4; k <= 4; ++k) {
+            const double phase = k * 0.5e-9 + (k == 0 ? 0 : 0.02e-9 * vout);
+            curve.rows.push_back({phase, charge(vout, phase)});
+        }
+        params.cp_charge.push_back(curve);
+    }
+    for (double vout : {0.4, 0.7, 1.0})
+        for (double phase : {-1.8e-9, -0.2e-9, 0.3e-9, 1.7e-9})
+            near(pump_charge(params, phase, vout), charge(vout, phase), 1e-21, "interpolated charge");
+    near(pump_charge(params, 0.5e-9, 1.5), charge(1.25, 0.5e-9), 1e-21, "vout above the rows");
+}
+
+// linear loop
+
+TEST(second_order_margin) {
+    Params params = typical();
+    params.lpf_c1_f = 1e-18;
+    params.lpf_c3_f = 1e-18;
+    params.lpf_r3_ohm = 1e-3;
+    LoopPoint point{50e-6, 250e6, 10, 1e15};
+    const double frequency = crossover(params, point);
+    const double w = 2 * pi * frequency;
+    const double magnitude = point.pump_current * point.ring_gain / (point.ratio * w) *
+                             std::hypot(params.lpf_r2_ohm, 1 / (w * params.lpf_c2_f));
+    near(magnitude, 1, 1e-6, "|G| at the crossover");
+    near(phase_margin(params, point), std::atan(w * params.lpf_r2_ohm * params.lpf_c2_f) * 180 / pi, 1e-3,
+         "margin of the second-order loop");
+
+    // half a reference period of delay
+    point.fref = 50e6;
+    const double delayed = crossover(params, point);
+    near(phase_margin(params, point),
+         std::atan(2 * pi * delayed * params.lpf_r2_ohm * params.lpf_c2_f) * 180 / pi - 180 * delayed / 50e6, 1e-3,
+         "margin with the sampling delay");
+}
+
+TEST(noise_transfer_limits) {
+    Params params = typical();
+    params.ring_pn_carrier_hz = 491.52e6;
+    params.ring_pn = {{1e3, -40},  {1e4, -60},  {1e5, -80},  {1e6, -100},
+                      {1e7, -120}, {3e7, -130}, {1e8, -140}, {3e8, -150}};
+    params.cp_noise = {{1e3, 1e-24}, {1e8, 1e-24}};
+    params.ref_pn = {{1e3, -150}, {1e8, -150}};
+    const LoopPoint point = loop_point(params, 4, 9.8304);
+    const NoiseParts far = noise_parts(params, point, 30e6);
+    near(far.ring / (2 * std::pow(10.0, -13.0)), 1, 0.05, "ring beyond the loop");
+    const NoiseParts close = noise_parts(params, point, 1e3);
+    near(close.reference / (2e-15 * 9.8304 * 9.8304), 1, 0.01, "reference inside the loop");
+    near(close.pump / (1e-24 * std::pow(2 * pi * 9.8304 / 50e-6, 2)), 1, 0.01, "pump inside the loop");
+    check(close.ring < 1e-3 * 2e-4, "ring suppressed inside the loop");
+}
+
+// figures
+
+TEST(worst_picker_both_orders) {
+    for (bool larger : {true, false}) {
+        Worst forward(larger), backward(larger);
+        forward.offer(1.0, 10);
+        forward.offer(2.0, 20);
+        backward.offer(2.0, 20);
+        backward.offer(1.0, 10);
+        const double expected = larger ? 2.0 : 1.0;
+        near(forward.value(), expected, 0, "rising order");
+        near(backward.value(), expected, 0, "falling order");
+        near(forward.label(), expected * 10, 0, "label, rising order");
+        near(backward.label(), expected * 10, 0, "label, falling order");
+    }
+}
+
+TEST(spur_line_against_noise) {
+    std::vector<double> samples(65536);
+    unsigned state = 12345;
+    for (size_t i = 0; i < samples.size(); ++i) {
+        state = state * 1664525u + 1013904223u;
+        samples[i] = 1e-12 * (static_cast<double>(state >> 8) / 16777216.0 - 0.5) +
+                     3e-12 * std::sin(2 * pi * 1.234567e6 * static_cast<double>(i) / 50e6);
+    }
+    const Tone tone = largest_tone(samples, 50e6, 10e3);
+    check(tone.found, "line found");
+    near(tone.offset, 1.234567e6, 2e3, "line offset");
+    near(tone.amplitude, 3e-12, 0.03e-12, "line amplitude");
+
+    for (auto& sample : samples) sample = 0;
+    samples[100] = 1e-12;
+    check(!largest_tone(samples, 50e6, 10e3).found, "an impulse read as a line");
+}
+
+// parameter files
+
+TEST(parameter_file_typical) {
+    const Params& params = typical();
+    check(params.corner == "tt_27c_1v80", "corner name");
+    near(params.lpf_c2_f, 123e-12, 1e-20, "C2");
+    check(params.cp_charge.size() == 3 && params.cp_charge[1].rows.size() == 9, "charge grid");
+    check(!params.has_noise, "noise rows");
+}
+
+TEST(parameter_file_own_phases_per_vout) {
+    std::ifstream source(cases("params_tt.txt"));
+    const std::string copy = options["root"] + "/build/model/test_phases.txt";
+    std::ofstream target(copy);
+    for (std::string line; std::getline(source, line);) {
+        std::istringstream words(line);
+        std::string key;
+        double vout = 0, phase = 0, charge = 0;
+        if ((words >> key >> vout >> phase >> charge) && key == "cp_charge" && vout < 0.5 && phase != 0) {
+            target << "cp_charge " << vout << ' ' << phase * 1.01 << ' ' << charge << '\n';
+            continue;
+        }
+        target << line << '\n';
+    }
+    target.close();
+    const Params params = read_params(copy);
+    near(params.cp_charge.front().rows.front().x, -2.02e-9, 1e-15, "first phase at 0.35 V");
+    near(params.cp_charge.back().rows.front().x, -2e-9, 1e-15, "first phase at 1.25 V");
+}
+
+TEST(parameter_file_missing) {
+    throws([] { read_params(cases("absent.txt")); }, "cannot open");
+}
+
+TEST(parameter_file_garbled) {
+    throws([] { read_params(cases("garbled.txt")); }, "garbled.txt:71: '6.5k' is not a number");
+    throws([] { read_params(cases("unknown_key.txt")); }, "unknown_key.txt:165: unknown key reg_settle_s");
+    throws([] { read_params(cases("missing_key.txt")); }, "missing key lpf_c3_f");
+}
+
+// commands
+
+int run(const std::string& command) { return std::system((command + " > /dev/null 2>&1").c_str()); }
+
+TEST(command_fails_on_bad_files) {
+    const std::string model = options["pllmodel"];
+    check(run(model + " loop " + cases("absent.txt")) != 0, "loop on a missing file exits 0");
+    check(run(model + " loop " + cases("garbled.txt")) != 0, "loop on a garbled file exits 0");
+    check(run(model + " rows " + cases("garbled.txt")) != 0, "rows on a garbled file exits 0");
+}
+
+TEST(command_step_settles) {
+    const std::string trace = options["root"] + "/build/model/test_step.txt";
+    const std::string command = options["pllmodel"] + " step " + cases("params_tt.txt") +
+                                " --band 4 --vctrl 0.8436 --ref-lead 4e-9 --cycles 400 --trace " + trace;
+    check(run(command) == 0, "step run failed");
+    std::ifstream file(trace);
+    std::vector<double> errors, dividers, vctrls;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        double cycle, reference, divider, error, vctrl;
+        words >> cycle >> reference >> divider >> error >> vctrl;
+        near(error, divider - reference, 1e-6 * std::abs(error) + 1e-15, "error column");
+        errors.push_back(error);
+        dividers.push_back(divider);
+        vctrls.push_back(vctrl);
+    }
+    check(errors.size() == 400, "400 trace rows");
+    near(errors.front(), 4e-9, 1e-15, "first error");
+
+    // Seven ring cycles to the first edge, then two periods at P_RESET (modulus 9) with the pump held.
+    const double ring = ring_frequency(typical(), 4, 0.8436);
+    const double delay = typical().div_delay_s;
+    near(dividers[0], 7 / ring + delay, 10e-15, "first divider edge");
+    near(dividers[1] - dividers[0], 9 / ring, 10e-15, "first period");
+    near(dividers[2] - dividers[1], 9 / ring, 10e-15, "second period");
+    near(vctrls[2], 0.8436, 1e-12, "vctrl before the pump is released");
+
+    // MASH 1-1 from the zero start state loaded on divider edge 3, p by edge number
+    std::vector<int> codes(errors.size() + 2, 1);
+    uint32_t acc1 = 0, acc2 = 0;
+    int carry1 = 0, carry2 = 0;
+    for (size_t edge = 3; edge < codes.size(); ++edge) {
+        const uint32_t sum1 = acc1 + 13931800u, sum2 = acc2 + acc1;
+        const int next1 = sum1 >> 24, next2 = sum2 >> 24;
+        codes[edge] = 9 + carry1 + next2 - carry2 - 8;
+        acc1 = sum1 & 0xFFFFFF;
+        acc2 = sum2 & 0xFFFFFF;
+        carry1 = next1;
+        carry2 = next2;
+    }
+    // trace rows r and r + 1 are edges r + 1 and r + 2, counted with the p set on edge r - 1
+    for (size_t row = 100; row + 1 < dividers.size(); ++row) {
+        const double cycles = (dividers[row + 1] - dividers[row]) *
+                              ring_frequency(typical(), 4, (vctrls[row] + vctrls[row + 1]) / 2);
+        near(cycles, 8 + codes[row - 1], 0.25, "ring cycles in period " + std::to_string(row));
+    }
+    double mean = 0;
+    for (size_t k = errors.size() - 64; k < errors.size(); ++k) mean += errors[k] / 64;
+    near(mean, 0, 0.2e-9, "mean error of the last 64 cycles");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    for (int i = 1; i + 1 < argc; i += 2) options[std::string(argv[i]).substr(2)] = argv[i + 1];
+    int passed = 0, failed = 0;
+    for (const auto& [name, body] : tests()) {
+        try {
+            body();
+            ++passed;
+            std::cout << "PASS " << name << '\n';
+        } catch (const Failure& failure) {
+            ++failed;
+            std::cout << "FAIL " << name << ": " << failure.message << '\n';
+        } catch (const std::exception& error) {
+            ++failed;
+            std::cout << "FAIL " << name << ": " << error.what() << '\n';
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
