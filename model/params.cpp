@@ -65,7 +65,7 @@ void check_same_rows(const std::string& path, const std::string& key, const std:
 
 }  // namespace
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, bool warm_start_only) {
     std::ifstream file(path);
     if (!file) fail(path, 0, "cannot open parameter file");
 
@@ -133,9 +133,11 @@ Params read_params(const std::string& path) {
     // required keys
     for (const char* key : {"corner", "temp_c", "vdd_v", "fref_hz", "cp_up", "cp_dn", "cp_leak", "cp_charge",
                             "pfd_reset_s", "lpf_c1_f", "lpf_r2_ohm", "lpf_c2_f", "lpf_r3_ohm", "lpf_c3_f",
-                            "preset_tau_s", "vlow_v", "vmid_v", "vhigh_v", "ring_freq", "div_delay_s",
-                            "refbuf_delay_s", "reg_step_s"})
+                            "ring_freq", "div_delay_s", "refbuf_delay_s"})
         if (!seen.count(key)) fail(path, 0, std::string("missing key ") + key);
+    if (!warm_start_only)
+        for (const char* key : {"preset_tau_s", "vlow_v", "vmid_v", "vhigh_v", "reg_step_s"})
+            if (!seen.count(key)) fail(path, 0, std::string("missing key ") + key);
 
     const std::vector<std::string> noise_keys = {"ring_pn_carrier_hz", "ring_pn", "cp_noise", "ref_pn"};
     size_t noise_found = 0;
@@ -149,7 +151,7 @@ Params read_params(const std::string& path) {
     for (const auto& [key, value] : scalars)
         if (key != "temp_c" && key != "ring_pn_carrier_hz" && seen.count(key) && !(*value > 0))
             fail(path, 0, key + " must be positive");
-    if (!(params.vlow_v < params.vmid_v && params.vmid_v < params.vhigh_v))
+    if (!warm_start_only && !(params.vlow_v < params.vmid_v && params.vmid_v < params.vhigh_v))
         fail(path, 0, "taps must rise from vlow_v to vhigh_v");
 
     check_curve(path, "cp_up", params.cp_up, 10);
@@ -164,6 +166,7 @@ Params read_params(const std::string& path) {
 
     for (int band = 0; band < 8; ++band) {
         auto& curve = params.ring_freq[band];
+        if (warm_start_only && curve.empty()) continue;
         check_curve(path, "ring_freq band " + std::to_string(band), curve, 5);
         for (const auto& row : curve)
             if (!(row.y > 0)) fail(path, 0, "ring_freq must be positive");

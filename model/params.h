@@ -55,5 +55,6 @@ struct Params {
     std::vector<CurveRow> ref_pn;    // offset, dBc/Hz
 };
 
-// Throws std::runtime_error naming the file and line (or the missing key).
-Params read_params(const std::string& path);
+// Throws std::runtime_error naming the file and line (or the missing key). A warm-start step needs neither the
+// presets nor the regulator, and only the ring bands that the file gives.
+Params read_params(const std::string& path, bool warm_start_only = false);

@@ -211,6 +211,8 @@ int command_step(const Params& params, const Options& options) {
     setup.seed = static_cast<uint64_t>(options.number("seed", 1));
     const long cycles = static_cast<long>(options.number("cycles", 0));
     if (setup.logic.band < 0 || setup.logic.band > 7) throw std::runtime_error("--band must be 0 to 7");
+    if (params.ring_freq[setup.logic.band].empty())
+        throw std::runtime_error("the parameter file has no ring_freq rows for band " + std::to_string(setup.logic.band));
     if (cycles < 1) throw std::runtime_error("--cycles must be at least 1");
 
     Loop loop(params, filter, setup);
@@ -409,7 +411,7 @@ int command_rows(const Params& params, const Options& options) {
 int main(int argc, char** argv) {
     try {
         const Options options = parse(argc, argv);
-        const Params params = read_params(options.params);
+        const Params params = read_params(options.params, options.command == "step");
         if (options.command == "loop") return command_loop(params, options);
         if (options.command == "step") return command_step(params, options);
         if (options.command == "rows") return command_rows(params, options);
