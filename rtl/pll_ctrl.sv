@@ -142,6 +142,8 @@ module pll_ctrl #(
       .fail     (band_fail)
   );
 
+  logic mux_request;
+
   // A reset in lock drops sel and ss at once and never sets mux_reset, which waits for the handoff and the
   // drain below. The ring runs on for tens of nanoseconds, and the mux finishes its handoff in that time.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -150,7 +152,7 @@ module pll_ctrl #(
       ss               <= WARM_START ? 3'd7 : 3'd0;
       preset           <= WARM_START ? NONE : VMID;
       sel              <= 1'b0;
-      mux_reset        <= 1'b0;
+      mux_request      <= 1'b0;
       drain_timer      <= '0;
       loop_closed      <= WARM_START;
       modulator_run    <= WARM_START;
@@ -169,11 +171,11 @@ module pll_ctrl #(
 
         OFF: begin
           if (drain_timer != 7'(DRAIN_CYCLES)) drain_timer <= drain_timer + 1'b1;
-          else                                 mux_reset <= 1'b1;
+          else                                 mux_request <= 1'b1;
           // every start from off passes through a mux reset
-          if (want_run && mux_reset) begin
+          if (want_run && mux_request) begin
             state         <= RAMP;
-            mux_reset     <= 1'b0;
+            mux_request   <= 1'b0;
             modulator_run <= 1'b1;
           end
         end
@@ -237,6 +239,13 @@ module pll_ctrl #(
         default: state <= STOPPING;
       endcase
     end
+  end
+
+  // The mux clears its reference side asynchronously, so mux_reset moves on the reference's falling edge, while
+  // the output is low; a change on the rising edge cut the last high phase to the flop's delay.
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) mux_reset <= 1'b0;
+    else            mux_reset <= mux_request;
   end
 
   assign band = band_from_search ? search_band : band_cfg;

@@ -269,6 +269,76 @@ an unparsable number, an unknown key and a missing key, and runs one fast relock
 held pump must come as described above, whose divider periods must count the ring cycles of an independently
 computed MASH 1-1 sequence through the divider's pipeline, and which must settle to a mean error under 200 ps.
 
+## Logic bench
+
+The logic bench closes the Verilated `pll_digital` around the same block equations and runs it as the chip will be
+run. The registers are written over APB, and every flag is read back from STATUS. `make -C model logic` builds
+`build/logic/logic_bench`, and `benches/logic.sh` builds it, runs it on `params_tt.txt` and
+`tests/cases/logic/params_short.txt`, and then runs the Icarus reset test `tests/rtl/reset_check.sh`.
+
+```
+build/logic/logic_bench tests/cases/model/params_tt.txt tests/cases/logic/params_short.txt [--seed S] [--verbose]
+```
+
+A failed check is printed on stderr with its reason and counted, and the other scenarios still run. `--verbose`
+prints the passing checks as well. The run exits non-zero only when it cannot go on, for example on a bus transfer
+that never ends or an unreadable parameter file. It takes about 1 s of CPU, and `logic.sh` about 24 s from a clean
+build, most of it in Verilator.
+
+| figure | meaning |
+|---|---|
+| `checks` | self-checks run |
+| `failures` | failed self-checks, plus one for each scenario that had to stop |
+| `scenarios` | scenarios run |
+| `lock_time_us` | enable write to the lock flag read from STATUS, worst of the four cold starts |
+| `freeze_edges` | reference rising edges missed from the stop of ref_in to cp_hold, worst of eight stopping phases |
+| `unknown_outputs` | output bits left X or Z after reset in the Icarus test (`logic.sh` only) |
+| `cpu_s` | CPU time of the run, and in `logic.sh` of the whole bench with its build |
+
+### Its event loop
+
+The loop of `loop.cpp` is built around `model_logic.sv` and a reference that never comes back, so the bench has
+its own loop in `digital_loop.cpp`. It has the same events, calls the same block functions and crosses the clock
+domains in the same way (100 ps, random order within the window). On top of that it has:
+
+- the register bus, with pclk at 10 ns rising at 2.5 ns + k 10 ns, one transfer at a time, driven on falling edges
+  and sampled on the rising edge that ends the access phase,
+- a reference that stops with ref_in holding its level, and returns on its own grid,
+- a ring that stops 180 ns after ss leaves 7 and runs at full frequency until then, which is the hardest case for
+  the mux, and restarts through a new soft-start with the divider in its start state,
+- a step in the frequency of every band,
+- every ring edge, rising at each half cycle and falling at each whole one, for the mux.
+
+The clock mux follows `ip/clkmux.sp`. Each side has two flops on the falling edge of its own clock, and a side
+requests its enable only while both flops of the other side are clear. mux_reset clears all four at once.
+
+| signal | made of |
+|---|---|
+| reference request | not sel, and the loop side clear |
+| loop request | sel, and the reference side clear |
+| enable | the request one falling edge later, while the other side is still clear |
+| ack | the loop enable |
+| output | ref_clk with the reference enable, or the ring with the loop enable |
+
+So ack rises two ring cycles after the reference side has let go, which takes two reference falling edges after
+sel rises, and falls two ring cycles after sel drops. While the output is watched, each of its phases is timed.
+
+### Scenarios
+
+| scenario | checks |
+|---|---|
+| registers | reset values, write and read-back of every register with its reserved bits, STATUS read-only except its error flags (cleared by writing one), pslverr and nothing written at eight bad addresses, refused control words, ratio and band closed while running, pready |
+| cold start | at N = 9.8304, 9.03168, 9.0 and 12.0: mux_reset released before the ramp, ss from 1 to 7 at 25 cycles a step, the band search at vmid, the loop closed with the presets open, the lock flag within 30 us of the enable, the band left valid, sel up with the lock flag and at least 126 cycles after the pump's release, ack within 100 ns, no output phase under 0.5 ns up to 1 us after lock, and a mean ring frequency within 0.001 of N fref over 10 us |
+| outside every band | on `params_short.txt` at N = 12.0: band_fail in STATUS, the top band counted again at vhigh, no band made valid, no lock and sel low up to 40 us after the enable |
+| loss of lock | every band 15% slower 2 us after lock: the lock flag drops within 10 us and returns within 30 us, sel stays up, the pump is never held, and the ring comes back to N fref |
+| loss of reference | ref_in stopped at eight phases of a period, each after lock: cp_hold within 4 missed reference edges, ref_lost in STATUS, vctrl held within 1 mV over 1 us, the output still on the loop clock, ref_lost cleared and the lock flag renewed within 30 us of the return |
+| relock | 9.8304 to 9.03168 and then to 11.0: relock opens the loop at vmid with ss at 7 and hands the output to the reference, the ratio write clears the band's valid bit, a fast relock without a valid band is refused with relock_error, and with the band written it closes within 0.2 us without a search, locks within 30 us at the new ratio and brings the output back without a short phase |
+| refused enable | N = 12 + 2^-24, 9 - 2^-24, 13, 16 - 2^-24 and 0: pslverr, ratio_error and the mode left disabled, nothing starts (ss, sel, cp_hold, ring), and N = 12 is taken |
+| disable | after lock: sel low within 0.2 us, ack low within 100 ns of sel, ss to 0 only after ack, mux_reset at least 64 reference cycles after ss and after the ring has stopped, no output phase under 0.5 ns up to 0.2 us after mux_reset |
+
+For a fast relock the bench writes the band whose lock voltage at the new ratio lies nearest to vmid in the
+parameter file, which is band 4 for 9.03168 and band 5 for 11.0 on `params_tt.txt`.
+
 ## Sources
 
 | file | contents |
@@ -281,3 +351,6 @@ computed MASH 1-1 sequence through the divider's pipeline, and which must settle
 | `spectrum.h`, `spectrum.cpp` | density, spectral lines and the random noise parts |
 | `pllmodel.cpp` | the commands |
 | `tests.cpp` | tests, with their inputs in `tests/cases/model/` |
+| `digital.h`, `digital.cpp` | the Verilated `pll_digital` behind a plain class, for the logic bench |
+| `digital_loop.h`, `digital_loop.cpp` | the logic bench's event loop, with the register bus and the clock mux |
+| `logic_bench.cpp` | the logic bench's scenarios, with the second parameter file in `tests/cases/logic/` |
