@@ -276,7 +276,9 @@ LoopPoint loop_point(const Params& params, int band, double ratio) {
     if (!vctrl) throw std::runtime_error("band " + std::to_string(band) + " cannot reach " +
                                          std::to_string(target / 1e6) + " MHz");
     LoopPoint point;
-    point.pump_current = (pump_up(params, *vctrl) + pump_down(params, *vctrl)) / 2;
+    // The pump's gain is the slope of its transient charge against phase, which short pulses lift above the DC
+    // current, so the linear loop takes the charge table over +-1 ns rather than cp_up and cp_dn.
+    point.pump_current = (pump_charge(params, -1e-9, *vctrl) - pump_charge(params, 1e-9, *vctrl)) / 2e-9;
     point.ring_gain = ring_gain(params, band, *vctrl);
     point.ratio = ratio;
     point.fref = params.fref_hz;

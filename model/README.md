@@ -46,7 +46,7 @@ closes. The figures are then taken from the linear loop at that band's lock volt
 | `phase_margin_48k_deg` | margin at N = 9.8304 |
 | `bandwidth_mhz_min`, `bandwidth_mhz_max` | crossover range over the same sweep |
 
-`--table FILE` writes one line per ratio of the sweep: ratio, band, lock voltage, pump current, ring gain (Hz/V),
+`--table FILE` writes one line per ratio of the sweep: ratio, band, lock voltage, pump gain (A, from cp_charge), ring gain (Hz/V),
 crossover (Hz) and margin (degrees).
 
 ### step
@@ -183,7 +183,7 @@ At the lock voltage vlock of the chosen band (ring_freq = N fref),
 
     G(s) = Icp Kvco Z(s) exp(-s T/2) / (N s)
 
-with Icp the mean of cp_up and cp_dn at vlock, Kvco the slope of ring_freq over vlock +- 25 mV, and half a reference
+with Icp the slope of cp_charge over a phase of -1 to +1 ns at vlock (the pump in short pulses delivers more than its DC current, so cp_up and cp_dn would understate the gain), Kvco the slope of ring_freq over vlock +- 25 mV, and half a reference
 period for the pump's sampling delay. The bandwidth is the frequency where |G| = 1, found by bisection, and the phase
 margin is 180 degrees plus the phase of G there, unwrapped term by term. The filter's sizing follows the third-order
 passive filter of "A system-on-chip 1.5 GHz phase locked loop realized using 40 nm CMOS technology", Appendix A.
