@@ -1,4 +1,5 @@
-// Regulator soft-start: steps ss from 0 to 7, one step every 25 reference cycles (0.5 us at 50 MHz).
+// Regulator soft-start: steps ss from 0 to 7, one step every 25 reference cycles (0.5 us at 50 MHz), then waits
+// for the regulator to settle before it reports done.
 module soft_start (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -8,8 +9,11 @@ module soft_start (
 );
 
   localparam int STEP_CYCLES = 25;
+  // The ring-loaded regulator takes up to 4 us (slow corner) to settle within 1% after its last step, and band
+  // search must count the ring at its final speed, so done waits 5 us after ss reaches 7.
+  localparam int SETTLE_CYCLES = 250;
 
-  logic [4:0] count;
+  logic [7:0] count;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -21,10 +25,15 @@ module soft_start (
       ss    <= '0;
       done  <= 1'b0;
     end else if (!done) begin
-      if (count == 5'(STEP_CYCLES - 1)) begin
-        count <= '0;
-        if (ss == 3'd7) done <= 1'b1;
-        else            ss <= ss + 1'b1;
+      if (ss != 3'd7) begin
+        if (count == 8'(STEP_CYCLES - 1)) begin
+          count <= '0;
+          ss    <= ss + 1'b1;
+        end else begin
+          count <= count + 1'b1;
+        end
+      end else if (count == 8'(SETTLE_CYCLES - 1)) begin
+        done <= 1'b1;
       end else begin
         count <= count + 1'b1;
       end

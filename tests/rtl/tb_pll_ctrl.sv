@@ -162,6 +162,9 @@ module tb_pll_ctrl;
     check(ramp_ok == 1, "soft-start steps", "ss did not step every 25 reference cycles");
     div_running = 1'b1;
     repeat (30) @(posedge ref_clk);
+    #2 check(cold_ss == 3'd7 && cold_hold && cold_preset == 2'b10, "normal start waits for the regulator",
+             $sformatf("ss %0d hold %b preset %b", cold_ss, cold_hold, cold_preset));
+    repeat (230) @(posedge ref_clk);
     #2 check(cold_ss == 3'd7 && !cold_hold && cold_preset == 2'b00, "normal start closes",
              $sformatf("ss %0d hold %b preset %b", cold_ss, cold_hold, cold_preset));
 

@@ -114,9 +114,12 @@ says otherwise.
 
 - **Newton stalled on the hold gating.** NAND pull-downs of 1.26 to 2 um at l = 0.15 stalled the DC solution at zero
   drain voltage. Fix: w = 1.
-- **Gmin stepping at almost every sweep point.** The replica loop defeats Newton in the DC sweep, so a pump run took
-  about 100 s. Fix: `itl2=10` in the bench gives up early and lets gmin stepping take over, 45% faster with the same
-  figures.
+- **Gmin stepping at almost every sweep point.** Newton failed at every DC sweep point of the pump bench, even 1 mV
+  apart and with `itl2=400`, and it fails the same way on a sweep of a source tied only to a resistor in the same
+  deck, so the cause is the DC sweep of these multi-device decks in ngspice 45's `hsa` mode rather than the replica
+  loop. `itl2=10` first cut a run to about 50 s a sweep, 19 minutes a corner with the samples. Fix: the output is
+  ramped at 1 mV/ms in a transient and read at the same 91 points, 30 to 45 s a corner with the samples, every figure
+  within 0.009 percentage points of the DC bench.
 - **First amplifier compensation too weak.** 5 uA tails, a 20 uA output stage and 5 kohm with 10 pF gave 37 to 42
   degrees in the replica loop. Fix: 1.25 uA tails, a 50 uA output stage, 20 kohm with 10 pF to ground on the replica
   node and a 6 pF Miller capacitor, at least 68.9 degrees over 108 cases.
@@ -165,3 +168,31 @@ says otherwise.
   cell. The first whole CI run showed that check not applicable to this kind of project, so nothing failed under
   those eight rows, and signoff failed the run for them ("nothing fails under the pending row"). Fix: the rows are
   removed; `signoff run signoff/pll.toml --only logic` now reports the check not applicable.
+
+## Split closed loop, model and logic bench
+
+- **The settling run spent 5 ms a time point.** Every XSPICE event forces an analog time point, and the fitted ring
+  toggled twice a cycle, so about ten points a nanosecond were taken whatever the maximum step. Fix: the fitted ring
+  runs at half its frequency and the behavioural divider counts both of its edges. A larger maximum step (1 ns
+  against 100 ps) saved another 30% but moved divider edges by up to 8 ps over 300 ns at tt, so it was not taken.
+- **The pump acted on the first reference edge of a warm start.** Verilator starts every flop at 0, so a flop reset
+  through a synchronised reset never saw a falling edge and kept 0, and cp_hold stayed low until the first divider
+  falling edge. The settling run took 8 ns of UP at its first reference edge. Fix: the co-simulated libraries are
+  built with Verilator's `--x-initial-edge`, which makes the first 0 on a reset a falling edge; the loop model starts
+  its flops at one for the same reason.
+- **The handover read the wrong divider codes.** In the settling run the divider and the logic share one library,
+  so the p pins change about 200 ps before the delayed div_out crosses its threshold, and codes read at the edge were
+  one cycle ahead of the modulator's replay. Fix: the codes are read 0.5 ns before each edge.
+- **The pump delivers a third more than its DC current in short pulses.** The ten transistor cycles fitted 71 uA of
+  charge slope against 53 uA of DC current at the lock voltage (ratio 1.34, row `ten_cycle_charge` allows 0.7 to
+  1.3), and the PFD-and-pump transient of the block characterisation gives 69 uA against 52 uA at tt and the same
+  ratio at ss and ff. The linear loop of the model now takes its gain from that transient.
+- **The mux reset cut the last reference phase.** The logic bench's disable case found a 0.1 ns high phase at
+  `clk_out`: mux_reset came from a rising-edge reference flop, and the mux clears its reference side asynchronously,
+  in the middle of the high phase that had just begun. Fix: mux_reset is retimed on the reference's falling edge,
+  while the output is low.
+- **Band search counted a ring whose regulator was still rising.** The first model run on the block benches' figures
+  found no lock within 50 us at N = 9: the ring-loaded regulator takes 3.1 us (tt) to 4.0 us (ss) to settle within
+  1% after a soft-start step, band search started one step after ss reached 7, its first windows counted a slow
+  ring, and it ended on band 5 for 450 MHz. Fix: soft-start reports done 5 us after ss reaches 7; the model then
+  locks every ratio within 17.8 us at tt.
