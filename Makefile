@@ -5,9 +5,9 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt_27c_1v80
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all setup tools meas cosim tables check-units loop test signoff pending plots clean
+.PHONY: all setup tools meas cosim model tables check-units typical loop test signoff pending clean
 
-all: tools meas cosim
+all: tools meas cosim model
 
 # Machine set-up; idempotent
 setup:
@@ -24,19 +24,34 @@ meas:
 cosim:
 	$(MAKE) -C cosim all
 
+model:
+	$(MAKE) -C model all logic
+
 # gm/ID and delay tables, regenerated from ngspice sweeps (slow)
 tables: tools
 	$(MAKE) -C tools tables
 
 # Unit tests of the project's own code
-check-units: meas cosim
+check-units: meas cosim model
 	$(MAKE) -C meas test
+	$(MAKE) -C model test
 	$(MAKE) -C tests/rtl
 
-# Main job: typical-corner closed loop at 491.52 MHz
+# Main job: the typical corner at 491.52 MHz, the split closed loop and the model, with their plots
+typical: setup all
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt_27c_1v80
+	$(SIGNOFF) sim $(CONFIG) model --corner tt_27c_1v80
+	benches/plot_lock.sh build/signoff/pll.sim.loop/spec/loop/tt_27c_1v80/settle_phase.tsv \
+		build/signoff/pll.sim.loop/spec/loop/tt_27c_1v80/vctrl.tsv doc/plots/lock_transient.png \
+		"Settling run, 491.52 MHz, tt_27c_1v80 (schematic, fitted ring)"
+	benches/plot_noise.sh build/signoff/pll.sim.model/spec/model/tt_27c_1v80 doc/plots/phase_noise.png
+
+# The whole transistor loop at one corner (an hour or more of CPU), outside sign-off
 loop: setup all
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
-	benches/plot_lock.sh build/signoff/pll.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	$(SIGNOFF) sim benches/whole_loop.toml whole --corner $(CORNER)
+	benches/plot_lock.sh build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_phase.tsv \
+		build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_vctrl.tsv doc/plots/whole_loop_$(CORNER).png \
+		"Whole transistor loop, 491.52 MHz, $(CORNER) (schematic)"
 
 # Whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

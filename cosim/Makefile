@@ -1,4 +1,5 @@
-# Shared libraries of loop_cosim for d_cosim, one per fast-relock configuration.
+# Shared libraries of loop_cosim and of the settling run's settle_cosim for d_cosim, one per fast-relock
+# configuration.
 # Override a configuration from the command line, e.g. make -C cosim BAND_9p8304=5 START_9p8304='-GSTART_ACC1=123'.
 
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
@@ -6,7 +7,7 @@ RTL   := $(ROOT)/rtl
 BUILD := $(ROOT)/build/cosim
 
 SOURCES := $(addprefix $(RTL)/,loop_cosim.sv pll_ctrl.sv soft_start.sv band_search.sv mash11.sv ref_monitor.sv \
-                          lock_detect.sv)
+                          lock_detect.sv reset_sync.sv)
 
 CONFIGS := 9p8304 9p03168
 
@@ -22,18 +23,27 @@ BAND_9p03168   ?= 4
 DITHER_9p03168 ?= 0
 START_9p03168  ?=
 
+SETTLE := $(ROOT)/benches/settle_cosim.sv
+
 params = -GNINT=$(NINT_$(1)) -GNFRAC=$(NFRAC_$(1)) -GBAND=$(BAND_$(1)) -GDITHER=$(DITHER_$(1)) $(START_$(1))
 
 .PHONY: all clean
-all: $(foreach c,$(CONFIGS),$(BUILD)/loop_cosim_$(c).so)
+all: $(foreach c,$(CONFIGS),$(BUILD)/loop_cosim_$(c).so $(BUILD)/settle_cosim_$(c).so)
 
 # vlnggen names its output after a .v argument only, so a .sv top comes out as ".so" and is renamed.
 $(BUILD)/loop_cosim_%.so: $(SOURCES) Makefile
 	rm -rf $(BUILD)/$* && mkdir -p $(BUILD)/$*
-	cd $(BUILD)/$* && ngspice vlnggen -- -Wall -y $(RTL) $(call params,$*) $(RTL)/loop_cosim.sv > vlnggen.log 2>&1 \
+	cd $(BUILD)/$* && ngspice vlnggen -- -Wall --x-initial-edge -y $(RTL) $(call params,$*) $(RTL)/loop_cosim.sv > vlnggen.log 2>&1 \
 		|| { tail -30 vlnggen.log; exit 1; }
 	test -f $(BUILD)/$*/.so || { tail -30 $(BUILD)/$*/vlnggen.log; exit 1; }
 	mv $(BUILD)/$*/.so $@
+
+$(BUILD)/settle_cosim_%.so: $(SOURCES) $(SETTLE) Makefile
+	rm -rf $(BUILD)/settle_$* && mkdir -p $(BUILD)/settle_$*
+	cd $(BUILD)/settle_$* && ngspice vlnggen -- -Wall --x-initial-edge -y $(RTL) $(call params,$*) $(SETTLE) > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	test -f $(BUILD)/settle_$*/.so || { tail -30 $(BUILD)/settle_$*/vlnggen.log; exit 1; }
+	mv $(BUILD)/settle_$*/.so $@
 
 clean:
 	rm -rf $(BUILD)

@@ -25,7 +25,7 @@ const char* const usage_text =
     "               --ratio N [--cycles 64] [--window 32] [--skip 0] [--hyst 0.05] [--tstop T] [--trace FILE]\n"
     "  pllmeas cycles FILE --ref NAME --fb NAME --ring NAME --p2 NAME --p1 NAME --p0 NAME --charge NAME\n"
     "               --thr VOLTS --fref HZ --icp AMPS [--min-periods 7] [--min-cycles 8] [--hyst 0.05]\n"
-    "               [--trace FILE]\n"
+    "               [--fit-from T] [--trace FILE]\n"
     "  pllmeas freq FILE --sig NAME --thr VOLTS [--from T] [--to T] [--hyst 0.05]\n"
     "  pllmeas edges FILE --sig NAME --thr VOLTS [--hyst 0.05]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
@@ -305,13 +305,14 @@ int cycles_command(const std::vector<std::string>& arguments, std::ostream& out,
 {
     const Arguments parsed =
         parse_arguments(arguments, {"ref", "fb", "ring", "p2", "p1", "p0", "charge", "thr", "fref", "icp",
-                                    "min-periods", "min-cycles", "hyst", "trace"});
+                                    "min-periods", "min-cycles", "hyst", "trace", "fit-from"});
     const double threshold = parsed.number("thr");
     const double reference_frequency = parsed.number("fref");
     const double pump_current = parsed.number("icp");
     const double hysteresis = parsed.number("hyst", default_hysteresis);
     const std::size_t minimum_periods = parsed.count("min-periods", 7);
     const std::size_t minimum_cycles = parsed.count("min-cycles", 8);
+    const double fit_from = parsed.number("fit-from", -std::numeric_limits<double>::infinity());
     if (!(reference_frequency > 0.0) || !(pump_current > 0.0))
         throw UsageError("--fref and --icp must be positive");
     if (minimum_periods == 0 || minimum_cycles < 2)
@@ -373,7 +374,7 @@ int cycles_command(const std::vector<std::string>& arguments, std::ostream& out,
     for (const PhaseSample& sample : samples) {
         const double from = sample.reference - 0.5 * period;
         const double to = sample.reference + 0.5 * period;
-        if (from < time.front() || to > time.back())
+        if (from < time.front() || to > time.back() || sample.reference < fit_from)
             continue;
         const double delivered = value_at(time, charge, to) - value_at(time, charge, from);
         charges.push_back({sample.cycle, sample.reference, sample.error, delivered});

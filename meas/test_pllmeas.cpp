@@ -512,6 +512,7 @@ struct CycleRun {
     int pipeline = 2;
     int short_period = -1;
     double pin_delay = 300e-12;
+    std::size_t held = 0;  // first cycles with the pump held
 };
 
 // Code on the pins after divider edge k, or before edge 0 for k = -1.
@@ -598,7 +599,8 @@ std::string write_cycles(const std::string& file, const CycleRun& setup)
         times.push_back(reference[edge] + std::min(0.0, setup.errors[edge]));
         charge.push_back(charge.back());
         times.push_back(reference[edge] + std::max(0.0, setup.errors[edge]) + 0.5e-9);
-        charge.push_back(charge.back() + pump_offset + setup.slope * setup.errors[edge]);
+        const bool held = edge < setup.held;
+        charge.push_back(charge.back() + (held ? 0.0 : pump_offset + setup.slope * setup.errors[edge]));
     }
 
     std::vector<double> reference_falling = reference;
@@ -686,6 +688,25 @@ TEST(cycles_charge_sign_and_scale)
     result = run(arguments);
     CHECK(result.status == 0);
     CHECK_NEAR(result.figures.at("charge_slope_ratio"), 2.0, 2e-3);
+}
+
+TEST(cycles_fits_from_pump_release)
+{
+    CycleRun setup;
+    setup.held = 2;
+    const std::string path = write_cycles("held.txt", setup);
+    Result result = run(cycles_arguments(path));
+    CHECK(result.status == 0);
+    CHECK(std::abs(result.figures.at("charge_slope_ratio") - 1.0) > 0.05);
+
+    // the fit starts at the third reference edge
+    std::vector<std::string> arguments = cycles_arguments(path);
+    arguments.insert(arguments.end(), {"--fit-from", "41n"});
+    result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK(result.figures.at("charge_cycles") == cycle_count - 2);
+    CHECK_NEAR(result.figures.at("charge_slope_ratio"), 1.0, 1e-3);
+    CHECK_NEAR(result.figures.at("charge_offset_fc"), 15.0, 0.015);
 }
 
 TEST(cycles_writes_trace)
