@@ -28,7 +28,7 @@ SETTLE := $(ROOT)/benches/settle_cosim.sv
 params = -GNINT=$(NINT_$(1)) -GNFRAC=$(NFRAC_$(1)) -GBAND=$(BAND_$(1)) -GDITHER=$(DITHER_$(1)) $(START_$(1))
 
 .PHONY: all clean
-all: $(foreach c,$(CONFIGS),$(BUILD)/loop_cosim_$(c).so $(BUILD)/settle_cosim_$(c).so)
+all: $(foreach c,$(CONFIGS),$(BUILD)/loop_cosim_$(c).so $(BUILD)/settle_cosim_$(c).so) $(BUILD)/mux_cosim.so
 
 # vlnggen names its output after a .v argument only, so a .sv top comes out as ".so" and is renamed.
 $(BUILD)/loop_cosim_%.so: $(SOURCES) Makefile
@@ -44,6 +44,14 @@ $(BUILD)/settle_cosim_%.so: $(SOURCES) $(SETTLE) Makefile
 		|| { tail -30 vlnggen.log; exit 1; }
 	test -f $(BUILD)/settle_$*/.so || { tail -30 $(BUILD)/settle_$*/vlnggen.log; exit 1; }
 	mv $(BUILD)/settle_$*/.so $@
+
+# The mux bench's top: the logic with the product's reset state and its own clocking
+$(BUILD)/mux_cosim.so: $(SOURCES) $(ROOT)/benches/mux_cosim.sv Makefile
+	rm -rf $(BUILD)/mux && mkdir -p $(BUILD)/mux
+	cd $(BUILD)/mux && ngspice vlnggen -- -Wall --x-initial-edge -y $(RTL) $(ROOT)/benches/mux_cosim.sv > vlnggen.log 2>&1 \
+		|| { tail -30 vlnggen.log; exit 1; }
+	test -f $(BUILD)/mux/.so || { tail -30 $(BUILD)/mux/vlnggen.log; exit 1; }
+	mv $(BUILD)/mux/.so $@
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,6 @@
 * PLL loop at 491.52 MHz (N = 9.8304) with behavioural blocks, real loop filter and co-simulated logic, tt
 
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 27
 .options method = trap
 

@@ -1,5 +1,5 @@
 * Bias and regulator from a 10 us supply ramp
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.8 vref=1.2
 .include "../../ip/bias.sp"

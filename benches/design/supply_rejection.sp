@@ -1,5 +1,5 @@
-* Regulator supply rejection at 1 MHz, 0.3 to 2 mA
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Supply rejection of vreg, vrefb and the taps
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 27
 .param vdd=1.8 vref=1.2
 .include "../../ip/bias.sp"
@@ -17,14 +17,13 @@ vs2 s2 0 {vdd}
 iload vreg 0 1m
 .control
 set num_threads=1
-foreach load 0.3m 1m 2m
-  alter iload dc=$load
-  ac dec 20 1k 100Meg
-  meas ac psrr_1meg find vdb(vreg) at=1e6
-  meas ac psrr_vrefb find vdb(vrefb) at=1e6
-  meas ac psrr_peak max vdb(vreg)
-  echo "load $load"
-  print psrr_1meg psrr_vrefb psrr_peak
-end
+op
+print v(vreg) v(vrefb)
+ac dec 20 1k 100Meg
+meas ac psrr_vreg find vdb(vreg) at=1e6
+meas ac psrr_vrefb find vdb(vrefb) at=1e6
+meas ac psrr_vreg_dc find vdb(vreg) at=1e3
+meas ac psrr_vlow find vdb(vlow) at=1e6
+meas ac psrr_vhigh find vdb(vhigh) at=1e6
 .endc
 .end
