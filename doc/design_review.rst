@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run).
-A second reading of the plan added cases 15 to 19. Each row gives the failing case, how serious it is, what was done
+A second reading of the plan added cases 15 to 19, and a review of the split closed-loop run and the completed
+logic added cases 20 to 25. Each row gives the failing case, how serious it is, what was done
 about it, and the test or run that covers it. Where the covering test belongs to later work, the row says so and the
 item stands in ``signoff/pending``.
 
@@ -23,20 +24,24 @@ item stands in ``signoff/pending``.
      - serious
      - The reference advances a count on its falling edge, 10 ns from the aligned edges, sampled by one timed divider
        flop. ``lock_detect`` counts reference minus divider edges and calls a slip at a change of 2.
-     - ``ref_monitor`` and ``lock_detect`` unit tests (``tests/rtl``). The locked-cycle logic bench at the three ratios
-       and the model's ``freeze_edges`` are later work (pending).
+     - ``ref_monitor`` and ``lock_detect`` unit tests (``tests/rtl``); the locked-cycle test at N = 9.8304, 9.03168
+       and 11.99 with dither (``tb_pll_ctrl_locked``); the ``logic`` bench's loss-of-reference case; the model's
+       ``freeze_edges`` row over 64 stopping phases at both audio ratios, at every corner.
    * - 2
      - ``band_search`` sampled the divider output with the reference, above Nyquist, so counts folded and the search
        ended on code 7 with a false failure.
      - serious
      - Count divider edges in the divider's own domain, in a window opened and closed by synchronised reference toggles.
-     - Band search and its logic bench are later work (pending ``logic_bench``).
+     - ``band_search`` unit test; the ``logic`` bench's cold starts at N = 9.0, 9.03168, 9.8304 and 12.0; the model's
+       ``lock_time`` row, whose cold starts run the Verilated band search at every ratio and corner.
    * - 3
      - A binary search on vmid counts keeps the floor code of the bracketing pair, leaving a blind gap at each band
        boundary, and the end-band failure flag had the same blind spot.
      - serious
      - Count the other code of the pair and keep the nearer; at an end code count again with vctrl at vlow or vhigh.
-     - Later work: model ``lock_time`` over N = 9.00 to 12.00 and logic cases at 8% overlap (pending).
+     - The model's ``lock_time`` row over N = 9.00 to 12.00 in 0.01 steps at every corner; the ``logic`` bench's target
+       outside every band (band search reports failure and the PLL does not lock). Cases at exactly 8% overlap are not
+       built.
    * - 4
      - The ring's range could not survive layout: the planned top of 1100 MHz at tt, after extraction and the slow
        corner, lands at 340 to 550 MHz.
@@ -64,37 +69,45 @@ item stands in ``signoff/pending``.
        and supply budgets were understated.
      - serious, rows still met
      - Zero at fc/5, C1 pole at 5 fc, third pole at 20 fc (about 130 pF); budgets restated.
-     - ``ip/lpf.sp`` carries these values; the model's margin and crossover per band, corner and ratio are later work.
+     - The model's ``loop_bandwidth`` (tt) and ``phase_margin`` (every corner, worst over N = 9.0 to 12.0 on the bands
+       that band search picks) rows, from the measured pump gain, filter and ring gain.
    * - 8
      - The loop bench repeats block benches and the model before a long transistor loop, which meets the default
        30-minute run limit.
      - minor
-     - ``minutes = 60`` on the loop bench; its first typical run is timed.
+     - The loop bench splits into a settling run on the fitted ring and ten transistor cycles, about 17 minutes of
+       CPU a corner, with ``minutes = 45``; the whole transistor loop is ``make loop``, outside sign-off.
      - ``loop`` bench CPU time in the datasheet and the CI log.
    * - 9
      - A preset through R2 alone charges C2 with a 0.8 us time constant, too slow for band search windows.
      - serious
      - Preset switches on both the vctrl and the C2 node, fed from buffered taps in ``bias``.
-     - ``ip/lpf.sp``; the preset-step bench is later work with band search.
+     - The block characterisation's preset step (``preset_tau_s``), which the model's band search uses in
+       ``lock_time``; the settling from the bias taps is slower than planned at ss (listed in ``signoff/pending``).
    * - 10
      - A ``pll_ctrl`` starting from reset runs soft-start and band search longer than the 3.5 us loop run, and the
        start phase was undefined.
      - serious
      - Fast relock mode (regulator up, band known, modulator from a given state); divider and ring nodes set by
        ``.ic``; the first phase and frequency errors are measured.
-     - ``loop`` bench prints ``first_phase_error_ps`` and ``first_freq_error_ppm``.
+     - ``loop`` bench prints ``first_phase_error_ps`` and ``first_freq_error_ppm`` of its settling run, and
+       ``model_match`` starts the model from the same state.
    * - 11
      - Stepping the regulator target in eighths ends at 7/8 of 1.5 V, and a ladder fed straight from vref loads the
        reference's source resistance.
      - serious
      - Target (ss + 1) / 8 of 1.5 V from a ladder on vrefb, a buffered copy made in ``bias``.
-     - ``osc`` bench (``regulator_low``, ``regulator_high``); the supply-ramp power-up run is later work with the model.
+     - ``osc`` bench (``regulator_low``, ``regulator_high``); the model composes soft-start from one ring-loaded
+       regulator step of the block characterisation (``lock_time``). The supply-ramp start-up of bias and regulator
+       was run with design decks (``benches/design``), not as a row.
    * - 12
      - The pump switches conduct for the reset delay every cycle, so injection and charge sharing shift the static
        phase, which a DC bench cannot see.
      - serious
      - A PFD-and-pump transient near lock gives charge against phase for the model.
-     - The transistor loop's static phase (``lock_phase_tt``); ``model_match`` is later work.
+     - The block characterisation's PFD-and-pump transient feeds the model; ``model_match`` compares the model with
+       the settling run at every corner; the ten transistor cycles fit the pump's charge against phase
+       (``ten_cycle_charge``), which found the pump giving about 1.35 times its DC current in short pulses.
    * - 13
      - The pump output was named like the ring's vctrl, so a by-name netlist would bypass R3.
      - minor
@@ -126,18 +139,65 @@ item stands in ``signoff/pending``.
        regulator.
      - serious
      - The supply bench includes the transistor bias block on the rippled supply; vrefb rejects 40 dB or more at 1 MHz.
-     - Not built yet: the ``supply`` bench (pending ``supply_bench``); vrefb's rejection is recorded in the datasheet.
+     - Not built yet: the ``supply`` bench (pending ``supply_jitter`` and ``supply_bench_bias``); vrefb's rejection is
+       recorded in the datasheet.
    * - 18
      - Range checks on separate NINT and NFRAC writes refuse valid ratio changes and can leave a wrong ratio.
      - serious
      - Accept both writes while disabled and check the combined ratio when enable is set, refusing the enable with a flag.
      - ``pll_regs`` tests in ``tests/rtl`` (fields written while disabled, enable at 12.0, enable refused below 9.0
-       and above 12.0). The logic bench around the model is later work (pending ``logic_bench``).
+       and above 12.0); the ``logic`` bench's refused out-of-range enable.
    * - 19
      - Fast relock needs the regulator up, but the ratio could only be written with the PLL disabled and the regulator
        off.
      - serious
      - A relock state that opens the loop, keeps the regulator on and allows the ratio to be written; fast relock only
        from there, with a band valid for the new ratio.
-     - ``pll_regs`` has the relock mode and refuses a fast relock outside it or without a valid band (tests in
-       ``tests/rtl``); ``pll_ctrl`` does not act on it yet (pending ``relock_state``).
+     - ``pll_regs`` refuses a fast relock outside relock or without a valid band, and ``pll_ctrl`` opens the loop,
+       moves the output to the reference, presets vmid and keeps the regulator up (``tb_pll_sequence``); the
+       ``logic`` bench's ratio change through relock with fast relock, and the refused fast relock.
+   * - 20
+     - The ten-cycle check compared the net pump charge of two runs with 0.5 ns offsets, but the modulator's own phase
+       over ten cycles moves the net charge by up to 102 fC, as much as the offset, and the ``.ic`` handoff of the
+       ring is good only to about 0.1 ns.
+     - serious
+     - One ten-cycle run started in lock from the settling run's state. Every divider period must count 8 + p ring
+       cycles for the p in force, and each cycle's net pump charge is fitted against its phase error at the PFD
+       inputs, with the correcting sign and a slope within 30% of the pump's current.
+     - ``loop`` bench, own rows ``ten_cycle_count`` and ``ten_cycle_charge`` at every corner.
+   * - 21
+     - Read with the relock state's vmid preset, the settling run seemed to start up to 8% off frequency, beyond the
+       lock-in range.
+     - minor, the bench already set the lock voltage
+     - The settling run starts the logic in fast relock with the presets open, and the bench sets vctrl, the C2 node
+       and the pump output to the lock voltage from the fitted curve; the vmid start belongs to the model's cold start.
+     - ``loop`` bench's ``first_freq_error_ppm`` at every corner (a few ppm).
+   * - 22
+     - An asynchronous reset of the logic while locked asserted ``mux_reset`` at once while the ring still ran, and
+       clearing the loop side inside a phase left a short pulse on the converters' clock.
+     - serious
+     - ``mux_reset`` comes from a flop that sets only after sel has dropped and ack has come (or a timeout) and ss has
+       been 0 for 64 reference cycles, and it changes on the reference's falling edge; the digital reset never drives
+       it.
+     - ``tb_pll_sequence`` in ``tests/rtl``; the ``logic`` bench's disable case (which found the rising-edge version
+       cutting the last reference phase to 0.1 ns); the ``mux`` bench's reset case at three phases at every corner.
+   * - 23
+     - The CI budget did not hold: two ten-cycle runs, a ring-loaded soft-start run and fault reruns came to about
+       300 core-minutes.
+     - serious
+     - One ten-cycle run; the loop bench characterises the chosen band only; the regulator's settling comes from one
+       ring-loaded step; every bench prints its CPU time.
+     - ``cpu_s`` of the ``loop`` and ``model`` benches; the whole CI's wall time in the README.
+   * - 24
+     - ``lock_detect`` read as "difference steady" never locks at a fractional ratio.
+     - minor, already handled
+     - Lock after 128 cycles within one count of an anchor, loss on a move of two.
+     - The ``logic`` bench locks at both audio ratios; the model's ``lock_time`` at every ratio.
+   * - 25
+     - NINT and NFRAC written in relock while the divider runs gave a bus-to-divider path that is either timed in
+       2 ns or cut untruly.
+     - minor
+     - Bus-domain shadow registers, copied into the divider domain once, at the modulator's load edge after the
+       synchronised release.
+     - ``tb_pll_digital`` and the ``logic`` bench's ratio change through relock; the flow's timing of the crossing is
+       not built yet (pending ``flow``).
