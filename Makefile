@@ -5,7 +5,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt_27c_1v80
 APT_PACKAGES := gnuplot-nox
 
-.PHONY: all setup tools meas cosim model tables check-units typical loop test signoff pending clean
+.PHONY: all setup tools meas cosim model tables check-units typical loop crossings test signoff pending clean
 
 all: tools meas cosim model
 
@@ -52,6 +52,10 @@ loop: setup all
 	benches/plot_lock.sh build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_phase.tsv \
 		build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_vctrl.tsv doc/plots/whole_loop_$(CORNER).png \
 		"Whole transistor loop, 491.52 MHz, $(CORNER) (schematic)"
+
+# Each block's shortest bench at the specification's crossings, outside CI (about 25 minutes on three cores)
+crossings: setup all
+	benches/crossings.sh
 
 # Whole sign-off; only SIGNOFF PASS is signed off
 signoff: all
