@@ -37,10 +37,12 @@ xmndo sink_dn gate_dn vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 nf=4 ad=2.9 as=4.
 
 * amplifier holds the replica at the output voltage
 xota replica out gate_up ota_bias vdd vss cp_ota
-* 20 kohm, crossover near 3 MHz
-xrz replica comp vss sky130_fd_pr__res_high_po_0p35 l=19
-* 10 pF, zero near 0.8 MHz
-xcz comp vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 10 kohm, crossover 1.1 to 7.9 MHz with 63 degrees or more over the corners at -40 to 125 C
+* While both switches are off the parked output branch adds its gm to the replica node, which at 20 kohm and
+* 10 pF left under 50 degrees.
+xrz replica comp vss sky130_fd_pr__res_high_po_0p35 l=9
+* 20 pF, zero near 0.8 MHz
+xcz comp vss sky130_fd_pr__cap_mim_m3_1 w=99 l=99
 
 * switch drive, hold opens both
 xmph holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -63,9 +65,31 @@ xmpr2 dn_on hold dn_nor vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0
 xmnr1 dn_on dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnr2 dn_on hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* parking, placed last so that the other devices keep their mismatch draws in the pump bench
+* While its switch is off, a source is steered onto dump, which follows the replica node. Left floating, it ran
+* to its rail between pulses and was pulled back at turn-on, kicking gate_up and gate_dn through its gate-drain
+* capacitance, so the pump gave 1.3 times its DC current per unit of phase error (tt).
+* l=0.3 at twice the width keeps the on resistance. At l=0.15 the leakage into a railed dump (UP or DN held
+* on) doubled the mismatch at ff and 125 C.
+xmpsu_park dump up_on source_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsu_park source_up up_onb dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpsn_park dump dn_on sink_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsn_park sink_dn dn_onb dump vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dump meets the replica node only while both switches are off, where the parked currents cancel, so a held
+* UP or DN never loads the replica loop
+xmpa_up dump up_on anchor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmna_up anchor up_onb dump vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpa_dn anchor dn_on replica vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmna_dn replica dn_onb anchor vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 pF, 100 mV on dump for a 2 ns UP or DN alone. A larger plate costs replica loop margin through the anchor.
+xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
 * estimated wiring
 cw_source_up source_up vss 5f
 cw_sink_dn sink_dn vss 5f
+* dump runs from the parking switches to the 1 pF plate, anchor only between two switch pairs
+cw_dump dump vss 10f
+cw_anchor anchor vss 2f
 cw_up_on up_on vss 5f
 cw_up_onb up_onb vss 5f
 cw_dn_on dn_on vss 5f
