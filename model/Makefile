@@ -15,7 +15,7 @@ LOGIC_SOURCES := $(SOURCE)/$(LOGIC_TOP).sv $(wildcard $(RTL)/*.sv)
 VERILATED := $(BUILD)/verilated
 VERILATOR_INCLUDE := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 
-MODEL := params blocks spectrum loop
+MODEL := params blocks spectrum pfd loop
 TEST_OBJECTS := $(addprefix $(BUILD)/,$(addsuffix .o,tests params blocks spectrum))
 
 # logic bench: pll_digital closed around the model's blocks, in its own folder
@@ -23,7 +23,7 @@ LOGIC_BUILD := $(ROOT)/build/logic
 DIGITAL_TOP := pll_digital
 DIGITAL_VERILATED := $(LOGIC_BUILD)/verilated
 DIGITAL_SOURCES := $(wildcard $(RTL)/*.sv)
-BENCH_OBJECTS := $(addprefix $(LOGIC_BUILD)/,$(addsuffix .o,logic_bench digital_loop digital params blocks))
+BENCH_OBJECTS := $(addprefix $(LOGIC_BUILD)/,$(addsuffix .o,logic_bench digital_loop digital params blocks pfd))
 
 .PHONY: all test clean logic
 

@@ -68,6 +68,11 @@ std::optional<double> ring_crossing(const Params& params, const Filter& filter, 
 // divider
 int divider_modulus(int p);
 
+// The divider's start state gives its first edge on the seventh ring cycle, and its output stays high for
+// four ring cycles, as in the transistor mmd.
+constexpr int divider_first_count = 7;
+constexpr int divider_high_cycles = 4;
+
 // regulator: time at which the soft-start steps so far, ending at steps.back(), have settled
 double regulator_settled(const std::vector<double>& steps, double step_settling);
 

@@ -6,13 +6,6 @@
 
 namespace {
 
-// Events are never further apart than this, so the pump's DC current follows its output voltage.
-constexpr double longest_step = 5e-9;
-
-// divider start state and output width, as in loop.cpp
-constexpr int first_count = 7;
-constexpr int high_cycles = 4;
-
 // bus clock, 10 ns, clear of the reference edges
 constexpr double bus_half_period = 5e-9;
 constexpr double bus_first_rise = 2.5e-9;
@@ -30,8 +23,8 @@ DigitalLoop::DigitalLoop(const Params& params, uint64_t seed)
     : params_(params),
       ring_rows_(params.ring_freq),
       filter_(params),
-      random_(seed),
       period_(1 / params.fref_hz),
+      crossing_(seed),
       next_bus_edge_(bus_first_rise) {
     for (const auto& name : traced) traces_.push_back({name, {}});
     digital_.reset();
@@ -173,17 +166,12 @@ void DigitalLoop::run_until(double end, const std::function<bool()>& stop) {
 
 void DigitalLoop::update_drive() {
     drive_.preset = outputs_.preset;
-    const double vout = state_[0];
-    if (outputs_.cp_hold) drive_.current = pump_leak(params_, vout);
-    else if (up_ && down_) drive_.current = reset_current_;
-    else if (up_) drive_.current = pump_up(params_, vout);
-    else if (down_) drive_.current = -pump_down(params_, vout);
-    else drive_.current = 0;
+    drive_.current = pfd_.current(params_, state_[0], outputs_.cp_hold);
 }
 
 void DigitalLoop::advance(double step) {
     if (step <= 0) return;
-    if ((up_ != down_) && !outputs_.cp_hold) pulse_charge_ += drive_.current * step;
+    pfd_.integrate(drive_.current, step, outputs_.cp_hold);
     state_ = filter_.advance(state_, drive_, step);
     time_ += step;
 }
@@ -204,8 +192,8 @@ void DigitalLoop::step() {
     consider(next_fall_, Event::fall);
     consider(divider_rise_, Event::divider_rise);
     consider(divider_fall_, Event::divider_fall);
-    consider(reset_end_, Event::reset);
-    consider(flush_time_, Event::flush);
+    consider(pfd_.reset_end(), Event::reset);
+    consider(crossing_.delivery(), Event::flush);
     if (ring_running_) consider(ring_stop_, Event::ring_stop);
     else consider(ring_start_, Event::ring_start);
 
@@ -234,10 +222,7 @@ void DigitalLoop::step() {
     case Event::fall: reference_fall(); break;
     case Event::divider_rise: divider_rise(); break;
     case Event::divider_fall: divider_fall(); break;
-    case Event::reset:
-        up_ = down_ = resetting_ = false;
-        reset_end_ = never;
-        break;
+    case Event::reset: pfd_.reset_done(); break;
     case Event::flush: flush_logic(); break;
     case Event::ring_start: ring_start(); break;
     case Event::ring_stop: ring_stop(); break;
@@ -254,14 +239,8 @@ void DigitalLoop::reference_rise() {
     reference_level_ = true;
     output_update();
 
-    if (!resetting_ && !up_) {
-        if (!down_) start_pulse();
-        up_ = true;
-        up_time_ = time_;
-        if (down_) pump_both_on();
-    }
-    pending_.push_back({time_, Clock::reference, true});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    pfd_.reference_edge(params_, time_, state_[0], outputs_.cp_hold);
+    crossing_.add(time_, Clock::reference, true);
 }
 
 void DigitalLoop::reference_fall() {
@@ -271,8 +250,7 @@ void DigitalLoop::reference_fall() {
     reference_level_ = false;
     mux_reference_fall();
     output_update();
-    pending_.push_back({time_, Clock::reference, false});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    crossing_.add(time_, Clock::reference, false);
 }
 
 // ring and divider
@@ -283,7 +261,7 @@ void DigitalLoop::ring_start() {
     halves_ = static_cast<long>(std::ceil(phase_)) * 2;
     phase_ = halves_ * 0.5;
     ring_level_ = false;
-    count_end_ = phase_ + first_count;
+    count_end_ = phase_ + divider_first_count;
     high_end_ = never;
     next_code_ = outputs_.p;
     output_update();
@@ -310,7 +288,7 @@ void DigitalLoop::ring_edge() {
             if (divider_rise_ != never) throw std::runtime_error("divider count ended within its delay");
             count_end_ = phase_ + divider_modulus(next_code_);
             next_code_ = outputs_.p;
-            high_end_ = phase_ + high_cycles;
+            high_end_ = phase_ + divider_high_cycles;
             divider_rise_ = time_ + params_.div_delay_s;
         }
     }
@@ -319,58 +297,20 @@ void DigitalLoop::ring_edge() {
 
 void DigitalLoop::divider_rise() {
     divider_rise_ = never;
-    if (!resetting_ && !down_) {
-        if (!up_) start_pulse();
-        down_ = true;
-        down_time_ = time_;
-        if (up_) pump_both_on();
-    }
-    pending_.push_back({time_, Clock::divider, true});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    pfd_.divider_edge(params_, time_, state_[0], outputs_.cp_hold);
+    crossing_.add(time_, Clock::divider, true);
 }
 
 void DigitalLoop::divider_fall() {
     divider_fall_ = never;
-    pending_.push_back({time_, Clock::divider, false});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
-}
-
-// PFD and pump
-
-void DigitalLoop::start_pulse() {
-    pulse_charge_ = 0;
-    pulse_vout_ = state_[0];
-    pulse_held_ = outputs_.cp_hold;
-}
-
-void DigitalLoop::pump_both_on() {
-    resetting_ = true;
-    reset_end_ = time_ + params_.pfd_reset_s;
-    if (pulse_held_) {
-        reset_current_ = pump_up(params_, state_[0]) - pump_down(params_, state_[0]);
-        return;
-    }
-    const double charge = pump_charge(params_, up_time_ - down_time_, pulse_vout_);
-    reset_current_ = (charge - pulse_charge_) / params_.pfd_reset_s;
+    crossing_.add(time_, Clock::divider, false);
 }
 
 // logic
 
-// Edges of the two clocks within the window reach the logic in a random order, as in loop.cpp.
 void DigitalLoop::flush_logic() {
-    flush_time_ = never;
-    std::vector<ClockEdge> edges;
-    edges.swap(pending_);
-    auto has = [&](Clock clock) {
-        return std::any_of(edges.begin(), edges.end(), [&](const ClockEdge& edge) { return edge.clock == clock; });
-    };
-    if (has(Clock::reference) && has(Clock::divider)) {
-        const Clock first = (random_() & 1) ? Clock::divider : Clock::reference;
-        std::stable_partition(edges.begin(), edges.end(), [&](const ClockEdge& e) { return e.clock == first; });
-    }
-
     double last_reference = -1;
-    for (const auto& edge : edges) {
+    for (const auto& edge : crossing_.deliver()) {
         if (edge.clock == Clock::reference) {
             digital_.ref_clock(edge.level);
             if (edge.level) last_reference = edge.time;
@@ -384,7 +324,7 @@ void DigitalLoop::flush_logic() {
 void DigitalLoop::logic_changed(double reference_edge) {
     const DigitalOutputs previous = outputs_;
     outputs_ = digital_.outputs();
-    if (outputs_.cp_hold && (up_ || down_)) pulse_held_ = true;
+    if (outputs_.cp_hold) pfd_.hold();
 
     // Soft-start steps come on reference edges, and the ring runs once the regulator has settled at code 7.
     if (outputs_.ss > previous.ss && reference_edge >= 0) {

@@ -4,7 +4,6 @@
 #include <array>
 #include <cstdint>
 #include <functional>
-#include <random>
 #include <string>
 #include <vector>
 
@@ -12,6 +11,7 @@
 #include "digital.h"
 #include "loop.h"
 #include "params.h"
+#include "pfd.h"
 
 // shortest output phase allowed while the mux switches
 constexpr double shortest_output_phase = 0.5e-9;
@@ -67,13 +67,6 @@ public:
     double first_change(const std::string& name, int value, double from) const;  // never if none
 
 private:
-    enum class Clock { reference, divider };
-    struct ClockEdge {
-        double time;
-        Clock clock;
-        bool level;
-    };
-
     void step();
     void advance(double step);
     void update_drive();
@@ -85,8 +78,6 @@ private:
     void ring_edge();
     void ring_start();
     void ring_stop();
-    void start_pulse();
-    void pump_both_on();
     void flush_logic();
     void logic_changed(double reference_edge);
     void mux_reference_fall();
@@ -101,7 +92,6 @@ private:
     Filter filter_;
     Digital digital_;
     DigitalOutputs outputs_;
-    std::mt19937_64 random_;
 
     double time_ = 0;
     double period_;
@@ -115,14 +105,7 @@ private:
     double reference_on_ = never;
     bool reference_level_ = false;
 
-    // PFD and pump, as in loop.cpp
-    bool up_ = false, down_ = false, resetting_ = false;
-    double up_time_ = 0, down_time_ = 0;
-    double reset_end_ = never;
-    double pulse_vout_ = 0;
-    double pulse_charge_ = 0;
-    bool pulse_held_ = false;
-    double reset_current_ = 0;
+    Pfd pfd_;
 
     // regulator and ring; the ring's output rises at each half cycle and falls at each whole one
     std::vector<double> regulator_steps_;
@@ -150,9 +133,7 @@ private:
     OutputPhase shortest_;
     std::vector<OutputPhase> short_phases_;
 
-    // logic
-    std::vector<ClockEdge> pending_;
-    double flush_time_ = never;
+    ClockCrossing crossing_;
 
     // register bus
     enum class BusPhase { idle, requested, setup, access, done };

@@ -1,27 +1,14 @@
 #include "loop.h"
 
-#include <algorithm>
 #include <stdexcept>
-
-namespace {
-
-// Events are never further apart than this, so the pump's DC current follows its output voltage.
-constexpr double longest_step = 5e-9;
-
-// The divider's start state gives its first edge on the seventh ring cycle, and its output stays high for
-// four ring cycles, as in the transistor mmd.
-constexpr int first_count = 7;
-constexpr int high_cycles = 4;
-
-}  // namespace
 
 Loop::Loop(const Params& params, const Filter& filter, const RunSetup& setup)
     : params_(params),
       filter_(filter),
       setup_(setup),
       logic_(setup.logic),
-      random_(setup.seed),
-      period_(1 / params.fref_hz) {
+      period_(1 / params.fref_hz),
+      crossing_(setup.seed) {
     logic_.reset();
     outputs_ = logic_.outputs();
 
@@ -30,7 +17,7 @@ Loop::Loop(const Params& params, const Filter& filter, const RunSetup& setup)
         state_ = {setup_.vctrl, setup_.vctrl, setup_.vctrl};
         ring_start();
         const double divider_first =
-            first_count / ring_frequency(params_, outputs_.band, setup_.vctrl) + params_.div_delay_s;
+            divider_first_count / ring_frequency(params_, outputs_.band, setup_.vctrl) + params_.div_delay_s;
         const double reference_first = divider_first - setup_.ref_lead;
         if (reference_first <= 0) throw std::runtime_error("the first reference edge would come before reset release");
         next_rise_ = reference_first;
@@ -45,17 +32,12 @@ Loop::Loop(const Params& params, const Filter& filter, const RunSetup& setup)
 
 void Loop::update_drive() {
     drive_.preset = outputs_.preset;
-    const double vout = state_[0];
-    if (outputs_.cp_hold) drive_.current = pump_leak(params_, vout);
-    else if (up_ && down_) drive_.current = reset_current_;
-    else if (up_) drive_.current = pump_up(params_, vout);
-    else if (down_) drive_.current = -pump_down(params_, vout);
-    else drive_.current = 0;
+    drive_.current = pfd_.current(params_, state_[0], outputs_.cp_hold);
 }
 
 void Loop::advance(double step) {
     if (step <= 0) return;
-    if ((up_ != down_) && !outputs_.cp_hold) pulse_charge_ += drive_.current * step;
+    pfd_.integrate(drive_.current, step, outputs_.cp_hold);
     state_ = filter_.advance(state_, drive_, step);
     time_ += step;
 }
@@ -63,7 +45,7 @@ void Loop::advance(double step) {
 void Loop::ring_start() {
     ring_running_ = true;
     ring_phase_ = 0;
-    count_ = first_count;
+    count_ = divider_first_count;
     next_code_ = outputs_.p;
     output_high_ = false;
 }
@@ -84,21 +66,21 @@ void Loop::run(long limit, const std::function<bool(const Loop&)>& until) {
         consider(next_fall_, Event::fall);
         consider(divider_rise_, Event::divider_rise);
         consider(divider_fall_, Event::divider_fall);
-        consider(reset_end_, Event::reset);
-        consider(flush_time_, Event::flush);
+        consider(pfd_.reset_end(), Event::reset);
+        consider(crossing_.delivery(), Event::flush);
         if (!ring_running_) consider(ring_start_, Event::ring);
 
         // divider output falling or its count ending before the next event
         if (ring_running_) {
             const double horizon = next - time_;
-            const double target = output_high_ ? high_cycles : count_;
+            const double target = output_high_ ? divider_high_cycles : count_;
             const double cycles = ring_cycles(params_, filter_, state_, drive_, outputs_.band, horizon);
             if (ring_phase_ + cycles >= target) {
                 const auto end =
                     ring_crossing(params_, filter_, state_, drive_, outputs_.band, target - ring_phase_, horizon);
                 advance(end.value_or(horizon));
                 if (output_high_) {
-                    ring_phase_ = high_cycles;
+                    ring_phase_ = divider_high_cycles;
                     output_high_ = false;
                     divider_fall_ = time_ + params_.div_delay_s;
                 } else {
@@ -125,10 +107,7 @@ void Loop::run(long limit, const std::function<bool(const Loop&)>& until) {
         case Event::fall: reference_fall(); break;
         case Event::divider_rise: divider_rise(); break;
         case Event::divider_fall: divider_fall(); break;
-        case Event::reset:
-            up_ = down_ = resetting_ = false;
-            reset_end_ = never;
-            break;
+        case Event::reset: pfd_.reset_done(); break;
         case Event::flush:
             flush_logic();
             updated = true;
@@ -150,79 +129,34 @@ void Loop::reference_rise() {
     }
 
     reference_edges_.push_back({time_, state_[2], ring_total_ + ring_phase_});
-    if (!resetting_ && !up_) {
-        if (!down_) start_pulse();
-        up_ = true;
-        up_time_ = time_;
-        if (down_) pump_both_on();
-    }
-    pending_.push_back({time_, Clock::reference, true});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    pfd_.reference_edge(params_, time_, state_[0], outputs_.cp_hold);
+    crossing_.add(time_, Clock::reference, true);
 }
 
 void Loop::reference_fall() {
     const double nominal = time_;
     next_fall_ = nominal + period_;
     if (nominal - params_.refbuf_delay_s >= setup_.stop_reference) return;
-    pending_.push_back({time_, Clock::reference, false});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    crossing_.add(time_, Clock::reference, false);
 }
 
 void Loop::divider_fall() {
     divider_fall_ = never;
-    pending_.push_back({time_, Clock::divider, false});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    crossing_.add(time_, Clock::divider, false);
 }
 
 void Loop::divider_rise() {
     divider_rise_ = never;
     divider_edges_.push_back(time_);
-    if (!resetting_ && !down_) {
-        if (!up_) start_pulse();
-        down_ = true;
-        down_time_ = time_;
-        if (up_) pump_both_on();
-    }
-    pending_.push_back({time_, Clock::divider, true});
-    if (flush_time_ == never) flush_time_ = time_ + sample_window;
+    pfd_.divider_edge(params_, time_, state_[0], outputs_.cp_hold);
+    crossing_.add(time_, Clock::divider, true);
 }
 
-void Loop::start_pulse() {
-    pulse_charge_ = 0;
-    pulse_vout_ = state_[0];
-    pulse_held_ = outputs_.cp_hold;
-}
-
-// Both pumps on for the reset pulse, which delivers what the charge table still owes this cycle. A pulse that
-// was partly held owes the table nothing, so it ends on the DC mismatch alone.
-void Loop::pump_both_on() {
-    resetting_ = true;
-    reset_end_ = time_ + params_.pfd_reset_s;
-    if (pulse_held_) {
-        reset_current_ = pump_up(params_, state_[0]) - pump_down(params_, state_[0]);
-        return;
-    }
-    const double charge = pump_charge(params_, up_time_ - down_time_, pulse_vout_);
-    reset_current_ = (charge - pulse_charge_) / params_.pfd_reset_s;
-}
-
-// Edges of the two clocks within the window reach the logic in a random order.
 void Loop::flush_logic() {
-    flush_time_ = never;
-    std::vector<ClockEdge> edges;
-    edges.swap(pending_);
-    const double edge_time = edges.front().time;
-    auto has = [&](Clock clock) {
-        return std::any_of(edges.begin(), edges.end(), [&](const ClockEdge& edge) { return edge.clock == clock; });
-    };
-    if (has(Clock::reference) && has(Clock::divider)) {
-        const Clock first = (random_() & 1) ? Clock::divider : Clock::reference;
-        std::stable_partition(edges.begin(), edges.end(), [&](const ClockEdge& e) { return e.clock == first; });
-    }
-
+    const double edge_time = crossing_.first_edge();
     bool divider_edge = false;
     double last_reference = -1;
-    for (const auto& edge : edges) {
+    for (const auto& edge : crossing_.deliver()) {
         if (edge.clock == Clock::reference) {
             logic_.ref_clock(edge.level);
             if (edge.level) last_reference = edge.time;
@@ -240,7 +174,7 @@ void Loop::flush_logic() {
 
     const LogicOutputs previous = outputs_;
     outputs_ = logic_.outputs();
-    if (outputs_.cp_hold && (up_ || down_)) pulse_held_ = true;
+    if (outputs_.cp_hold) pfd_.hold();
     if (outputs_.band_fail && !previous.band_fail) throw std::runtime_error("band search failed");
 
     // Soft-start steps come on reference edges, and the ring runs once the regulator has settled at code 7.

@@ -3,16 +3,13 @@
 
 #include <cstdint>
 #include <functional>
-#include <limits>
 #include <optional>
-#include <random>
 #include <vector>
 
 #include "blocks.h"
 #include "logic.h"
 #include "params.h"
-
-constexpr double never = std::numeric_limits<double>::infinity();
+#include "pfd.h"
 
 struct RunSetup {
     LogicConfig logic;
@@ -52,13 +49,6 @@ public:
     int missed_reference_edges() const { return missed_edges_; }  // up to the freeze
 
 private:
-    enum class Clock { reference, divider };
-    struct ClockEdge {
-        double time;
-        Clock clock;
-        bool level;
-    };
-
     void advance(double step);
     void update_drive();
     void reference_rise();
@@ -66,8 +56,6 @@ private:
     void divider_rise();
     void divider_fall();
     void ring_start();
-    void start_pulse();
-    void pump_both_on();
     void flush_logic();
 
     const Params& params_;
@@ -75,7 +63,6 @@ private:
     RunSetup setup_;
     Logic logic_;
     LogicOutputs outputs_;
-    std::mt19937_64 random_;
 
     double time_ = 0;
     long periods_ = 0;
@@ -87,14 +74,7 @@ private:
     double next_rise_ = never;
     double next_fall_ = never;
 
-    // PFD and pump
-    bool up_ = false, down_ = false, resetting_ = false;
-    double up_time_ = 0, down_time_ = 0;
-    double reset_end_ = never;
-    double pulse_vout_ = 0;
-    double pulse_charge_ = 0;  // delivered since the first edge of the pulse
-    bool pulse_held_ = false;  // cp_hold set during part of the pulse
-    double reset_current_ = 0;
+    Pfd pfd_;
 
     // ring and divider
     bool ring_running_ = false;
@@ -109,9 +89,7 @@ private:
     double divider_fall_ = never;
     bool mux_ack_ = false;
 
-    // logic
-    std::vector<ClockEdge> pending_;
-    double flush_time_ = never;
+    ClockCrossing crossing_;
 
     std::vector<ReferenceEdge> reference_edges_;
     std::vector<double> divider_edges_;
@@ -119,6 +97,3 @@ private:
     int closed_band_ = -1;
     int missed_edges_ = 0;
 };
-
-// Setup and hold window of the flops that sample the other clock.
-constexpr double sample_window = 100e-12;

@@ -298,8 +298,8 @@ build, most of it in Verilator.
 ### Its event loop
 
 The loop of `loop.cpp` is built around `model_logic.sv` and a reference that never comes back, so the bench has
-its own loop in `digital_loop.cpp`. It has the same events, calls the same block functions and crosses the clock
-domains in the same way (100 ps, random order within the window). On top of that it has:
+its own loop in `digital_loop.cpp`. It has the same events and calls the same block functions, and the two loops
+share the PFD with its pump and the crossing of clock edges into the logic (`pfd.h`). On top of that it has:
 
 - the register bus, with pclk at 10 ns rising at 2.5 ns + k 10 ns, one transfer at a time, driven on falling edges
   and sampled on the rising edge that ends the access phase,
@@ -347,6 +347,7 @@ parameter file, which is band 4 for 9.03168 and band 5 for 11.0 on `params_tt.tx
 | `logic.h`, `logic.cpp` | the Verilated top behind a plain class, reset and clock edges |
 | `params.h`, `params.cpp` | parameter file reader |
 | `blocks.h`, `blocks.cpp` | pump, filter, ring, divider, regulator and linear loop equations, the worst-of picker |
+| `pfd.h`, `pfd.cpp` | PFD and pump pulses, and the crossing of clock edges into the logic, for both event loops |
 | `loop.h`, `loop.cpp` | the event loop |
 | `spectrum.h`, `spectrum.cpp` | density, spectral lines and the random noise parts |
 | `pllmodel.cpp` | the commands |
