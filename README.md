@@ -25,23 +25,33 @@ and the closed loop runs on transistors in ngspice with the logic co-simulated t
 
 ## Quick start
 
-Two commands do all the set-up on a fresh machine with the kit in `$PDK_ROOT` (they install the Debian package
-gnuplot-nox if it is missing, and build the C++ tools, the measurement code and the co-simulated logic):
+The commands below do all the set-up on a fresh machine with the kit in `$PDK_ROOT` (they install the Debian package
+gnuplot-nox if it is missing, and build the C++ tools, the measurement code, the loop model and the co-simulated
+logic):
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the typical-corner closed loop at 491.52 MHz on transistors, printing its lock figures and writing `doc/plots/lock_transient.png` |
-| `make test` | the tests: unit tests of the measurement code and the logic, the open-items list, and the whole sign-off |
+| `make typical` | the main job: at the typical corner and 491.52 MHz, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs), writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; about 25 minutes of CPU |
+| `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
+| `make loop CORNER=ss_125c_1v71` | the whole closed loop on transistors at one corner (an hour or more of CPU), outside sign-off |
+| `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 25 minutes on three cores), recorded in `doc/crossings.md` |
 
-`.ci/run` calls `make test`. The closed loop takes over an hour of CPU (4700 s at tt in the CI run named under Results), so
-`make loop` takes that long too, and the whole of `make test` took about 100 minutes on an 8-core machine.
+## How the loop is verified
 
-## Sign-off
+The whole transistor loop costs about 1.6 s of CPU per nanosecond of loop, so at every corner two runs stand in for
+it in the `loop` bench. The ring is first characterised on transistors with its regulator, bias, buffer and divider.
+The settling run keeps the reference buffer, PFD, pump with its amplifier, filter and bias on transistors, puts the
+ring on its fitted curve (an XSPICE oscillator) and the divider in the co-simulated library with the logic, and starts
+in fast relock at the lock voltage with the reference 4 ns early. Its last 64 reference cycles give `lock_phase` and
+`lock_freq`, and its step response is compared cycle by cycle with the loop model (`model_match`). Ten reference
+cycles of the whole PLL on transistors then start in lock from the settling run's state (filter nodes, modulator
+state, divider phase, and the regulator's settled state from the characterisation): every divider period must count
+8 + p ring cycles, and each cycle's pump charge, fitted against its phase error, must have the correcting sign and a
+slope within 30% of the pump's current.
 
-The project needs the sign-off command `signoff` (on the machine's PATH), which runs the benches of
-`signoff/pll.toml` at the corners and rows of the locked `signoff/pll.limits.toml`. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-`signoff/pending`, which CI prints.
+The `model` bench characterises every block at its corner (`benches/blocks.sh`, and at tt the noise estimates of
+`benches/noise.sh`) and runs the event-driven loop model around the Verilated logic (`model/`). The `logic` bench
+closes the Verilated `pll_digital` around the same model.
 
 ## Results
 
@@ -69,11 +79,12 @@ the specification's; rows not listed here are open and stand in `signoff/pending
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file, and the analog top `pll.sp` |
-| `rtl/` | `pll_ctrl` and its modules, the MASH 1-1 modulator, the co-simulation top |
-| `benches/` | sign-off benches (`osc`, `pump`, `mux`, `loop`) and design benches |
-| `meas/` | measurement code (edges, periods, frequency, phase error per reference cycle) and its tests |
+| `rtl/` | `pll_digital` (registers and control), `pll_ctrl` and its modules, the MASH 1-1 modulator, the co-simulation top |
+| `model/` | the event-driven loop model around the Verilated logic, and the logic bench |
+| `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`), block characterisation, noise estimates, the crossings, and design decks (`benches/design`) |
+| `meas/` | measurement code (edges, periods, frequency, phase error per reference cycle, the ten-cycle checks) and its tests |
 | `tools/` | gm/ID and inverter-delay table generators, and the tables they made |
 | `cosim/` | build of the co-simulated logic |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review, design failures, plots |
-| `tests/` | logic tests, planted faults, test inputs |
+| `doc/` | datasheet, design review, design failures, crossings, noise method, plots |
+| `tests/` | logic tests, planted faults, test inputs (`tests/cases`) |

@@ -123,9 +123,15 @@ says otherwise.
 - **First amplifier compensation too weak.** 5 uA tails, a 20 uA output stage and 5 kohm with 10 pF gave 37 to 42
   degrees in the replica loop. Fix: 1.25 uA tails, a 50 uA output stage, 20 kohm with 10 pF to ground on the replica
   node and a 6 pF Miller capacitor, at least 68.9 degrees over 108 cases.
-- **Charge sharing at the drain switches (open).** The source and sink nodes swing to the rails while their switches
-  are off and dump charge into the output at turn-on, 8 to 34 fC a cycle depending on the output voltage. Switching on
-  the source side would remove most of this.
+- **Charge sharing at the drain switches.** The source and sink nodes swung to the rails while their switches were
+  off and dumped charge into the output at turn-on, 8 to 34 fC a cycle depending on the output voltage. Their jump at
+  turn-on also kicked the shared gates `gate_up` and `gate_dn` through the sources' gate-drain capacitance, so the
+  sources ran about a third over their DC current for the whole pulse (charge decks with each gate held by 1 nF
+  took the slope from 1.33 to 1.00 of the DC current). Fix: while its switch is off, each source or sink is parked on
+  a node that joins the replica (held at the output voltage) while both switches are off; the slope is now 0.94 to
+  1.03 of the DC current and the charge at zero phase within 5 fC at every corner. The parking cut the replica
+  loop's margin to 49 degrees, so its compensation became 10 kohm with 20 pF (63 degrees or more over every corner,
+  temperature end, switch state and output voltage).
 - **Tight mismatch margin (open).** Random mismatch is about 0.7% in mid-range and 1.3% at 0.35 V (two samples), so the
   worst of 60 samples may reach 2 to 2.5% against 3%. Doubling the source areas would cut it by about 1.4.
 
@@ -184,9 +190,16 @@ says otherwise.
   so the p pins change about 200 ps before the delayed div_out crosses its threshold, and codes read at the edge were
   one cycle ahead of the modulator's replay. Fix: the codes are read 0.5 ns before each edge.
 - **The pump delivers a third more than its DC current in short pulses.** The ten transistor cycles fitted 71 uA of
-  charge slope against 53 uA of DC current at the lock voltage (ratio 1.34, row `ten_cycle_charge` allows 0.7 to
-  1.3), and the PFD-and-pump transient of the block characterisation gives 69 uA against 52 uA at tt and the same
-  ratio at ss and ff. The linear loop of the model now takes its gain from that transient.
+  charge slope against 53 uA of DC current at the lock voltage (ratio 1.36 at tt, 1.39 at ss, 1.35 at ff; row
+  `ten_cycle_charge` allows 0.7 to 1.3), and the PFD-and-pump transient of the block characterisation gave 69 uA
+  against 52 uA at tt. At ff the pump's charge at zero phase (14 fC at the lock voltage) also held a static phase
+  offset of about 200 ps, over `lock_phase`. Fix: the pump's parking (see Charge pump); the linear loop of the model
+  takes its gain from the transient charge table in any case.
+- **Crossover near 1.8 MHz.** With the measured ring gain (0.5 to 0.65 of the band's frequency per volt) and the
+  pump's gain, the model put the crossover at 1.8 MHz and the margin at 41 degrees at tt. After the pump's parking
+  it was 1.39 MHz and 48.8 degrees. Fix: R2 from 6.5 to 4.35 kohm (zero at 300 kHz, C1 pole 7.4 MHz), 1.03 MHz and
+  55.8 degrees at tt and 55.1 degrees or more at ss and ff (model, block characterisation of the final pump); a
+  36 uA pump gave the same crossover with less modulator noise but less margin and a thinner mismatch margin.
 - **The mux reset cut the last reference phase.** The logic bench's disable case found a 0.1 ns high phase at
   `clk_out`: mux_reset came from a rising-edge reference flop, and the mux clears its reference side asynchronously,
   in the middle of the high phase that had just begun. Fix: mux_reset is retimed on the reference's falling edge,
