@@ -453,7 +453,7 @@ grep -q "^Error\|Timestep too small" settle.log && fail "ngspice reported an err
 awk 'NF == 2 && $1 ~ /^[0-9]/ && $1 + 0 > 0 { print $1 }' settle.dat.ring > settle_ring.tsv
 "$pllmeas" loop settle.dat --ref ref_clk --fb div_out --out-edges settle_ring.tsv --thr "$half" \
     --fref "$fref" --ratio "$ratio" --skip 2 --trace settle_phase.tsv
-awk 'NR > 1 && NR % 50 == 2 { print $1, $5 }' settle.dat > vctrl.tsv
+awk 'NR > 1 && NR % 50 == 2 { print $1, $4 }' settle.dat > vctrl.tsv
 
 # Handover to the transistor run
 # The transistor divider starts from .ic with its first output edge on the seventh ring cycle, and the logic loads

@@ -31,10 +31,17 @@ logic):
 
 | command | what it does |
 |---|---|
-| `make typical` | the main job: at the typical corner and 491.52 MHz, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs), writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; about 25 minutes of CPU |
+| `make typical` | the main job: at the typical corner and 491.52 MHz, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs), writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; about 30 minutes of CPU, one run after the other |
 | `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
 | `make loop CORNER=ss_125c_1v71` | the whole closed loop on transistors at one corner (an hour or more of CPU), outside sign-off |
 | `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 25 minutes on three cores), recorded in `doc/crossings.md` |
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (on the machine's PATH), which runs the benches of
+`signoff/pll.toml` at the corners and rows of the locked `signoff/pll.limits.toml`. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+`signoff/pending`, which CI prints.
 
 ## How the loop is verified
 
@@ -55,24 +62,47 @@ closes the Verilated `pll_digital` around the same model.
 
 ## Results
 
-All figures are from schematic netlists (junction areas and estimated wire loads, nothing drawn yet), made by the
-whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean clone of commit 713614d with an empty
-HOME, which ended SIGNOFF OPEN; a row that came from another run says so. Limits are
-the specification's; rows not listed here are open and stand in `signoff/pending`.
+The figures below come from the whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean
+clone of commit e002387 with an empty HOME, which ended SIGNOFF OPEN (exit 0; lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the pending list). Oscillator, pump, amplifier, band-hold and
+mux rows are from the schematic; lock_phase and lock_freq from the settling run (transistor reference buffer, PFD,
+pump, filter and bias around the fitted ring); the ten-cycle rows from the whole PLL on transistors; the model rows
+from the loop model on block characterisation of the schematic at the same corner; the logic rows from the logic
+bench. Jitter is an estimate. Limits are the specification's; `(own)` marks the project's own rows. Rows not listed
+are open and stand in `signoff/pending`.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|---|
-| tuning_low, lowest band at 0.35 V | <= 450 MHz | 278.0 | 221.2 | 354.0 |
-| tuning_high, highest band at 1.25 V | >= 600 MHz | 1218 | 964 | 1519 |
-| band_overlap | >= 8% | 21.1 | 18.9 | 22.0 |
-| regulator_low / regulator_high | 1.45 to 1.55 V | 1.489 / 1.499 | 1.504 / 1.515 | 1.473 / 1.483 |
-| pump_mismatch at -40 / 125 C | <= 3% | 0.0001 / 0.079 | 0.0001 / 0.013 | 0.0002 / 0.49 |
-| pump_mismatch_mc, worst of 10 samples at -40 / 125 C | <= 3% | 1.96 / 1.42 | 2.00 / 1.51 | 1.83 / 1.72 |
-| mux_min_phase | >= 0.5 ns | 0.804 | 0.781 | 0.813 |
-| ota_gain at -40 / 125 C (own row) | >= 60 dB | 102.8 / 84.7 | 100.2 / 82.1 | 103.2 / 86.7 |
-| hold_vctrl_low / hold_vctrl_high (own rows) | 0.35 to 1.25 V | 0.604 / 1.108 | 0.622 / 1.051 | 0.588 / 1.173 |
-| lock_phase_tt, worst window mean of the last 64 reference cycles | <= 200 ps | 132.2 | 195.6 (earlier sign-off run, before the bench was held to tt) | open |
-| lock_freq_tt, last 64 reference cycles | <= 200 ppm | 109.8 | 50.7 (earlier sign-off run, before the bench was held to tt) | open |
+| tuning_low | <= 450 MHz | 278.0 | 221.2 | 354.0 |
+| tuning_high | >= 600 MHz | 1218.3 | 963.9 | 1519.2 |
+| band_overlap | >= 8% | 21.09 | 18.94 | 22.04 |
+| regulator_low | >= 1.45 V | 1.489 | 1.504 | 1.473 |
+| regulator_high | <= 1.55 V | 1.499 | 1.515 | 1.483 |
+| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.0793 (125 C) | 0.000158 (-40 C) / 0.0132 (125 C) | 0.000187 (-40 C) / 0.486 (125 C) |
+| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) |
+| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.70 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) |
+| hold_vctrl_low | >= 0.35 V (own) | 0.604 | 0.622 | 0.588 |
+| hold_vctrl_high | <= 1.25 V (own) | 1.108 | 1.051 | 1.173 |
+| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.814 |
+| lock_phase | <= 200 ps | 95.60 | 90.60 | 57.08 |
+| lock_freq | <= 200 ppm | 23.77 | 64.19 | 23.97 |
+| model_match | <= 20% | 0.92 | 4.970 | 1.410 |
+| ten_cycle_count | 0 (own) | 0 | 0 | 0 |
+| ten_cycle_charge | 0.7 to 1.3 (own) | 0.997 | 1.003 | 0.959 |
+| loop_bandwidth | 0.8 to 1.25 MHz, tt | 1.026 |  |  |
+| phase_margin | >= 45 deg | 55.76 | 55.24 | 55.13 |
+| lock_time | <= 30 us | 17.81 | 17.83 | 19.49 |
+| freeze_edges | <= 4 | 4.000 | 4.000 | 4.000 |
+| jitter_rms | <= 60 ps, tt | 47.11 |  |  |
+| jitter_rms_stretch | <= 45 ps, tt (stretch) | 47.11 |  |  |
+| spur_stretch | <= -35 dBc (stretch) | -27.40 | -30.47 | -26.77 |
+| logic_failures | 0 | 0 |  |  |
+| logic_scenarios | >= 6 | 8.000 |  |  |
+| logic_reset | 0 | 0 |  |  |
+
+That CI run took 37 minutes (2243 s) of wall time on an 8-core machine (the loop bench 1022 to 1204 s of CPU a corner, the
+model bench 408 to 614 s), with three whole transistor loops (`make loop`) running beside it on the same machine;
+that is over the 30 minutes CI aims at, so `ci_time` stays listed. The whole transistor loop is recorded in the
+datasheet.
 
 ## Layout of the repository
 

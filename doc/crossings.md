@@ -29,89 +29,90 @@ not printed at all because the model bench runs its noise estimates at tt only.
 
 ## Results
 
-Run: `benches/crossings.sh`, started Mon Dec 21 05:10:56 UTC 2026, summary written at 05:33 UTC. The mux bench was
-reworked during that run and its four runs failed, so it was run again with `benches/crossings.sh mux`, started
-Mon Dec 21 05:58:30 UTC 2026 on the committed rework, whose summary (06:03 UTC) is the one below. Every figure of
+Runs: `benches/crossings.sh`, started Mon Dec 21 05:10:56 UTC 2026, for osc and band_hold; `benches/crossings.sh
+mux`, started 05:58:30 UTC on the committed mux rework (7ea5f1f); and `benches/crossings.sh pump ota model`, started
+06:24 UTC on the committed pump and filter of a111a84 (the model runs on cd9e6ab, whose only change to a111a84 is
+the model's code with identical figures). The table below is the summary that the last run wrote. Every figure of
 the osc, band_hold, mux, pump and ota benches is from the schematic. The model bench's rows (phase_margin,
 lock_time, freeze_edges, loop_bandwidth, spur_stretch) are from the loop model, fed by the block characterisation
-that the same run made on the schematic.
-
-Changes to the pump and filter were in progress during the run, so each run's revision was recorded at its
-start. signoff copies the cells into the run folder when a run starts, so a later edit does not reach it.
-
-| Runs | Revision |
-|---|---|
-| osc, band_hold | ip/ at 168781c, working copy differing in ip/cp.sp and ip/lpf.sp, which these benches do not read |
-| mux | benches/mux.sp at 7ea5f1f, the committed rework with the logic's reset in lock (build/cosim/mux_cosim.so), with ip/ as for osc (the mux reads neither edited file) |
-| pump and ota at every crossing, model at the first three | ip/cp.sp, ip/cp_ota.sp and ip/lpf.sp at 168781c, with the working copy differing in ip/cp.sp (22 lines added, parking switches for the pump's source and sink) and ip/lpf.sp (R2 from 6.5 to 4.35 kohm) |
-| model at ss_125c_1v71_rc_low | as above, with a further edit of ip/cp.sp (28 lines added, 4 removed) |
+that the same run made on the schematic. The model runs end with a non-zero status because the jitter rows, held
+at tt, have no figure at a crossing; every other row printed. osc and band_hold read none of the files that changed
+between their run and a111a84.
 
 | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|
 | ss_m40c_1v71 | tuning_low | 244.8 MHz | at most 450 MHz | met |
 | ss_m40c_1v71 | tuning_high | 1152 MHz | at least 600 MHz | met |
-| ss_m40c_1v71 | band_overlap | 20.26 % | at least 8 % | met |
+| ss_m40c_1v71 | band_overlap | 20.26% | at least 8 % | met |
 | ss_m40c_1v71 | regulator_low | 1.505 V | at least 1.45 V | met |
 | ss_m40c_1v71 | regulator_high | 1.513 V | at most 1.55 V | met |
-| ss_m40c_1v71 | hold_vctrl_low | 0.622 V | at least 0.35 V | met |
+| ss_m40c_1v71 | hold_vctrl_low | 0.6221 V | at least 0.35 V | met |
 | ss_m40c_1v71 | hold_vctrl_high | 1.051 V | at most 1.25 V | met |
 | ss_m40c_1v71 | mux_min_phase | 0.784 ns | at least 0.5 ns | met |
-| ss_m40c_1v71 | pump_mismatch | 0.0132 % (125 C) | at most 3 % | met |
-| ss_m40c_1v71 | pump_mismatch_mc | 1.99 % (-40 C, sample 6 of 10) | at most 3 % | met |
-| ss_m40c_1v71 | ota_gain | 82.15 dB (125 C) | at least 60 dB | met |
-| ss_m40c_1v71 | phase_margin | 54.06 deg | at least 45 deg | met |
+| ss_m40c_1v71 | pump_mismatch | 0.01316% (temp=125) | at most 3 % | met |
+| ss_m40c_1v71 | pump_mismatch_mc | 1.992% (temp=-40 sample 6) | at most 3 % | met |
+| ss_m40c_1v71 | ota_gain | 82.15 dB (temp=125) | at least 60 dB | met |
+| ss_m40c_1v71 | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
+| ss_m40c_1v71 | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
+| ss_m40c_1v71 | spur_stretch | -29.62 dBc | at most -35 dBc | stretch missed |
+| ss_m40c_1v71 | loop_bandwidth | 1.227 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
+| ss_m40c_1v71 | phase_margin | 54.08 deg | at least 45 deg | met |
 | ss_m40c_1v71 | lock_time | 17.83 us | at most 30 us | met |
 | ss_m40c_1v71 | freeze_edges | 4 | at most 4 | met |
-| ss_m40c_1v71 | loop_bandwidth | 1.229 MHz | 0.8 to 1.25 MHz at tt | not judged |
-| ss_m40c_1v71 | spur_stretch | -30.18 dBc | at most -35 dBc | stretch, missed |
 | ff_125c_1v71 | tuning_low | 297.7 MHz | at most 450 MHz | met |
 | ff_125c_1v71 | tuning_high | 1221 MHz | at least 600 MHz | met |
-| ff_125c_1v71 | band_overlap | 19.91 % | at least 8 % | met |
+| ff_125c_1v71 | band_overlap | 19.91% | at least 8 % | met |
 | ff_125c_1v71 | regulator_low | 1.512 V | at least 1.45 V | met |
 | ff_125c_1v71 | regulator_high | 1.521 V | at most 1.55 V | met |
-| ff_125c_1v71 | hold_vctrl_low | 0.537 V | at least 0.35 V | met |
+| ff_125c_1v71 | hold_vctrl_low | 0.5373 V | at least 0.35 V | met |
 | ff_125c_1v71 | hold_vctrl_high | 1.128 V | at most 1.25 V | met |
 | ff_125c_1v71 | mux_min_phase | 0.799 ns | at least 0.5 ns | met |
-| ff_125c_1v71 | pump_mismatch | 0.341 % (125 C) | at most 3 % | met |
-| ff_125c_1v71 | pump_mismatch_mc | 1.83 % (-40 C, sample 6 of 10) | at most 3 % | met |
-| ff_125c_1v71 | ota_gain | 86.04 dB (125 C) | at least 60 dB | met |
+| ff_125c_1v71 | pump_mismatch | 0.3409% (temp=125) | at most 3 % | met |
+| ff_125c_1v71 | pump_mismatch_mc | 1.834% (temp=-40 sample 6) | at most 3 % | met |
+| ff_125c_1v71 | ota_gain | 86.04 dB (temp=125) | at least 60 dB | met |
+| ff_125c_1v71 | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
+| ff_125c_1v71 | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
+| ff_125c_1v71 | spur_stretch | -31.3 dBc | at most -35 dBc | stretch missed |
+| ff_125c_1v71 | loop_bandwidth | 1.084 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
 | ff_125c_1v71 | phase_margin | 54.38 deg | at least 45 deg | met |
 | ff_125c_1v71 | lock_time | 17.79 us | at most 30 us | met |
 | ff_125c_1v71 | freeze_edges | 4 | at most 4 | met |
-| ff_125c_1v71 | loop_bandwidth | 1.086 MHz | 0.8 to 1.25 MHz at tt | not judged |
-| ff_125c_1v71 | spur_stretch | -31.56 dBc | at most -35 dBc | stretch, missed |
 | ff_m40c_1v89_rc_high | tuning_low | 278.8 MHz | at most 450 MHz | met |
 | ff_m40c_1v89_rc_high | tuning_high | 1414 MHz | at least 600 MHz | met |
-| ff_m40c_1v89_rc_high | band_overlap | 21.04 % | at least 8 % | met |
+| ff_m40c_1v89_rc_high | band_overlap | 21.04% | at least 8 % | met |
 | ff_m40c_1v89_rc_high | regulator_low | 1.471 V | at least 1.45 V | met |
-| ff_m40c_1v89_rc_high | regulator_high | 1.480 V | at most 1.55 V | met |
-| ff_m40c_1v89_rc_high | hold_vctrl_low | 0.474 V | at least 0.35 V | met |
+| ff_m40c_1v89_rc_high | regulator_high | 1.48 V | at most 1.55 V | met |
+| ff_m40c_1v89_rc_high | hold_vctrl_low | 0.4735 V | at least 0.35 V | met |
 | ff_m40c_1v89_rc_high | hold_vctrl_high | 1.225 V | at most 1.25 V | met |
-| ff_m40c_1v89_rc_high | mux_min_phase | 0.814 ns | at least 0.5 ns | met |
-| ff_m40c_1v89_rc_high | pump_mismatch | 0.632 % (125 C) | at most 3 % | met |
-| ff_m40c_1v89_rc_high | pump_mismatch_mc | 2.09 % (-40 C, sample 6 of 10) | at most 3 % | met |
-| ff_m40c_1v89_rc_high | ota_gain | 86.71 dB (125 C) | at least 60 dB | met |
-| ff_m40c_1v89_rc_high | phase_margin | 54.64 deg | at least 45 deg | met |
+| ff_m40c_1v89_rc_high | mux_min_phase | 0.8137 ns | at least 0.5 ns | met |
+| ff_m40c_1v89_rc_high | pump_mismatch | 0.6322% (temp=125) | at most 3 % | met |
+| ff_m40c_1v89_rc_high | pump_mismatch_mc | 2.093% (temp=-40 sample 6) | at most 3 % | met |
+| ff_m40c_1v89_rc_high | ota_gain | 86.71 dB (temp=125) | at least 60 dB | met |
+| ff_m40c_1v89_rc_high | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
+| ff_m40c_1v89_rc_high | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
+| ff_m40c_1v89_rc_high | spur_stretch | -28.57 dBc | at most -35 dBc | stretch missed |
+| ff_m40c_1v89_rc_high | loop_bandwidth | 1.113 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
+| ff_m40c_1v89_rc_high | phase_margin | 54.73 deg | at least 45 deg | met |
 | ff_m40c_1v89_rc_high | lock_time | 17.81 us | at most 30 us | met |
 | ff_m40c_1v89_rc_high | freeze_edges | 4 | at most 4 | met |
-| ff_m40c_1v89_rc_high | loop_bandwidth | 1.120 MHz | 0.8 to 1.25 MHz at tt | not judged |
-| ff_m40c_1v89_rc_high | spur_stretch | -28.41 dBc | at most -35 dBc | stretch, missed |
 | ss_125c_1v71_rc_low | tuning_low | 279.4 MHz | at most 450 MHz | met |
 | ss_125c_1v71_rc_low | tuning_high | 1015 MHz | at least 600 MHz | met |
-| ss_125c_1v71_rc_low | band_overlap | 17.01 % | at least 8 % | met |
+| ss_125c_1v71_rc_low | band_overlap | 17.01% | at least 8 % | met |
 | ss_125c_1v71_rc_low | regulator_low | 1.509 V | at least 1.45 V | met |
-| ss_125c_1v71_rc_low | regulator_high | 1.520 V | at most 1.55 V | met |
-| ss_125c_1v71_rc_low | hold_vctrl_low | 0.614 V | at least 0.35 V | met |
+| ss_125c_1v71_rc_low | regulator_high | 1.52 V | at most 1.55 V | met |
+| ss_125c_1v71_rc_low | hold_vctrl_low | 0.6139 V | at least 0.35 V | met |
 | ss_125c_1v71_rc_low | hold_vctrl_high | 1.141 V | at most 1.25 V | met |
-| ss_125c_1v71_rc_low | mux_min_phase | 0.780 ns | at least 0.5 ns | met |
-| ss_125c_1v71_rc_low | pump_mismatch | 0.0154 % (125 C) | at most 3 % | met |
-| ss_125c_1v71_rc_low | pump_mismatch_mc | 1.74 % (-40 C, sample 6 of 10) | at most 3 % | met |
-| ss_125c_1v71_rc_low | ota_gain | 82.15 dB (125 C) | at least 60 dB | met |
-| ss_125c_1v71_rc_low | phase_margin | 53.70 deg | at least 45 deg | met |
+| ss_125c_1v71_rc_low | mux_min_phase | 0.78 ns | at least 0.5 ns | met |
+| ss_125c_1v71_rc_low | pump_mismatch | 0.01538% (temp=125) | at most 3 % | met |
+| ss_125c_1v71_rc_low | pump_mismatch_mc | 1.745% (temp=-40 sample 6) | at most 3 % | met |
+| ss_125c_1v71_rc_low | ota_gain | 82.15 dB (temp=125) | at least 60 dB | met |
+| ss_125c_1v71_rc_low | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
+| ss_125c_1v71_rc_low | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
+| ss_125c_1v71_rc_low | spur_stretch | -31.12 dBc | at most -35 dBc | stretch missed |
+| ss_125c_1v71_rc_low | loop_bandwidth | 1.038 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
+| ss_125c_1v71_rc_low | phase_margin | 53.7 deg | at least 45 deg | met |
 | ss_125c_1v71_rc_low | lock_time | 17.81 us | at most 30 us | met |
 | ss_125c_1v71_rc_low | freeze_edges | 4 | at most 4 | met |
-| ss_125c_1v71_rc_low | loop_bandwidth | 1.038 MHz | 0.8 to 1.25 MHz at tt | not judged |
-| ss_125c_1v71_rc_low | spur_stretch | -31.12 dBc | at most -35 dBc | stretch, missed |
 
 ## Misses
 

@@ -157,18 +157,21 @@ says otherwise.
   cycle's UP charge. Fix: `.ic` clears both flip-flops in the loop bench.
 - **The transistor loop ran past its 60-minute time-out.** About 1100 devices switching at up to 2 GHz cost 4 to 7 ms
   a Newton iteration, and 3.0 us of loop took about an hour of CPU at tt even with reltol 3e-3 (KLU, bypass, itl4
-  and trtol changed nothing measurable on a 40 ns sample). Fix: none yet for the run itself; the bench's time-out is
-  110 minutes, and the split into a behavioural settling run and ten transistor cycles comes with the loop model.
-- **C2 starts misloaded (open).** The ring characterisation times the ring while the regulator is still rising from
+  and trtol changed nothing measurable on a 40 ns sample). Fix: the loop bench splits into a settling
+  run on the fitted ring and ten transistor cycles, 17 to 20 minutes of CPU a corner; the whole loop is `make loop`.
+- **C2 started misloaded.** The ring characterisation times the ring while the regulator is still rising from
   its operating point (1.44 V, settling to 1.49 V over about 150 ns), so it reads the ring 3.6% slow and the loop
   starts with vctrl about 60 mV high. C2 then settles through the 200 kHz zero: 1.2 us into a tt run the mean phase
   error was still near -0.9 ns, though the full 3.0 us run met the lock rows. A correction from an open-loop run of
-  the loop's own deck (pump held open) was written, but its full loop run did not finish in time to be checked, so it
-  is not in the bench.
-- **The ring's frequency moved with the list of saved vectors (open).** Two 300 ns open-loop runs of the same loop
+  the loop's own deck (pump held open) was written, but its full loop run did not finish in time to be checked. Fix:
+  the settling run's ring is the fitted curve itself, so the lock voltage read from it is exact there; the
+  characterisation runs the ring for 200 ns before timing it; the ten transistor cycles take the filter nodes from
+  the settling run and the regulator's nodes from the characterisation's last point.
+- **The ring's frequency moved with the list of saved vectors.** Two 300 ns open-loop runs of the same loop
   deck at tt, one saving vreg as well, gave 495.5 and 509.3 MHz at the same vctrl; with reltol 3e-3 the ring's period
-  depends on the time-step sequence more than the 0.2% seen over 40 ns. The loop bench's short run and its closed
-  loop share one deck and one list of saved vectors.
+  depends on the time-step sequence more than the 0.2% seen over 40 ns. Fix: the ten transistor cycles, which start in lock
+  from the fitted ring, run at the default reltol; the whole loop (`make loop`) keeps 3e-3 for its CPU, with its
+  pre-run and its run in one deck and one list of saved vectors.
 - **Open items that signoff does not count as failing.** The list of open items held a row for each leaf cell that
   has no bench of its own (`pll:logic:<cell>/bench`), on the reading that signoff's logic check would flag such a
   cell. The first whole CI run showed that check not applicable to this kind of project, so nothing failed under
