@@ -85,18 +85,18 @@ are open and stand in `signoff/pending`.
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.814 |
 | lock_phase | <= 200 ps | 95.60 | 90.60 | 57.08 |
 | lock_freq | <= 200 ppm | 23.77 | 64.19 | 23.97 |
-| model_match | <= 20% | 0.92 | 4.970 | 1.410 |
+| model_match | <= 20% | 0.92 | 4.97 | 1.41 |
 | ten_cycle_count | 0 (own) | 0 | 0 | 0 |
 | ten_cycle_charge | 0.7 to 1.3 (own) | 0.997 | 1.003 | 0.959 |
 | loop_bandwidth | 0.8 to 1.25 MHz, tt | 1.026 |  |  |
 | phase_margin | >= 45 deg | 55.76 | 55.24 | 55.13 |
 | lock_time | <= 30 us | 17.81 | 17.83 | 19.49 |
-| freeze_edges | <= 4 | 4.000 | 4.000 | 4.000 |
+| freeze_edges | <= 4 | 4 | 4 | 4 |
 | jitter_rms | <= 60 ps, tt | 47.11 |  |  |
 | jitter_rms_stretch | <= 45 ps, tt (stretch) | 47.11 |  |  |
 | spur_stretch | <= -35 dBc (stretch) | -27.40 | -30.47 | -26.77 |
 | logic_failures | 0 | 0 |  |  |
-| logic_scenarios | >= 6 | 8.000 |  |  |
+| logic_scenarios | >= 6 | 8 |  |  |
 | logic_reset | 0 | 0 |  |  |
 
 That CI run took 37 minutes (2243 s) of wall time on an 8-core machine (the loop bench 1022 to 1204 s of CPU a corner, the
