@@ -99,10 +99,11 @@ are open and stand in `signoff/pending`.
 | logic_scenarios | >= 6 | 8 |  |  |
 | logic_reset | 0 | 0 |  |  |
 
-That CI run took 37 minutes (2243 s) of wall time on an 8-core machine (the loop bench 1022 to 1204 s of CPU a corner, the
-model bench 408 to 614 s), with three whole transistor loops (`make loop`) running beside it on the same machine;
-that is over the 30 minutes CI aims at, so `ci_time` stays listed. The whole transistor loop is recorded in the
-datasheet.
+That CI run took 37 minutes (2243 s) of wall time on an 8-core machine, with three whole transistor loops
+(`make loop`) running beside it; the loop bench took 1022 to 1204 s of CPU a corner and the model bench 408 to
+614 s. The same `.ci/run` on commit 8834563 (documents and a plot-file column changed since) gave the same figures
+and took 30 minutes (1816 s) on the otherwise idle machine, just over the 30 minutes CI aims at, so `ci_time` stays
+listed. The whole transistor loop is recorded in the datasheet.
 
 ## Layout of the repository
 
