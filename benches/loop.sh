@@ -364,7 +364,8 @@ rvref vref_src vref 10k
 vrefclk ref_src 0 pulse(0 {vdd} $2)
 rrefclk ref_src ref_in 1k
 
-* transistor blocks, wired and loaded as in ip/pll.sp
+* transistor blocks, wired as in ip/pll.sp with its wire loads; the clock mux and the logic inputs on ref_clk
+* and div_out are left out
 xbias vref vrefb ibias_cp ibias_ota ibias_ldo vlow vmid vhigh vdd 0 bias
 xrefbuf ref_in ref_clk vdd 0 refbuf
 xpfd ref_clk div_out up upb dn dnb vdd 0 pfd

@@ -74,7 +74,8 @@ The `loop` bench runs at every corner, on the schematic. It characterises the ri
 and divider (bands at 0.8 V, then five points around the lock voltage on the band nearest 491.52 MHz), runs the
 settling run on the fitted ring with the logic in fast relock and the reference 4 ns early at the first divider edge
 that the pump acts on, then ten reference cycles of the whole PLL on transistors started in lock from the settling
-run's state, and compares the settling run's step response with the loop model started from the same state.
+run's state, and compares the settling run's step response with the loop model started from the same state. The
+figures are from the whole CI run of commit e002387 named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | run |
 |---|---|---|---|---|
@@ -117,7 +118,7 @@ The `model` bench characterises every block at its corner on the schematic (`ben
 and leakage, the PFD-and-pump charge per cycle against phase error at five output voltages, the filter, presets,
 the ring over every band, the divider and reference buffer delays, one ring-loaded regulator step), adds the noise
 estimates at tt (`benches/noise.sh`, `doc/noise.md`), and runs the event-driven loop model around the Verilated
-logic.
+logic. The figures are from the whole CI run of commit e002387 named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
