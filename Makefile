@@ -4,16 +4,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/pll.toml
 CORNER ?= tt_27c_1v80
 APT_PACKAGES := gnuplot-nox
+PYTHON ?= python3
+GDSTK_VERSION := 1.0.2
 
-.PHONY: all setup tools meas cosim model tables check-units typical loop crossings test signoff pending clean
+.PHONY: all setup tools meas cosim model gds layout-plot ring-ratio tables check-units typical loop crossings test signoff pending clean
 
-all: tools meas cosim model
+all: tools meas cosim model gds
 
 # Machine set-up; idempotent
 setup:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PACKAGES); }
 	@for tool in ngspice verilator iverilog $(SIGNOFF) g++; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT must hold sky130A" >&2; exit 1; }
+	@$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install -q gdstk==$(GDSTK_VERSION)
 
 tools:
 	$(MAKE) -C tools all
@@ -26,6 +29,20 @@ cosim:
 
 model:
 	$(MAKE) -C model all logic
+
+# The drawn ring; no GDS is committed
+gds: build/gds/vco.gds
+
+build/gds/vco.gds: layout/vco.py
+	$(PYTHON) layout/vco.py
+
+# Picture of the drawn ring for the datasheet
+layout-plot: build/gds/vco.gds
+	$${PYTHON_EXE:?klayout python} layout/plot.py build/gds/vco.gds doc/plots/layout.png
+
+# Extracted ring against its schematic, osc bench at every corner both ways (about 20 minutes on six cores)
+ring-ratio: setup all
+	benches/ring_ratio.sh
 
 # gm/ID and delay tables, regenerated from ngspice sweeps (slow)
 tables: tools
@@ -43,7 +60,7 @@ typical: setup all
 	$(SIGNOFF) sim $(CONFIG) model --corner tt_27c_1v80
 	benches/plot_lock.sh build/signoff/pll.sim.loop/spec/loop/tt_27c_1v80/settle_phase.tsv \
 		build/signoff/pll.sim.loop/spec/loop/tt_27c_1v80/vctrl.tsv doc/plots/lock_transient.png \
-		"Settling run, 491.52 MHz, tt_27c_1v80 (schematic, fitted ring)"
+		"Settling run, 491.52 MHz, tt_27c_1v80 (ring fitted to the extracted ring)"
 	benches/plot_noise.sh build/signoff/pll.sim.model/spec/model/tt_27c_1v80 doc/plots/phase_noise.png
 
 # The whole transistor loop at one corner (an hour or more of CPU), outside sign-off
@@ -51,7 +68,7 @@ loop: setup all
 	$(SIGNOFF) sim benches/whole_loop.toml whole --corner $(CORNER)
 	benches/plot_lock.sh build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_phase.tsv \
 		build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_vctrl.tsv doc/plots/whole_loop_$(CORNER).png \
-		"Whole transistor loop, 491.52 MHz, $(CORNER) (schematic)"
+		"Whole transistor loop, 491.52 MHz, $(CORNER) (extracted ring)"
 
 # Each block's shortest bench at the specification's crossings, outside CI (about 25 minutes on three cores)
 crossings: setup all
@@ -59,6 +76,7 @@ crossings: setup all
 
 # Whole sign-off; only SIGNOFF PASS is signed off
 signoff: all
+	$(SIGNOFF) run signoff/vco.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -19,11 +19,9 @@ if [ -f "$out" ] && grep -Eq '^[[:space:]]*(ring_pn|ring_pn_carrier_hz|cp_noise|
     fail "$out already holds noise rows"
 fi
 
-# 491.52 MHz on band 2, found near 0.9 V at tt
+# 491.52 MHz on the band nearest it at 0.8 V, between two points 0.1 V apart around the guessed lock voltage
 target_hz=491.52e6
-band=2
-tune_low=0.85
-tune_high=0.95
+scan_vctrl=0.8
 
 # impulse sensitivity: kicks into stage 1 every few cycles, spread over the cycle
 kicks=24                # single-size kicks, one a phase step
@@ -41,7 +39,7 @@ overlap_default=290e-12 # PFD reset overlap when OUT has no pfd_reset_s
 cd "$run"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
-band_params="band0_v=$(level $(( band & 1 ))) band1_v=$(level $(( band >> 1 & 1 ))) band2_v=$(level $(( band >> 2 & 1 )))"
+band_levels() { echo "band0_v=$(level $(( $1 & 1 ))) band1_v=$(level $(( $1 >> 1 & 1 ))) band2_v=$(level $(( $1 >> 2 & 1 )))"; }
 
 # ngspice runs
 # Each run is timed on its own, so the parts' CPU times add up even when two runs share the wall clock.
@@ -110,6 +108,23 @@ ring_hz() {
     last=$(measure "$1" t_last) || exit 1
     awk -v a="$first" -v b="$last" 'BEGIN { if (b <= a) exit 1; printf "%.6e", 6 / (b - a) }'
 }
+
+# Band: each code at scan_vctrl, then the one nearest the target on the log scale. The scan runs 40 ns, so
+# that the lowest band's seven edges after the start-up fit.
+for code in 0 1 2 3 4 5 6 7; do
+    band_params=$(band_levels $code)
+    ring_deck "band $code at vctrl $scan_vctrl V" "$scan_vctrl" 1 "" "v(pll_clk) v(vreg) v(xvco.vbn)" \
+        "tran $max_step 40n 0 $max_step
+$frequency_lines" > scan_$code.sp
+done
+spice_pair scan_0 scan_1 scan_2 scan_3
+spice_pair scan_4 scan_5 scan_6 scan_7
+band=$(for code in 0 1 2 3 4 5 6 7; do ring_hz scan_$code.log || exit 1; echo; done |
+    awk -v t="$target_hz" '{ d = log($1 / t); d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; pick = NR - 1 } }
+        END { if (NR != 8) exit 1; print pick }') || fail "band scan gave no frequency (see $run/scan_*.log)"
+band_params=$(band_levels "$band")
+read -r tune_low tune_high < <(awk -v t="$target_hz" -v f="$(ring_hz scan_$band.log)" -v v="$scan_vctrl" 'BEGIN {
+    g = v + (t / f - 1) / 0.55; printf "%.3f %.3f\n", g - 0.05, g + 0.05 }')
 
 # Ring: control voltage and gains
 for point in low high; do
@@ -281,7 +296,7 @@ linearity=$(awk "$isf_function"'
     END { if (n < 2 || s <= 0) exit 1; x = 100 * (sqrt(d / s) - 1); printf "%.1f", x < 0 ? -x : x }' isf.tsv isf_double.tsv) \
     || fail "too few double kicks (see $run/kicked_isf.tsv)"
 awk -v l="$linearity" 'BEGIN { exit !(l <= 10) }' || fail "double kicks move the phase ${linearity}% off twice a single kick"
-ring_cpu=$(cpu_of tune_low.cpu tune_high.cpu reference.cpu supply.cpu bias_line.cpu kicked.cpu freeze.cpu)
+ring_cpu=$(cpu_of scan_*.cpu tune_low.cpu tune_high.cpu reference.cpu supply.cpu bias_line.cpu kicked.cpu freeze.cpu)
 
 # Device contributions from a noise1 dump: "f power flicker device" for the devices matching $2, and
 # "f total input" for the whole output. The kit gives some fully-on switches negative thermal noise, which
@@ -314,9 +329,30 @@ contributions() {
         }' "$1"
 }
 
-stage_devices='\.xvco\.(xmp1|xmn1|xmps1|xmns1|xms[np][0-2]_1)\.'
-control_devices='\.xvco\.(xmin|xrin|xmfl|xrfl|xmct|xmpd|xmpm|xmnd)\.'
-line_devices='\.xvco\.(xmpm|xmnd)\.'
+# Ring devices by the nets on their channels or bodies, since the extracted ring numbers its devices afresh:
+# stage 1 (its starving nodes and bank switches), the control path (V-to-I, floor and mirrors) and the NMOS
+# mirror alone. A device's gate does not count, so the starving devices stay out of the control path.
+vco_devices() {
+    awk -v nets="$1" '
+        BEGIN { n = split(nets, list, " "); for (k = 1; k <= n; k++) want[list[k]] = 1 }
+        $1 == ".subckt" && $2 == "vco" { on = 1; next }
+        on && $1 == ".ends" { exit }
+        on && /^\+/ { line = line " " substr($0, 2); next }
+        on { take(line); line = $0 }
+        END { take(line) }
+        function take(text,   field, count, k, model) {
+            count = split(text, field, " ")
+            if (count < 4 || field[1] !~ /^[xX]/) return
+            for (model = 2; model <= count && field[model] !~ /^sky130_fd_pr__/; model++) ;
+            if (model > count || field[model] ~ /^sky130_fd_pr__cap/) return
+            for (k = 2; k < model; k++) if (field[k] in want && !(field[model] ~ /fet/ && k == 3)) {
+                names = names (names == "" ? "" : "|") tolower(field[1]); return }
+        }
+        END { if (names == "") exit 1; print "\\.xvco\\.(" names ")\\." }' "$netlist"
+}
+stage_devices=$(vco_devices "vp1 vn1 bk0_1 bk1_1 bk2_1") || fail "no stage-1 devices in $netlist"
+control_devices=$(vco_devices "vbp vbn sin sfl") || fail "no control-path devices in $netlist"
+line_devices=$(vco_devices "vbn") || fail "no NMOS mirror devices in $netlist"
 supply_devices='\.(xldo|xbias)\.'
 : > stage.tsv
 : > vreg.tsv
@@ -493,6 +529,7 @@ isf_lines=$(awk "$isf_function"'
     END { for (i = 0; i < 200; i++) { h = isf(i / 200); s += h / 200; s2 += h ^ 2 / 200 }
         printf "isf_rms_rad_per_fc = %.4f\nisf_dc_rad_per_fc = %.5f\n", sqrt(s2) * 1e-15, s * 1e-15 }' isf.tsv)
 awk -v f="$carrier" 'BEGIN { printf "ring_carrier_mhz = %.2f\n", f / 1e6 }'
+echo "ring_band = $band"
 echo "ring_vctrl_v = $vctrl"
 awk -v a="$kvco" -v b="$kreg" -v c="$kline" 'BEGIN {
     printf "ring_kvco_mhz_per_v = %.1f\nring_kreg_mhz_per_v = %.1f\nring_kvbn_mhz_per_v = %.1f\n", a / 1e6, b / 1e6, c / 1e6 }'

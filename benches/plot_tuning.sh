@@ -4,6 +4,7 @@ set -euo pipefail
 log=${1:-build/signoff/pll.sim.osc/spec/osc/tt_27c_1v80/run.log}
 png=${2:-doc/plots/tuning.png}
 corner=${3:-$(basename "$(dirname "$log")")}
+view=${4:-extracted ring}
 [ -s "$log" ] || { echo "plot_tuning: $log is missing or empty" >&2; exit 1; }
 
 # One gnuplot data block per band, sorted by control voltage
@@ -26,7 +27,7 @@ mkdir -p "$(dirname "$png")"
 gnuplot <<PLOT
 set terminal pngcairo size 800,500 font ",10"
 set output "$png"
-set title "Ring tuning, $corner (schematic)" noenhanced
+set title "Ring tuning, $corner ($view)" noenhanced
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set grid

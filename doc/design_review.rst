@@ -48,8 +48,10 @@ item stands in ``signoff/pending``.
      - serious
      - Every ring and bank node carries junction areas and 10 fF of wiring, and the schematic top band reaches
        700 MHz at ss_125c_1v71.
-     - ``osc`` bench at every corner (``tuning_high``, ``tuning_low``, ``band_overlap``); the extracted ring is later
-       work (pending ``drawn_ring``).
+     - The drawn ring (``layout/vco.py``): ``signoff/vco.toml`` passes Magic and KLayout DRC, netgen LVS and
+       extraction, and its ``ring_top`` row holds band 7 at 1.25 V above 600 MHz on the extracted ring at every
+       corner; the ``osc`` bench (``tuning_high``, ``tuning_low``, ``band_overlap``) and every other bench of
+       ``signoff/pll.toml`` simulate the extracted ring. The planted fault ``vco_bank_plate_open.patch`` fails LVS.
    * - 5
      - A plain pfet_01v8 input pair in the pump's amplifier stops conducting near 0.4 V at slow-cold while the NMOS
        pair starts near 0.75 V, so the replica loop opens near vmid.

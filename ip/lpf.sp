@@ -2,10 +2,11 @@
 .subckt lpf in vctrl preset0 preset1 vlow vmid vhigh vdd vss
 
 * Main filter: C1 shunt, R2 C2 zero, R3 C3 pole
-* Zero 300 kHz, C1 pole 7.4 MHz, R3 C3 pole 19 MHz for a 1 MHz crossover (Icp 52 uA, Kvco 280 MHz/V, N 9.83, tt)
+* Zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz for a 1 MHz crossover (Icp 52 uA, Kvco 330 MHz/V of the
+* extracted ring on band 3, N 9.83, tt)
 xc1 in vss sky130_fd_pr__cap_mim_m3_1 w=50 l=51
-* R2 4.35 kohm, res_high_po 1.41 um wide (4.35 kohm at l=17.7 in tt)
-xr2 in c2top vss sky130_fd_pr__res_high_po_1p41 l=17.7
+* R2 3.8 kohm, res_high_po 1.41 um wide (246 ohm a um in tt)
+xr2 in c2top vss sky130_fd_pr__res_high_po_1p41 l=15.5
 * C2 123 pF as four 30.75 pF plates
 xc2a c2top vss sky130_fd_pr__cap_mim_m3_1 w=124 l=124
 xc2b c2top vss sky130_fd_pr__cap_mim_m3_1 w=124 l=124

@@ -8,7 +8,9 @@ channel-length modulation leaves UP and DN matched across the control window and
 MASH 1-1 modulator's noise into the loop band.
 
 Every analog block is a hand-written SPICE subcircuit on the SKY130 kit (`ip/`), the logic is SystemVerilog (`rtl/`),
-and the closed loop runs on transistors in ngspice with the logic co-simulated through d_cosim and Verilator.
+and the closed loop runs on transistors in ngspice with the logic co-simulated through d_cosim and Verilator. The ring
+oscillator and its band bank are drawn (`layout/vco.py`, a gdstk script), and every bench simulates the ring
+extracted from that layout; the other blocks are simulated from their schematics.
 
 ```
  vref ----> bias ----> ibias, vrefb, vlow / vmid / vhigh (to cp, ldo, lpf presets)
@@ -26,20 +28,24 @@ and the closed loop runs on transistors in ngspice with the logic co-simulated t
 ## Quick start
 
 The commands below do all the set-up on a fresh machine with the kit in `$PDK_ROOT` (they install the Debian package
-gnuplot-nox if it is missing, and build the C++ tools, the measurement code, the loop model and the co-simulated
-logic):
+gnuplot-nox if it is missing and gdstk from PyPI, and build the C++ tools, the measurement code, the loop model, the
+co-simulated logic and the ring's GDS):
 
 | command | what it does |
 |---|---|
 | `make typical` | the main job: at the typical corner and 491.52 MHz, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs), writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; about 30 minutes of CPU, one run after the other |
 | `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
+| `make gds` | draws the ring into `build/gds/vco.gds` (no GDS is committed) |
+| `make layout-plot` | redraws `doc/plots/layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make loop CORNER=ss_125c_1v71` | the whole closed loop on transistors at one corner (an hour or more of CPU), outside sign-off |
 | `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 25 minutes on three cores), recorded in `doc/crossings.md` |
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` (on the machine's PATH), which runs the benches of
-`signoff/pll.toml` at the corners and rows of the locked `signoff/pll.limits.toml`. Only a last line of
+The project needs the sign-off command `signoff` (on the machine's PATH). It judges the drawn ring alone with
+`signoff/vco.toml` (Magic and KLayout DRC, netgen LVS, extraction, and the top band on the extracted ring, at the
+corners and row of the locked `signoff/vco.limits.toml`), and the whole PLL with `signoff/pll.toml` (the benches at
+the corners and rows of the locked `signoff/pll.limits.toml`, every one on the extracted ring). Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints.
 
@@ -110,6 +116,7 @@ listed. The whole transistor loop is recorded in the datasheet.
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file, and the analog top `pll.sp` |
+| `layout/` | the ring's layout script, the layout picture's script, and the device-area table |
 | `rtl/` | `pll_digital` (registers and control), `pll_ctrl` and its modules, the MASH 1-1 modulator, the co-simulation top |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench |
 | `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`), block characterisation, noise estimates, the crossings, and design decks (`benches/design`) |

@@ -212,3 +212,29 @@ says otherwise.
   1% after a soft-start step, band search started one step after ss reached 7, its first windows counted a slow
   ring, and it ended on band 5 for 450 MHz. Fix: soft-start reports done 5 us after ss reaches 7; the model then
   locks every ratio within 17.8 us at tt.
+
+## Drawn ring
+
+- **Ring tracks carried 27 to 31 fF a node.** In the first drawing every ring node had its own full-length metal2
+  track and each stage's wires reached it on metal1, which put 26.5 to 30.9 fF of wiring on each ring node. Fix:
+  tracks at the 0.14 um minimum (about 1 fF a node against 0.26 um), switch strips joined on li under one metal1
+  wire, both switching gates facing the channel, and the tracks ordered r1, r3, r5, r2, r4 so that neighbours are
+  two stages apart; 18.4 to 20.0 fF a node in the extracted ring, whose top band is 878 MHz at ss_125c_1v71.
+- **A track via missed its wire.** A via placed on the top track above the PMOS row's bottom edge landed beside the
+  stage's metal1 wire, and r4's bank switches were left open. LVS found it. Fix: every stage's wires run up to the
+  top track, whichever track they join, which also gives every node the same wire.
+- **The top-band bench could not see a slow ring.** `benches/ring_top.sp` measured from the 8th to the 18th rising
+  edge of a 22 ns run, so a ring under about 850 MHz gave no figure, and the 824 MHz drawing failed there while well
+  above its 600 MHz limit. Fix: edges 5 to 15 of a 30 ns run, which reads down to about 520 MHz.
+- **A band picked hot could not be held cold.** On the extracted ring at tt, 451.584 MHz picked at 125 C on band 3
+  (0.72 V) needed less than 0.2 V at -40 C, and 491.52 MHz picked at -40 C needed 1.23 V at 125 C. The ring's
+  frequency follows its current closely, and the floor current (xmfl with xmct beside it, about 70% of the current
+  at vmid) fell from 68 to 55 uA over temperature: xmct's current falls with mobility while the degenerated xmfl
+  stays flat. Fix: xmct removed and xrfl shortened from 17 to 8.5 um, so xmfl alone gives 62 uA within 3% over
+  temperature; the held control voltages are then 0.63 to 0.94 V at tt, 0.77 to 0.93 V at ss and 0.68 to 1.14 V
+  at ff (band_hold bench, extracted ring).
+- **The crossover rose to 1.18 MHz on the extracted ring.** With the floor mended, 491.52 MHz locks on band 3 at
+  0.73 V at tt, where the extracted ring's gain is 329 MHz/V against 277 MHz/V on band 2 of the schematic with
+  estimated wire loads. The model put the crossover at 1.18 MHz (limit 1.25) and the modulator's share of the jitter
+  rose from 39.1 to 45.5 ps. Fix: R2 from 4.35 to 3.8 kohm (l from 17.7 to 15.5 um; zero at 340 kHz, C1 pole
+  8.5 MHz).
