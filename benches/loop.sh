@@ -43,6 +43,12 @@ cat kit_buf_2.spice kit_dfxtp_1.spice > kit_cells.spice
 level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
+# The model's pump, filter and reference buffer figures need none of the runs below, so their block
+# characterisation starts at once beside them.
+(cd "$root" && benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) > blocks.log 2>&1 &
+blocks_pid=$!
+trap 'kill "$blocks_pid" 2>/dev/null || true' EXIT
+
 # Ring characterisation
 # The regulator, ring, ring buffer and divider of the loop. The ring runs for lead_ns first, because the
 # regulator settles from its operating point (where the ring is stalled) over about 150 ns; each step is
@@ -258,13 +264,13 @@ mmd_ic() {
 
 # The model's parameters: pump, filter and reference buffer from the block benches, ring and divider from above
 model_params() {
-    (cd "$root" && benches/blocks.sh "$run/model_params.txt" pump charge filter refbuf) > blocks.log 2>&1 \
-        || fail "block characterisation failed (see $run/blocks.log)"
+    wait "$blocks_pid" || fail "block characterisation failed (see $run/blocks.log)"
     {
+        cat block_params.txt
         echo "# ring and divider from this bench's characterisation"
         awk -v b="$band" '{ printf "ring_freq %d %s %.6e\n", b, $1, $2 * 1e6 }' curve.tsv
         echo "div_delay_s $div_delay"
-    } >> model_params.txt
+    } > model_params.txt
     make -s -C "$root/model" > model_build.log 2>&1 || fail "model build failed (see $run/model_build.log)"
 }
 

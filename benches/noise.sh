@@ -42,20 +42,18 @@ level() { if (( $1 )); then echo "$vdd"; else echo 0; fi; }
 band_levels() { echo "band0_v=$(level $(( $1 & 1 ))) band1_v=$(level $(( $1 >> 1 & 1 ))) band2_v=$(level $(( $1 >> 2 & 1 )))"; }
 
 # ngspice runs
-# Each run is timed on its own, so the parts' CPU times add up even when two runs share the wall clock.
+# Each run is timed on its own, so the parts' CPU times add up even when runs share the wall clock.
 spice() {
     local name=$1
     ( TIMEFORMAT='%3U %3S'; { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2> "$name.cpu" ) || return 1
     ! grep -Eq '^Error|Timestep too small|aborted|failed!|singular matrix' "$name.log"
 }
-# the first run in the background, the others one after another beside it
-spice_pair() {
-    local first=$1 status=0 pid name
-    shift
-    spice "$first" & pid=$!
-    for name in "$@"; do spice "$name" || status=1; done
-    wait "$pid" || status=1
-    [ "$status" -eq 0 ] || fail "a simulation failed (see the logs of $first $* in $run)"
+# independent runs side by side
+spice_together() {
+    local status=0 pid name pids=()
+    for name in "$@"; do spice "$name" & pids+=($!); done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    [ "$status" -eq 0 ] || fail "a simulation failed (see the logs of $* in $run)"
 }
 cpu_of() { cat "$@" | awk '{ s += $1 + $2 } END { printf "%.1f", s }'; }
 
@@ -117,8 +115,7 @@ for code in 0 1 2 3 4 5 6 7; do
         "tran $max_step 40n 0 $max_step
 $frequency_lines" > scan_$code.sp
 done
-spice_pair scan_0 scan_1 scan_2 scan_3
-spice_pair scan_4 scan_5 scan_6 scan_7
+spice_together scan_0 scan_1 scan_2 scan_3 scan_4 scan_5 scan_6 scan_7
 band=$(for code in 0 1 2 3 4 5 6 7; do ring_hz scan_$code.log || exit 1; echo; done |
     awk -v t="$target_hz" '{ d = log($1 / t); d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; pick = NR - 1 } }
         END { if (NR != 8) exit 1; print pick }') || fail "band scan gave no frequency (see $run/scan_*.log)"
@@ -133,7 +130,7 @@ for point in low high; do
         "tran $max_step 22n 0 $max_step
 $frequency_lines" > tune_$point.sp
 done
-spice_pair tune_low tune_high
+spice_together tune_low tune_high
 f_low=$(ring_hz tune_low.log)
 f_high=$(ring_hz tune_high.log)
 vctrl=$(awk -v t="$target_hz" -v a="$f_low" -v b="$f_high" -v va="$tune_low" -v vb="$tune_high" 'BEGIN {
@@ -158,7 +155,7 @@ $frequency_lines" > supply.sp
 ring_deck "ring at vctrl $vctrl V, NMOS bias line pushed up" "$vctrl" 1 "ipush 0 xvco.vbn 5u" "v(pll_clk) v(vreg) v(xvco.vbn)" \
     "tran $max_step 22n 0 $max_step
 $frequency_lines" > bias_line.sp
-spice_pair reference supply bias_line
+spice_together reference supply bias_line
 f_nominal=$(ring_hz reference.log)
 gain() {            # $1 log, $2 mean to step
     local moved before after
@@ -256,7 +253,7 @@ DECK
     echo ".end"
 } > freeze.sp
 
-spice_pair kicked freeze
+spice_together kicked freeze
 edges kicked.dat "$node_thr" > kicked.edges
 [ "$(wc -l < reference.edges)" -eq "$(wc -l < kicked.edges)" ] || fail "the kicked run lost or gained a ring edge"
 
@@ -470,7 +467,7 @@ meas tran t_above when v(ref_clk)=$(awk -v h="$half" 'BEGIN { print h + 0.1 }') 
 .endc
 .end
 DECK
-spice_pair refbuf pump
+spice_together refbuf pump
 measure refbuf.log threshold > /dev/null
 
 contributions pump_on.dat '\.(xcp|xbias)\.' > pump_on.tsv || fail "bad pump noise, switches on (see $run/pump.log)"

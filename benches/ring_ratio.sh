@@ -29,8 +29,7 @@ frequencies() {     # $1 view, $2 corner: band, control point and MHz, one a lin
     awk '$1 ~ /^f_b[0-7]_v[0-9p]+_mhz$/ && $2 == "=" { split($1, part, "_"); print part[2], part[3], $3 }' "$log"
 }
 
-echo "| corner | band | ratio at 0.8 V | least | greatest |"
-echo "|---|---|---|---|---|"
+# One row a band: the ratio at 0.8 V at each corner, with its least and greatest over the control points
 for corner in "${corners[@]}"; do
     paste -d ' ' <(frequencies extracted "$corner") <(frequencies schematic "$corner") | awk -v corner="$corner" '
         $1 != $4 || $2 != $5 { print "points differ: " $0 > "/dev/stderr"; exit 1 }
@@ -44,6 +43,10 @@ for corner in "${corners[@]}"; do
         END {
             if (count != 40) { print corner ": " count " points, not 40" > "/dev/stderr"; exit 1 }
             for (band = 0; band < 8; band++)
-                printf "| %s | %d | %.3f | %.3f | %.3f |\n", corner, band, middle["b" band], low["b" band], high["b" band]
-        }' || fail "no ratio at $corner"
+                printf "%d %.3f (%.3f to %.3f)\n", band, middle["b" band], low["b" band], high["b" band]
+        }' > "$work/ratio_$corner.txt" || fail "no ratio at $corner"
 done
+printf '| band |'; printf ' %s |' "${corners[@]}"; echo
+echo "|---|---|---|---|"
+join <(join "$work/ratio_${corners[0]}.txt" "$work/ratio_${corners[1]}.txt" -j1) "$work/ratio_${corners[2]}.txt" -j1 |
+    awk '{ printf "| %s | %s %s %s %s | %s %s %s %s | %s %s %s %s |\n", $1, $2, $3, $4, $5, $6, $7, $8, $9, $10, $11, $12, $13 }'

@@ -52,7 +52,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 ## How the loop is verified
 
 The whole transistor loop costs about 1.6 s of CPU per nanosecond of loop, so at every corner two runs stand in for
-it in the `loop` bench. The ring is first characterised on transistors with its regulator, bias, buffer and divider.
+it in the `loop` bench. The extracted ring is first characterised with its regulator, bias, buffer and divider.
 The settling run keeps the reference buffer, PFD, pump with its amplifier, filter and bias on transistors, puts the
 ring on its fitted curve (an XSPICE oscillator) and the divider in the co-simulated library with the logic, and starts
 in fast relock at the lock voltage with the reference 4 ns early. Its last 64 reference cycles give `lock_phase` and
@@ -68,48 +68,49 @@ closes the Verilated `pll_digital` around the same model.
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit e002387 with an empty HOME, which ended SIGNOFF OPEN (exit 0; lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the pending list). Oscillator, pump, amplifier, band-hold and
-mux rows are from the schematic; lock_phase and lock_freq from the settling run (transistor reference buffer, PFD,
-pump, filter and bias around the fitted ring); the ten-cycle rows from the whole PLL on transistors; the model rows
-from the loop model on block characterisation of the schematic at the same corner; the logic rows from the logic
-bench. Jitter is an estimate. Limits are the specification's; `(own)` marks the project's own rows. Rows not listed
-are open and stand in `signoff/pending`.
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit COMMIT2 with an empty
+HOME. `signoff/vco.toml` ended SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN (exit 0; lock and faults PASS, spec
+OPEN with 26 of 34 items passed and every failing item on the pending list). The last column says where each
+figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as
+schematics), the schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the
+ring fitted to the extracted ring), the ten transistor cycles of the whole PLL, the loop model on block
+characterisation at the same corner, or the logic bench. Jitter is an estimate. Limits are the specification's;
+`(own)` marks the project's own rows. Rows not listed are open and stand in `signoff/pending`. The table is printed
+by `doc/results_table.py`.
 
-| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
-|---|---|---|---|---|
-| tuning_low | <= 450 MHz | 278.0 | 221.2 | 354.0 |
-| tuning_high | >= 600 MHz | 1218.3 | 963.9 | 1519.2 |
-| band_overlap | >= 8% | 21.09 | 18.94 | 22.04 |
-| regulator_low | >= 1.45 V | 1.489 | 1.504 | 1.473 |
-| regulator_high | <= 1.55 V | 1.499 | 1.515 | 1.483 |
-| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.0793 (125 C) | 0.000158 (-40 C) / 0.0132 (125 C) | 0.000187 (-40 C) / 0.486 (125 C) |
-| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) |
-| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.70 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) |
-| hold_vctrl_low | >= 0.35 V (own) | 0.604 | 0.622 | 0.588 |
-| hold_vctrl_high | <= 1.25 V (own) | 1.108 | 1.051 | 1.173 |
-| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.814 |
-| lock_phase | <= 200 ps | 95.60 | 90.60 | 57.08 |
-| lock_freq | <= 200 ppm | 23.77 | 64.19 | 23.97 |
-| model_match | <= 20% | 0.92 | 4.97 | 1.41 |
-| ten_cycle_count | 0 (own) | 0 | 0 | 0 |
-| ten_cycle_charge | 0.7 to 1.3 (own) | 0.997 | 1.003 | 0.959 |
-| loop_bandwidth | 0.8 to 1.25 MHz, tt | 1.026 |  |  |
-| phase_margin | >= 45 deg | 55.76 | 55.24 | 55.13 |
-| lock_time | <= 30 us | 17.81 | 17.83 | 19.49 |
-| freeze_edges | <= 4 | 4 | 4 | 4 |
-| jitter_rms | <= 60 ps, tt | 47.11 |  |  |
-| jitter_rms_stretch | <= 45 ps, tt (stretch) | 47.11 |  |  |
-| spur_stretch | <= -35 dBc (stretch) | -27.40 | -30.47 | -26.77 |
-| logic_failures | 0 | 0 |  |  |
-| logic_scenarios | >= 6 | 8 |  |  |
-| logic_reset | 0 | 0 |  |  |
+| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
+|---|---|---|---|---|---|
+| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
+| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
+| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
+| regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
+| regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
+| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
+| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
+| lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
+| freeze_edges | <= 4 | 4 | 4 | 4 | model |
+| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
+| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
+| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
+| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
+| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
+| logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
+| logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
+| logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
+| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
+| hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
+| hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
+| ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
+| ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
-That CI run took 37 minutes (2243 s) of wall time on an 8-core machine, with three whole transistor loops
-(`make loop`) running beside it; the loop bench took 1022 to 1204 s of CPU a corner and the model bench 408 to
-614 s. The same `.ci/run` on commit 8834563 (documents and a plot-file column changed since) gave the same figures
-and took 30 minutes (1816 s) on the otherwise idle machine, just over the 30 minutes CI aims at, so `ci_time` stays
-listed. The whole transistor loop is recorded in the datasheet.
+CITIME
 
 ## Layout of the repository
 

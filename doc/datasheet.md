@@ -2,12 +2,13 @@
 
 The PLL multiplies a 50 MHz reference by N = 9.0 to 12.0 (24-bit fraction, MASH 1-1) to give 450 to 600 MHz. Its
 ring oscillator runs from its own 1.5 V regulator, and everything else from 1.8 V. This sheet gives what has been
-simulated so far. Every figure names the run that made it and says where it comes from: the schematic (every
-analog block as transistors, with junction areas and estimated wire loads), the settling run (transistor reference
-buffer, PFD, pump, filter and bias around a ring fitted to its transistor characterisation), or the loop model
-(fed by block characterisation of the schematic at the same corner). Nothing is drawn yet, so no figure is from an
-extracted layout. Random jitter is an estimate from the ring's impulse sensitivity and device noise, never the
-jitter of a noiseless run.
+simulated so far. Every figure names the run that made it and says where it comes from: the extracted ring (the
+drawn ring oscillator and band bank, extracted with its wiring capacitance, beside the schematics of the other
+blocks), the schematic (every other analog block as transistors, with junction areas and estimated wire loads), the
+settling run (transistor reference buffer, PFD, pump, filter and bias around a ring fitted to the extracted ring's
+transistor characterisation), or the loop model (fed by block characterisation at the same corner, with the
+extracted ring). Only the ring is drawn. Random jitter is an estimate from the ring's impulse sensitivity and device
+noise, never the jitter of a noiseless run.
 
 ## Pins
 
@@ -26,122 +27,173 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 
 ## Results against the specification
 
-The whole `.ci/run` (`make test`, then `signoff run signoff/pll.toml`) from a clean clone of commit e002387 with an
-empty HOME made these figures; it ended SIGNOFF OPEN (lock and faults PASS, spec OPEN with every failing item on
-the pending list). Oscillator, pump, amplifier, band-hold and mux rows are from the schematic; lock_phase and
-lock_freq from the settling run; the ten-cycle rows from the whole PLL on transistors; the model rows from the loop
-model on the block characterisation of the schematic at the same corner (jitter is an estimate); the logic rows
-from the logic bench. The mismatch rows draw 10 fixed-seed samples at each corner and temperature. `(own)` marks
-the project's own rows.
+The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
+clone of commit COMMIT2 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
+PLL's ended SIGNOFF OPEN (lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the
+pending list). The last column says where each figure comes from: the extracted ring (the `osc`, `band_hold` and
+`ring` benches, with the regulator, bias and buffer as schematics), the schematic (pump, amplifier and mux benches),
+the settling run, the ten transistor cycles of the whole PLL on the extracted ring, the loop model on the block
+characterisation at the same corner (jitter is an estimate), or the logic bench. The mismatch rows draw 10
+fixed-seed samples at each corner and temperature and give the worst. The table is printed by
+`doc/results_table.py` from the run's `spec/values.csv` files. `(own)` marks the project's own rows.
 
-| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
-|---|---|---|---|---|
-| tuning_low | <= 450 MHz | 278.0 | 221.2 | 354.0 |
-| tuning_high | >= 600 MHz | 1218.3 | 963.9 | 1519.2 |
-| band_overlap | >= 8% | 21.09 | 18.94 | 22.04 |
-| regulator_low | >= 1.45 V | 1.489 | 1.504 | 1.473 |
-| regulator_high | <= 1.55 V | 1.499 | 1.515 | 1.483 |
-| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.0793 (125 C) | 0.000158 (-40 C) / 0.0132 (125 C) | 0.000187 (-40 C) / 0.486 (125 C) |
-| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) |
-| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.70 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) |
-| hold_vctrl_low | >= 0.35 V (own) | 0.604 | 0.622 | 0.588 |
-| hold_vctrl_high | <= 1.25 V (own) | 1.108 | 1.051 | 1.173 |
-| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.814 |
-| lock_phase | <= 200 ps | 95.60 | 90.60 | 57.08 |
-| lock_freq | <= 200 ppm | 23.77 | 64.19 | 23.97 |
-| model_match | <= 20% | 0.92 | 4.97 | 1.41 |
-| ten_cycle_count | 0 (own) | 0 | 0 | 0 |
-| ten_cycle_charge | 0.7 to 1.3 (own) | 0.997 | 1.003 | 0.959 |
-| loop_bandwidth | 0.8 to 1.25 MHz, tt | 1.026 |  |  |
-| phase_margin | >= 45 deg | 55.76 | 55.24 | 55.13 |
-| lock_time | <= 30 us | 17.81 | 17.83 | 19.49 |
-| freeze_edges | <= 4 | 4 | 4 | 4 |
-| jitter_rms | <= 60 ps, tt | 47.11 |  |  |
-| jitter_rms_stretch | <= 45 ps, tt (stretch) | 47.11 |  |  |
-| spur_stretch | <= -35 dBc (stretch) | -27.40 | -30.47 | -26.77 |
-| logic_failures | 0 | 0 |  |  |
-| logic_scenarios | >= 6 | 8 |  |  |
-| logic_reset | 0 | 0 |  |  |
+| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
+|---|---|---|---|---|---|
+| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
+| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
+| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
+| regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
+| regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
+| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
+| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
+| lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
+| freeze_edges | <= 4 | 4 | 4 | 4 | model |
+| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
+| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
+| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
+| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
+| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
+| logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
+| logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
+| logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
+| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
+| hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
+| hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
+| ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
+| ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
-The three planted faults all failed their rows in that run (replica UP source drawn short: pump_mismatch; R2 drawn
-in the narrow resistor: loop_bandwidth; ss dropped before the mux's ack: logic_failures). Not yet measured:
-supply-induced jitter, power and the logic's flow figures, which need the supply and power benches and the flow.
+The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
+drawn ring; replica UP source drawn short: pump_mismatch; R2 drawn in the narrow resistor: loop_bandwidth; ss
+dropped before the mux's ack: logic_failures). Not yet measured: supply-induced jitter, power and the logic's flow
+figures, which need the supply and power benches and the flow.
+
+## The drawn ring
+
+![Layout of the vco cell](plots/layout.png)
+
+The ring oscillator, its band bank, the V-to-I converter with its mirrors and the band-bit inverters are drawn in
+`layout/vco.py`, a gdstk script that writes `build/gds/vco.gds`. The cell is 64.0 by 44.9 um (2873 um2). From the
+bottom up it holds the bias block with both resistors, the NMOS row in a p-tap ring, a channel with one metal2 track
+for each ring node, and the PMOS row in an n-well with an n-tap ring. The five stages are copies of one stage
+11 um apart. Each ring node has its own full-length track, and every stage's input and bank wires run up to the top
+track whichever track they join, so the nodes carry 18.4 to 20.0 fF of wiring each (r5 also drives the output
+inverter). The tracks are ordered r1, r3, r5, r2, r4, so neighbours are two stages apart. Each stage's three MIM
+plates (22, 44 and 88 fF) sit over its own PMOS on a vss metal3 sheet, and the starving devices are five fingers
+each. The bias PMOS pair is interleaved (xmpd xmpm xmpm xmpd).
+
+`signoff run signoff/vco.toml` in CI signs the cell off: Magic's full rules and the kit's KLayout deck find no error,
+netgen matches the layout to `ip/vco.sp` (87 devices and 44 nets on each side in netgen's count; the extracted netlist has 134 devices, one for each finger), and the extraction
+gives 644 fF of wiring capacitance in all. Its row `ring_top` (band 7 at 1.25 V, with the regulator, bias, ring
+buffer and divider input on the same supply) is met at every corner. The planted fault, in which the smallest bank
+plates are drawn without their metal4 link, fails LVS.
+
+The extracted ring replaces the schematic in every bench of `signoff/pll.toml`. Against the schematic without wire
+loads, the extracted ring runs at 0.79 to 0.88 of the schematic's frequency. The ratio is lowest on band 7, where
+the wiring is the largest share of the load, and highest on band 0, where the bank plates dominate
+(`make ring-ratio`, the `osc` bench at every corner on both netlists, at the commit of the CI run above; the ratio at
+0.8 V, with its least and greatest over the five control points from 0.35 to 1.25 V):
+
+| band | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| 0 | 0.870 (0.867 to 0.875) | 0.875 (0.873 to 0.880) | 0.866 (0.862 to 0.871) |
+| 1 | 0.866 (0.863 to 0.872) | 0.871 (0.868 to 0.876) | 0.864 (0.859 to 0.869) |
+| 2 | 0.849 (0.846 to 0.853) | 0.854 (0.851 to 0.858) | 0.845 (0.842 to 0.850) |
+| 3 | 0.848 (0.845 to 0.854) | 0.850 (0.848 to 0.856) | 0.847 (0.842 to 0.854) |
+| 4 | 0.822 (0.821 to 0.825) | 0.825 (0.824 to 0.828) | 0.820 (0.818 to 0.824) |
+| 5 | 0.812 (0.811 to 0.815) | 0.815 (0.815 to 0.818) | 0.811 (0.810 to 0.815) |
+| 6 | 0.798 (0.798 to 0.800) | 0.801 (0.801 to 0.803) | 0.797 (0.796 to 0.800) |
+| 7 | 0.794 (0.794 to 0.796) | 0.799 (0.799 to 0.802) | 0.794 (0.794 to 0.797) |
+
+### Area
+
+The drawn ring's area comes from the layout. The other blocks are not drawn, so their figure is the sum of their
+device areas (channel and contacted diffusion for MOS, plates for MIM, bodies for resistors), printed by
+`layout/device_area.py`; wells, spacing and wiring come on top. The filter's C2 and the regulator's output capacitor
+set the total.
+
+| Block | Area (um2) | From |
+|---|---:|---|
+| bias | 16,731 | devices |
+| ldo | 65,342 | devices |
+| refbuf | 7 | devices |
+| pfd | 64 | devices |
+| cp | 14,172 | devices |
+| lpf | 65,216 | devices |
+| vco | 2,873 | drawn |
+| ringbuf | 10 | devices |
+| mmd | 112 | devices |
+| clkmux | 73 | devices |
+| outbuf | 15 | devices |
+| total | 164,614 | |
 
 
 ## The closed loop at every corner
 
-The `loop` bench runs at every corner, on the schematic. It characterises the ring with its regulator, bias, buffer
-and divider (bands at 0.8 V, then five points around the lock voltage on the band nearest 491.52 MHz), runs the
-settling run on the fitted ring with the logic in fast relock and the reference 4 ns early at the first divider edge
-that the pump acts on, then ten reference cycles of the whole PLL on transistors started in lock from the settling
-run's state, and compares the settling run's step response with the loop model started from the same state. The
-figures are from the whole CI run of commit e002387 named above.
+The `loop` bench runs at every corner on the extracted ring. It characterises the ring with its regulator, bias,
+buffer and divider (bands at 0.8 V, then five points around the lock voltage on the band nearest 491.52 MHz), runs
+the settling run on the fitted ring with the logic in fast relock and the reference 4 ns early at the first divider
+edge that the pump acts on, then ten reference cycles of the whole PLL on transistors (the extracted ring among
+them) started in lock from the settling run's state, and compares the settling run's step response with the loop
+model started from the same state. The figures are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | run |
 |---|---|---|---|---|
-| band, lock vctrl (V), ring gain (MHz/V) | 2, 0.896, 277 | 4, 0.735, 279 | 1, 0.751, 354 | ring characterisation |
-| first-cycle frequency error (ppm) | 0.6 | -2.3 | 1.6 | settling run |
-| lock_phase: worst 32-cycle mean phase error (ps) | 95.6 | 90.6 | 57.1 | settling run |
-| lock_freq (ppm) | 23.8 | 64.2 | 24.0 | settling run |
-| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.92 | 4.97 | 1.41 | model and settling run |
+| band, lock vctrl (V), ring gain (MHz/V) | 3, 0.732, 329 | 4, 0.798, 237 | 1, 0.816, 372 | ring characterisation |
+| first-cycle frequency error (ppm) | 3.3 | 2.1 | 0.03 | settling run |
+| lock_phase: worst 32-cycle mean phase error (ps) | 91.0 | 23.9 | 63.5 | settling run |
+| lock_freq (ppm) | 12.8 | 50.8 | 26.0 | settling run |
+| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 4.28 | 2.74 | 1.58 | model and settling run |
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge: charge slope over the pump's current | 0.997 | 1.003 | 0.959 | ten transistor cycles |
-| pump current at the lock voltage (uA) | 52.1 | 45.7 | 59.2 | block characterisation |
-| bench CPU (s) | 1112 | 1022 | 1204 | |
+| ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
+| pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
+| bench CPU (s) | LOOPCPU |
 
-The judged window's mean phase error carries the modulator's own pattern, about 50 to 100 ps over 32 cycles. Before
-the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff held a
-static phase offset of about 200 ps (262 ps against the 200 ps limit), from the pump's charge at zero phase; both are
-recorded in `doc/failures.md`.
+The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
+Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
+held a static phase offset of about 200 ps, from the pump's charge at zero phase; both are recorded in
+`doc/failures.md`.
 
-The whole transistor loop (`make loop CORNER=...`, outside CI, reltol 3e-3) starts from the same fast-relock state
-and runs 3 us:
-
-| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
-|---|---|---|---|
-| lock_phase: worst 32-cycle mean phase error (ps) | 141.9 | 36.7 | 31.4 |
-| lock_freq (ppm) | 27.0 | 100.1 | 24.5 |
-| first-cycle frequency error (ppm) | 2935 | 6736 | 1927 |
-| model against the whole loop over 64 cycles from the step (% of the step) | 3.66 | 4.20 | 3.85 |
-| CPU (s) | 3227 | 2948 | 3823 |
-
-These runs were made with `make loop CORNER=...` on commit a111a84, each in a clone of its own, three at once on a
-shared machine. The circuits, logic and benches of that commit are those of the CI run above; the later commits
-change the model's code (with identical figures), add the filter fault, and change documents, the open-items list
-and the column of a plot file. Their first-cycle frequency error is larger than the settling run's because the
-transistor ring starts from `.ic` and runs off its fitted curve for the first cycles; at tt the phase error is
-inside the modulator's pattern of about 2 ns either way within about 15 reference cycles.
+WHOLE
 
 ## Loop dynamics, start-up and noise (model)
 
-The `model` bench characterises every block at its corner on the schematic (`benches/blocks.sh`: pump currents
-and leakage, the PFD-and-pump charge per cycle against phase error at five output voltages, the filter, presets,
-the ring over every band, the divider and reference buffer delays, one ring-loaded regulator step), adds the noise
-estimates at tt (`benches/noise.sh`, `doc/noise.md`), and runs the event-driven loop model around the Verilated
-logic. The figures are from the whole CI run of commit e002387 named above.
+The `model` bench characterises every block at its corner, the extracted ring among them (`benches/blocks.sh`:
+pump currents and leakage, the PFD-and-pump charge per cycle against phase error at five output voltages, the
+filter, presets, the ring over every band, the divider and reference buffer delays, one ring-loaded regulator
+step), adds the noise estimates at tt (`benches/noise.sh`, `doc/noise.md`), and runs the event-driven loop model
+around the Verilated logic. The figures are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
-| loop_bandwidth at 491.52 MHz (MHz) | 1.026 | 1.062 | 1.236 | 0.8 to 1.25 at tt |
-| crossover over N = 9.0 to 12.0 (MHz) | 0.98 to 1.18 | 0.81 to 1.08 | 1.14 to 1.26 | |
-| phase_margin, worst over N = 9.0 to 12.0 (deg) | 55.8 (N = 10.03) | 55.2 (N = 9.52) | 55.1 (N = 10.82) | at least 45 |
-| lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.66) | 17.8 (N = 10.23) | 19.5 (N = 9.17) | at most 30 |
+| loop_bandwidth at 491.52 MHz (MHz) | 1.065 | 0.822 | 1.164 | 0.8 to 1.25 at tt |
+| crossover over N = 9.0 to 12.0 (MHz) | 0.89 to 1.08 | 0.69 to 0.91 | 1.10 to 1.25 | |
+| phase_margin, worst over N = 9.0 to 12.0 (deg) | 55.2 (N = 11.11) | 56.2 (N = 12.00) | 53.7 (N = 11.62) | at least 45 |
+| lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.92) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
 | freeze_edges, worst over 64 stopping phases | 4 | 4 | 4 | at most 4 |
-| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 47.1 | | | at most 60 at tt (stretch 45) |
-| of which modulator and pump nonlinearity (ps) | 39.1 | 36.8 | 53.9 | |
-| of which ring (ps, estimate) | 26.2 | | | |
-| of which reference, pump and filter (ps, estimate) | 2.4 | | | |
-| spur_stretch: largest fractional spur (dBc) | -27.4 | -30.5 | -26.8 | stretch -35 |
-| bench CPU (s) | 614 | 408 | 476 | |
+| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 50.5 | | | at most 60 at tt (stretch 45) |
+| of which modulator and pump nonlinearity (ps) | 42.2 | 30.4 | 51.9 | |
+| of which ring (ps, estimate) | 27.5 | | | |
+| of which reference, pump and filter (ps, estimate) | 2.6 | | | |
+| spur_stretch: largest fractional spur (dBc) | -29.0 | -32.5 | -27.8 | stretch -35 |
+| bench CPU (s) | MODELCPU |
 
 Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. The spur is
 one line 1.584 MHz from 451.584 MHz at every corner. `doc/plots/phase_noise.png` shows the phase noise by source at
-tt, from the model (the ring, pump and reference parts are estimates). The model's linear loop takes the pump's gain
-from its transient charge per cycle, not from its DC current.
+tt, from the model (the ring, pump and reference parts are estimates). The ring's phase noise is -87.9 dBc/Hz at
+1 MHz (estimate, extracted ring). The model's linear loop takes the pump's gain from its transient charge per
+cycle, not from its DC current.
 
-Before the retune, the ring's measured gain (0.5 to 0.65 of the band's frequency per volt against 0.4 planned) put
-the crossover at 1.39 MHz and the margin at 48.8 degrees at tt. R2 went from 6.5 to 4.35 kohm; the attempts are
-recorded in `doc/failures.md`.
+On the schematic ring with estimated wire loads the crossover was 1.03 MHz at tt and the jitter 47.1 ps (modulator
+39.1 ps). The extracted ring locks 491.52 MHz on band 3 at 0.73 V with a gain of 329 MHz/V, which put the
+crossover at 1.18 MHz and the modulator's jitter at 45.5 ps; R2 went from 4.35 to 3.8 kohm. The earlier retune
+from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 
 
 ## Logic
@@ -164,14 +216,14 @@ that gates sign-off was missed there; the spur stretch goal was.
 
 ## Blocks
 
-| block | design | figures (schematic) and the run that made them |
+| block | design | figures (schematic unless said) and the run that made them |
 |---|---|---|
 | `bias` | Iref = vref / 120 kohm through an opamp, three 10 uA sinks, vrefb buffer, class-AB tap buffers for 0.35, 0.8 and 1.25 V, start-up kick | vrefb 1.195 V, taps 0.349, 0.796, 1.244 V, ibias 10.35 uA at tt; Iref -10% to +19% over the corners (resistor spread and tempco); vrefb rejection 51 dB at 1 MHz at tt, 40.0 dB worst (ff 125 C 1.71 V); supply-ramp start-up at every corner (design decks in `benches/design`); presets settle to 1% in 190, 273 and 136 ns at tt, ss and ff (vlow to vmid, block characterisation of the `model` bench) |
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (below the 40 dB budget); soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
-| `vco` | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5, V-to-I with a floor that is nearly flat in temperature, 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows; gain 0.47 to 0.66 of the band's frequency per volt at tt (0.4 planned), ring power 1.49 mW at 600 MHz (scratch run, vreg at 1.49 V) |
-| `ringbuf` | two inverters on vdd | duty cycle 48.7 to 53.0% over the corners (`osc` bench) |
+| `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
+| `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
 | `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin 63.2 degrees or more over every corner, temperature end, switch state and output voltage (`benches/design/replica_loop.sp`); charge against phase 0.94 to 1.03 of the DC current and charge at zero phase within 5 fC over 0.35 to 1.25 V at every corner (block characterisation; 1.33 times and up to 33 fC before the parking) |
-| `lpf` | C1 5.1 pF, R2 4.35 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 300 kHz, C1 pole 7.4 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 4.35 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
+| `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |
 | `mmd`, `div23_tspc`, `div23` | three 2/3 cells, the first in TSPC, p registered inside the divider | divides up to 3.1 GHz at tt, 2.4 GHz at ss_125c_1v71, 4.0 GHz at ff_m40c_1v89 (modulus 15); a new p sets the period two periods after the output edge that follows it; 0.22 mW at 600 MHz (design decks) |

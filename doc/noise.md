@@ -12,8 +12,10 @@ offsets of 1 kHz to 100 MHz, two a decade. Every number it writes is an estimate
 
 The ring runs with its regulator (code 7), the bias block and the ring buffer, with the top level's wire loads.
 The divider and mux inputs are 5 fF each, as in the `osc` bench, because the divider itself would cost 2.6 times
-the CPU of the ring and sits behind the ring buffer. Two 22 ns runs at 0.85 and 0.95 V on band 2 give the control
-voltage for 491.52 MHz by interpolation, and their slope is the ring gain to vctrl. The carrier is then
+the CPU of the ring and sits behind the ring buffer. A 40 ns run of every band at 0.8 V picks the band nearest
+491.52 MHz (band 3 of the extracted ring at tt). Two 22 ns runs 0.1 V apart around the control voltage guessed from
+a gain of 0.55 of the band's frequency per volt give the control voltage for 491.52 MHz by interpolation, and their
+slope is the ring gain to vctrl. The carrier is then
 measured in the long unkicked run, within about 0.3% of the target.
 
 **Impulse sensitivity.** We inject 24 charge kicks of 4 fC into the stage-1 node, one every four ring cycles, at
@@ -28,7 +30,10 @@ single kicks' ISF at the same phases.
 are held by voltage sources at their transient values, and `.noise` reads the short-circuit current noise into the
 stage-1 node through a 1 ohm transresistance. Every device's contribution comes out separately, and its flicker
 part is the model's 1/f term; the rest is counted as white. Only stage 1's own devices (switching pair, starving
-pair and band switches) are summed here, and the five stages are taken as identical and uncorrelated.
+pair and band switches) are summed here, and the five stages are taken as identical and uncorrelated. The
+extracted ring numbers its devices afresh (one a finger), so devices are sorted by the nets on their channels:
+stage 1's are those on vp1, vn1 or its bank nodes, the control path's those on vbp, vbn or the two resistor
+nodes, and the NMOS mirror's those on vbn.
 
 **Combination.** With h the ISF in rad/C, S_w and S_f the white and flicker current densities (A²/Hz, one-sided)
 and angle brackets for the mean over the cycle:
@@ -37,7 +42,7 @@ and angle brackets for the mean over the cycle:
 |---|---|
 | stages, white | 5 ⟨h² S_w⟩ / (2 (2πf)²) |
 | stages, flicker | 5 Σ over devices ⟨h √S_f⟩² / (2 (2πf)²) |
-| V-to-I devices (xmin, xrin, xmfl, xrfl, xmct, xmpd) | K_vctrl² S_vbn / G² / (2 f²) |
+| V-to-I devices (xmin, xrin, xmfl, xrfl, xmpd) | K_vctrl² S_vbn / G² / (2 f²) |
 | NMOS mirror (xmpm, xmnd) | K_vbn² S_vbn / (2 f²) |
 | regulator and bias (ldo, bias) | K_vreg² S_vreg / (2 f²) |
 
@@ -64,7 +69,7 @@ to hold within about 3 dB. For scale, the ring PLL of "A system-on-chip 1.5 GHz 
 ## Pump
 
 The pump, its amplifier and the bias block run with the output held by a voltage source at the lock voltage (the
-ring's control voltage for 491.52 MHz, about 0.9 V), and the current into that source is read through a 1 ohm
+ring's control voltage for 491.52 MHz, 0.73 V on the extracted ring at tt), and the current into that source is read through a 1 ohm
 transresistance. `.noise` runs with UP and DN both high, then both low,
 and the two densities are weighted by the PFD reset overlap (`pfd_reset_s` from the parameter file if it is
 there, else 290 ps) over the 20 ns reference period. Only the pump's and the bias block's devices are summed.
