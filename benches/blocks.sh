@@ -25,10 +25,12 @@ for part in "${parts[@]}"; do
 done
 
 cd "$run"
+rows=$run/rows.txt
+: > "$rows"
 
-# CPU time of this shell, or of the part's subshell named by self, and its finished children, in seconds
+# CPU time of this shell and its finished children, in seconds
 ticks=$(getconf CLK_TCK)
-cpu() { awk -v hz="$ticks" '{ printf "%.2f", ($14 + $15 + $16 + $17) / hz }' "/proc/${self:-$$}/stat"; }
+cpu() { awk -v hz="$ticks" '{ printf "%.2f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat; }
 start_cpu=$(cpu)
 
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -302,25 +304,11 @@ regulator() {
     awk '{ printf "reg_step_us = %.3f\nreg_vreg_code7_v = %.4f\nreg_vreg_code6_v = %.4f\n", $1 * 1e6, $2, $3 }' regulator.step
 }
 
-# The parts are independent, so they run side by side, each with its own rows and figures, gathered in order.
-pids=()
 for part in "${parts[@]}"; do
-    (
-        self=$BASHPID
-        rows=$run/rows_$part.txt
-        : > "$rows"
-        before=$(cpu)
-        "$part"
-        figure "blocks_${part}_cpu_s" "$(awk -v a="$before" -v b="$(cpu)" 'BEGIN { printf "%.1f", b - a }')"
-    ) > "figures_$part.txt" &
-    pids+=($!)
+    before=$(cpu)
+    "$part"
+    figure "blocks_${part}_cpu_s" "$(awk -v a="$before" -v b="$(cpu)" 'BEGIN { printf "%.1f", b - a }')"
 done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-[ "$status" -eq 0 ] || fail "a part failed (see the messages above and the logs in $run)"
-rows=$run/rows.txt
-: > "$rows"
-for part in "${parts[@]}"; do cat "rows_$part.txt" >> "$rows"; cat "figures_$part.txt"; done
 
 # Parameter file
 {

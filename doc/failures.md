@@ -238,3 +238,14 @@ says otherwise.
   estimated wire loads. The model put the crossover at 1.18 MHz (limit 1.25) and the modulator's share of the jitter
   rose from 39.1 to 45.5 ps. Fix: R2 from 4.35 to 3.8 kohm (l from 17.7 to 15.5 um; zero at 340 kHz, C1 pole
   8.5 MHz).
+
+## CI time
+
+- **Block parts side by side made CI slower.** With the extracted ring the whole `.ci/run` took 2312 s on the idle
+  machine (commit 270e301): the `loop` benches, which sign-off starts about 3 minutes in, set the spec phase
+  (1429 s), and the planted filter fault reruns the `model` bench at tt (12.3 minutes of wall time). Running the
+  block characterisation's eight parts side by side cut that bench to 7.0 minutes alone, but in the whole run
+  (commit 867b61b, one whole transistor loop beside it) the three `model` benches' parts took the cores that the
+  `loop` benches needed: those started 6 minutes in, took 25.5 instead of 19.8 minutes at ff, and the run took
+  2747 s. Fix: the parts run one after another again; the `loop` bench still starts its own block
+  characterisation beside its ring runs, and the noise runs go together.
