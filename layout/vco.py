@@ -306,6 +306,20 @@ def stage_x(index):
     return STAGE_X0 + index * STAGE_PITCH
 
 
+def starving(cell, x, y, w, rail, node_y, gates_up):
+    """Five 0.5 um fingers: sources on metal1 out to the rail, drains by via to the stage's node line."""
+    device = Mos(cell, x, y, w, [0.5] * 5)
+    for k in (0, 2, 4):
+        device.metal(k, **rail)
+    for k in (1, 3, 5):
+        via1(cell, device.metal(k), node_y)
+    yc = device.gate_bar(gates_up)
+    for k in (1, 3):
+        device.gate_contact(device.centre(k), yc)
+        via1(cell, device.centre(k), yc)
+    return device
+
+
 def stage(cell, index):
     """Current-starved stage index + 1 and its bank, from r(index) to r(index + 1)."""
     x0 = stage_x(index)
@@ -313,15 +327,7 @@ def stage(cell, index):
     previous = 5 if node == 1 else node - 1
 
     # starving NMOS, 5 x 10 um, gates down on vbn
-    xmns = Mos(cell, x0 + 0.6, YB + 1.1, 10.0, [0.5] * 5)
-    for k in (0, 2, 4):
-        xmns.metal(k, y0=YB + 0.2)
-    for k in (1, 3, 5):
-        via1(cell, xmns.metal(k), VN_Y)
-    yc = xmns.gate_bar(False)
-    for k in (1, 3):
-        xmns.gate_contact(xmns.centre(k), yc)
-        via1(cell, xmns.centre(k), yc)
+    xmns = starving(cell, x0 + 0.6, YB + 1.1, 10.0, {"y0": YB + 0.2}, VN_Y, False)
 
     # switching NMOS
     xn = x0 + 5.44
@@ -335,15 +341,7 @@ def stage(cell, index):
     xmn.gate_contact(x_gate, yn)
 
     # starving PMOS, 5 x 20 um, gates up on vbp, sources up to the vreg rail
-    xmps = Mos(cell, x0 + 0.6, P_BOTTOM, 20.0, [0.5] * 5)
-    for k in (0, 2, 4):
-        xmps.metal(k, y1=VREG_RAIL)
-    for k in (1, 3, 5):
-        via1(cell, xmps.metal(k), VP_Y)
-    yc = xmps.gate_bar(True)
-    for k in (1, 3):
-        xmps.gate_contact(xmps.centre(k), yc)
-        via1(cell, xmps.centre(k), yc)
+    xmps = starving(cell, x0 + 0.6, P_BOTTOM, 20.0, {"y1": VREG_RAIL}, VP_Y, True)
 
     # switching PMOS, drain strip in line with the NMOS one
     xmp = Mos(cell, xn - 0.2, P_BOTTOM, 9.0, [0.35, 0.35])

@@ -29,6 +29,9 @@ not printed at all because the model bench runs its noise estimates at tt only.
 
 ## Results
 
+These runs were made on the schematic ring with estimated wire loads, before the ring was drawn, its floor current
+changed and R2 shortened; they have not been repeated on the extracted ring.
+
 Runs: `benches/crossings.sh`, started Mon Dec 21 05:10:56 UTC 2026, for osc and band_hold; `benches/crossings.sh
 mux`, started 05:58:30 UTC on the committed mux rework (7ea5f1f); and `benches/crossings.sh pump ota model`, started
 06:24 UTC on the committed pump and filter of a111a84 (the model runs on cd9e6ab, whose only change to a111a84 is

@@ -212,7 +212,10 @@ unknown output. The unit tests of the modules run in `tests/rtl` (160 passed).
 
 Each block's shortest bench ran once, outside CI, at four crossings of process, supply, temperature and passives
 (`make crossings`); `doc/crossings.md` records the run, its figures and the revision of the blocks it used. No row
-that gates sign-off was missed there; the spur stretch goal was.
+that gates sign-off was missed there; the spur stretch goal was. That run was made on the schematic ring with
+estimated wire loads, before the ring was drawn and before the floor current and R2 were changed, and it has not
+been repeated on the extracted ring (listed in `signoff/pending` as `crossings_drawn_ring`). `benches/crossings.toml`
+now gives the ring its layout, so the next `make crossings` runs on the extracted ring.
 
 ## Blocks
 
