@@ -68,7 +68,7 @@ closes the Verilated `pll_digital` around the same model.
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit COMMIT2 with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 3526142 with an empty
 HOME. `signoff/vco.toml` ended SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN (exit 0; lock and faults PASS, spec
 OPEN with 26 of 34 items passed and every failing item on the pending list). The last column says where each
 figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as
@@ -110,7 +110,12 @@ by `doc/results_table.py`.
 | ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
-CITIME
+That CI run took 27 minutes (1634 s) of wall time on the 8-core machine, with the drawn ring's extraction, its
+own sign-off and the layout fault counted; the loop bench took 599 to 705 s of CPU a corner and the model bench 380
+to 597 s. The same benches took 38.5 minutes (2312 s) in the CI run of commit 270e301, where every bench used about
+1.6 times the CPU for the same work (the loop bench 1098 s at tt against 705 s), so the time depends on how busy
+the machine is and the 30 minutes aimed at has little margin; `ci_time` stays listed. The whole transistor loop is
+recorded in the datasheet.
 
 ## Layout of the repository
 
@@ -120,10 +125,10 @@ CITIME
 | `layout/` | the ring's layout script, the layout picture's script, and the device-area table |
 | `rtl/` | `pll_digital` (registers and control), `pll_ctrl` and its modules, the MASH 1-1 modulator, the co-simulation top |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench |
-| `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`), block characterisation, noise estimates, the crossings, and design decks (`benches/design`) |
+| `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`, and `ring_top` for the drawn ring), block characterisation, noise estimates, the crossings, the extracted-to-schematic ring comparison, and design decks (`benches/design`) |
 | `meas/` | measurement code (edges, periods, frequency, phase error per reference cycle, the ten-cycle checks) and its tests |
 | `tools/` | gm/ID and inverter-delay table generators, and the tables they made |
 | `cosim/` | build of the co-simulated logic |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review, design failures, crossings, noise method, plots |
-| `tests/` | logic tests, planted faults, test inputs (`tests/cases`) |
+| `doc/` | datasheet, design review, design failures, crossings, noise method, plots, and the results-table script |
+| `tests/` | logic tests, planted faults (the layout fault among them), test inputs (`tests/cases`) |

@@ -28,7 +28,7 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit COMMIT2 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
+clone of commit 3526142 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
 PLL's ended SIGNOFF OPEN (lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the
 pending list). The last column says where each figure comes from: the extracted ring (the `osc`, `band_hold` and
 `ring` benches, with the regulator, bias and buffer as schematics), the schematic (pump, amplifier and mux benches),
@@ -97,8 +97,9 @@ plates are drawn without their metal4 link, fails LVS.
 The extracted ring replaces the schematic in every bench of `signoff/pll.toml`. Against the schematic without wire
 loads, the extracted ring runs at 0.79 to 0.88 of the schematic's frequency. The ratio is lowest on band 7, where
 the wiring is the largest share of the load, and highest on band 0, where the bank plates dominate
-(`make ring-ratio`, the `osc` bench at every corner on both netlists, at the commit of the CI run above; the ratio at
-0.8 V, with its least and greatest over the five control points from 0.35 to 1.25 V):
+(`make ring-ratio` on commit a1fcdcb, whose ring, regulator, bias and `osc` bench are those of the CI run above: the
+`osc` bench at every corner on both netlists, the ratio at 0.8 V with its least and greatest over the five control
+points from 0.35 to 1.25 V):
 
 | band | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -153,14 +154,30 @@ model started from the same state. The figures are from the CI run named above.
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
 | ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
 | pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
-| bench CPU (s) | LOOPCPU |
+| bench CPU (s) | 705 | 599 | 696 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
 held a static phase offset of about 200 ps, from the pump's charge at zero phase; both are recorded in
 `doc/failures.md`.
 
-WHOLE
+The whole transistor loop (`make loop CORNER=...`, outside CI, reltol 3e-3) starts from the same fast-relock state
+and runs 3 us with every block on transistors. At tt it ran on the extracted ring, from a clone of commit 270e301
+with the vco's layout key added to `benches/whole_loop.toml` (the circuits are those of the CI run above), beside
+the other runs of this work on a shared machine:
+
+| figure | tt_27c_1v80 |
+|---|---|
+| lock_phase: worst 32-cycle mean phase error (ps) | 69.0 |
+| lock_freq (ppm) | 19.7 |
+| first-cycle frequency error (ppm) | 5082 |
+| model against the whole loop over 64 cycles from the step (% of the step) | 4.51 |
+| CPU (s) | 3962 |
+
+Its first-cycle frequency error is larger than the settling run's because the transistor ring starts from `.ic` and
+runs off its fitted curve for the first cycles. At ss and ff the whole loop was last run on the schematic ring with
+estimated wire loads, the earlier floor current and R2 of 4.35 kohm (commit a111a84: lock_phase 36.7 and 31.4 ps,
+lock_freq 100.1 and 24.5 ppm, the model within 4.20 and 3.85% of it); it has not been repeated on the drawn ring.
 
 ## Loop dynamics, start-up and noise (model)
 
@@ -182,7 +199,7 @@ around the Verilated logic. The figures are from the CI run named above.
 | of which ring (ps, estimate) | 27.5 | | | |
 | of which reference, pump and filter (ps, estimate) | 2.6 | | | |
 | spur_stretch: largest fractional spur (dBc) | -29.0 | -32.5 | -27.8 | stretch -35 |
-| bench CPU (s) | MODELCPU |
+| bench CPU (s) | 597 | 380 | 437 | |
 
 Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. The spur is
 one line 1.584 MHz from 451.584 MHz at every corner. `doc/plots/phase_noise.png` shows the phase noise by source at

@@ -248,4 +248,5 @@ says otherwise.
   (commit 867b61b, one whole transistor loop beside it) the three `model` benches' parts took the cores that the
   `loop` benches needed: those started 6 minutes in, took 25.5 instead of 19.8 minutes at ff, and the run took
   2747 s. Fix: the parts run one after another again; the `loop` bench still starts its own block
-  characterisation beside its ring runs, and the noise runs go together.
+  characterisation beside its ring runs, and the noise runs go together. The run of commit 3526142 then took 1634 s,
+with every bench using about 0.6 times the CPU that the 270e301 run measured for the same work.
