@@ -89,8 +89,8 @@ plates (22, 44 and 88 fF) sit over its own PMOS on a vss metal3 sheet, and the s
 each. The bias PMOS pair is interleaved (xmpd xmpm xmpm xmpd).
 
 `signoff run signoff/vco.toml` in CI signs the cell off: Magic's full rules and the kit's KLayout deck find no error,
-netgen matches the layout to `ip/vco.sp` (87 devices and 44 nets on each side in netgen's count; the extracted netlist has 134 devices, one for each finger), and the extraction
-gives 644 fF of wiring capacitance in all. Its row `ring_top` (band 7 at 1.25 V, with the regulator, bias, ring
+netgen matches the layout to `ip/vco.sp` (87 devices and 44 nets on each side in netgen's count; the extracted
+netlist has 134 devices, one for each finger), and the extraction gives 644 fF of wiring capacitance in all. Its row `ring_top` (band 7 at 1.25 V, with the regulator, bias, ring
 buffer and divider input on the same supply) is met at every corner. The planted fault, in which the smallest bank
 plates are drawn without their metal4 link, fails LVS.
 
@@ -133,6 +133,9 @@ set the total.
 | clkmux | 73 | devices |
 | outbuf | 15 | devices |
 | total | 164,614 | |
+
+The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other blocks the PLL comes
+to at least 0.165 mm2 before their wells, spacing and wiring.
 
 
 ## The closed loop at every corner
