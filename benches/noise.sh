@@ -107,20 +107,16 @@ ring_hz() {
     awk -v a="$first" -v b="$last" 'BEGIN { if (b <= a) exit 1; printf "%.6e", 6 / (b - a) }'
 }
 
-# Band: each code at scan_vctrl, then the one nearest the target on the log scale. The scan runs 40 ns, so
-# that the lowest band's seven edges after the start-up fit.
-for code in 0 1 2 3 4 5 6 7; do
-    band_params=$(band_levels $code)
-    ring_deck "band $code at vctrl $scan_vctrl V" "$scan_vctrl" 1 "" "v(pll_clk) v(vreg) v(xvco.vbn)" \
-        "tran $max_step 40n 0 $max_step
-$frequency_lines" > scan_$code.sp
-done
-spice_together scan_0 scan_1 scan_2 scan_3 scan_4 scan_5 scan_6 scan_7
-band=$(for code in 0 1 2 3 4 5 6 7; do ring_hz scan_$code.log || exit 1; echo; done |
-    awk -v t="$target_hz" '{ d = log($1 / t); d = d < 0 ? -d : d; if (NR == 1 || d < best) { best = d; pick = NR - 1 } }
-        END { if (NR != 8) exit 1; print pick }') || fail "band scan gave no frequency (see $run/scan_*.log)"
+# Band: the one nearest the target on the log scale at scan_vctrl, from the block characterisation's ring rows
+# in the parameter file, which the model bench writes before this runs
+read -r band scan_hz < <(awk -v t="$target_hz" -v v="$scan_vctrl" '
+    $1 == "ring_freq" && $3 + 0 == v + 0 {
+        d = log($4 / t); d = d < 0 ? -d : d
+        if (!n++ || d < best) { best = d; pick = $2; hz = $4 }
+    }
+    END { if (n != 8) exit 1; print pick, hz }' "$out") || fail "$out has no ring_freq row for each band at $scan_vctrl V"
 band_params=$(band_levels "$band")
-read -r tune_low tune_high < <(awk -v t="$target_hz" -v f="$(ring_hz scan_$band.log)" -v v="$scan_vctrl" 'BEGIN {
+read -r tune_low tune_high < <(awk -v t="$target_hz" -v f="$scan_hz" -v v="$scan_vctrl" 'BEGIN {
     g = v + (t / f - 1) / 0.55; printf "%.3f %.3f\n", g - 0.05, g + 0.05 }')
 
 # Ring: control voltage and gains
@@ -293,7 +289,7 @@ linearity=$(awk "$isf_function"'
     END { if (n < 2 || s <= 0) exit 1; x = 100 * (sqrt(d / s) - 1); printf "%.1f", x < 0 ? -x : x }' isf.tsv isf_double.tsv) \
     || fail "too few double kicks (see $run/kicked_isf.tsv)"
 awk -v l="$linearity" 'BEGIN { exit !(l <= 10) }' || fail "double kicks move the phase ${linearity}% off twice a single kick"
-ring_cpu=$(cpu_of scan_*.cpu tune_low.cpu tune_high.cpu reference.cpu supply.cpu bias_line.cpu kicked.cpu freeze.cpu)
+ring_cpu=$(cpu_of tune_low.cpu tune_high.cpu reference.cpu supply.cpu bias_line.cpu kicked.cpu freeze.cpu)
 
 # Device contributions from a noise1 dump: "f power flicker device" for the devices matching $2, and
 # "f total input" for the whole output. The kit gives some fully-on switches negative thermal noise, which

@@ -12,8 +12,8 @@ offsets of 1 kHz to 100 MHz, two a decade. Every number it writes is an estimate
 
 The ring runs with its regulator (code 7), the bias block and the ring buffer, with the top level's wire loads.
 The divider and mux inputs are 5 fF each, as in the `osc` bench, because the divider itself would cost 2.6 times
-the CPU of the ring and sits behind the ring buffer. A 40 ns run of every band at 0.8 V picks the band nearest
-491.52 MHz (band 3 of the extracted ring at tt). Two 22 ns runs 0.1 V apart around the control voltage guessed from
+the CPU of the ring and sits behind the ring buffer. The block characterisation's ring rows (every band at 0.8 V, in the
+parameter file) give the band nearest 491.52 MHz (band 3 of the extracted ring at tt). Two 22 ns runs 0.1 V apart around the control voltage guessed from
 a gain of 0.55 of the band's frequency per volt give the control voltage for 491.52 MHz by interpolation, and their
 slope is the ring gain to vctrl. The carrier is then
 measured in the long unkicked run, within about 0.3% of the target.
