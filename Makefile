@@ -40,7 +40,7 @@ build/gds/vco.gds: layout/vco.py
 layout-plot: build/gds/vco.gds
 	$${PYTHON_EXE:?klayout python} layout/plot.py build/gds/vco.gds doc/plots/layout.png
 
-# Extracted ring against its schematic, osc bench at every corner both ways (about 20 minutes on six cores)
+# Extracted ring against its schematic, osc bench at every corner both ways (about 6 minutes on six cores)
 ring-ratio: setup all
 	benches/ring_ratio.sh
 

@@ -4,7 +4,6 @@ MOS: channel plus a 0.29 um contacted diffusion strip at each end of every finge
 MIM: the plate. Poly resistors: the body. Wells, taps, spacing and wiring come on top of these figures.
 """
 import glob
-import re
 import sys
 
 DIFFUSION_UM = 0.29

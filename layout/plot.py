@@ -2,7 +2,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
