@@ -239,6 +239,19 @@ says otherwise.
   rose from 39.1 to 45.5 ps. Fix: R2 from 4.35 to 3.8 kohm (l from 17.7 to 15.5 um; zero at 340 kHz, C1 pole
   8.5 MHz).
 
+- **The noise bench's band was fixed at band 2.** `benches/noise.sh` took 491.52 MHz from band 2 near 0.9 V, found
+  on the schematic ring; the extracted ring reaches it on band 3 at 0.73 V at tt. Fix: the band nearest the target
+  at 0.8 V comes from the block characterisation's ring rows of the same bench, and the two tuning points from a
+  guessed gain around it. A first version measured every band again in 22 ns runs, too short for seven edges of
+  the lowest bands, and failed; reading the block rows also saves those eight runs.
+- **The noise bench named ring devices by their schematic names.** The extracted ring numbers its devices afresh,
+  one a finger, so the stage, control-path and mirror sums would have matched nothing. Fix: devices are sorted by
+  the nets on their channels, which gives the same sets on the schematic.
+- **The whole-loop configuration ran the bare schematic ring.** `benches/whole_loop.toml` and
+  `benches/crossings.toml` list their own cells, and neither gave the vco its layout, so after the wire loads left
+  `ip/vco.sp` a whole loop at tt started on the schematic ring without wiring. The run was stopped. Fix: both give
+  the vco its layout, as `signoff/pll.toml` does.
+
 ## CI time
 
 - **Block parts side by side made CI slower.** With the extracted ring the whole `.ci/run` took 2312 s on the idle
@@ -248,5 +261,6 @@ says otherwise.
   (commit 867b61b, one whole transistor loop beside it) the three `model` benches' parts took the cores that the
   `loop` benches needed: those started 6 minutes in, took 25.5 instead of 19.8 minutes at ff, and the run took
   2747 s. Fix: the parts run one after another again; the `loop` bench still starts its own block
-  characterisation beside its ring runs, and the noise runs go together. The run of commit 3526142 then took 1634 s,
+  characterisation beside its ring runs, and the noise runs go together. In the side-by-side version each part's
+  CPU figure first read 0, because the part's process number was taken inside a command substitution. The run of commit 3526142 then took 1634 s,
 with every bench using about 0.6 times the CPU that the 270e301 run measured for the same work.
