@@ -69,7 +69,7 @@ closes the Verilated `pll_digital` around the same model.
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 3526142 with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 8594a78 with an empty
 HOME. `signoff/vco.toml` ended SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN (exit 0; lock and faults PASS, spec
 OPEN with 26 of 34 items passed and every failing item on the pending list). The last column says where each
 figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as
@@ -111,12 +111,12 @@ by `doc/results_table.py`.
 | ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
-That CI run took 27 minutes (1634 s) of wall time on the 8-core machine, with the drawn ring's extraction, its
-own sign-off and the layout fault counted; the loop bench took 599 to 705 s of CPU a corner and the model bench 380
-to 597 s. The same benches took 38.5 minutes (2312 s) in the CI run of commit 270e301, where every bench used about
-1.6 times the CPU for the same work (the loop bench 1098 s at tt against 705 s), so the time depends on how busy
-the machine is and the 30 minutes aimed at has little margin; `ci_time` stays listed. The whole transistor loop is
-recorded in the datasheet.
+That CI run took 34 minutes (2042 s) of wall time on the 8-core machine, with the drawn ring's extraction,
+its own sign-off and the layout fault counted; the loop bench took 938 to 1135 s of CPU a corner and the model
+bench 451 to 654 s. The run of commit 3526142, whose benches differ only in the noise bench's band scan, took
+1634 s, and the run of commit 270e301 took 2312 s. The same benches used up to 1.6 times the CPU from one run to
+another (the loop bench at tt took 705 s in the 3526142 run, 1096 s in this one and 1098 s in the 270e301 run), so
+the time depends on how busy the machine is, and the 30 minutes aimed at is not held; `ci_time` stays listed. The whole transistor loop is recorded in the datasheet.
 
 ## Layout of the repository
 

@@ -28,7 +28,7 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 3526142 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
+clone of commit 8594a78 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
 PLL's ended SIGNOFF OPEN (lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the
 pending list). The last column says where each figure comes from: the extracted ring (the `osc`, `band_hold` and
 `ring` benches, with the regulator, bias and buffer as schematics), the schematic (pump, amplifier and mux benches),
@@ -157,7 +157,7 @@ model started from the same state. The figures are from the CI run named above.
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
 | ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
 | pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
-| bench CPU (s) | 705 | 599 | 696 | |
+| bench CPU (s) | 1096 | 938 | 1135 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
@@ -202,7 +202,7 @@ around the Verilated logic. The figures are from the CI run named above.
 | of which ring (ps, estimate) | 27.5 | | | |
 | of which reference, pump and filter (ps, estimate) | 2.6 | | | |
 | spur_stretch: largest fractional spur (dBc) | -29.0 | -32.5 | -27.8 | stretch -35 |
-| bench CPU (s) | 597 | 380 | 437 | |
+| bench CPU (s) | 654 | 451 | 516 | |
 
 Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. The spur is
 one line 1.584 MHz from 451.584 MHz at every corner. `doc/plots/phase_noise.png` shows the phase noise by source at
