@@ -7,7 +7,7 @@ APT_PACKAGES := gnuplot-nox
 PYTHON ?= python3
 GDSTK_VERSION := 1.0.2
 
-.PHONY: all setup tools meas cosim model gds layout-plot ring-ratio tables check-units typical loop crossings test signoff pending clean
+.PHONY: all setup tools meas cosim model gds layout-plot ring-ratio tables check-units typical loop crossings flow test signoff pending clean
 
 all: tools meas cosim model gds
 
@@ -73,6 +73,10 @@ loop: setup all
 # Each block's shortest bench at the specification's crossings, outside CI (about 25 minutes on three cores)
 crossings: setup all
 	benches/crossings.sh
+
+# The logic through the stock OpenROAD flow, into build/flow (about 10 minutes on two cores)
+flow:
+	flow/run.sh
 
 # Whole sign-off; only SIGNOFF PASS is signed off
 signoff: all

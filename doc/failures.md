@@ -264,3 +264,21 @@ says otherwise.
   characterisation beside its ring runs, and the noise runs go together. In the side-by-side version each part's
   CPU figure first read 0, because the part's process number was taken inside a command substitution. The run of commit 3526142 then took 1634 s,
 with every bench using about 0.6 times the CPU that the 270e301 run measured for the same work.
+
+## Stretch figures
+
+- **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
+  goal (modulator 42.2, ring 27.5, in-band 2.6 ps; model on the extracted ring, estimate). Three filters were tried
+  in the model on the block characterisation of `signoff sim signoff/pll.toml model --corner tt_27c_1v80` (same
+  figures as the CI run of 8594a78), changing only the filter values of its parameter file:
+  R2 x0.8 gave 0.905 MHz, 50.6 degrees and 48.1 ps (modulator 36.9, ring 30.8); R2 x0.85 with C1 x1.3 gave
+  0.931 MHz, 50.7 degrees and 47.1 ps; R2 x0.85 with C3 x1.5 gave 0.933 MHz, 50.0 degrees and 46.6 ps. A lower
+  crossover trades modulator noise for ring noise almost one for one, and every variant drops the margin at tt below
+  the 55 degrees planned. Best figure 46.6 ps; the goal needs a quieter ring (its flicker sets the 27.5 ps), not a
+  filter change, so the filter stays as it is and `stretch_jitter` stays listed.
+- **Spur stretch missed by dither and filter.** The largest fractional line is -29.0 dBc at 1.584 MHz from
+  451.584 MHz at tt (model, with the measured pump's charge against phase). On the same parameter file, the
+  modulator's LSB dither switched on for the locked runs gave -29.2 dBc, R2 x0.8 gave -30.7 dBc and C3 x1.5 with
+  R2 x0.85 gave -30.2 dBc. None of these moves the line by more than 2 dB, so it needs a change of the pump's
+  charge against phase near zero (the source of the folding in the model), which has not been tried. Best figure
+  -30.7 dBc against -35; `stretch_spur` stays listed.
