@@ -70,7 +70,7 @@ loop: setup all
 		build/signoff/pll-whole.sim.whole/spec/whole/$(CORNER)/whole_vctrl.tsv doc/plots/whole_loop_$(CORNER).png \
 		"Whole transistor loop, 491.52 MHz, $(CORNER) (extracted ring)"
 
-# Each block's shortest bench at the specification's crossings, outside CI (about 25 minutes on three cores)
+# Each block's shortest bench at the specification's crossings, outside CI (about 50 minutes on three cores)
 crossings: setup all
 	benches/crossings.sh
 

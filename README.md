@@ -39,7 +39,7 @@ co-simulated logic and the ring's GDS):
 | `make layout-plot` | redraws `doc/plots/layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make ring-ratio` | the `osc` bench at every corner on the extracted ring and on its schematic, and their frequency ratio per band (about 6 minutes on six cores), recorded in the datasheet |
 | `make loop CORNER=ss_125c_1v71` | the whole closed loop on transistors at one corner (an hour or more of CPU), outside sign-off |
-| `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 25 minutes on three cores), recorded in `doc/crossings.md` |
+| `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 50 minutes on three cores), recorded in `doc/crossings.md` |
 
 ## Sign-off
 

@@ -29,122 +29,105 @@ not printed at all because the model bench runs its noise estimates at tt only.
 
 ## Results
 
-These runs were made on the schematic ring with estimated wire loads, before the ring was drawn, its floor current
-changed and R2 shortened; they have not been repeated on the extracted ring.
-
-Runs: `benches/crossings.sh`, started Mon Dec 21 05:10:56 UTC 2026, for osc and band_hold; `benches/crossings.sh
-mux`, started 05:58:30 UTC on the committed mux rework (7ea5f1f); and `benches/crossings.sh pump ota model`, started
-06:24 UTC on the committed pump and filter of a111a84 (the model runs on cd9e6ab, whose only change to a111a84 is
-the model's code with identical figures). The table below is the summary that the last run wrote. Every figure of
-the osc, band_hold, mux, pump and ota benches is from the schematic. The model bench's rows (phase_margin,
-lock_time, freeze_edges, loop_bandwidth, spur_stretch) are from the loop model, fed by the block characterisation
-that the same run made on the schematic. The model runs end with a non-zero status because the jitter rows, held
-at tt, have no figure at a crossing; every other row printed. osc and band_hold read none of the files that changed
-between their run and a111a84.
+These runs were made on the drawn ring, extracted, with the other blocks as schematics: `make crossings` in a clean
+clone of commit d034899, started at 15:31 UTC on 21 December 2026 with three runs at a time. `runs.tsv` records
+the revision of each bench's files as the last commit that touched them (270e301 for osc, band_hold, mux, pump and
+ota; a1fcdcb for the model bench). The figures of the osc and band_hold benches are from the extracted ring, those
+of the mux, pump and ota benches from the schematic, and the model bench's rows (phase_margin, lock_time,
+freeze_edges, loop_bandwidth, spur_stretch) from the loop model, fed by the block characterisation that the same
+run made with the extracted ring. The model runs end with a non-zero status because the jitter rows, held at tt,
+have no figure at a crossing; every other row printed. The table is the summary that the run wrote.
 
 | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|
-| ss_m40c_1v71 | tuning_low | 244.8 MHz | at most 450 MHz | met |
-| ss_m40c_1v71 | tuning_high | 1152 MHz | at least 600 MHz | met |
-| ss_m40c_1v71 | band_overlap | 20.26% | at least 8 % | met |
-| ss_m40c_1v71 | regulator_low | 1.505 V | at least 1.45 V | met |
-| ss_m40c_1v71 | regulator_high | 1.513 V | at most 1.55 V | met |
-| ss_m40c_1v71 | hold_vctrl_low | 0.6221 V | at least 0.35 V | met |
-| ss_m40c_1v71 | hold_vctrl_high | 1.051 V | at most 1.25 V | met |
+| ss_m40c_1v71 | tuning_low | 226 MHz | at most 450 MHz | met |
+| ss_m40c_1v71 | tuning_high | 1025 MHz | at least 600 MHz | met |
+| ss_m40c_1v71 | band_overlap | 27.8% | at least 8 % | met |
+| ss_m40c_1v71 | regulator_low | 1.506 V | at least 1.45 V | met |
+| ss_m40c_1v71 | regulator_high | 1.514 V | at most 1.55 V | met |
+| ss_m40c_1v71 | hold_vctrl_low | 0.7685 V | at least 0.35 V | met |
+| ss_m40c_1v71 | hold_vctrl_high | 0.9323 V | at most 1.25 V | met |
 | ss_m40c_1v71 | mux_min_phase | 0.784 ns | at least 0.5 ns | met |
 | ss_m40c_1v71 | pump_mismatch | 0.01316% (temp=125) | at most 3 % | met |
 | ss_m40c_1v71 | pump_mismatch_mc | 1.992% (temp=-40 sample 6) | at most 3 % | met |
 | ss_m40c_1v71 | ota_gain | 82.15 dB (temp=125) | at least 60 dB | met |
-| ss_m40c_1v71 | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
-| ss_m40c_1v71 | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
-| ss_m40c_1v71 | spur_stretch | -29.62 dBc | at most -35 dBc | stretch missed |
-| ss_m40c_1v71 | loop_bandwidth | 1.227 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
-| ss_m40c_1v71 | phase_margin | 54.08 deg | at least 45 deg | met |
+| ss_m40c_1v71 | spur_stretch | -31.64 dBc | at most -35 dBc | stretch missed |
+| ss_m40c_1v71 | loop_bandwidth | 1.212 MHz | at least 0.8 and at most 1.25 MHz | printed, held at tt only |
+| ss_m40c_1v71 | phase_margin | 54.42 deg | at least 45 deg | met |
 | ss_m40c_1v71 | lock_time | 17.83 us | at most 30 us | met |
 | ss_m40c_1v71 | freeze_edges | 4 | at most 4 | met |
-| ff_125c_1v71 | tuning_low | 297.7 MHz | at most 450 MHz | met |
-| ff_125c_1v71 | tuning_high | 1221 MHz | at least 600 MHz | met |
-| ff_125c_1v71 | band_overlap | 19.91% | at least 8 % | met |
+| ff_125c_1v71 | tuning_low | 315.9 MHz | at most 450 MHz | met |
+| ff_125c_1v71 | tuning_high | 1122 MHz | at least 600 MHz | met |
+| ff_125c_1v71 | band_overlap | 17.23% | at least 8 % | met |
 | ff_125c_1v71 | regulator_low | 1.512 V | at least 1.45 V | met |
-| ff_125c_1v71 | regulator_high | 1.521 V | at most 1.55 V | met |
-| ff_125c_1v71 | hold_vctrl_low | 0.5373 V | at least 0.35 V | met |
-| ff_125c_1v71 | hold_vctrl_high | 1.128 V | at most 1.25 V | met |
+| ff_125c_1v71 | regulator_high | 1.522 V | at most 1.55 V | met |
+| ff_125c_1v71 | hold_vctrl_low | 0.6567 V | at least 0.35 V | met |
+| ff_125c_1v71 | hold_vctrl_high | 1.095 V | at most 1.25 V | met |
 | ff_125c_1v71 | mux_min_phase | 0.799 ns | at least 0.5 ns | met |
 | ff_125c_1v71 | pump_mismatch | 0.3409% (temp=125) | at most 3 % | met |
 | ff_125c_1v71 | pump_mismatch_mc | 1.834% (temp=-40 sample 6) | at most 3 % | met |
 | ff_125c_1v71 | ota_gain | 86.04 dB (temp=125) | at least 60 dB | met |
-| ff_125c_1v71 | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
-| ff_125c_1v71 | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
-| ff_125c_1v71 | spur_stretch | -31.3 dBc | at most -35 dBc | stretch missed |
-| ff_125c_1v71 | loop_bandwidth | 1.084 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
-| ff_125c_1v71 | phase_margin | 54.38 deg | at least 45 deg | met |
+| ff_125c_1v71 | spur_stretch | -33.3 dBc | at most -35 dBc | stretch missed |
+| ff_125c_1v71 | loop_bandwidth | 0.8687 MHz | at least 0.8 and at most 1.25 MHz | printed, held at tt only |
+| ff_125c_1v71 | phase_margin | 50.21 deg | at least 45 deg | met |
 | ff_125c_1v71 | lock_time | 17.79 us | at most 30 us | met |
 | ff_125c_1v71 | freeze_edges | 4 | at most 4 | met |
-| ff_m40c_1v89_rc_high | tuning_low | 278.8 MHz | at most 450 MHz | met |
-| ff_m40c_1v89_rc_high | tuning_high | 1414 MHz | at least 600 MHz | met |
-| ff_m40c_1v89_rc_high | band_overlap | 21.04% | at least 8 % | met |
+| ff_m40c_1v89_rc_high | tuning_low | 236 MHz | at most 450 MHz | met |
+| ff_m40c_1v89_rc_high | tuning_high | 1238 MHz | at least 600 MHz | met |
+| ff_m40c_1v89_rc_high | band_overlap | 35.33% | at least 8 % | met |
 | ff_m40c_1v89_rc_high | regulator_low | 1.471 V | at least 1.45 V | met |
 | ff_m40c_1v89_rc_high | regulator_high | 1.48 V | at most 1.55 V | met |
-| ff_m40c_1v89_rc_high | hold_vctrl_low | 0.4735 V | at least 0.35 V | met |
-| ff_m40c_1v89_rc_high | hold_vctrl_high | 1.225 V | at most 1.25 V | met |
+| ff_m40c_1v89_rc_high | hold_vctrl_low | 0.6615 V | at least 0.35 V | met |
+| ff_m40c_1v89_rc_high | hold_vctrl_high | 0.9332 V | at most 1.25 V | met |
 | ff_m40c_1v89_rc_high | mux_min_phase | 0.8137 ns | at least 0.5 ns | met |
 | ff_m40c_1v89_rc_high | pump_mismatch | 0.6322% (temp=125) | at most 3 % | met |
 | ff_m40c_1v89_rc_high | pump_mismatch_mc | 2.093% (temp=-40 sample 6) | at most 3 % | met |
 | ff_m40c_1v89_rc_high | ota_gain | 86.71 dB (temp=125) | at least 60 dB | met |
-| ff_m40c_1v89_rc_high | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
-| ff_m40c_1v89_rc_high | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
-| ff_m40c_1v89_rc_high | spur_stretch | -28.57 dBc | at most -35 dBc | stretch missed |
-| ff_m40c_1v89_rc_high | loop_bandwidth | 1.113 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
-| ff_m40c_1v89_rc_high | phase_margin | 54.73 deg | at least 45 deg | met |
-| ff_m40c_1v89_rc_high | lock_time | 17.81 us | at most 30 us | met |
+| ff_m40c_1v89_rc_high | spur_stretch | -28.3 dBc | at most -35 dBc | stretch missed |
+| ff_m40c_1v89_rc_high | loop_bandwidth | 1.228 MHz | at least 0.8 and at most 1.25 MHz | printed, held at tt only |
+| ff_m40c_1v89_rc_high | phase_margin | 53.84 deg | at least 45 deg | met |
+| ff_m40c_1v89_rc_high | lock_time | 17.83 us | at most 30 us | met |
 | ff_m40c_1v89_rc_high | freeze_edges | 4 | at most 4 | met |
-| ss_125c_1v71_rc_low | tuning_low | 279.4 MHz | at most 450 MHz | met |
-| ss_125c_1v71_rc_low | tuning_high | 1015 MHz | at least 600 MHz | met |
-| ss_125c_1v71_rc_low | band_overlap | 17.01% | at least 8 % | met |
-| ss_125c_1v71_rc_low | regulator_low | 1.509 V | at least 1.45 V | met |
-| ss_125c_1v71_rc_low | regulator_high | 1.52 V | at most 1.55 V | met |
-| ss_125c_1v71_rc_low | hold_vctrl_low | 0.6139 V | at least 0.35 V | met |
-| ss_125c_1v71_rc_low | hold_vctrl_high | 1.141 V | at most 1.25 V | met |
+| ss_125c_1v71_rc_low | tuning_low | 301.8 MHz | at most 450 MHz | met |
+| ss_125c_1v71_rc_low | tuning_high | 934 MHz | at least 600 MHz | met |
+| ss_125c_1v71_rc_low | band_overlap | 12.57% | at least 8 % | met |
+| ss_125c_1v71_rc_low | regulator_low | 1.511 V | at least 1.45 V | met |
+| ss_125c_1v71_rc_low | regulator_high | 1.522 V | at most 1.55 V | met |
+| ss_125c_1v71_rc_low | hold_vctrl_low | 0.6818 V | at least 0.35 V | met |
+| ss_125c_1v71_rc_low | hold_vctrl_high | 1.097 V | at most 1.25 V | met |
 | ss_125c_1v71_rc_low | mux_min_phase | 0.78 ns | at least 0.5 ns | met |
 | ss_125c_1v71_rc_low | pump_mismatch | 0.01538% (temp=125) | at most 3 % | met |
 | ss_125c_1v71_rc_low | pump_mismatch_mc | 1.745% (temp=-40 sample 6) | at most 3 % | met |
 | ss_125c_1v71_rc_low | ota_gain | 82.15 dB (temp=125) | at least 60 dB | met |
-| ss_125c_1v71_rc_low | jitter_rms | not printed | at most 60 ps | not judged (tt only; the noise estimates run at tt) |
-| ss_125c_1v71_rc_low | jitter_rms_stretch | not printed | at most 45 ps | not judged (tt only; the noise estimates run at tt) |
-| ss_125c_1v71_rc_low | spur_stretch | -31.12 dBc | at most -35 dBc | stretch missed |
-| ss_125c_1v71_rc_low | loop_bandwidth | 1.038 MHz | at least 0.8 and at most 1.25 MHz | typical corner only |
-| ss_125c_1v71_rc_low | phase_margin | 53.7 deg | at least 45 deg | met |
-| ss_125c_1v71_rc_low | lock_time | 17.81 us | at most 30 us | met |
+| ss_125c_1v71_rc_low | spur_stretch | -33.93 dBc | at most -35 dBc | stretch missed |
+| ss_125c_1v71_rc_low | loop_bandwidth | 0.7958 MHz | at least 0.8 and at most 1.25 MHz | printed, held at tt only |
+| ss_125c_1v71_rc_low | phase_margin | 46.2 deg | at least 45 deg | met |
+| ss_125c_1v71_rc_low | lock_time | 17.83 us | at most 30 us | met |
 | ss_125c_1v71_rc_low | freeze_edges | 4 | at most 4 | met |
 
 ## Misses
 
-No gating row is missed at any crossing. The spur's stretch goal is missed at all four, and the first run lost its
-mux runs to an error.
+No gating row is missed at any crossing. The spur's stretch goal is missed at all four: the model's only line is at
+N = 9.03168 (451.584 MHz), 1.584 MHz from the carrier, at -28.3 to -33.9 dBc, the worst at ff_m40c_1v89_rc_high.
 
-- **mux_min_phase, an error at every crossing in the 05:10 run.** The deck was then an uncommitted rework that
-  co-simulates the logic through `build/cosim/mux_cosim.so`, which nothing built yet. ngspice reported "d_cosim
-  failed to load simulation binary", so signoff voided each run. The 05:58 run on the committed rework read the
-  figures above with no reset-check failure, and an earlier run on the old deck (24c44f9, started 04:42 UTC) read
-  0.784, 0.799, 0.813 and 0.781 ns.
-- **spur_stretch, missed at every crossing (a stretch goal, gating nothing).** At each crossing the model's only
-  line is at N = 9.03168 (451.584 MHz), 1.584 MHz from the carrier, at -28.4 to -31.6 dBc. The worst is at
-  ff_m40c_1v89_rc_high.
+Two figures have little margin. freeze_edges meets its limit of 4 exactly at every crossing, as at the sign-off
+corners. The phase margin at ss_125c_1v71_rc_low is 46.2 degrees against 45, with the crossover at 0.80 MHz (the
+passives' low corner against slow transistors hot); at the sign-off corner ss_125c_1v71 it is 56.2 degrees.
 
-freeze_edges meets its limit of 4 with no margin at every crossing.
+The earlier run of these crossings, on the schematic ring with estimated wire loads before the floor current and
+R2 were changed, missed no gating row either.
 
 ## CPU time
 
-Single-thread CPU of each run (signoff and its simulators), with three runs sharing the machine:
+Single-thread CPU of each run (signoff and its simulators), with three runs sharing the machine beside other work:
 
 | Bench | ss_m40c_1v71 | ff_125c_1v71 | ff_m40c_1v89_rc_high | ss_125c_1v71_rc_low |
 |---|---|---|---|---|
-| osc | 175 s | 129 s | 154 s | 165 s |
-| band_hold | 164 s | 140 s | 155 s | 192 s |
-| mux | 172 s | 160 s | 174 s | 142 s |
-| pump, with 20 mismatch samples | 40 s | 31 s | 33 s | 43 s |
-| ota | 4 s | 4 s | 4 s | 4 s |
-| model | 437 s | 310 s | 435 s | 333 s |
+| osc | 567 s | 441 s | 475 s | 451 s |
+| band_hold | 453 s | 395 s | 395 s | 468 s |
+| mux | 305 s | 258 s | 292 s | 274 s |
+| pump, with 20 mismatch samples | 67 s | 51 s | 48 s | 64 s |
+| ota | 5 s | 5 s | 5 s | 5 s |
+| model | 910 s | 739 s | 892 s | 667 s |
 
-The 05:10 run took 3565 s of CPU (613 s of it in the failed mux runs) and 22 minutes on three cores. The mux
-rerun took 648 s of CPU and 5 minutes.
+The run took 8231 s of CPU and 51 minutes on three cores, beside the other work.

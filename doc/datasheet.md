@@ -231,11 +231,10 @@ unknown output. The unit tests of the modules run in `tests/rtl` (160 passed).
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at four crossings of process, supply, temperature and passives
-(`make crossings`); `doc/crossings.md` records the run, its figures and the revision of the blocks it used. No row
-that gates sign-off was missed there; the spur stretch goal was. That run was made on the schematic ring with
-estimated wire loads, before the ring was drawn and before the floor current and R2 were changed, and it has not
-been repeated on the extracted ring (listed in `signoff/pending` as `crossings_drawn_ring`). `benches/crossings.toml`
-now gives the ring its layout, so the next `make crossings` runs on the extracted ring.
+(`make crossings` on the extracted ring, in a clean clone of commit d034899); `doc/crossings.md` records the run,
+its figures and the revision of the blocks it used. No row that gates sign-off was missed there; the spur stretch
+goal was, at -28.3 to -33.9 dBc. The thinnest margin is the phase margin at ss_125c_1v71_rc_low, 46.2 degrees
+against 45 (loop model), where the passives' low corner meets slow transistors hot.
 
 ## Blocks
 
