@@ -19,6 +19,9 @@ SOURCES = {
     "mux": "schematic",
     "model": "model",
     "logic": "logic bench",
+    "supply": "extracted ring and schematics, model's loop",
+    "power": "extracted ring and schematics",
+    "flow": "routed logic, slow and fast Liberty",
 }
 LOOP_SOURCES = {
     "lock_phase": "settling run",

@@ -28,6 +28,8 @@ const char* const usage_text =
     "               [--fit-from T] [--trace FILE]\n"
     "  pllmeas freq FILE --sig NAME --thr VOLTS [--from T] [--to T] [--hyst 0.05]\n"
     "  pllmeas edges FILE --sig NAME --thr VOLTS [--hyst 0.05]\n"
+    "  pllmeas supply FILE --ring NAME --out NAME --div NAME --ref-in NAME --ref NAME --vreg NAME\n"
+    "               --thr VOLTS --freq HZ --from T --to T [--ring-degree 2] [--hyst 0.05]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
     "NAME is a column name such as v(fb), or the bare node name fb.\n"
     "EDGES lists the output's rising-edge times in seconds, one a line. Blank lines and lines\n"
@@ -38,7 +40,14 @@ const char* const usage_text =
     "code read at edge 1 is the first one set after a recorded divider edge.\n"
     "--charge is the charge delivered by the pump in coulombs. Its change over the reference period\n"
     "centred on each reference edge is fitted against the phase error there (divider edge time\n"
-    "minus reference edge time).\n";
+    "minus reference edge time).\n"
+    "supply fits a sinusoid at --freq, with a polynomial for the drift, to the rising edges of --ring\n"
+    "inside [--from, --to] (time deviation against a straight line of edges, with a drift of\n"
+    "--ring-degree, quadratic by default), to\n"
+    "the delays --ring to --out, --ring to --div and --ref-in to --ref (each effect edge from the\n"
+    "latest cause edge before it, linear drift) and to --vreg averaged over each ring period\n"
+    "(quadratic drift). Each amplitude is\n"
+    "printed as _re and _im with x(t) = re sin(2 pi f t) + im cos(2 pi f t).\n";
 
 const double default_hysteresis = 0.05;
 
@@ -466,6 +475,117 @@ int edges_command(const std::vector<std::string>& arguments, std::ostream& out, 
     return 0;
 }
 
+void print_tone(std::ostream& out, const std::string& name, const char* unit, const ToneFit& fit)
+{
+    out << name << "_re_" << unit << " = " << format(fit.in_phase) << '\n';
+    out << name << "_im_" << unit << " = " << format(fit.quadrature) << '\n';
+}
+
+// delays of one path and their tone, linear drift
+ToneFit delay_tone(const std::vector<EdgeDelay>& delays, double frequency, double& mean)
+{
+    std::vector<double> times;
+    std::vector<double> values;
+    mean = 0.0;
+    for (const EdgeDelay& delay : delays) {
+        times.push_back(delay.cause);
+        values.push_back(delay.delay);
+        mean += delay.delay;
+    }
+    if (!delays.empty())
+        mean /= static_cast<double>(delays.size());
+    return fit_tone(times, times, values, frequency, 1);
+}
+
+int supply_command(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Arguments parsed = parse_arguments(
+        arguments,
+        {"ring", "out", "div", "ref-in", "ref", "vreg", "thr", "freq", "from", "to", "hyst", "ring-degree"});
+    const double threshold = parsed.number("thr");
+    const double frequency = parsed.number("freq");
+    const double from = parsed.number("from");
+    const double to = parsed.number("to");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    const std::size_t ring_degree = parsed.count("ring-degree", 2);
+    if (!(frequency > 0.0))
+        throw UsageError("--freq must be positive");
+    if (ring_degree > 2)
+        throw UsageError("--ring-degree must be 0, 1 or 2");
+    if ((to - from) * frequency < 1.0 - 1e-9)
+        throw MeasureError("the window from " + format(from) + " s to " + format(to) +
+                           " s holds less than one period of --freq");
+
+    const Table table = load_complete(parsed.file);
+    const std::vector<double>& time = table.time();
+    if (from < time.front() || to > time.back())
+        throw MeasureError("the window from " + format(from) + " s to " + format(to) + " s is not inside the record, " +
+                           format(time.front()) + " s to " + format(time.back()) + " s");
+    auto rising = [&](const std::string& option) {
+        return find_edges(time, table.column(parsed.text(option)), threshold, hysteresis).rising;
+    };
+
+    // ring edges against a straight line, then the tone with a quadratic drift
+    const std::vector<double> ring_all = rising("ring");
+    const auto first = std::lower_bound(ring_all.begin(), ring_all.end(), from);
+    const auto last = std::upper_bound(ring_all.begin(), ring_all.end(), to);
+    const std::vector<double> ring(first, last);
+    if (ring.size() < 16)
+        throw MeasureError("ring " + parsed.text("ring") + " has " + std::to_string(ring.size()) +
+                           " rising edges in the window");
+    const double period = (ring.back() - ring.front()) / static_cast<double>(ring.size() - 1);
+    require_edges(ring_all, from, to, period, "ring " + parsed.text("ring"));
+    std::vector<double> counts;
+    std::vector<double> deviation;
+    for (std::size_t edge = 0; edge < ring.size(); ++edge) {
+        counts.push_back(static_cast<double>(edge));
+        deviation.push_back(ring[edge] - ring.front() - static_cast<double>(edge) * period);
+    }
+    const ToneFit ring_tone = fit_tone(counts, ring, deviation, frequency, static_cast<int>(ring_degree));
+
+    // every ring edge must reach the output, or the mux is not passing the loop clock
+    const std::vector<double> output = rising("out");
+    const auto output_count =
+        std::upper_bound(output.begin(), output.end(), to) - std::lower_bound(output.begin(), output.end(), from);
+    if (std::abs(static_cast<double>(output_count) - static_cast<double>(ring.size())) > 1.0)
+        throw MeasureError("output " + parsed.text("out") + " has " + std::to_string(output_count) +
+                           " rising edges in the window against " + std::to_string(ring.size()) + " of the ring");
+
+    double output_delay = 0.0;
+    double divider_delay = 0.0;
+    double reference_delay = 0.0;
+    const ToneFit output_tone = delay_tone(edge_delays(ring_all, output, from, to), frequency, output_delay);
+    const ToneFit divider_tone = delay_tone(edge_delays(ring_all, rising("div"), from, to), frequency, divider_delay);
+    const ToneFit reference_tone =
+        delay_tone(edge_delays(rising("ref-in"), rising("ref"), from, to), frequency, reference_delay);
+
+    // vreg averaged over each ring period, which takes out the ring's own ripple on it
+    std::vector<double> middles;
+    std::vector<double> vreg;
+    const std::vector<double>& vreg_column = table.column(parsed.text("vreg"));
+    double vreg_mean = 0.0;
+    for (std::size_t edge = 0; edge + 1 < ring.size(); ++edge) {
+        middles.push_back(0.5 * (ring[edge] + ring[edge + 1]));
+        vreg.push_back(mean_between(time, vreg_column, ring[edge], ring[edge + 1]));
+        vreg_mean += vreg.back() / static_cast<double>(ring.size() - 1);
+    }
+    const ToneFit vreg_tone = fit_tone(middles, middles, vreg, frequency, 2);
+
+    out << "ring_edges = " << ring.size() << '\n';
+    print(out, "ring_freq_hz", 1.0 / period);
+    print_tone(out, "ring", "s", ring_tone);
+    print(out, "ring_residual_s", ring_tone.residual_rms);
+    print(out, "output_delay_s", output_delay);
+    print_tone(out, "output", "s", output_tone);
+    print(out, "divider_delay_s", divider_delay);
+    print_tone(out, "divider", "s", divider_tone);
+    print(out, "reference_delay_s", reference_delay);
+    print_tone(out, "reference", "s", reference_tone);
+    print(out, "vreg_mean_v", vreg_mean);
+    print_tone(out, "vreg", "v", vreg_tone);
+    return 0;
+}
+
 }  // namespace
 
 int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -486,6 +606,8 @@ int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, st
             return freq_command(arguments, out, err);
         if (command == "edges")
             return edges_command(arguments, out, err);
+        if (command == "supply")
+            return supply_command(arguments, out);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         err << "pllmeas: " << error.what() << '\n' << usage_text;

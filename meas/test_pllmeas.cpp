@@ -860,3 +860,139 @@ TEST(binary_exit_status)
     CHECK(std::system(command.c_str()) != 0);
     CHECK(synthetic::read_text(output).find("cannot open") != std::string::npos);
 }
+
+// supply
+
+namespace {
+
+const double pi = std::acos(-1.0);
+const double ripple = 1e6;
+
+struct SupplyCase {
+    std::string path;
+    double ring_phase = 0.4;    // ring deviation 20 ps sin(w t + phase)
+    double output_cos = 3e-12;  // output delay 400 ps + this cos(w t)
+};
+
+// with a quadratic drift of 6.8 ps at the end of the record
+double ring_deviation(double time, double phase)
+{
+    return 20e-12 * std::sin(2 * pi * ripple * time + phase) + time * time;
+}
+
+// Ring at 491.52 MHz, clk_out, a divide-by-10 output, a 50 MHz reference before and after its buffer, and vreg
+void write_supply(SupplyCase& supply, bool mux_switched = true)
+{
+    const double period = 1.0 / 491.52e6;
+    const double stop = 2.6e-6;
+    std::vector<double> ring_rise, ring_fall, out_rise, out_fall, div_rise, div_fall;
+    for (std::size_t edge = 0; edge * period + 1e-9 < stop - 2e-9; ++edge) {
+        const double nominal = 0.3e-9 + static_cast<double>(edge) * period;
+        const double time = nominal + ring_deviation(nominal, supply.ring_phase);
+        ring_rise.push_back(time);
+        ring_fall.push_back(time + 0.5 * period);
+        if (mux_switched || time < 0.2e-6) {
+            out_rise.push_back(time + 400e-12 + supply.output_cos * std::cos(2 * pi * ripple * time));
+            out_fall.push_back(out_rise.back() + 0.5 * period);
+        }
+        if (edge % 10 == 3) {
+            div_rise.push_back(time + 500e-12 + 1e-12 * std::sin(2 * pi * ripple * time));
+            div_fall.push_back(div_rise.back() + 4 * period);
+        }
+    }
+    std::vector<double> ref_rise, ref_fall;
+    const std::vector<double> ref_in_rise = synthetic::series(2e-9, 20e-9, 129);
+    for (double edge : ref_in_rise) {
+        ref_rise.push_back(edge + 100e-12 - 0.5e-12 * std::sin(2 * pi * ripple * edge));
+        ref_fall.push_back(ref_rise.back() + 10e-9);
+    }
+    synthetic::Signal vreg;
+    vreg.name = "v(vreg)";
+    // with the ring's own ripple on it, which the average over each ring period takes out
+    vreg.value = [period](double time) {
+        return 1.5 - 1e-3 * time * 1e6 + 0.2e-3 * std::cos(2 * pi * ripple * time) +
+               2e-3 * std::sin(2 * pi * time / period);
+    };
+
+    supply.path = synthetic::scratch("supply.txt");
+    synthetic::write_table(supply.path,
+                           {synthetic::square("v(pll_clk)", ring_rise, ring_fall),
+                            synthetic::square("v(clk_out)", out_rise, out_fall),
+                            synthetic::square("v(div_out)", div_rise, div_fall),
+                            synthetic::clock("v(ref_in)", 2e-9, 20e-9, 129),
+                            synthetic::square("v(ref_clk)", ref_rise, ref_fall), vreg},
+                           stop, 40e-12);
+}
+
+std::vector<std::string> supply_arguments(const std::string& path)
+{
+    return {"supply", path, "--ring", "pll_clk", "--out", "clk_out", "--div", "div_out", "--ref-in", "ref_in",
+            "--ref", "ref_clk", "--vreg", "vreg", "--thr", "0.9", "--freq", "1meg", "--from", "0.5u", "--to", "2.5u"};
+}
+
+}  // namespace
+
+TEST(supply_recovers_each_amplitude)
+{
+    SupplyCase supply;
+    write_supply(supply);
+    const Result result = run(supply_arguments(supply.path));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("ring_re_s"), 20e-12 * std::cos(supply.ring_phase), 0.05e-12);
+    CHECK_NEAR(result.figures.at("ring_im_s"), 20e-12 * std::sin(supply.ring_phase), 0.05e-12);
+    CHECK(result.figures.at("ring_residual_s") < 0.05e-12);
+    CHECK_NEAR(result.figures.at("ring_freq_hz"), 491.52e6, 0.01e6);
+    CHECK_NEAR(result.figures.at("output_delay_s"), 400e-12, 0.1e-12);
+    CHECK_NEAR(result.figures.at("output_re_s"), 0.0, 0.02e-12);
+    CHECK_NEAR(result.figures.at("output_im_s"), 3e-12, 0.02e-12);
+    CHECK_NEAR(result.figures.at("divider_delay_s"), 500e-12, 0.1e-12);
+    CHECK_NEAR(result.figures.at("divider_re_s"), 1e-12, 0.02e-12);
+    CHECK_NEAR(result.figures.at("divider_im_s"), 0.0, 0.02e-12);
+    CHECK_NEAR(result.figures.at("reference_delay_s"), 100e-12, 0.1e-12);
+    CHECK_NEAR(result.figures.at("reference_re_s"), -0.5e-12, 0.02e-12);
+    CHECK_NEAR(result.figures.at("reference_im_s"), 0.0, 0.02e-12);
+    CHECK_NEAR(result.figures.at("vreg_mean_v"), 1.5 - 1.5e-3, 1e-6);
+    CHECK_NEAR(result.figures.at("vreg_re_v"), 0.0, 1e-6);
+    CHECK_NEAR(result.figures.at("vreg_im_v"), 0.2e-3, 1e-6);
+}
+
+TEST(supply_fails_without_the_loop_clock_or_a_whole_period)
+{
+    SupplyCase supply;
+    write_supply(supply, false);
+    Result result = run(supply_arguments(supply.path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("rising edges in the window against") != std::string::npos);
+
+    write_supply(supply);
+    std::vector<std::string> arguments = supply_arguments(supply.path);
+    arguments.back() = "1.3u";
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("less than one period") != std::string::npos);
+
+    arguments.back() = "2.7u";
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("not inside the record") != std::string::npos);
+
+    arguments = supply_arguments(supply.path);
+    arguments[3] = "nothing";
+    CHECK(run(arguments).status == 1);
+
+    arguments = supply_arguments(supply.path);
+    arguments.insert(arguments.end(), {"--ring-degree", "3"});
+    CHECK(run(arguments).status == 2);
+}
+
+TEST(supply_line_drift_leaves_the_quadratic_in)
+{
+    SupplyCase supply;
+    write_supply(supply);
+    std::vector<std::string> arguments = supply_arguments(supply.path);
+    arguments.insert(arguments.end(), {"--ring-degree", "1"});
+    const Result result = run(arguments);
+    CHECK(result.status == 0);
+    CHECK(std::abs(result.figures.at("ring_im_s") - 20e-12 * std::sin(supply.ring_phase)) > 0.1e-12);
+    CHECK(result.figures.at("ring_residual_s") > 0.1e-12);
+}

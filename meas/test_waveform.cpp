@@ -271,3 +271,54 @@ TEST(window_means_tiled_from_end)
     CHECK(window_means(values, 8).empty());
     CHECK_THROWS(window_means(values, 0), "window");
 }
+
+// supply fits
+
+TEST(fits_tone_beside_drift)
+{
+    const double pi = std::acos(-1.0);
+    const double frequency = 1e6;
+    std::vector<double> times;
+    std::vector<double> values;
+    for (int sample = 0; sample < 997; ++sample) {
+        const double time = 0.3e-6 + 2e-6 * sample / 996.0;
+        times.push_back(time);
+        values.push_back(5e-9 + 2e-3 * time + 4e3 * time * time + 12e-12 * std::sin(2 * pi * frequency * time + 0.7));
+    }
+    const ToneFit fit = fit_tone(times, times, values, frequency, 2);
+    CHECK_NEAR(fit.in_phase, 12e-12 * std::cos(0.7), 1e-16);
+    CHECK_NEAR(fit.quadrature, 12e-12 * std::sin(0.7), 1e-16);
+    CHECK(fit.residual_rms < 1e-17);
+
+    // a line alone leaves the quadratic in the tone
+    const ToneFit line = fit_tone(times, times, values, frequency, 1);
+    CHECK(std::abs(line.quadrature - fit.quadrature) > 1e-13);
+
+    CHECK_THROWS(fit_tone(times, times, std::vector<double>(3, 0.0), frequency, 2), "lengths differ");
+    CHECK_THROWS(fit_tone({0, 1, 2}, {0, 1, 2}, {0, 1, 2}, frequency, 2), "only 3 samples");
+    CHECK_THROWS(fit_tone(std::vector<double>(times.size(), 1.0), times, values, frequency, 2), "one position");
+}
+
+TEST(averages_between_two_times)
+{
+    const std::vector<double> time = {0.0, 1.0, 2.0, 4.0};
+    const std::vector<double> value = {0.0, 2.0, 2.0, 0.0};
+    CHECK_NEAR(mean_between(time, value, 0.0, 4.0), 1.25, 1e-12);
+    CHECK_NEAR(mean_between(time, value, 0.5, 1.5), 1.75, 1e-12);
+    CHECK_NEAR(mean_between(time, value, 1.2, 1.7), 2.0, 1e-12);
+    CHECK_THROWS(mean_between(time, value, 1.0, 1.0), "later end");
+    CHECK_THROWS(mean_between(time, value, 3.0, 5.0), "outside the record");
+}
+
+TEST(pairs_each_edge_with_its_cause)
+{
+    const std::vector<double> cause = {1e-9, 3e-9, 5e-9, 7e-9};
+    const std::vector<double> effect = {1.4e-9, 5.5e-9, 7.2e-9};
+    const std::vector<EdgeDelay> delays = edge_delays(cause, effect, 0.0, 6e-9);
+    CHECK(delays.size() == 2);
+    CHECK_NEAR(delays[0].cause, 1e-9, 1e-21);
+    CHECK_NEAR(delays[0].delay, 0.4e-9, 1e-21);
+    CHECK_NEAR(delays[1].cause, 5e-9, 1e-21);
+    CHECK_NEAR(delays[1].delay, 0.5e-9, 1e-21);
+    CHECK_THROWS(edge_delays(cause, {0.5e-9}, 0.0, 1e-9), "no cause edge");
+}

@@ -248,6 +248,24 @@ double value_at(const std::vector<double>& time, const std::vector<double>& valu
     return value[before] + (value[after] - value[before]) * (at - time[before]) / (time[after] - time[before]);
 }
 
+double mean_between(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(to > from))
+        throw MeasureError("an average needs a later end than its start");
+    double area = 0.0;
+    double last_time = from;
+    double last_value = value_at(time, value, from);
+    for (auto sample = std::upper_bound(time.begin(), time.end(), from); sample != time.end() && *sample < to;
+         ++sample) {
+        const double level = value[static_cast<std::size_t>(sample - time.begin())];
+        area += 0.5 * (last_value + level) * (*sample - last_time);
+        last_time = *sample;
+        last_value = level;
+    }
+    area += 0.5 * (last_value + value_at(time, value, to)) * (to - last_time);
+    return area / (to - from);
+}
+
 EdgeTimes find_edges(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                      double hysteresis)
 {
@@ -392,6 +410,100 @@ std::vector<double> window_means(const std::vector<double>& values, std::size_t 
         means.push_back(sum / static_cast<double>(window));
     }
     return means;
+}
+
+ToneFit fit_tone(const std::vector<double>& position, const std::vector<double>& time,
+                 const std::vector<double>& value, double frequency, int degree)
+{
+    const std::size_t count = value.size();
+    if (position.size() != count || time.size() != count)
+        throw MeasureError("position, time and value lengths differ");
+    if (degree < 0 || degree > 4)
+        throw MeasureError("polynomial degree must be 0 to 4");
+    const std::size_t terms = static_cast<std::size_t>(degree) + 3;
+    if (count < 2 * terms)
+        throw MeasureError("only " + std::to_string(count) + " samples for a fit of " + std::to_string(terms) +
+                           " terms");
+    if (!(frequency > 0.0))
+        throw MeasureError("tone frequency must be positive");
+
+    const auto [lowest, highest] = std::minmax_element(position.begin(), position.end());
+    const double middle = 0.5 * (*lowest + *highest);
+    const double scale = 0.5 * (*highest - *lowest);
+    if (!(scale > 0.0))
+        throw MeasureError("the samples all sit at one position");
+
+    const double pi = 3.14159265358979323846;
+    auto basis = [&](std::size_t sample, std::vector<long double>& row) {
+        const long double u = (position[sample] - middle) / scale;
+        long double power = 1;
+        for (int term = 0; term <= degree; ++term) {
+            row[term] = power;
+            power *= u;
+        }
+        row[terms - 2] = std::sin(2 * pi * frequency * time[sample]);
+        row[terms - 1] = std::cos(2 * pi * frequency * time[sample]);
+    };
+
+    // normal equations, solved with partial pivoting
+    std::vector<std::vector<long double>> matrix(terms, std::vector<long double>(terms + 1, 0));
+    std::vector<long double> row(terms);
+    for (std::size_t sample = 0; sample < count; ++sample) {
+        basis(sample, row);
+        for (std::size_t i = 0; i < terms; ++i) {
+            for (std::size_t j = 0; j < terms; ++j)
+                matrix[i][j] += row[i] * row[j];
+            matrix[i][terms] += row[i] * value[sample];
+        }
+    }
+    for (std::size_t column = 0; column < terms; ++column) {
+        std::size_t pivot = column;
+        for (std::size_t i = column + 1; i < terms; ++i)
+            if (std::abs(matrix[i][column]) > std::abs(matrix[pivot][column]))
+                pivot = i;
+        std::swap(matrix[column], matrix[pivot]);
+        if (!(std::abs(matrix[column][column]) > 1e-12L * count))
+            throw MeasureError("the tone cannot be told from the polynomial over this record");
+        for (std::size_t i = 0; i < terms; ++i) {
+            if (i == column)
+                continue;
+            const long double factor = matrix[i][column] / matrix[column][column];
+            for (std::size_t j = column; j <= terms; ++j)
+                matrix[i][j] -= factor * matrix[column][j];
+        }
+    }
+    std::vector<long double> solution(terms);
+    for (std::size_t i = 0; i < terms; ++i)
+        solution[i] = matrix[i][terms] / matrix[i][i];
+
+    long double squares = 0;
+    for (std::size_t sample = 0; sample < count; ++sample) {
+        basis(sample, row);
+        long double fitted = 0;
+        for (std::size_t i = 0; i < terms; ++i)
+            fitted += solution[i] * row[i];
+        squares += (value[sample] - fitted) * (value[sample] - fitted);
+    }
+    return {static_cast<double>(solution[terms - 2]), static_cast<double>(solution[terms - 1]),
+            static_cast<double>(std::sqrt(squares / count))};
+}
+
+std::vector<EdgeDelay> edge_delays(const std::vector<double>& cause, const std::vector<double>& effect, double from,
+                                   double to)
+{
+    std::vector<EdgeDelay> delays;
+    for (auto edge = std::lower_bound(effect.begin(), effect.end(), from);
+         edge != effect.end() && *edge <= to; ++edge) {
+        const auto after = std::lower_bound(cause.begin(), cause.end(), *edge);
+        if (after == cause.begin()) {
+            std::ostringstream message;
+            message << std::setprecision(9);
+            message << "the edge at " << *edge << " s has no cause edge before it";
+            throw MeasureError(message.str());
+        }
+        delays.push_back({*(after - 1), *edge - *(after - 1)});
+    }
+    return delays;
 }
 
 }  // namespace meas

@@ -46,6 +46,9 @@ std::vector<double> read_edge_list(const std::string& path);
 // Linear interpolation at `at`, which must lie inside the record.
 double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
 
+// Mean of the linearly interpolated record over [from, to], which must lie inside it.
+double mean_between(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
 struct EdgeTimes {
     std::vector<double> rising;
     std::vector<double> falling;
@@ -84,5 +87,26 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& reference,
 // Means of consecutive windows tiled back from the last value, in time order.
 // Values that do not fill a window at the start are left out.
 std::vector<double> window_means(const std::vector<double>& values, std::size_t window);
+
+// Least-squares fit of value = polynomial of `degree` in position + in_phase sin(2 pi f time) +
+// quadrature cos(2 pi f time). The position is scaled to -1 .. 1 inside, so edge counts and times both serve.
+struct ToneFit {
+    double in_phase;
+    double quadrature;
+    double residual_rms;
+};
+
+ToneFit fit_tone(const std::vector<double>& position, const std::vector<double>& time,
+                 const std::vector<double>& value, double frequency, int degree);
+
+struct EdgeDelay {
+    double cause;
+    double delay;
+};
+
+// Each effect edge inside [from, to] paired with the latest cause edge before it. An effect edge with no cause
+// edge before it throws.
+std::vector<EdgeDelay> edge_delays(const std::vector<double>& cause, const std::vector<double>& effect, double from,
+                                   double to);
 
 }  // namespace meas

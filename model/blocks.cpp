@@ -317,6 +317,13 @@ double phase_margin(const Params& params, const LoopPoint& point) {
     return 180 + phase * 180 / pi;
 }
 
+// The loop takes out the ring's own deviation as the error transfer does, and follows the phase error at the PFD,
+// reference delay minus divider delay, as the closed-loop transfer does; the output path adds its own.
+Complex supply_deviation(const Params& params, const LoopPoint& point, double frequency, const SupplyParts& parts) {
+    const Complex gain = open_loop(params, point, frequency);
+    return parts.ring / (1.0 + gain) + parts.output + (parts.reference - parts.divider) * gain / (1.0 + gain);
+}
+
 void Worst::offer(double value, double label) {
     if (empty_ || (larger_is_worse_ ? value > value_ : value < value_)) {
         value_ = value;

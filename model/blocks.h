@@ -89,6 +89,18 @@ Complex open_loop(const Params& params, const LoopPoint& point, double frequency
 double crossover(const Params& params, const LoopPoint& point);
 double phase_margin(const Params& params, const LoopPoint& point);
 
+// Time deviations at one supply ripple frequency, as complex amplitudes in seconds (late edges positive, all
+// on the same phase reference)
+struct SupplyParts {
+    Complex ring;       // ring buffer output with vctrl held, open loop
+    Complex output;     // delay from the ring buffer output to clk_out
+    Complex divider;    // delay from the ring buffer output to div_out
+    Complex reference;  // delay from ref_in to ref_clk
+};
+
+// output time deviation with the loop closed
+Complex supply_deviation(const Params& params, const LoopPoint& point, double frequency, const SupplyParts& parts);
+
 // worst of a set of labelled figures
 class Worst {
 public:

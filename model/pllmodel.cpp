@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -48,12 +49,13 @@ struct Options {
 };
 
 Options parse(int argc, char** argv) {
-    if (argc < 3) throw std::runtime_error("usage: pllmodel loop|step|rows PARAMS [options]");
+    if (argc < 3) throw std::runtime_error("usage: pllmodel loop|step|rows|supply PARAMS [options]");
     const std::map<std::string, std::vector<std::string>> allowed = {
         {"loop", {"table"}},
         {"step", {"band", "vctrl", "ref-lead", "cycles", "trace", "nint", "nfrac", "start-acc1", "start-acc2",
                   "start-carry1", "start-carry2", "start-y", "dither", "seed"}},
         {"rows", {"plot-data"}},
+        {"supply", {"band", "ratio", "parts", "frequency"}},
     };
     Options options{argv[1], argv[2], {}};
     if (!allowed.count(options.command)) throw std::runtime_error("unknown command " + options.command);
@@ -406,15 +408,80 @@ int command_rows(const Params& params, const Options& options) {
     return 0;
 }
 
+// supply ripple parts, one line each: name, real and imaginary amplitude in seconds
+SupplyParts read_supply_parts(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot open " + path);
+    std::map<std::string, Complex> parts;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        const std::string where = path + " line " + std::to_string(number);
+        const auto comment = line.find('#');
+        if (comment != std::string::npos) line.erase(comment);
+        std::istringstream words(line);
+        std::string name, real, imaginary, extra;
+        if (!(words >> name)) continue;
+        if (!(words >> real >> imaginary) || (words >> extra))
+            throw std::runtime_error(where + ": expected a name and two numbers");
+        if (name != "ring" && name != "output" && name != "divider" && name != "reference")
+            throw std::runtime_error(where + ": unknown part " + name);
+        if (parts.count(name)) throw std::runtime_error(where + ": " + name + " given twice");
+        size_t used_real = 0, used_imaginary = 0;
+        double re = 0, im = 0;
+        try {
+            re = std::stod(real, &used_real);
+            im = std::stod(imaginary, &used_imaginary);
+        } catch (const std::exception&) {
+            used_real = 0;
+        }
+        if (used_real != real.size() || used_imaginary != imaginary.size() || !std::isfinite(re) || !std::isfinite(im))
+            throw std::runtime_error(where + ": unparsable number");
+        parts[name] = Complex(re, im);
+    }
+    for (const char* name : {"ring", "output", "divider", "reference"})
+        if (!parts.count(name)) throw std::runtime_error(path + ": no " + name + " line");
+    return {parts["ring"], parts["output"], parts["divider"], parts["reference"]};
+}
+
+int command_supply(const Params& params, const Options& options) {
+    for (const char* name : {"band", "ratio", "parts"})
+        if (!options.has(name)) throw std::runtime_error(std::string("supply needs --") + name);
+    const int band = static_cast<int>(options.number("band", 0));
+    const double ratio = options.number("ratio", 0);
+    const double frequency = options.number("frequency", 1e6);
+    if (band < 0 || band > 7) throw std::runtime_error("--band must be 0 to 7");
+    if (params.ring_freq[band].empty())
+        throw std::runtime_error("the parameter file has no ring_freq rows for band " + std::to_string(band));
+    if (!(frequency > 0)) throw std::runtime_error("--frequency must be positive");
+
+    const SupplyParts parts = read_supply_parts(options.text("parts"));
+    const LoopPoint point = loop_point(params, band, ratio);
+    const Complex gain = open_loop(params, point, frequency);
+    const Complex deviation = supply_deviation(params, point, frequency, parts);
+
+    print("jitter_pp_ps", 2 * std::abs(deviation) * 1e12);
+    print("ring_open_ps", std::abs(parts.ring) * 1e12);
+    print("ring_closed_ps", std::abs(parts.ring / (1.0 + gain)) * 1e12);
+    print("output_path_ps", std::abs(parts.output) * 1e12);
+    print("divider_ps", std::abs(parts.divider) * 1e12);
+    print("reference_ps", std::abs(parts.reference) * 1e12);
+    print("error_transfer", std::abs(1.0 / (1.0 + gain)));
+    print("closed_transfer", std::abs(gain / (1.0 + gain)));
+    print("crossover_mhz", crossover(params, point) / 1e6);
+    print("cpu_s", cpu_seconds());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
         const Options options = parse(argc, argv);
-        const Params params = read_params(options.params, options.command == "step");
+        const Params params = read_params(options.params, options.command == "step" || options.command == "supply");
         if (options.command == "loop") return command_loop(params, options);
         if (options.command == "step") return command_step(params, options);
         if (options.command == "rows") return command_rows(params, options);
+        if (options.command == "supply") return command_supply(params, options);
         throw std::runtime_error("unknown command " + options.command);
     } catch (const std::exception& error) {
         std::cerr << "pllmodel: " << error.what() << '\n';

@@ -241,6 +241,45 @@ TEST(noise_transfer_limits) {
     check(close.ring < 1e-3 * 2e-4, "ring suppressed inside the loop");
 }
 
+TEST(supply_ring_far_from_crossover) {
+    const Params& params = typical();
+    const LoopPoint point = loop_point(params, 4, 9.8304);
+    const SupplyParts ring{Complex(10e-12, 0), 0, 0, 0};
+    check(std::abs(supply_deviation(params, point, 1e3, ring)) < 1e-3 * 10e-12, "ring taken out inside the loop");
+    near(std::abs(supply_deviation(params, point, 100e6, ring) - ring.ring), 0, 1e-3 * 10e-12,
+         "ring passed beyond the loop");
+
+    // the PFD compares reference delay with divider delay, which the ring follows inside the loop
+    const SupplyParts reference{0, 0, 0, Complex(0, 1e-12)};
+    near(std::abs(supply_deviation(params, point, 1e3, reference) - reference.reference), 0, 1e-15,
+         "reference delay followed");
+    const SupplyParts divider{0, 0, Complex(0, 1e-12), 0};
+    near(std::abs(supply_deviation(params, point, 1e3, divider) + divider.divider), 0, 1e-15,
+         "divider delay followed with the opposite sign");
+    check(std::abs(supply_deviation(params, point, 100e6, divider)) < 1e-3 * 1e-12, "divider delay beyond the loop");
+    const SupplyParts output{0, Complex(2e-12, -1e-12), 0, 0};
+    for (double frequency : {1e3, 1e6, 100e6})
+        near(std::abs(supply_deviation(params, point, frequency, output) - output.output), 0, 1e-18,
+             "output path added as it is");
+}
+
+TEST(supply_second_order_closed_form) {
+    Params params = typical();
+    params.lpf_c1_f = 1e-18;
+    params.lpf_c3_f = 1e-18;
+    params.lpf_r3_ohm = 1e-3;
+    const LoopPoint point{50e-6, 250e6, 10, 1e15};
+    const SupplyParts parts{Complex(10e-12, 2e-12), Complex(1e-12, 0), Complex(0.5e-12, -0.5e-12), Complex(0, 0.3e-12)};
+    for (double frequency : {0.2e6, 1e6, 5e6}) {
+        const Complex s(0, 2 * pi * frequency);
+        const Complex gain = 50e-6 * 250e6 * (params.lpf_r2_ohm + 1.0 / (s * params.lpf_c2_f)) / (10.0 * s);
+        const Complex expected =
+            parts.ring / (1.0 + gain) + parts.output + (parts.reference - parts.divider) * gain / (1.0 + gain);
+        near(std::abs(supply_deviation(params, point, frequency, parts) - expected), 0, 1e-6 * std::abs(expected),
+             "deviation at " + std::to_string(frequency) + " Hz");
+    }
+}
+
 // figures
 
 TEST(worst_picker_both_orders) {
@@ -325,6 +364,37 @@ TEST(command_fails_on_bad_files) {
     check(run(model + " loop " + cases("absent.txt")) != 0, "loop on a missing file exits 0");
     check(run(model + " loop " + cases("garbled.txt")) != 0, "loop on a garbled file exits 0");
     check(run(model + " rows " + cases("garbled.txt")) != 0, "rows on a garbled file exits 0");
+}
+
+TEST(command_supply) {
+    const std::string parts = options["root"] + "/build/model/test_supply_parts.txt";
+    const std::string output = options["root"] + "/build/model/test_supply.txt";
+    {
+        std::ofstream file(parts);
+        file << "# parts in seconds\nring 20e-12 0\noutput 1e-12 0\ndivider 0 0\nreference 0 0\n";
+    }
+    const std::string command = options["pllmodel"] + " supply " + cases("params_tt.txt") +
+                                " --band 4 --ratio 9.8304 --parts " + parts;
+    check(std::system((command + " > " + output + " 2>&1").c_str()) == 0, "supply run failed");
+    std::ifstream file(output);
+    std::map<std::string, double> figures;
+    std::string name, equals;
+    double value;
+    while (file >> name >> equals >> value) figures[name] = value;
+    for (const char* figure : {"jitter_pp_ps", "ring_closed_ps", "error_transfer", "cpu_s"})
+        check(figures.count(figure) == 1, std::string("no ") + figure);
+    near(figures["ring_closed_ps"], 20 * figures["error_transfer"], 1e-4 * figures["ring_closed_ps"], "ring after the loop");
+    check(figures["jitter_pp_ps"] > 2 * (figures["ring_closed_ps"] - 1) &&
+              figures["jitter_pp_ps"] < 2 * (figures["ring_closed_ps"] + 1),
+          "jitter within the output path of the ring part");
+
+    {
+        std::ofstream file(parts);
+        file << "ring 20e-12 0\noutput 1e-12\n";
+    }
+    check(run(command) != 0, "supply on a short parts file exits 0");
+    check(run(options["pllmodel"] + " supply " + cases("params_tt.txt") + " --band 4 --parts " + parts) != 0,
+          "supply without --ratio exits 0");
 }
 
 TEST(command_step_settles) {

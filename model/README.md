@@ -24,6 +24,7 @@ figure prints the reason and exits non-zero.
 | `pllmodel loop PARAMS [--table FILE]` | bandwidth and phase margin | 2.5 s |
 | `pllmodel step PARAMS --band B --vctrl V --ref-lead S --cycles K --trace FILE` | fast relock step response | 0.01 s for 300 cycles |
 | `pllmodel rows PARAMS [--plot-data FILE]` | all the model bench rows | 6.5 s |
+| `pllmodel supply PARAMS --band B --ratio N --parts FILE [--frequency F]` | supply-induced jitter from measured parts | under 0.01 s |
 
 For example, the step that the transistor settling run repeats at 491.52 MHz on band 4:
 
@@ -90,6 +91,37 @@ opposite sign to the `phase_s` of the parameter file, which is reference minus d
 
 `--plot-data FILE` writes the output phase noise L(f) in dBc/Hz by source at 491.52 MHz, one line per offset from
 10 kHz to 25 MHz: offset, modulator, ring, pump, resistors, reference, total (nan for a source without rows).
+
+### supply
+
+The supply bench measures, on transistors with vctrl held, how a supply ripple at F (1 MHz by default) moves the
+ring's edges and the delays around the loop, and the model closes the loop on them. The parts file holds one line
+per part, `name re im`, each a complex time amplitude in seconds. A part x(t) = re sin(2 pi F t) + im cos(2 pi F t)
+is positive for a late edge, and all four share the ripple's phase reference.
+
+| part | measured as |
+|---|---|
+| `ring` | time deviation of the ring buffer output (pll_clk) in open loop |
+| `output` | delay from pll_clk to clk_out, through the clock mux and the output buffer |
+| `divider` | delay from pll_clk to div_out |
+| `reference` | delay from ref_in to ref_clk |
+
+The loop takes out the ring's deviation with the error transfer and makes the ring follow the phase error at the
+PFD, which is the reference delay minus the divider delay (a late divider edge reads as a late ring). So at the
+output
+
+    x_out = X_ring / (1 + G) + D_out + (D_ref - D_div) G / (1 + G)
+
+with G the linear loop of the band at its lock voltage for N (see Linear loop below), and the jitter is its peak
+to peak, 2 |x_out|. A parameter file with only the warm-start keys is enough, as for `step`.
+
+| figure | meaning |
+|---|---|
+| `jitter_pp_ps` | 2 abs(x_out) |
+| `ring_open_ps`, `output_path_ps`, `divider_ps`, `reference_ps` | abs of each part as given |
+| `ring_closed_ps` | abs(X_ring / (1 + G)) |
+| `error_transfer`, `closed_transfer` | abs(1 / (1 + G)) and abs(G / (1 + G)) at F |
+| `crossover_mhz` | crossover of the same loop |
 
 ## Events and equations
 
@@ -263,9 +295,11 @@ go together: a file with some of them and not the others is refused.
 `make -C model test` checks each block function against a known answer: the filter's impedance from its modes
 against the closed form, a charge step against C1 alone and against the total capacitance, the presets, the ring's
 cycles at a fixed and at a moving vctrl, the divider count, the composition of the soft-start steps, the pump charge with its sign, its interpolation between
-unequal phase rows and its extension beyond them, and the phase margin of a second-order loop with and without the
-sampling delay. It also feeds the worst-of picker in both orders, finds a known line in noise, refuses a missing file,
-an unparsable number, an unknown key and a missing key, and runs one fast relock step, whose first edges and
+unequal phase rows and its extension beyond them, the phase margin of a second-order loop with and without the
+sampling delay, and the supply transfer against the same loop in closed form, with a ring part taken out far inside
+the loop and passed far outside it and the delay parts followed with their signs. It also feeds the worst-of picker in both orders, finds a known line in noise, refuses a missing file,
+an unparsable number, an unknown key and a missing key, runs the supply command on a small parts file and refuses a
+short one, and runs one fast relock step, whose first edges and
 held pump must come as described above, whose divider periods must count the ring cycles of an independently
 computed MASH 1-1 sequence through the divider's pipeline, and which must settle to a mean error under 200 ps.
 
@@ -346,7 +380,7 @@ parameter file, which is band 4 for 9.03168 and band 5 for 11.0 on `params_tt.tx
 | `model_logic.sv` | logic top: `pll_ctrl`, cold and in warm start, with its configuration as ports |
 | `logic.h`, `logic.cpp` | the Verilated top behind a plain class, reset and clock edges |
 | `params.h`, `params.cpp` | parameter file reader |
-| `blocks.h`, `blocks.cpp` | pump, filter, ring, divider, regulator and linear loop equations, the worst-of picker |
+| `blocks.h`, `blocks.cpp` | pump, filter, ring, divider, regulator and linear loop equations, the supply transfer, the worst-of picker |
 | `pfd.h`, `pfd.cpp` | PFD and pump pulses, and the crossing of clock edges into the logic, for both event loops |
 | `loop.h`, `loop.cpp` | the event loop |
 | `spectrum.h`, `spectrum.cpp` | density, spectral lines and the random noise parts |
