@@ -72,14 +72,17 @@ item stands in ``signoff/pending``.
      - serious, rows still met
      - Zero at fc/5, C1 pole at 5 fc, third pole at 20 fc (about 130 pF); budgets restated.
      - The model's ``loop_bandwidth`` (tt) and ``phase_margin`` (every corner, worst over N = 9.0 to 12.0 on the bands
-       that band search picks) rows, from the measured pump gain, filter and ring gain.
+       that band search picks) rows, from the measured pump gain, filter and ring gain; the ``supply`` bench
+       (``supply_jitter`` at every corner) with the model's closed-loop response, loop peaking included.
    * - 8
      - The loop bench repeats block benches and the model before a long transistor loop, which meets the default
        30-minute run limit.
      - minor
      - The loop bench splits into a settling run on the fitted ring and ten transistor cycles, about 17 minutes of
        CPU a corner, with ``minutes = 45``; the whole transistor loop is ``make loop``, outside sign-off.
-     - ``loop`` bench CPU time in the datasheet and the CI log.
+     - ``loop`` bench CPU time in the datasheet and the CI log. The ``supply`` bench measures one ripple period at
+       50 points a ring cycle after a 200 ns lead; it costs about 2000 s of CPU a corner, over its budget, with
+       ``minutes = 75`` (listed in ``signoff/pending`` as ``supply_bench_cost``).
    * - 9
      - A preset through R2 alone charges C2 with a 0.8 us time constant, too slow for band search windows.
      - serious
@@ -119,7 +122,8 @@ item stands in ``signoff/pending``.
      - The power row's transistor bench leaves out ``pll_ctrl``.
      - minor
      - The datasheet reports the logic's power from the flow beside the row.
-     - Later work with the ``power`` bench and the flow (pending).
+     - The ``power`` bench (analog blocks at 600 MHz, tt) and the ``flow`` bench's power of the routed logic, both
+       in the datasheet's power section.
    * - 15
      - A band chosen hot leaves vctrl near the top of the window; cooled to -40 C, an NMOS V-to-I was expected to ask
        0.165 V more and leave the window, where the ring saturates, with no new search planned. On the transistor ring
@@ -141,8 +145,8 @@ item stands in ``signoff/pending``.
        regulator.
      - serious
      - The supply bench includes the transistor bias block on the rippled supply; vrefb rejects 40 dB or more at 1 MHz.
-     - Not built yet: the ``supply`` bench (pending ``supply_jitter`` and ``supply_bench_bias``); vrefb's rejection is
-       recorded in the datasheet.
+     - The ``supply`` bench puts the transistor bias block on the rippled supply, with vref through its 10 kohm
+       source resistance, at every corner (``supply_jitter``); vrefb's rejection is recorded in the datasheet.
    * - 18
      - Range checks on separate NINT and NFRAC writes refuse valid ratio changes and can leave a wrong ratio.
      - serious
@@ -201,5 +205,5 @@ item stands in ``signoff/pending``.
      - minor
      - Bus-domain shadow registers, copied into the divider domain once, at the modulator's load edge after the
        synchronised release.
-     - ``tb_pll_digital`` and the ``logic`` bench's ratio change through relock; the flow's timing of the crossing is
-       not built yet (pending ``flow``).
+     - ``tb_pll_digital`` and the ``logic`` bench's ratio change through relock; the ``flow`` bench's constraints
+       list the crossing as a true cut (``doc/flow.md``), and its timing rows hold at the slow and fast corners.

@@ -25,6 +25,66 @@ extracted from that layout; the other blocks are simulated from their schematics
                    +-------------------> pll_ctrl ------+--> band, ss, cp_hold, preset, sel, reset
 ```
 
+## Results
+
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit b32f8b4 with an empty
+HOME. Both configurations ended SIGNOFF PASS: `signoff/vco.toml` (the drawn ring) and `signoff/pll.toml` (lock,
+34 of 34 spec items and 3 of 3 faults). The last column says where each figure comes from: the extracted ring
+(drawn ring and band bank, with the regulator, bias and buffer as schematics), the schematic, the settling run
+(transistor reference buffer, PFD, pump, filter and bias around the ring fitted to the extracted ring), the ten
+transistor cycles of the whole PLL, the loop model on block characterisation at the same corner, the logic bench,
+or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are listed at tt because the bench
+runs once). The supply row is a transistor bench (extracted ring, other blocks as schematics) closed by the model's
+loop response. Jitter is an estimate. Limits are the specification's; `(own)` marks the project's own rows, and the
+stretch rows gate nothing. The table is printed by `doc/results_table.py`.
+
+| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
+|---|---|---|---|---|---|
+| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
+| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
+| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
+| regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
+| regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
+| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
+| supply_jitter | <= 120 ps | 17.3 | 31.43 | 21.3 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
+| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
+| lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
+| freeze_edges | <= 4 | 4 | 4 | 4 | model |
+| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
+| power | <= 12 mW (tt) | 4.171 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
+| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
+| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
+| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
+| logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
+| logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
+| logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
+| flow_setup | >= 0 ns (tt) | 0.1236 |  |  | routed logic, slow and fast Liberty |
+| flow_hold | >= 0 ns (tt) | 0.1052 |  |  | routed logic, slow and fast Liberty |
+| flow_violations | <= 0 (tt) | 0 |  |  | routed logic, slow and fast Liberty |
+| flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
+| flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
+| flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
+| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
+| hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
+| hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
+| ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
+| ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
+
+That CI run took 4111 s (69 minutes) of wall time on the 8-core machine, against the 30 minutes aimed at; the spec
+phase took 2978 s and the faults 842 s. The supply bench (about 1600 to 1850 s of CPU a corner), the flow (1023 s)
+and the power bench (435 s) are new in it, and the loop benches took 1700 to 2020 s of CPU a corner against 940 to
+1140 s in the run before. A second sign-off run at the lowest priority shared the machine for the last 34 minutes.
+`ci_time` stays listed in `signoff/pending`. Every item that `signoff/pending` still holds is the project's own:
+stretch goals with their attempts, design items, and the CI time.
+
 ## Quick start
 
 The commands below do all the set-up on a fresh machine with the kit in `$PDK_ROOT` (they install the Debian package
@@ -39,6 +99,7 @@ co-simulated logic and the ring's GDS):
 | `make layout-plot` | redraws `doc/plots/layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make ring-ratio` | the `osc` bench at every corner on the extracted ring and on its schematic, and their frequency ratio per band (about 6 minutes on six cores), recorded in the datasheet |
 | `make loop CORNER=ss_125c_1v71` | the whole closed loop on transistors at one corner (an hour or more of CPU), outside sign-off |
+| `make flow` | the logic through the stock OpenROAD flow for sky130hd into `build/flow` (about 10 minutes on two cores), as the `flow` bench runs it; `doc/flow.md` gives its clocks, crossings and results |
 | `make crossings` | each block's shortest bench at the four crossings of process, supply, temperature and passives, outside sign-off (about 50 minutes on three cores), recorded in `doc/crossings.md` |
 
 ## Sign-off
@@ -65,58 +126,10 @@ slope within 30% of the pump's current.
 
 The `model` bench characterises every block at its corner (`benches/blocks.sh`, and at tt the noise estimates of
 `benches/noise.sh`) and runs the event-driven loop model around the Verilated logic (`model/`). The `logic` bench
-closes the Verilated `pll_digital` around the same model.
-
-## Results
-
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 8594a78 with an empty
-HOME. `signoff/vco.toml` ended SIGNOFF PASS and `signoff/pll.toml` SIGNOFF OPEN (exit 0; lock and faults PASS, spec
-OPEN with 26 of 34 items passed and every failing item on the pending list). The last column says where each
-figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as
-schematics), the schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the
-ring fitted to the extracted ring), the ten transistor cycles of the whole PLL, the loop model on block
-characterisation at the same corner, or the logic bench. Jitter is an estimate. Limits are the specification's;
-`(own)` marks the project's own rows. Rows not listed are open and stand in `signoff/pending`. The table is printed
-by `doc/results_table.py`.
-
-| row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
-|---|---|---|---|---|---|
-| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
-| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
-| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
-| regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
-| regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
-| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
-| lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
-| freeze_edges | <= 4 | 4 | 4 | 4 | model |
-| mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
-| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
-| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
-| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
-| logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
-| logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
-| logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
-| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
-| hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
-| hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
-| ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
-| ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
-
-That CI run took 34 minutes (2042 s) of wall time on the 8-core machine, with the drawn ring's extraction,
-its own sign-off and the layout fault counted; the loop bench took 938 to 1135 s of CPU a corner and the model
-bench 451 to 654 s. The run of commit 3526142, whose benches differ only in the noise bench's band scan, took
-1634 s, and the run of commit 270e301 took 2312 s. The same benches used up to 1.6 times the CPU from one run to
-another (the loop bench at tt took 705 s in the 3526142 run, 1096 s in this one and 1098 s in the 270e301 run), so
-the time depends on how busy the machine is, and the 30 minutes aimed at is not held; `ci_time` stays listed. The whole transistor loop is recorded in the datasheet.
+closes the Verilated `pll_digital` around the same model. The `supply` bench puts 10 mV of 1 MHz ripple on the
+bias, regulator, ring and buffers and closes the loop on what it measures with the model's loop response, the
+`power` bench runs every analog block at 600 MHz with a supply meter each, and the `flow` bench takes the logic
+through the stock OpenROAD flow and times the routed block at the slow and fast corners.
 
 ## Layout of the repository
 
@@ -124,9 +137,10 @@ the time depends on how busy the machine is, and the 30 minutes aimed at is not 
 |---|---|
 | `ip/` | one subcircuit a file, and the analog top `pll.sp` |
 | `layout/` | the ring's layout script, the layout picture's script, and the device-area table |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for `pll_digital`, and the script that runs and judges it |
 | `rtl/` | `pll_digital` (registers and control), `pll_ctrl` and its modules, the MASH 1-1 modulator, the co-simulation top |
 | `model/` | the event-driven loop model around the Verilated logic, and the logic bench |
-| `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`, and `ring_top` for the drawn ring), block characterisation, noise estimates, the crossings, the extracted-to-schematic ring comparison, and design decks (`benches/design`) |
+| `benches/` | sign-off benches (`osc`, `pump`, `ota`, `band_hold`, `mux`, `loop`, `model`, `logic`, `supply`, `power`, and `ring_top` for the drawn ring), the ring characterisation shared by the loop and supply benches, block characterisation, noise estimates, the crossings, the extracted-to-schematic ring comparison, and design decks (`benches/design`) |
 | `meas/` | measurement code (edges, periods, frequency, phase error per reference cycle, the ten-cycle checks) and its tests |
 | `tools/` | gm/ID and inverter-delay table generators, and the tables they made |
 | `cosim/` | build of the co-simulated logic |

@@ -7,8 +7,9 @@ drawn ring oscillator and band bank, extracted with its wiring capacitance, besi
 blocks), the schematic (every other analog block as transistors, with junction areas and estimated wire loads), the
 settling run (transistor reference buffer, PFD, pump, filter and bias around a ring fitted to the extracted ring's
 transistor characterisation), or the loop model (fed by block characterisation at the same corner, with the
-extracted ring). Only the ring is drawn. Random jitter is an estimate from the ring's impulse sensitivity and device
-noise, never the jitter of a noiseless run.
+extracted ring). Only the ring is drawn among the analog blocks; the logic is routed by the stock OpenROAD flow.
+Random jitter is an estimate from the ring's impulse sensitivity and device noise, never the jitter of a noiseless
+run.
 
 ## Pins
 
@@ -28,14 +29,16 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 8594a78 with an empty HOME made these figures. The drawn ring's configuration ended SIGNOFF PASS; the
-PLL's ended SIGNOFF OPEN (lock and faults PASS, spec OPEN with 26 of 34 items passed and every failing item on the
-pending list). The last column says where each figure comes from: the extracted ring (the `osc`, `band_hold` and
-`ring` benches, with the regulator, bias and buffer as schematics), the schematic (pump, amplifier and mux benches),
-the settling run, the ten transistor cycles of the whole PLL on the extracted ring, the loop model on the block
-characterisation at the same corner (jitter is an estimate), or the logic bench. The mismatch rows draw 10
-fixed-seed samples at each corner and temperature and give the worst. The table is printed by
-`doc/results_table.py` from the run's `spec/values.csv` files. `(own)` marks the project's own rows.
+clone of commit b32f8b4 with an empty HOME made these figures. Both configurations ended SIGNOFF PASS (the PLL's
+with lock, 34 of 34 spec items and 3 of 3 faults). The last column says where each figure comes from: the extracted
+ring (the `osc`, `band_hold` and `ring` benches, with the regulator, bias and buffer as schematics), the schematic
+(pump, amplifier and mux benches), the settling run, the ten transistor cycles of the whole PLL on the extracted
+ring, the loop model on the block characterisation at the same corner (jitter is an estimate), the logic bench, the
+supply and power benches (extracted ring, other blocks as schematics; the supply bench closed by the model's loop
+response), or the routed logic of the `flow` bench (its rows are listed at tt because the bench runs once; it times
+the slow and fast Liberty). The mismatch rows draw 10 fixed-seed samples at each corner and temperature and give
+the worst. The table is printed by `doc/results_table.py` from the run's `spec/values.csv` files. `(own)` marks
+the project's own rows, and the stretch rows gate nothing.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
@@ -49,11 +52,13 @@ fixed-seed samples at each corner and temperature and give the worst. The table 
 | jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
 | jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
 | spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
+| supply_jitter | <= 120 ps | 17.3 | 31.43 | 21.3 | extracted ring and schematics, model's loop |
 | loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
 | phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
+| power | <= 12 mW (tt) | 4.171 |  |  | extracted ring and schematics |
 | lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
 | lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
 | lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
@@ -62,6 +67,12 @@ fixed-seed samples at each corner and temperature and give the worst. The table 
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
+| flow_setup | >= 0 ns (tt) | 0.1236 |  |  | routed logic, slow and fast Liberty |
+| flow_hold | >= 0 ns (tt) | 0.1052 |  |  | routed logic, slow and fast Liberty |
+| flow_violations | <= 0 (tt) | 0 |  |  | routed logic, slow and fast Liberty |
+| flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
+| flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
+| flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
 | ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
@@ -71,8 +82,12 @@ fixed-seed samples at each corner and temperature and give the worst. The table 
 
 The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
 drawn ring; replica UP source drawn short: pump_mismatch; R2 drawn in the narrow resistor: loop_bandwidth; ss
-dropped before the mux's ack: logic_failures). Not yet measured: supply-induced jitter, power and the logic's flow
-figures, which need the supply and power benches and the flow.
+dropped before the mux's ack: logic_failures). The stretch goals for jitter and spurs are missed, with three
+attempts each recorded in `doc/failures.md`.
+
+`signoff run signoff/vco.toml --release` (signoff 1.6c, on commit 5bd5482, whose ring, layout script and
+configuration are those of the CI run) ended SIGNOFF PASS: lock, LVS, extraction, DRC, the `ring_top` row at every
+corner and the layout fault passed, with no mismatch simulated.
 
 ## The drawn ring
 
@@ -117,7 +132,7 @@ points from 0.35 to 1.25 V):
 The drawn ring's area comes from the layout. The other blocks are not drawn, so their figure is the sum of their
 device areas (channel and contacted diffusion for MOS, plates for MIM, bodies for resistors), printed by
 `layout/device_area.py`; wells, spacing and wiring come on top. The filter's C2 and the regulator's output capacitor
-set the total.
+set the analog total. The logic's row is the routed core of the `flow` bench in the CI run named above.
 
 | Block | Area (um2) | From |
 |---|---:|---|
@@ -132,10 +147,13 @@ set the total.
 | mmd | 112 | devices |
 | clkmux | 73 | devices |
 | outbuf | 15 | devices |
-| total | 164,614 | |
+| analog total | 164,614 | |
+| `pll_digital` | 41,017 | routed core (`flow` bench) |
+| total | 205,631 | |
 
-The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other blocks the PLL comes
-to at least 0.165 mm2 before their wells, spacing and wiring.
+The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other analog blocks and
+the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.206 mm2 before the analog
+blocks' wells, spacing and wiring.
 
 
 ## The closed loop at every corner
@@ -157,7 +175,7 @@ model started from the same state. The figures are from the CI run named above.
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
 | ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
 | pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
-| bench CPU (s) | 1096 | 938 | 1135 | |
+| bench CPU (s) | 1873 | 1702 | 2020 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
@@ -202,7 +220,7 @@ around the Verilated logic. The figures are from the CI run named above.
 | of which ring (ps, estimate) | 27.5 | | | |
 | of which reference, pump and filter (ps, estimate) | 2.6 | | | |
 | spur_stretch: largest fractional spur (dBc) | -29.0 | -32.5 | -27.8 | stretch -35 |
-| bench CPU (s) | 654 | 451 | 516 | |
+| bench CPU (s) | 1071 | 658 | 790 | |
 
 Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. The spur is
 one line 1.584 MHz from 451.584 MHz at every corner. `doc/plots/phase_noise.png` shows the phase noise by source at
@@ -216,6 +234,70 @@ crossover at 1.18 MHz and the modulator's jitter at 45.5 ps; R2 went from 4.35 t
 from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 
 
+## Supply ripple
+
+The `supply` bench puts 10 mV of 1 MHz ripple on the 1.8 V supply of the bias block (vref reaching it through its
+10 kohm source resistance), the regulator, the extracted ring, the ring buffer, the divider, the reference buffer,
+the clock mux and the output buffer, with the ring held open at its lock voltage for 491.52 MHz on the band that
+band search picks. It shares the loop bench's ring characterisation (`benches/ring_char.sh`), runs one ripple
+period after a 200 ns lead at 50 points a ring cycle, and fits each part's time deviation at 1 MHz as a complex
+amplitude: the ring's edges at the ring buffer output, the output path (ring buffer to `clk_out`), the divider and
+the reference buffer. The loop model then closes the loop at the same corner (`pllmodel supply`): the ring part is
+multiplied by 1 / (1 + G), the divider and reference parts by G / (1 + G), and the output path is added as it is.
+Twice the magnitude of the sum is the peak-to-peak jitter. The figures are from the CI run named above.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| supply_jitter, peak to peak (ps) | 17.3 | 31.4 | 21.3 |
+| ring part open loop / closed loop (ps) | 8.70 / 8.97 | 9.92 / 11.50 | 10.76 / 10.46 |
+| output path / divider / reference buffer (ps) | 3.73 / 3.28 / 0.14 | 4.46 / 4.51 / 0.23 | 2.77 / 1.87 / 0.15 |
+| abs(1 / (1 + G)) at 1 MHz, crossover (MHz) | 1.03, 1.07 | 1.16, 0.82 | 0.97, 1.21 |
+| regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
+| ring frequency deviation (kHz), against the supply (MHz/V) | 26.9, 2.69 | 30.7, 3.07 | 33.3, 3.32 |
+| bench CPU (s) | 1730 | 1609 | 1847 |
+
+The regulator rejects 38.1 dB at ss with 1.71 V, below the 40 dB that the plan assumed, and the row is still met
+with a wide margin, so the regulator was left as it is. The pump, PFD and filter are not on the rippled supply in
+this bench. The filter is passive and returns to vss, and in lock the pump delivers almost no net charge: a 1%
+change of its charge at zero phase would move the PFD by about 0.4 ps, and so would a nanoampere of leakage at
+1 MHz. The ripple run keeps ngspice's default reltol of 1e-3, which reads low: at tt, reltol 1e-4 gave 20.2 ps
+against 16.3 ps at 2.4 times the CPU (a trial run outside CI), so the figures above may be about a quarter low. The
+bench's cost, about 2000 s of CPU a corner, is listed in `signoff/pending`.
+
+## Power
+
+The `power` bench runs every analog block of `ip/pll.sp` at 600 MHz (N = 12) at tt, with the ring extracted and the
+other blocks as schematics: the ring on the band nearest 600 MHz at 0.8 V, its control voltage found by a short
+search and held, the reference at 50 MHz, the divider at modulus 12, the PFD and pump working near lock (their
+edges aligned at the start), the clock mux on the loop clock and the output buffer driving 200 fF and a flip-flop
+clock pin. Each block has its own supply meter, and the ring's share is its current from vreg counted at 1.8 V.
+The power is averaged over four reference periods. The figures are from the CI run named above.
+
+| block | power (mW) | plan (mW) |
+|---|---|---|
+| ring (`vco`, its current from vreg at 1.8 V) | 1.886 | 1.8 |
+| regulator (`ldo`, its own share) | 0.520 | 0.4 |
+| divider (`mmd`) | 0.217 | 1.0 |
+| ring buffer (`ringbuf`) | 0.131 | 0.5 |
+| output buffer and mux (`outbuf`, `clkmux`) | 0.485 + 0.109 | 1.3 |
+| pump with its amplifier (`cp`) | 0.418 | |
+| bias (`bias`) | 0.348 | |
+| PFD (`pfd`) | 0.048 | |
+| reference buffer (`refbuf`) | 0.008 | |
+| filter (`lpf`, preset logic) | 0.000 | |
+| pump, amplifier, bias and PFD together | 0.822 | 0.8 |
+| power.total_mw | 4.171 | about 6, limit 12 |
+
+The ring ran at 600.03 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
+the UP and DN pulses were 284 and 314 ps (the PFD's reset), so the pump ran as in lock. The bench took 435 s of
+CPU.
+
+The logic is not in this bench. Its power from the routed block (`flow` bench, OpenSTA at the typical Liberty,
+inputs toggling once in ten cycles) is 3.11 mW at the signed-off periods (divider clock at 8 ns) and
+2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.3 mW at
+600 MHz. The regulator's own share is over the plan's 0.4 mW (gate driver and diode 136 uA, bleed and feedback
+84 uA, amplifier tail 61 uA), as its design comments set, and the row still has wide margin.
+
 ## Logic
 
 The `logic` bench closes the Verilated `pll_digital` around the loop model, with the APB bus, the reference and
@@ -226,6 +308,26 @@ no lock), loss and return of lock, loss and return of the reference (cp_hold wit
 relock with fast relock and a refused fast relock, a refused out-of-range enable, and disable while locked (sel,
 ack, then ss, then the mux reset, and no output phase under 0.5 ns). The Icarus reset test of `pll_digital` finds no
 unknown output. The unit tests of the modules run in `tests/rtl` (160 passed).
+
+The `flow` bench takes `pll_digital` through the stock OpenROAD flow for sky130hd (`flow/run.sh`, its own
+configuration and constraints, two cores) and judges the routed block at the slow (ss, 1.60 V, -40 C) and fast
+(ff, 1.95 V, -40 C) Liberty with a 5% derate, one corner at a time. The clocks, every crossing with its scheme and
+constraint, and the floorplan are in `doc/flow.md`. The figures are from the CI run named above.
+
+| figure | value |
+|---|---|
+| flow_setup: worst setup slack, recovery included (ns) | 0.124 (slow), 1.380 (fast) |
+| flow_hold: worst hold slack, removal included (ns) | 0.187 (slow), 0.105 (fast) |
+| flow_violations: detailed-route DRC and antenna violations | 0 and 0 |
+| flow_loop_clock, flow_ref_clock, flow_bus_clock: periods read back from the constraints (ns) | 8, 20, 10 |
+| the flow's own last setup and hold slack (ns) | 0.124, 0.098 |
+| cells (fill and well taps left out), their area | 1,834, 19,035 um2 |
+| core | 203.8 by 201.3 um (41,017 um2) |
+| power at `tt_025C_1v80`, signed-off periods / divider clock at 20 ns (mW) | 3.11 / 2.15 |
+| flow wall time, bench CPU | 679 s, 1023 s |
+
+The flow's `make lvs` fails as installed (its netlist reader refuses the platform's `conb_1` resistors), so the
+routed block is judged by the flow's detailed-route DRC, its antenna check and the timing above, not by LVS.
 
 
 ## Crossings

@@ -282,3 +282,28 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   R2 x0.85 gave -30.2 dBc. None of these moves the line by more than 2 dB, so it needs a change of the pump's
   charge against phase near zero (the source of the folding in the model), which has not been tried. Best figure
   -30.7 dBc against -35; `stretch_spur` stays listed.
+
+## Supply bench
+
+- **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
+  `minutes`: the shared ring characterisation takes 690 to 775 s of CPU and the ripple run 1110 to 1280 s at
+  50 points a ring cycle, and sign-off's ngspice ran about 1.3 times slower than the same deck alone. Fix:
+  `minutes = 75`; the cost stays listed as `supply_bench_cost`.
+- **A quadratic trend ate the ripple.** Over one ripple period a quadratic term takes 92% of a cosine, so the fit
+  with it read the ring part anywhere from 6.4 to 11 ps in 1 us windows of one 2 us run at tt. Fix: the lead is
+  long enough (200 ns) for the regulator's start-up tail to have gone, and the ring's edges are fitted against a
+  line alone (8.3 to 8.9 ps over the same windows).
+- **A looser tolerance read the ring high.** With reltol 3e-3 the ring part read 13.5 ps against 8.4 ps at 1e-3,
+  and saved no CPU. The bench keeps 1e-3, which still reads about a quarter low against 1e-4 (recorded in the
+  datasheet).
+
+## Logic flow
+
+- **Ripple-carry adders in the modulator.** The platform's full-adder map made the modulator's 24-bit adds ripple
+  chains of 21 ns at the slow corner before placement. Fix: `ADDER_MAP_FILE` left empty, so the stock synthesis
+  script keeps its parallel-prefix carry tree.
+- **Analog pins timed from the clock port.** With output budgets counted from the `div_clk` port, about 1.1 ns of
+  clock tree stood in front of the 2 ns given to `p` and `cp_hold`, and the first run missed by up to 0.88 ns at
+  the slow corner. The divider registers p on its own next output edge, so it has a whole period there. Fix: every
+  port budget counts from the mean clock arrival at the registers, once the tree is built, and the flow repairs
+  after the tree with the constraints read again.

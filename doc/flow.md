@@ -99,9 +99,9 @@ out) take 19,035 um2 of it, 46%.
 
 ## Results
 
-These figures are from the routed block of `signoff sim build/dev/flow.toml flow`, a copy of
-`signoff/pll.toml` named `pll-flow`, on the committed RTL. A run of the same flow by hand (`flow/run.sh`) gave the
-same figures.
+These figures are from the routed block of the `flow` bench in the whole `.ci/run` of commit b32f8b4, from a
+clean clone with an empty HOME. An earlier `signoff sim` of the bench and a run of the flow by hand
+(`flow/run.sh`) on the same RTL gave the same figures.
 
 | Figure | Value |
 |---|---|
@@ -116,7 +116,8 @@ same figures.
 | cells | 1,834 |
 | standard-cell area | 19,035 um2 |
 | core area | 41,017 um2 |
-| logic power at `tt_025C_1v80` | 3.11 mW |
+| logic power at `tt_025C_1v80`, at the constrained periods | 3.11 mW |
+| logic power at `tt_025C_1v80`, `div_clk` at 20 ns as in lock | 2.15 mW |
 
 The worst setup path is `cp_hold`, launched by `loop_hold` on the divider's falling edge, at the slow corner.
 The worst hold check is the removal of `div_rst_n` at the lock detector's counter, at the fast corner. Our
@@ -124,11 +125,12 @@ slacks agree with the flow's own within 7 ps.
 
 Power assumes that data inputs toggle once in ten clock cycles with the reset held, and every register and
 gate takes what propagates from them and the clocks. It is taken at the constrained periods, so `div_clk` runs
-at 125 MHz, against 50 MHz in lock.
+at 125 MHz, and again with `div_clk` at 20 ns, its rate in lock.
 
-The flow took 584 s of wall time, and the whole bench 598 s and 990 s of CPU (`cpu_s`, read from /proc), with
-ngspice benches of other work running beside it. Global and detailed routing took 459 s of the flow's 542 s of
-steps, most of it in pin access and the first routing passes.
+In the CI run the flow took 679 s of wall time and the whole bench 1023 s of CPU (`cpu_s`, read from /proc),
+beside the other benches of sign-off. In an earlier run with only a few ngspice runs beside it the flow took
+584 s, and global and detailed routing took 459 s of its 542 s of steps, most of it in pin access and the first
+routing passes.
 
 ## LVS
 
