@@ -260,8 +260,9 @@ The regulator rejects 38.1 dB at ss with 1.71 V, below the 40 dB that the plan a
 with a wide margin, so the regulator was left as it is. The pump, PFD and filter are not on the rippled supply in
 this bench. The filter is passive and returns to vss, and in lock the pump delivers almost no net charge: a 1%
 change of its charge at zero phase would move the PFD by about 0.4 ps, and so would a nanoampere of leakage at
-1 MHz. The ripple run keeps ngspice's default reltol of 1e-3, which reads low: at tt, reltol 1e-4 gave 20.2 ps
-against 16.3 ps at 2.4 times the CPU (a trial run outside CI), so the figures above may be about a quarter low. The
+1 MHz. The ripple run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an earlier version of the
+ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps at 2.4 times the CPU, so the figures above
+may be about a quarter low. The
 bench's cost, about 2000 s of CPU a corner, is listed in `signoff/pending`.
 
 ## Power
@@ -285,7 +286,7 @@ The power is averaged over four reference periods. The figures are from the CI r
 | PFD (`pfd`) | 0.048 | |
 | reference buffer (`refbuf`) | 0.008 | |
 | filter (`lpf`, preset logic) | 0.000 | |
-| pump, amplifier, bias and PFD together | 0.822 | 0.8 |
+| pump, amplifier, bias, PFD and reference buffer together | 0.822 | 0.8 |
 | power.total_mw | 4.171 | about 6, limit 12 |
 
 The ring ran at 600.03 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
@@ -343,7 +344,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | block | design | figures (schematic unless said) and the run that made them |
 |---|---|---|
 | `bias` | Iref = vref / 120 kohm through an opamp, three 10 uA sinks, vrefb buffer, class-AB tap buffers for 0.35, 0.8 and 1.25 V, start-up kick | vrefb 1.195 V, taps 0.349, 0.796, 1.244 V, ibias 10.35 uA at tt; Iref -10% to +19% over the corners (resistor spread and tempco); vrefb rejection 51 dB at 1 MHz at tt, 40.0 dB worst (ff 125 C 1.71 V); supply-ramp start-up at every corner (design decks in `benches/design`); presets settle to 1% in 190, 273 and 136 ns at tt, ss and ff (vlow to vmid, block characterisation of the `model` bench) |
-| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (below the 40 dB budget); soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
+| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
 | `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin 63.2 degrees or more over every corner, temperature end, switch state and output voltage (`benches/design/replica_loop.sp`); charge against phase 0.94 to 1.03 of the DC current and charge at zero phase within 5 fC over 0.35 to 1.25 V at every corner (block characterisation; 1.33 times and up to 33 fC before the parking) |
