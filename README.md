@@ -82,7 +82,8 @@ That CI run took 4111 s (69 minutes) of wall time on the 8-core machine, against
 phase took 2978 s and the faults 842 s. The supply bench (about 1600 to 1850 s of CPU a corner), the flow (1023 s)
 and the power bench (435 s) are new in it, and the loop benches took 1700 to 2020 s of CPU a corner against 940 to
 1140 s in the run before. A second sign-off run at the lowest priority shared the machine for the last 34 minutes.
-`ci_time` stays listed in `signoff/pending`. Every item that `signoff/pending` still holds is the project's own:
+`ci_time` stays listed in `signoff/pending`. Both configurations also end SIGNOFF PASS with `--release` (the
+datasheet records those runs). Every item that `signoff/pending` still holds is the project's own:
 stretch goals with their attempts, design items, and the CI time.
 
 ## Quick start

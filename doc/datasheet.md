@@ -87,7 +87,9 @@ attempts each recorded in `doc/failures.md`.
 
 `signoff run signoff/vco.toml --release` (signoff 1.6c, on commit 5bd5482, whose ring, layout script and
 configuration are those of the CI run) ended SIGNOFF PASS: lock, LVS, extraction, DRC, the `ring_top` row at every
-corner and the layout fault passed, with no mismatch simulated.
+corner and the layout fault passed, with no mismatch simulated. `signoff run signoff/pll.toml --release` (signoff
+1.6c) on a clone of commit b32f8b4 ended SIGNOFF PASS after 3770 s: lock, spec 34 of 34 and faults 3 of 3, with the
+same figures as the CI run. It ran at the lowest priority beside that CI run for its first 34 minutes.
 
 ## The drawn ring
 
