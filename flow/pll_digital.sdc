@@ -1,6 +1,6 @@
 # Constraints of pll_digital
 
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC_TCL)
 
 # Clocks
 # div_clk runs at the reference rate in lock, but band search can drive it faster. Band search and lock

@@ -9,9 +9,14 @@ out=$(cd "$out" && pwd)
 
 : "${FLOW_HOME:?FLOW_HOME must name the stock flow}"
 : "${PDK_ROOT:?PDK_ROOT must hold sky130A}"
-for tool in make openroad yosys klayout python3 timeout; do
+for tool in make openroad yosys klayout python3 timeout signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
+
+# signoff's SDC helpers (at_mean_arrival), from where the installed command lies
+signoff_sdc=$(dirname "$(readlink -f "$(command -v signoff)")")/../sdc.tcl
+[[ -f $signoff_sdc ]] || { echo "no sdc.tcl beside the signoff command" >&2; exit 1; }
+export SIGNOFF_SDC_TCL=$signoff_sdc
 
 cores=2
 flow_seconds=1500

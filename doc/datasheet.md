@@ -299,7 +299,8 @@ The logic is not in this bench. Its power from the routed block (`flow` bench, O
 inputs toggling once in ten cycles) is 3.11 mW at the signed-off periods (divider clock at 8 ns) and
 2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.3 mW at
 600 MHz. The regulator's own share is over the plan's 0.4 mW (gate driver and diode 136 uA, bleed and feedback
-84 uA, amplifier tail 61 uA), as its design comments set, and the row still has wide margin.
+84 uA, amplifier tail 61 uA, device currents averaged over 30 to 40 ns of a ring-only run of the power bench's
+decks at the same band and control voltage, schematic regulator, outside CI), as its design comments set, and the row still has wide margin.
 
 ## Logic
 

@@ -136,9 +136,9 @@ routing passes.
 
 The flow's `make lvs` fails as installed. We ran it once by hand on a routed run in `build/flow/`
 (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/flow/orfs lvs`), and its
-first error line was:
+first error line was (the two paths written from `$FLOW_HOME` and the project's root):
 
-    ERROR: In /opt/orfs/flow/platforms/sky130hd/lvs/sky130hd.lylvs: Can't find a value for a R, C or L device in /work/main/build/flow/orfs/objects/sky130hd/pll_digital/base/6_final_concat.cdl, line 8766 in Netlist::read
+    ERROR: In $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs: Can't find a value for a R, C or L device in build/flow/orfs/objects/sky130hd/pll_digital/base/6_final_concat.cdl, line 8766 in Netlist::read
 
 That line is in the platform's netlist of `sky130_fd_sc_hd__conb_1`, whose two resistors have the value
 `short`, which KLayout's netlist reader does not take. The routed block is therefore judged by the flow's
