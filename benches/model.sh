@@ -11,8 +11,11 @@ fail() { echo "model: $*" >&2; exit 1; }
 cd "$run"
 start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
-(cd "$root" && benches/blocks.sh "$run/params.txt") > blocks.log 2>&1 || fail "block characterisation failed (see $run/blocks.log)"
-grep -E '^blocks_[a-z]*_cpu_s = ' blocks.log || true
+# The charge curve's ten decks are independent, so three run at once to keep the bench's wall time near what it was
+# with the one-cycle curve; the CPU is the same.
+(cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-3} benches/blocks.sh "$run/params.txt") > blocks.log 2>&1 \
+    || fail "block characterisation failed (see $run/blocks.log)"
+grep -E '^(blocks_[a-z]*_cpu_s|charge_[a-z0-9_]*|memory_[a-z0-9_]*|pfd_reset_ps) = ' blocks.log || true
 
 # The jitter row is held at the typical corner, so the noise estimates run there alone
 if [ "${SIGNOFF_PROCESS:-}" = tt ]; then
@@ -24,6 +27,7 @@ make -s -C "$root/model" > model_build.log 2>&1 || fail "model build failed (see
 "$root/build/model/pllmodel" rows params.txt --plot-data phase_noise.tsv > rows.log 2>&1 \
     || { cat rows.log >&2; fail "the model gave no rows (see $run/rows.log)"; }
 grep -v '^cpu_s = ' rows.log
+sed -n 's/^cpu_s = /rows_cpu_s = /p' rows.log
 
 end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 awk -v a="$start_cpu" -v b="$end_cpu" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / 100 }'

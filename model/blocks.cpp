@@ -317,6 +317,33 @@ double phase_margin(const Params& params, const LoopPoint& point) {
     return 180 + phase * 180 / pi;
 }
 
+ClosedLoop closed_loop(const Params& params, const LoopPoint& point) {
+    auto transfer = [&](double frequency) {
+        const Complex gain = open_loop(params, point, frequency);
+        return std::abs(gain / (1.0 + gain));
+    };
+    // the type-2 loop's gain is 1 + (f / fn)^2 far below the crossover, so start well below it
+    const double start = crossover(params, point) / 1e5;
+    const double level = transfer(start);
+    const double edge = level / std::sqrt(2.0);
+
+    // 0.1% steps up to the first fall through the edge, then bisection
+    double peak = level, low = start, high = start;
+    while (true) {
+        low = high;
+        high *= 1.001;
+        if (high > 1e9) throw std::runtime_error("closed loop does not fall 3 dB below 1 GHz");
+        const double gain = transfer(high);
+        if (gain < edge) break;
+        peak = std::max(peak, gain);
+    }
+    for (int iteration = 0; iteration < 60; ++iteration) {
+        const double middle = std::sqrt(low * high);
+        (transfer(middle) >= edge ? low : high) = middle;
+    }
+    return {std::sqrt(low * high), 20 * std::log10(peak / level)};
+}
+
 // The loop takes out the ring's own deviation as the error transfer does, and follows the phase error at the PFD,
 // reference delay minus divider delay, as the closed-loop transfer does; the output path adds its own.
 Complex supply_deviation(const Params& params, const LoopPoint& point, double frequency, const SupplyParts& parts) {

@@ -89,6 +89,14 @@ Complex open_loop(const Params& params, const LoopPoint& point, double frequency
 double crossover(const Params& params, const LoopPoint& point);
 double phase_margin(const Params& params, const LoopPoint& point);
 
+// G / (1 + G) from the reference phase to the output phase, against its value far below the crossover
+struct ClosedLoop {
+    double bandwidth;   // Hz, where it first falls 3 dB
+    double peaking_db;  // its largest gain below that
+};
+
+ClosedLoop closed_loop(const Params& params, const LoopPoint& point);
+
 // Time deviations at one supply ripple frequency, as complex amplitudes in seconds (late edges positive, all
 // on the same phase reference)
 struct SupplyParts {

@@ -182,7 +182,7 @@ Params read_params(const std::string& path, bool warm_start_only) {
         if (std::none_of(curve.rows.begin(), curve.rows.end(), [](const CurveRow& row) { return row.x == 0; }))
             fail(path, 0, name + " needs phase 0");
         if (curve.rows.front().x > -1.5e-9 || curve.rows.back().x < 1.5e-9)
-            fail(path, 0, name + " must span -2 to +2 ns");
+            fail(path, 0, name + " must reach -1.5 and +1.5 ns");
     }
 
     if (params.has_noise) {

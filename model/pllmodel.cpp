@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -238,13 +239,18 @@ int command_step(const Params& params, const Options& options) {
         paired.push_back(best);
     }
 
+    // output time error against an ideal clock at N fref from the first reference edge, no trend removed
+    const double exact = exact_ratio(setup.logic);
+    const double output = exact * params.fref_hz;
+
     std::ofstream trace(options.text("trace"));
     if (!trace) throw std::runtime_error("cannot write " + options.text("trace"));
-    trace << "# cycle reference_s divider_s error_s vctrl_v\n";
-    char line[160];
+    trace << "# cycle reference_s divider_s error_s vctrl_v output_error_s\n";
+    char line[200];
     for (long k = 0; k < cycles; ++k) {
-        std::snprintf(line, sizeof line, "%ld %.12e %.12e %.6e %.6f\n", k, reference[k].time, paired[k],
-                      paired[k] - reference[k].time, reference[k].vctrl);
+        const double drift = reference[k].ring_cycles - reference[0].ring_cycles - exact * static_cast<double>(k);
+        std::snprintf(line, sizeof line, "%ld %.12e %.12e %.6e %.6f %.6e\n", k, reference[k].time, paired[k],
+                      paired[k] - reference[k].time, reference[k].vctrl, drift / output);
         trace << line;
     }
     const size_t rows = paired.size();
@@ -301,6 +307,63 @@ double spur_dbc(const Tone& tone, double ratio, double fref) {
     return 20 * std::log10(phase / 2);
 }
 
+// output jitter from 10 kHz to half the reference, with the output phase noise by source for the plot
+constexpr double jitter_lowest = 10e3;
+
+struct Jitter {
+    double modulator = 0;  // seconds rms
+    double ring = 0;
+    double inband = 0;
+    double total() const { return std::sqrt(modulator * modulator + ring * ring + inband * inband); }
+
+    std::vector<double> offsets;
+    std::vector<std::array<double, 6>> plot;  // modulator ring pump resistors reference total, dBc/Hz
+};
+
+Jitter output_jitter(const Params& params, const std::vector<double>& error, const LoopPoint& point,
+                     double ring_carrier) {
+    const Density modulator = welch_density(error, params.fref_hz, 16384);
+    const double lowest = jitter_lowest, highest = params.fref_hz / 2;
+    const double output = point.ratio * point.fref;
+    const double phase_to_time = 1 / std::pow(2 * pi * output, 2);
+    auto dbc = [](double rad2_per_hz) {
+        return std::isnan(rad2_per_hz) ? rad2_per_hz : 10 * std::log10(std::max(rad2_per_hz, 1e-30) / 2);
+    };
+
+    Jitter jitter;
+    double modulator_power = 0;
+    for (size_t k = 1; k < modulator.values.size(); ++k) {
+        const double offset = k * modulator.resolution;
+        if (offset < lowest || offset > highest) continue;
+        modulator_power += modulator.values[k] * modulator.resolution;
+
+        const double mod = modulator.values[k] / phase_to_time;
+        const double none = std::nan("");
+        NoiseParts parts{none, none, none, none};
+        if (params.has_noise) parts = noise_parts(params, point, offset, ring_carrier);
+        const double total = params.has_noise ? mod + parts.ring + parts.pump + parts.resistors + parts.reference : mod;
+        jitter.offsets.push_back(offset);
+        jitter.plot.push_back({dbc(mod), dbc(parts.ring), dbc(parts.pump), dbc(parts.resistors),
+                               dbc(parts.reference), dbc(total)});
+    }
+    jitter.modulator = std::sqrt(modulator_power);
+    if (!params.has_noise) return jitter;
+
+    // random parts on a fine log grid, trapezoids
+    double ring = 0, inband = 0;
+    const int steps = 4000;
+    for (int i = 0; i <= steps; ++i) {
+        const double offset = lowest * std::pow(highest / lowest, static_cast<double>(i) / steps);
+        const double width = offset * std::log(highest / lowest) / steps * (i == 0 || i == steps ? 0.5 : 1);
+        const NoiseParts parts = noise_parts(params, point, offset, ring_carrier);
+        ring += parts.ring * width;
+        inband += (parts.pump + parts.resistors + parts.reference) * width;
+    }
+    jitter.ring = std::sqrt(ring * phase_to_time);
+    jitter.inband = std::sqrt(inband * phase_to_time);
+    return jitter;
+}
+
 int command_rows(const Params& params, const Options& options) {
     const Filter filter(params);
 
@@ -330,78 +393,75 @@ int command_rows(const Params& params, const Options& options) {
     const LoopFigures figures = loop_figures(params, audio[ratio_48k].band, ratios, bands);
     print_loop_figures(figures);
 
-    // spurs and modulator noise from locked runs
-    const auto error_48k = locked_time_error(params, filter, ratio_48k, noise_cycles);
-    const auto error_44k1 = locked_time_error(params, filter, ratio_44k1, noise_cycles);
+    print("band_48k", audio[ratio_48k].band);
+    print("band_44k1", audio[ratio_44k1].band);
+
+    struct Clock {
+        std::string name;
+        double ratio;
+        LoopPoint point;
+        std::vector<double> error;
+    };
+    std::vector<Clock> clocks;
+    for (const auto& [name, ratio] : {std::pair<std::string, double>{"48k", ratio_48k}, {"44k1", ratio_44k1}})
+        clocks.push_back({name, ratio, loop_point(params, audio[ratio].band, ratio), {}});
+
+    // closed loop at each audio clock
+    for (const Clock& clock : clocks) {
+        const ClosedLoop closed = closed_loop(params, clock.point);
+        const std::string suffix = clock.name == "48k" ? "" : "_" + clock.name;
+        print("closed_loop_3db" + suffix + "_mhz", closed.bandwidth / 1e6);
+        print("peaking" + suffix + "_db", closed.peaking_db);
+    }
+
+    // spurs from locked runs
     Worst spur(true);
     int lines = 0;
-    for (const auto& [ratio, error] : {std::pair{ratio_48k, &error_48k}, std::pair{ratio_44k1, &error_44k1}}) {
-        const Tone tone = largest_tone(*error, params.fref_hz, 10e3);
+    for (Clock& clock : clocks) {
+        clock.error = locked_time_error(params, filter, clock.ratio, noise_cycles);
+        const Tone tone = largest_tone(clock.error, params.fref_hz, 10e3);
+        const double level = spur_dbc(tone, clock.ratio, params.fref_hz);
         lines += tone.found;
-        spur.offer(spur_dbc(tone, ratio, params.fref_hz), ratio);
-        if (tone.found) print(ratio == ratio_48k ? "spur_offset_48k_mhz" : "spur_offset_44k1_mhz", tone.offset / 1e6);
+        spur.offer(level, clock.ratio);
+        print("spur_" + clock.name + "_dbc", level);
+        print("spur_" + clock.name + "_offset_mhz", tone.offset / 1e6);
+        print("spur_" + clock.name + "_line", tone.found);
     }
     print("spur_dbc", spur.value());
     print("spur_worst_ratio", spur.label());
     print("spur_lines", lines);
 
-    // jitter, 10 kHz to 25 MHz at 491.52 MHz
-    const Density modulator = welch_density(error_48k, params.fref_hz, 16384);
-    const double lowest = 10e3, highest = params.fref_hz / 2;
-    double modulator_power = 0;
-    std::vector<size_t> bins;
-    for (size_t k = 1; k < modulator.values.size(); ++k) {
-        const double offset = k * modulator.resolution;
-        if (offset < lowest || offset > highest) continue;
-        modulator_power += modulator.values[k] * modulator.resolution;
-        bins.push_back(k);
-    }
-    const double output = ratio_48k * params.fref_hz;
-    const double jitter_modulator = std::sqrt(modulator_power);
-
-    std::ofstream plot;
-    if (options.has("plot-data")) {
-        plot.open(options.text("plot-data"));
-        if (!plot) throw std::runtime_error("cannot write " + options.text("plot-data"));
-        plot << "# offset_hz modulator ring pump resistors reference total, L(f) in dBc/Hz at 491.52 MHz\n";
-    }
-    auto dbc = [](double rad2_per_hz) { return 10 * std::log10(std::max(rad2_per_hz, 1e-30) / 2); };
-    const double phase_to_time = 1 / std::pow(2 * pi * output, 2);
-
-    if (params.has_noise) {
-        const LoopPoint point = loop_point(params, audio[ratio_48k].band, ratio_48k);
-        double ring = 0, inband = 0;
-        const int steps = 4000;
-        for (int i = 0; i <= steps; ++i) {
-            const double offset = lowest * std::pow(highest / lowest, static_cast<double>(i) / steps);
-            const double width = offset * std::log(highest / lowest) / steps * (i == 0 || i == steps ? 0.5 : 1);
-            const NoiseParts parts = noise_parts(params, point, offset);
-            ring += parts.ring * width;
-            inband += (parts.pump + parts.resistors + parts.reference) * width;
+    // jitter at each audio clock
+    // The ring's noise rows are estimated on one band near 491.52 MHz (benches/noise.sh), where most of it comes
+    // from the bias line and vreg through gains that scale with the ring's frequency. At 451.584 MHz the ring runs
+    // on that band at less current or on a slower band, so those parts of its L(f) fall by about the carrier
+    // ratio squared (0.7 dB). We keep the rows at their 491.52 MHz level, so the 451.584 MHz ring part errs high.
+    std::vector<Jitter> jitters;
+    for (const Clock& clock : clocks) {
+        jitters.push_back(output_jitter(params, clock.error, clock.point, ratio_48k * params.fref_hz));
+        const Jitter& jitter = jitters.back();
+        const std::string prefix = clock.name == "48k" ? "jitter_" : "jitter_" + clock.name + "_";
+        if (params.has_noise) print(prefix + "rms_ps", jitter.total() * 1e12);
+        print(prefix + "modulator_ps", jitter.modulator * 1e12);
+        if (params.has_noise) {
+            print(prefix + "ring_ps", jitter.ring * 1e12);
+            print(prefix + "inband_ps", jitter.inband * 1e12);
         }
-        const double jitter_ring = std::sqrt(ring * phase_to_time);
-        const double jitter_inband = std::sqrt(inband * phase_to_time);
-        print("jitter_rms_ps", std::sqrt(modulator_power + (ring + inband) * phase_to_time) * 1e12);
-        print("jitter_modulator_ps", jitter_modulator * 1e12);
-        print("jitter_ring_ps", jitter_ring * 1e12);
-        print("jitter_inband_ps", jitter_inband * 1e12);
+    }
 
-        for (size_t k : bins)
-            if (plot) {
-                const double offset = k * modulator.resolution;
-                const NoiseParts parts = noise_parts(params, point, offset);
-                const double mod = modulator.values[k] / phase_to_time;
-                const double total = mod + parts.ring + parts.pump + parts.resistors + parts.reference;
-                plot << offset << ' ' << dbc(mod) << ' ' << dbc(parts.ring) << ' ' << dbc(parts.pump) << ' '
-                     << dbc(parts.resistors) << ' ' << dbc(parts.reference) << ' ' << dbc(total) << '\n';
-            }
-    } else {
-        print("jitter_modulator_ps", jitter_modulator * 1e12);
-        for (size_t k : bins)
-            if (plot) {
-                const double mod = modulator.values[k] / phase_to_time;
-                plot << k * modulator.resolution << ' ' << dbc(mod) << " nan nan nan nan " << dbc(mod) << '\n';
-            }
+    if (options.has("plot-data")) {
+        std::ofstream plot(options.text("plot-data"));
+        if (!plot) throw std::runtime_error("cannot write " + options.text("plot-data"));
+        plot << "# offset_hz, then modulator ring pump resistors reference total at 491.52 MHz and the same at "
+                "451.584 MHz, L(f) in dBc/Hz\n";
+        const auto& offsets = jitters.front().offsets;
+        for (size_t i = 0; i < offsets.size(); ++i) {
+            plot << offsets[i];
+            for (const Jitter& jitter : jitters)
+                for (double level : jitter.plot[i]) plot << ' ' << level;
+            plot << '\n';
+        }
+        if (!plot) throw std::runtime_error("cannot write " + options.text("plot-data"));
     }
 
     print("cpu_s", cpu_seconds());

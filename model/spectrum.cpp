@@ -133,7 +133,7 @@ Tone largest_tone(const std::vector<double>& samples, double rate, double lowest
 }
 
 // Ring noise is high-passed by the loop, the in-band sources low-passed to N times their input phase.
-NoiseParts noise_parts(const Params& params, const LoopPoint& point, double offset) {
+NoiseParts noise_parts(const Params& params, const LoopPoint& point, double offset, double ring_carrier) {
     const Complex gain = open_loop(params, point, offset);
     const double error = std::norm(1.0 / (1.0 + gain));
     const double transfer = std::norm(gain / (1.0 + gain));
@@ -141,7 +141,7 @@ NoiseParts noise_parts(const Params& params, const LoopPoint& point, double offs
     const double kelvin = params.temp_c + 273.15;
 
     NoiseParts parts;
-    const double carrier_scale = std::pow(output / params.ring_pn_carrier_hz, 2);
+    const double carrier_scale = std::pow((ring_carrier > 0 ? ring_carrier : output) / params.ring_pn_carrier_hz, 2);
     parts.ring = 2 * log_interpolate(params.ring_pn, offset, true) * carrier_scale * error;
 
     const double pump_gain = 2 * pi / point.pump_current * point.ratio;

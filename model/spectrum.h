@@ -36,4 +36,5 @@ struct NoiseParts {
     double reference;
 };
 
-NoiseParts noise_parts(const Params& params, const LoopPoint& point, double offset);
+// The ring rows are scaled by the carrier ratio squared to ring_carrier, or to the loop's output when it is 0.
+NoiseParts noise_parts(const Params& params, const LoopPoint& point, double offset, double ring_carrier = 0);

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -201,6 +202,86 @@ TEST(pump_charge_interpolation) {
     near(pump_charge(params, 0.5e-9, 1.5), charge(1.25, 0.5e-9), 1e-21, "vout above the rows");
 }
 
+// charge rows of a case file as written, by vout
+std::map<double, std::vector<CurveRow>> charge_rows(const std::string& name) {
+    std::ifstream file(cases(name));
+    std::map<double, std::vector<CurveRow>> rows;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string key;
+        double vout, phase, charge;
+        if ((words >> key >> vout >> phase >> charge) && key == "cp_charge") rows[vout].push_back({phase, charge});
+    }
+    for (auto& [vout, curve] : rows)
+        std::sort(curve.begin(), curve.end(), [](const CurveRow& a, const CurveRow& b) { return a.x < b.x; });
+    return rows;
+}
+
+// straight line between the two rows around the phase
+double between_rows(const std::vector<CurveRow>& curve, double phase) {
+    for (size_t i = 1; i < curve.size(); ++i)
+        if (phase <= curve[i].x)
+            return curve[i - 1].y +
+                   (curve[i].y - curve[i - 1].y) * (phase - curve[i - 1].x) / (curve[i].x - curve[i - 1].x);
+    throw Failure{"phase beyond the rows"};
+}
+
+TEST(pump_charge_fine_unequal_curve) {
+    const Params params = read_params(cases("params_fine_charge.txt"));
+    const auto rows = charge_rows("params_fine_charge.txt");
+    check(rows.size() == 5 && params.cp_charge.size() == 5, "five output voltages");
+    check(rows.at(0.35).size() != rows.at(0.8).size() && rows.at(0.55).front().x != rows.at(1.05).front().x,
+          "each vout on its own phases");
+
+    // linear between measured rows, at every gap of every vout
+    for (const auto& [vout, curve] : rows) {
+        check(curve.size() >= 30 && curve.size() <= 50, "30 to 50 rows");
+        for (size_t i = 1; i < curve.size(); ++i)
+            for (double share : {0.2, 0.5, 0.9}) {
+                const double phase = curve[i - 1].x + share * (curve[i].x - curve[i - 1].x);
+                near(pump_charge(params, phase, vout), between_rows(curve, phase), 1e-22,
+                     "charge at " + std::to_string(phase) + " s, " + std::to_string(vout) + " V");
+            }
+    }
+
+    // between two vouts, each on its own phases
+    const double weight = (0.7 - 0.55) / (0.8 - 0.55);
+    for (double phase : {-3.3e-9, -0.26e-9, -0.03e-9, 0.01e-9, 0.12e-9, 2.9e-9})
+        near(pump_charge(params, phase, 0.7),
+             (1 - weight) * between_rows(rows.at(0.55), phase) + weight * between_rows(rows.at(0.8), phase), 1e-22,
+             "charge at 0.7 V");
+
+    // one pump alone at its DC current beyond the rows, which end at different phases
+    const auto& low = rows.at(0.35);
+    near(pump_charge(params, -4e-9, 0.35), low.front().y + 50e-6 * (low.front().x + 4e-9), 1e-22, "UP beyond 0.35 V");
+    const auto& high = rows.at(1.25);
+    near(pump_charge(params, 5e-9, 1.25), high.back().y - 50e-6 * (5e-9 - high.back().x), 1e-22, "DN beyond 1.25 V");
+    check(low.front().x > -3.5e-9 && high.back().x > 3.7e-9, "rows end at different phases");
+
+    // the linear loop's pump gain over +-1 ns at the lock voltage
+    const double vctrl = *lock_voltage(params, 4, 9.8304 * 50e6);
+    const double weight_lock = (vctrl - 0.8) / (1.05 - 0.8);
+    auto blend = [&](double phase) {
+        return (1 - weight_lock) * between_rows(rows.at(0.8), phase) + weight_lock * between_rows(rows.at(1.05), phase);
+    };
+    near(loop_point(params, 4, 9.8304).pump_current, (blend(-1e-9) - blend(1e-9)) / 2e-9, 1e-12, "pump gain");
+}
+
+TEST(pump_charge_rows_short_of_the_window) {
+    std::ifstream source(cases("params_fine_charge.txt"));
+    const std::string copy = options["root"] + "/build/model/test_short_charge.txt";
+    std::ofstream target(copy);
+    for (std::string line; std::getline(source, line);) {
+        std::istringstream words(line);
+        std::string key;
+        double vout = 0, phase = 0;
+        if ((words >> key >> vout >> phase) && key == "cp_charge" && vout == 1.05 && phase > 1.4e-9) continue;
+        target << line << '\n';
+    }
+    target.close();
+    throws([&] { read_params(copy); }, "must reach -1.5 and +1.5 ns");
+}
+
 // linear loop
 
 TEST(second_order_margin) {
@@ -223,6 +304,28 @@ TEST(second_order_margin) {
     near(phase_margin(params, point),
          std::atan(2 * pi * delayed * params.lpf_r2_ohm * params.lpf_c2_f) * 180 / pi - 180 * delayed / 50e6, 1e-3,
          "margin with the sampling delay");
+}
+
+TEST(second_order_closed_loop) {
+    Params params = typical();
+    params.lpf_c1_f = 1e-18;
+    params.lpf_c3_f = 1e-18;
+    params.lpf_r3_ohm = 1e-3;
+    const LoopPoint point{50e-6, 250e6, 10, 1e15};
+
+    // H = (2 z wn s + wn^2) / (s^2 + 2 z wn s + wn^2), with x = (w / wn)^2 and a = 4 z^2
+    const double gain = point.pump_current * point.ring_gain / point.ratio;
+    const double natural = std::sqrt(gain / params.lpf_c2_f);
+    const double a = std::pow(gain * params.lpf_r2_ohm / natural, 2);
+    const double b = 1 + a / 2;
+    const double edge = natural * std::sqrt(b + std::sqrt(b * b + 1)) / (2 * pi);
+    const double x = (std::sqrt(1 + 2 * a) - 1) / a;
+    const double peak = 10 * std::log10((1 + a * x) / ((1 - x) * (1 - x) + a * x));
+
+    const ClosedLoop closed = closed_loop(params, point);
+    near(closed.bandwidth / edge, 1, 1e-6, "-3 dB frequency");
+    near(closed.peaking_db, peak, 1e-4, "peaking");
+    check(peak > 0.5, "the case has peaking to find");
 }
 
 TEST(noise_transfer_limits) {
@@ -397,23 +500,88 @@ TEST(command_supply) {
           "supply without --ratio exits 0");
 }
 
+std::map<std::string, double> figures_of(const std::string& path) {
+    std::ifstream file(path);
+    std::map<std::string, double> figures;
+    std::string name, equals;
+    double value;
+    while (file >> name >> equals >> value) figures[name] = value;
+    return figures;
+}
+
+TEST(command_rows_both_clocks) {
+    const std::string output = options["root"] + "/build/model/test_rows.txt";
+    const std::string plot = options["root"] + "/build/model/test_rows_plot.txt";
+    const std::string command =
+        options["pllmodel"] + " rows " + cases("params_noise.txt") + " --plot-data " + plot + " > " + output + " 2>&1";
+    check(std::system(command.c_str()) == 0, "rows run failed");
+    auto figures = figures_of(output);
+    for (const char* name : {"jitter_rms_ps", "jitter_modulator_ps", "jitter_ring_ps", "jitter_inband_ps",
+                             "jitter_44k1_rms_ps", "jitter_44k1_modulator_ps", "jitter_44k1_ring_ps",
+                             "jitter_44k1_inband_ps", "spur_48k_dbc", "spur_48k_offset_mhz", "spur_44k1_dbc",
+                             "spur_44k1_offset_mhz", "spur_dbc", "closed_loop_3db_mhz", "peaking_db",
+                             "closed_loop_3db_44k1_mhz", "peaking_44k1_db", "bandwidth_mhz", "cpu_s"})
+        check(figures.count(name) == 1, std::string("no ") + name);
+
+    for (const std::string prefix : {"jitter_", "jitter_44k1_"}) {
+        const double parts = std::sqrt(std::pow(figures[prefix + "modulator_ps"], 2) +
+                                       std::pow(figures[prefix + "ring_ps"], 2) +
+                                       std::pow(figures[prefix + "inband_ps"], 2));
+        near(figures[prefix + "rms_ps"], parts, 1e-4 * parts, prefix + "rms_ps against its parts");
+    }
+    near(figures["spur_dbc"], std::max(figures["spur_48k_dbc"], figures["spur_44k1_dbc"]), 0, "worst spur");
+    for (const std::string suffix : {"", "_44k1"}) {
+        check(figures["closed_loop_3db" + suffix + "_mhz"] > figures["bandwidth_mhz"], "closed loop wider" + suffix);
+        check(figures["peaking" + suffix + "_db"] >= 0 && figures["peaking" + suffix + "_db"] < 6, "peaking" + suffix);
+    }
+
+    // offset and six sources at each clock, the 491.52 MHz total as the sum of its sources
+    std::ifstream file(plot);
+    size_t count = 0;
+    for (std::string line; std::getline(file, line);) {
+        if (line[0] == '#') continue;
+        std::istringstream words(line);
+        std::vector<double> columns;
+        for (double value; words >> value;) columns.push_back(value);
+        check(columns.size() == 13, "13 plot columns");
+        double sum = 0;
+        for (int column = 1; column <= 5; ++column) sum += std::pow(10.0, columns[column] / 10);
+        near(10 * std::log10(sum), columns[6], 1e-3, "491.52 MHz total");
+        ++count;
+    }
+    check(count > 8000, "plot rows from 10 kHz to 25 MHz");
+
+    // without noise rows the modulator part alone
+    const std::string bare = options["pllmodel"] + " rows " + cases("params_tt.txt") + " > " + output + " 2>&1";
+    check(std::system(bare.c_str()) == 0, "rows run without noise rows failed");
+    figures = figures_of(output);
+    check(figures.count("jitter_44k1_modulator_ps") == 1 && figures.count("jitter_44k1_rms_ps") == 0 &&
+              figures.count("jitter_44k1_ring_ps") == 0,
+          "modulator part alone without noise rows");
+}
+
 TEST(command_step_settles) {
     const std::string trace = options["root"] + "/build/model/test_step.txt";
     const std::string command = options["pllmodel"] + " step " + cases("params_tt.txt") +
                                 " --band 4 --vctrl 0.8436 --ref-lead 4e-9 --cycles 400 --trace " + trace;
     check(run(command) == 0, "step run failed");
     std::ifstream file(trace);
-    std::vector<double> errors, dividers, vctrls;
+    std::vector<double> errors, dividers, vctrls, outputs;
     std::string line;
+    std::getline(file, line);
+    check(line == "# cycle reference_s divider_s error_s vctrl_v output_error_s", "trace header: " + line);
     while (std::getline(file, line)) {
         if (line.empty() || line[0] == '#') continue;
         std::istringstream words(line);
-        double cycle, reference, divider, error, vctrl;
-        words >> cycle >> reference >> divider >> error >> vctrl;
+        double cycle, reference, divider, error, vctrl, output;
+        std::string extra;
+        check(bool(words >> cycle >> reference >> divider >> error >> vctrl >> output) && !(words >> extra),
+              "six columns: " + line);
         near(error, divider - reference, 1e-6 * std::abs(error) + 1e-15, "error column");
         errors.push_back(error);
         dividers.push_back(divider);
         vctrls.push_back(vctrl);
+        outputs.push_back(output);
     }
     check(errors.size() == 400, "400 trace rows");
     near(errors.front(), 4e-9, 1e-15, "first error");
@@ -445,6 +613,40 @@ TEST(command_step_settles) {
                               ring_frequency(typical(), 4, (vctrls[row] + vctrls[row + 1]) / 2);
         near(cycles, 8 + codes[row - 1], 0.25, "ring cycles in period " + std::to_string(row));
     }
+    double mean = 0;
+    for (size_t k = errors.size() - 64; k < errors.size(); ++k) mean += errors[k] / 64;
+    near(mean, 0, 0.2e-9, "mean error of the last 64 cycles");
+
+    // output time error: the ring at its held frequency drifts from N fref by a fixed step a cycle
+    const double ratio = 9 + 13931800 / 16777216.0, fref = typical().fref_hz;
+    near(outputs[0], 0, 0, "output error at the first edge");
+    for (int k = 1; k <= 2; ++k)
+        near(outputs[k], k * (ring / fref - ratio) / (ratio * fref), 1e-16, "held output error " + std::to_string(k));
+
+    // once closed, each cycle adds the divider's count, less the ring's share of the PFD error's step, less N
+    for (size_t row = 100; row + 1 < outputs.size(); ++row) {
+        const double frequency = ring_frequency(typical(), 4, (vctrls[row] + vctrls[row + 1]) / 2);
+        const double cycles = 8 + codes[row - 1] - frequency * (errors[row + 1] - errors[row]);
+        near(outputs[row + 1] - outputs[row], (cycles - ratio) / (ratio * fref), 0.02 / (ratio * fref),
+             "output error step in period " + std::to_string(row));
+    }
+}
+
+TEST(command_step_on_a_fine_charge_curve) {
+    const std::string trace = options["root"] + "/build/model/test_step_fine.txt";
+    const std::string command = options["pllmodel"] + " step " + cases("params_fine_charge.txt") +
+                                " --band 4 --vctrl 0.8436 --ref-lead 4e-9 --cycles 400 --trace " + trace;
+    check(run(command) == 0, "step run failed");
+    std::ifstream file(trace);
+    std::vector<double> errors;
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        double cycle, reference, divider, error;
+        words >> cycle >> reference >> divider >> error;
+        errors.push_back(error);
+    }
+    check(errors.size() == 400, "400 trace rows");
     double mean = 0;
     for (size_t k = errors.size() - 64; k < errors.size(); ++k) mean += errors[k] / 64;
     near(mean, 0, 0.2e-9, "mean error of the last 64 cycles");

@@ -23,7 +23,7 @@ figure prints the reason and exits non-zero.
 |---|---|---|
 | `pllmodel loop PARAMS [--table FILE]` | bandwidth and phase margin | 2.5 s |
 | `pllmodel step PARAMS --band B --vctrl V --ref-lead S --cycles K --trace FILE` | fast relock step response | 0.01 s for 300 cycles |
-| `pllmodel rows PARAMS [--plot-data FILE]` | all the model bench rows | 6.5 s |
+| `pllmodel rows PARAMS [--plot-data FILE]` | all the model bench rows | 6 s |
 | `pllmodel supply PARAMS --band B --ratio N --parts FILE [--frequency F]` | supply-induced jitter from measured parts | under 0.01 s |
 
 For example, the step that the transistor settling run repeats at 491.52 MHz on band 4:
@@ -70,6 +70,7 @@ The trace has one line per reference cycle, K lines, after a `#` header:
 | 3 | the div_clk rising edge nearest to it at the PFD input, seconds from reset release |
 | 4 | phase error, divider edge minus reference edge, seconds (positive when the reference leads) |
 | 5 | vctrl at the reference edge, V |
+| 6 | output time error at the reference edge, (c_k - c_0 - N k) / (N fref) with c_k the ring cycles since the ring started and N the exact ratio of `--nint` and `--nfrac`, seconds, no trend removed |
 
 Each reference edge is paired with the nearest divider edge, as `pllmeas loop` pairs them in the transistor run, and
 a reference edge with no divider edge within half a period stops the run with an error. Note that column 4 has the
@@ -83,14 +84,21 @@ opposite sign to the `phase_s` of the parameter file, which is reference minus d
 | `lock_time_worst_ratio` | the ratio that gave it |
 | `freeze_edges` | reference rising edges missed from the stop of ref_in up to the edge at which cp_hold and ref_lost are both set, worst over 64 stopping phases across one period, 16 reference cycles after lock, at both audio ratios |
 | `bandwidth_mhz`, `phase_margin_deg` and the rest | as for `loop`, on the bands of the lock runs |
+| `band_44k1` | band picked at N = 9.03168 |
+| `closed_loop_3db_mhz`, `peaking_db` | -3 dB frequency and peaking of the closed loop G/(1+G) from reference to output phase at 491.52 MHz, normalised to its value far below the crossover |
+| `closed_loop_3db_44k1_mhz`, `peaking_44k1_db` | the same at 451.584 MHz |
 | `spur_dbc` | largest fractional spur at 491.52 and 451.584 MHz, see below |
 | `spur_worst_ratio`, `spur_lines` | the ratio that gave it, and how many of the two runs showed a line |
-| `spur_offset_48k_mhz`, `spur_offset_44k1_mhz` | offset of the line found, for each run that showed one |
+| `spur_48k_dbc`, `spur_48k_offset_mhz`, `spur_48k_line` | the spur at 491.52 MHz, its offset, and 1 for a line or 0 for a bound |
+| `spur_44k1_dbc`, `spur_44k1_offset_mhz`, `spur_44k1_line` | the same at 451.584 MHz |
 | `jitter_modulator_ps` | modulator noise and pump nonlinearity, 10 kHz to 25 MHz at 491.52 MHz |
 | `jitter_rms_ps`, `jitter_ring_ps`, `jitter_inband_ps` | only when the parameter file has the noise rows |
+| `jitter_44k1_modulator_ps` | the same modulator part at 451.584 MHz |
+| `jitter_44k1_rms_ps`, `jitter_44k1_ring_ps`, `jitter_44k1_inband_ps` | the same at 451.584 MHz on the loop point of `band_44k1`, only with the noise rows |
 
-`--plot-data FILE` writes the output phase noise L(f) in dBc/Hz by source at 491.52 MHz, one line per offset from
-10 kHz to 25 MHz: offset, modulator, ring, pump, resistors, reference, total (nan for a source without rows).
+`--plot-data FILE` writes the output phase noise L(f) in dBc/Hz by source, one line per offset from 10 kHz to
+25 MHz: offset, then modulator, ring, pump, resistors, reference and total at 491.52 MHz, and the same six at
+451.584 MHz (nan for a source without rows).
 
 ### supply
 
@@ -237,7 +245,10 @@ the figure is a bound. On `params_tt.txt` the pump is ideal and no line stands o
 (51 uA UP, 49 uA DN) gives the expected line at 0.03168 fref = 1.584 MHz at 451.584 MHz.
 
 `jitter_modulator_ps` integrates the Welch density of the same sequence (Hann, 16384 points, 3 kHz bins) from 10 kHz to
-25 MHz at 491.52 MHz. The random sources are estimates from the parameter file's noise rows, added as output phase
+25 MHz at 491.52 MHz, and `jitter_44k1_modulator_ps` that of the 451.584 MHz run. The noise estimate measures the
+ring on the band near 491.52 MHz only. At 451.584 MHz the ring runs slower, and most of its noise comes through
+gains that scale with its frequency, so its L(f) should fall by about the carrier ratio squared (0.7 dB); the model
+keeps the rows at their 491.52 MHz level, so the 451.584 MHz ring part errs high. The random sources are estimates from the parameter file's noise rows, added as output phase
 densities S (rad^2/Hz, L = S/2) with H = G / (1 + G):
 
 | source | output density |
@@ -272,7 +283,7 @@ positive.
 | cp_up | vout_v amps | UP alone, current into the pump output, DC, output held at vout (0.35 to 1.25 V, at least 10 rows) |
 | cp_dn | vout_v amps | DN alone, current drawn out of the output (positive), same vout rows |
 | cp_leak | vout_v amps | both switches off (hold asserted), net current into the output, signed, same vout rows |
-| cp_charge | vout_v phase_s coulombs | PFD and pump transient with the loop filter as load, net charge into the filter over one reference cycle against the phase error at the PFD inputs. At least 3 vout values across 0.35 to 1.25 V and at least 9 phases across -2 to +2 ns including 0 at each vout |
+| cp_charge | vout_v phase_s coulombs | PFD and pump transient with the loop filter as load, net charge into the filter over one reference cycle against the phase error at the PFD inputs. At least 3 vout values across 0.35 to 1.25 V and at least 9 phases at each vout, including 0 and reaching at least 1.5 ns each way; the block characterisation gives 43 unequal phases out to 3.5 ns, in steady state |
 | pfd_reset_s | s | PFD reset pulse width (both outputs high at zero phase error) |
 | lpf_c1_f, lpf_r2_ohm, lpf_c2_f, lpf_r3_ohm, lpf_c3_f | value | loop filter (C1 shunt at the pump output, R2 in series with C2, R3 to vctrl with C3) at the corner |
 | preset_tau_s | s | time constant of a filter preset pulling C2 and vctrl to a bias tap |
