@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage="usage: benches/blocks.sh OUT [pump|charge|filter|preset|ring|divider|refbuf|regulator ...]"
+usage="usage: benches/blocks.sh OUT [pump|charge|memory|filter|preset|ring|divider|refbuf|regulator ...]"
 out=${1:?$usage}
 shift
 [[ $out = /* ]] || out=$PWD/$out
@@ -17,7 +17,7 @@ decks=$root/benches/blocks
 
 fail() { echo "blocks: $*" >&2; exit 1; }
 
-all=(pump charge filter preset ring divider refbuf regulator)
+all=(pump charge memory filter preset ring divider refbuf regulator)
 parts=("$@")
 (( ${#parts[@]} )) || parts=("${all[@]}")
 for part in "${parts[@]}"; do
@@ -86,22 +86,68 @@ pump() {
          END { exit !found }' pump.rows || fail "pump has no row at 0.8 V"
 }
 
-# PFD and pump charge per reference cycle
-# Each output voltage is one run. A first reference cycle at -2 ns settles the pump, then every phase error
-# takes one cycle, in rising order, counted from the quiet point 9.5 ns before its reference edge. Against a
-# second cycle at the same phase the charge moves by under 0.9 fC (tt, 0.8 V).
-# The phase is timed at the two buffers' inputs, where the edges are slow enough to time exactly; the
-# buffers are the same cell with the same load, so the PFD inputs see the same skew. With a 0.5 ns time
-# step one cycle at ff read a whole cycle of UP current, so the step is held to 100 ps. The charge is a
-# change of the filter's voltages by tens of microvolts, so the run needs reltol 3e-4: at tt it reads within
-# 0.7 fC of reltol 1e-4, where 1e-3 is up to 7 fC off.
+# PFD and pump charge per reference cycle, in steady state
+# Every output voltage has two runs, one for each sign of the phase error. Each starts from the operating point,
+# holds zero phase for charge_settle cycles after a first unmeasured one, and then steps outwards: 25 ps apart to
+# 0.1 ns, 50 ps to 0.3 ns and 0.25 ns to 3.5 ns. A point is held for three cycles within 0.3 ns and four beyond,
+# each counted from the quiet point 9.5 ns before its reference edge, and its last cycle is the table's value.
+# The last two cycles must agree within 1% of the charge or charge_floor, whichever is larger, or the point is
+# refused. The pump takes several cycles after a step, so the steps are kept small. Fewer cycles would not pass:
+# beyond 0.3 ns the second cycle after a step moved by up to 1.23 tolerances (ff, 1.05 V, -2.25 ns) and the
+# third by up to 0.94 (ff, 0.8 V, -2.75 ns); within 0.3 ns the second moved by up to 0.94 (ff, 0.8 V, 0.15 ns).
+# The sweep starts at zero because every cycle's charge stays on the filter, and near 0.8 V the charge depends
+# strongly on that voltage: at tt the charge at zero goes from -5.7 to +2.4 fC between 0.8 and 0.9 V. Going
+# outwards the C2 node stays within 3.1 mV over the fine points; its largest offset over the sweep is printed.
+# charge_floor is set by the run's own scatter: single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns).
+# One point's error reaches only its neighbours 25 to 50 ps away, a tenth or less of the +-0.5 ns over which
+# 1 fC makes a -42 dBc line.
+# The phase is timed at the two buffers' inputs, where the edges are slow enough to time exactly; the buffers
+# are the same cell with the same load, so the PFD inputs see the same skew. The charge is a change of the
+# filter's voltages by tens of microvolts, so the run needs reltol 3e-4: at tt it reads within 0.7 fC of
+# reltol 1e-4, where 1e-3 is up to 7 fC off. With a 0.5 ns time step one cycle at ff read a whole cycle of UP
+# current, so the step is held to 100 ps.
+# CHARGE_CURVE=whole holds every point for six cycles at reltol 1e-4 instead (make charge-curve), to show how far
+# CI is from a longer hold and a tighter tolerance. CHARGE_VOLTS can name fewer output voltages (three at least,
+# for a bench that needs the curve around one lock voltage alone), and CHARGE_JOBS runs that many decks at once.
 charge_volts=(0.35 0.55 0.8 1.05 1.25)
-charge_phases=(-2 -1.5 -1 -0.5 0 0.5 1 1.5 2)
-charge_deck() {     # $1 output voltage, $2 deck name
-    local vout=$1 cycle=0 phase edges="" start
-    deck_head "$2"
+charge_near=(0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3)
+charge_far=(0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
+charge_settle=4
+charge_near_cycles=3
+charge_far_cycles=4
+charge_floor=1e-15
+charge_reltol=3e-4
+case ${CHARGE_CURVE:-ci} in
+    ci) ;;
+    whole) charge_settle=6 charge_near_cycles=6 charge_far_cycles=6 charge_reltol=1e-4 ;;
+    *) fail "CHARGE_CURVE is ci or whole, not $CHARGE_CURVE" ;;
+esac
+if [ -n "${CHARGE_VOLTS:-}" ]; then
+    read -r -a charge_volts <<< "$CHARGE_VOLTS"
+    (( ${#charge_volts[@]} >= 3 )) || fail "CHARGE_VOLTS needs three output voltages at least, not '$CHARGE_VOLTS'"
+    for vout in "${charge_volts[@]}"; do
+        awk -v v="$vout" 'BEGIN { exit !(v ~ /^[0-9.]+$/ && v >= 0.35 && v <= 1.25) }' \
+            || fail "CHARGE_VOLTS has $vout, not an output voltage from 0.35 to 1.25 V"
+    done
+    [[ " ${charge_volts[*]} " = *" 0.8 "* ]] || fail "CHARGE_VOLTS needs 0.8, where the slopes and the reset pulse are read"
+fi
+charge_jobs=${CHARGE_JOBS:-1}
+[[ $charge_jobs =~ ^[1-9][0-9]*$ ]] || fail "CHARGE_JOBS is a count of decks, not $charge_jobs"
+
+# Deck of reference cycles at the given phases, every cycle measured
+# Segments are PHASE_NS:CYCLES; a first cycle at the first segment's phase is not measured. Each measured cycle
+# gives its segment, nominal phase, the two input edges, its charge and the C2 node at its end.
+cycles_deck() {     # $1 output voltage, $2 deck name, $3... segments
+    local vout=$1 name=$2 segment phase count cycle=0 seg=0 edges="" start k
+    shift 2
+    local phases=("${1%%:*}") segs=(0)
+    for segment in "$@"; do
+        phase=${segment%%:*} count=${segment##*:} seg=$(( seg + 1 ))
+        for (( k = 0; k < count; k++ )); do phases+=("$phase"); segs+=("$seg"); done
+    done
+    deck_head "$name"
     cat "$decks/charge.sp"
-    for phase in "${charge_phases[0]}" "${charge_phases[@]}"; do
+    for phase in "${phases[@]}"; do
         start=$(awk -v c=$cycle -v p="$phase" 'BEGIN { printf "%.4f", 5 + 20 * c - p }')
         edges+=" ${start}n 0 $(awk -v s="$start" 'BEGIN { printf "%.4fn", s + 1 }') 1.8"
         edges+=" $(awk -v s="$start" 'BEGIN { printf "%.4fn", s + 10 }') 1.8 $(awk -v s="$start" 'BEGIN { printf "%.4fn", s + 11 }') 0"
@@ -109,49 +155,157 @@ charge_deck() {     # $1 output voltage, $2 deck name
     done
     echo "vfbclk fb_src 0 pwl(0 0$edges)"
     echo ".ic v(cp_out)=$vout v(xlpf.c2top)=$vout v(vctrl)=$vout"
-    echo ".option reltol=3e-4"
+    echo ".option reltol=$charge_reltol"
     echo ".control"
     echo "set num_threads=1"
     echo "tran 10p $(( 20 * cycle ))n 0 100p"
     echo "let iq = @c.xlpf.xc1.c1[i] + @c.xlpf.xc2a.c1[i] + @c.xlpf.xc2b.c1[i] + @c.xlpf.xc2c.c1[i] + @c.xlpf.xc2d.c1[i]"
     echo "let iq = iq + @c.xlpf.xc3.c1[i] + @c.xlpf.cw_in[i] + @c.xlpf.cw_c2[i] + @c.xlpf.cw_vctrl[i] + @cw_cp_out[i] + @cw_vctrl[i]"
-    for (( cycle = 1; cycle <= ${#charge_phases[@]}; cycle++ )); do
+    for (( cycle = 1; cycle < ${#phases[@]}; cycle++ )); do
         echo "meas tran tr$cycle when v(ref_in)=0.9 rise=1 td=$(( 20 * cycle ))n"
         echo "meas tran tf$cycle when v(fb_in)=0.9 rise=1 td=$(( 20 * cycle ))n"
         echo "meas tran q$cycle integ iq from=$(( 20 * cycle - 10 )).5n to=$(( 20 * cycle + 10 )).5n"
-        echo "echo \"charge: $vout \$&tr$cycle \$&tf$cycle \$&q$cycle\""
+        echo "meas tran v$cycle find v(xlpf.c2top) at=$(( 20 * cycle + 10 )).5n"
+        echo "echo \"cycle: ${segs[cycle]} ${phases[cycle]} \$&tr$cycle \$&tf$cycle \$&q$cycle \$&v$cycle\""
     done
-    if [ "$vout" = 0.8 ]; then
-        # both outputs high at zero phase error
-        cycle=5
-        echo "meas tran ur when v(up)=$half rise=1 td=$(( 20 * cycle ))n"
-        echo "meas tran uf when v(up)=$half fall=1 td=$(( 20 * cycle ))n"
-        echo "meas tran dr when v(dn)=$half rise=1 td=$(( 20 * cycle ))n"
-        echo "meas tran df when v(dn)=$half fall=1 td=$(( 20 * cycle ))n"
-        echo "echo \"reset: \$&ur \$&uf \$&dr \$&df\""
-    fi
-    echo ".endc"
-    echo ".end"
+}
+
+# Last two cycles of every segment: SEGMENT PHASE_S CHARGE PREVIOUS C2_NODE CYCLES, refused when they differ
+# by more than the tolerance or when the edges are not at the nominal phase
+settled() {     # $1 cycle rows
+    awk -v floor="$charge_floor" '
+        function flush() {
+            if (n < 2) { print "segment " seg " has " n " cycles" > "/dev/stderr"; bad = 1; return }
+            tol = 0.01 * (q < 0 ? -q : q); if (tol < floor) tol = floor
+            if (q - prev > tol || prev - q > tol) {
+                printf "%s ns: last two cycles %.2f and %.2f fC differ by more than %.2f fC\n", nominal, prev * 1e15, q * 1e15, tol * 1e15 > "/dev/stderr"
+                bad = 1
+            }
+            printf "%d %.4g %.6g %.6g %.6g %d\n", seg, sprintf("%.1f", phase * 1e12) * 1e-12, q, prev, v2, n
+        }
+        $2 != seg { if (NR > 1) flush(); seg = $2; n = 0 }
+        {
+            nominal = $3; phase = $4 - $5; prev = q; q = $6; v2 = $7; n++
+            if (phase * 1e9 - nominal > 0.02 || phase * 1e9 - nominal < -0.02) {
+                print "cycle at " nominal " ns measured at " phase * 1e9 " ns" > "/dev/stderr"; bad = 1
+            }
+        }
+        END { if (NR) flush(); exit bad || !NR }' "$1"
 }
 
 charge() {
-    local vout name
+    local vout name side sign phase segments count reset points names=()
+    grep -q '^cp_up 0.8 ' "$rows" && grep -q '^cp_dn 0.8 ' "$rows" || fail "charge needs the pump part before it"
     for vout in "${charge_volts[@]}"; do
-        name=charge_${vout/./p}
-        charge_deck "$vout" "$name" > "$name.sp"
-        simulate "$name"
-        tagged "$name.log" charge: "${#charge_phases[@]}" > "$name.rows" || fail "charge measures missing (see $run/$name.log)"
-        # phase at the PFD inputs to 0.1 ps, so zero reads as zero
-        awk '{ printf "cp_charge %s %.4g %.6g\n", $2, sprintf("%.1f", ($3 - $4) * 1e12) * 1e-12, $5 }' "$name.rows" >> "$rows"
+        # the reference leads (UP wins) on the lead side
+        for side in lead lag; do
+            name=charge_${vout/./p}_$side
+            sign=; [ $side = lead ] && sign=-
+            segments=("0:$charge_settle")
+            for phase in "${charge_near[@]}"; do segments+=("$sign$phase:$charge_near_cycles"); done
+            for phase in "${charge_far[@]}"; do segments+=("$sign$phase:$charge_far_cycles"); done
+            {
+                cycles_deck "$vout" "$name" "${segments[@]}"
+                if [ "$name" = charge_0p8_lead ]; then
+                    # both outputs high at zero phase error, in the last settling cycle
+                    echo "meas tran ur when v(up)=$half rise=1 td=$(( 20 * charge_settle ))n"
+                    echo "meas tran uf when v(up)=$half fall=1 td=$(( 20 * charge_settle ))n"
+                    echo "meas tran dr when v(dn)=$half rise=1 td=$(( 20 * charge_settle ))n"
+                    echo "meas tran df when v(dn)=$half fall=1 td=$(( 20 * charge_settle ))n"
+                    echo "echo \"reset: \$&ur \$&uf \$&dr \$&df\""
+                fi
+                echo ".endc"
+                echo ".end"
+            } > "$name.sp"
+            names+=("$name")
+        done
     done
-    tagged charge_0p8.log reset: 1 > reset.rows || fail "reset measures missing (see $run/charge_0p8.log)"
-    local reset
+    count=$(( charge_settle + ${#charge_near[@]} * charge_near_cycles + ${#charge_far[@]} * charge_far_cycles ))
+
+    printf '%s\n' "${names[@]}" | xargs -P "$charge_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' \
+        || fail "a charge run failed (see $run/charge_*.log)"
+    : > charge.steady
+    for name in "${names[@]}"; do
+        if grep -Eq '^Error|failed!|Timestep too small|singular matrix' "$name.log"; then
+            fail "$name reported an error or a failed measure (see $run/$name.log)"
+        fi
+        tagged "$name.log" cycle: "$count" > "$name.cycles" || fail "charge measures missing (see $run/$name.log)"
+        settled "$name.cycles" > "$name.steady" || fail "charge not settled (see $run/$name.cycles)"
+        # zero phase from the lead side's run only
+        vout=${name#charge_} vout=${vout%_*}
+        awk -v v="${vout/p/.}" -v name="$name" '$1 > 1 || name ~ /_lead$/ { print v, $0 }' "$name.steady" >> charge.steady
+    done
+    sort -k1,1g -k3,3g charge.steady | awk '{ printf "cp_charge %s %.4g %.6g\n", $1, $3, $4 }' >> "$rows"
+
+    tagged charge_0p8_lead.log reset: 1 > reset.rows || fail "reset measures missing (see $run/charge_0p8_lead.log)"
     reset=$(awk '{ fall = $3 < $5 ? $3 : $5; rise = $2 > $4 ? $2 : $4; printf "%.5g", fall - rise }' reset.rows)
     awk -v r="$reset" 'BEGIN { exit !(r > 50e-12 && r < 2e-9) }' || fail "reset pulse $reset s is out of range"
     echo "pfd_reset_s $reset" >> "$rows"
     figure pfd_reset_ps "$(awk -v r="$reset" 'BEGIN { printf "%.1f", r * 1e12 }')"
     awk '$1 == "cp_charge" && $3 == 0 { v = $2; sub(/\./, "p", v); printf "charge_zero_%s_fc = %.3f\n", v, $4 * 1e15; n++ }
          END { exit n != '"${#charge_volts[@]}"' }' "$rows" || fail "charge has no row at zero phase for every output voltage"
+
+    # slopes at 0.8 V: UP and DN alone from 0.5 ns out, both edges within 0.1 ns of zero
+    awk -v up="$(awk '$1 == "cp_up" && $2 == 0.8 { print $3 }' "$rows")" -v dn="$(awk '$1 == "cp_dn" && $2 == 0.8 { print $3 }' "$rows")" '
+        function slope(k) { return (n[k] * sxy[k] - sx[k] * sy[k]) / (n[k] * sxx[k] - sx[k] * sx[k]) }
+        $1 != 0.8 { next }
+        { k = $3 <= -0.5e-9 ? "up" : $3 >= 0.5e-9 ? "dn" : ($3 >= -0.1e-9 && $3 <= 0.1e-9) ? "zero" : ""
+          if (k == "") next
+          n[k]++; sx[k] += $3; sy[k] += $4; sxx[k] += $3 * $3; sxy[k] += $3 * $4 }
+        END {
+            if (n["up"] < 3 || n["dn"] < 3 || n["zero"] < 3 || up <= 0 || dn <= 0) { print "too few points for the slopes" > "/dev/stderr"; exit 1 }
+            printf "charge_slope_up_ratio = %.4f\n", -slope("up") / up
+            printf "charge_slope_dn_ratio = %.4f\n", -slope("dn") / dn
+            printf "charge_slope_zero_ratio = %.4f\n", -slope("zero") / ((up + dn) / 2)
+        }' charge.steady || fail "charge slopes at 0.8 V failed (see $run/charge.steady)"
+
+    points=$(wc -l < charge.steady)
+    figure charge_points "$points"
+    figure charge_points_per_volt "$(( points / ${#charge_volts[@]} ))"
+    figure charge_settle_cycles "$charge_settle"
+    figure charge_near_cycles "$charge_near_cycles"
+    figure charge_far_cycles "$charge_far_cycles"
+    awk -v floor="$charge_floor" '
+        { d = $4 - $5; if (d < 0) d = -d; tol = 0.01 * ($4 < 0 ? -$4 : $4); if (tol < floor) tol = floor
+          if (d / tol > worst) worst = d / tol
+          o = $6 - $1; if (o < 0) o = -o; if (o > offset) offset = o }
+        END { printf "charge_drift_tol_ratio = %.3f\ncharge_c2_offset_mv = %.2f\n", worst, offset * 1e3 }' charge.steady
+}
+
+# Pump memory at 0.8 V: the charge in every cycle after phase steps from +1 to -3 ns and back, against the
+# mean of the last four cycles of each hold, since single cycles scatter by up to 1% at tt. The pump settles in two parts, a rise over a few cycles and a slow tail of a few
+# percent over tens of cycles (ss is the slowest), so each hold is memory_cycles long. Note that a hold's own
+# charge moves the C2 node by 1.0 to 1.6 mV a cycle at -3 ns, so the cycles to 1% include that drift.
+memory_cycles=32
+memory() {
+    {
+        cycles_deck 0.8 memory "1:$(( memory_cycles / 2 ))" "-3:$memory_cycles" "1:$memory_cycles"
+        echo ".endc"
+        echo ".end"
+    } > memory.sp
+    simulate memory
+    tagged memory.log cycle: $(( memory_cycles / 2 + 2 * memory_cycles )) > memory.cycles || fail "memory measures missing (see $run/memory.log)"
+    settled memory.cycles > memory.steady || fail "memory holds not settled (see $run/memory.cycles)"
+    awk '
+        $2 == 1 { before = $6 }
+        $2 == 2 || $2 == 3 {
+            k = $2 == 2 ? "down" : "up"; n[k]++; q[k, n[k]] = $6
+            if (n[k] == 1) start[k] = before
+            before = $6
+        }
+        END {
+            for (k in n) {
+                s = (q[k, n[k]] + q[k, n[k] - 1] + q[k, n[k] - 2] + q[k, n[k] - 3]) / 4
+                settled = 0
+                for (i = n[k]; i >= 1; i--) { d = (q[k, i] - s) / s; if (d > 0.01 || d < -0.01) break; settled = i }
+                if (!settled) { print k " step: last cycle not within 1% of the end of its hold" > "/dev/stderr"; exit 1 }
+                printf "memory_%s_steady_fc = %.2f\n", k, s * 1e15
+                printf "memory_%s_before_fc = %.2f\n", k, start[k] * 1e15
+                for (i = 1; i <= 3; i++) printf "memory_%s_cycle%d_fc = %.2f\n", k, i, q[k, i] * 1e15
+                printf "memory_%s_first_pct = %.2f\n", k, (q[k, 1] - s) / s * 100
+                printf "memory_%s_cycles_1pct = %d\n", k, settled
+            }
+        }' memory.cycles | sort || fail "memory figures failed (see $run/memory.cycles)"
 }
 
 # Loop filter values at the corner

@@ -39,6 +39,6 @@ cw_ibias_ota ibias_ota 0 20f
 cw_ibias_ldo ibias_ldo 0 20f
 
 .ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0
-.save v(ref_in) v(fb_in) v(up) v(dn)
+.save v(ref_in) v(fb_in) v(up) v(dn) v(xlpf.c2top)
 .save @c.xlpf.xc1.c1[i] @c.xlpf.xc2a.c1[i] @c.xlpf.xc2b.c1[i] @c.xlpf.xc2c.c1[i] @c.xlpf.xc2d.c1[i]
 .save @c.xlpf.xc3.c1[i] @c.xlpf.cw_in[i] @c.xlpf.cw_c2[i] @c.xlpf.cw_vctrl[i] @cw_cp_out[i] @cw_vctrl[i]

@@ -1,0 +1,138 @@
+# Charge curve of the PFD and pump
+
+The loop model takes the charge that the PFD and pump put into the filter in one reference cycle from a table of
+phase error against charge at five output voltages, and interpolates it linearly. The table comes from the
+`charge` part of `benches/blocks.sh`, which the model bench runs at every corner and the loop bench runs again for
+its own model comparison. Its deck (`benches/blocks/charge.sp`) holds the transistor reference buffers, PFD, pump
+with its amplifier, filter and bias, with the top's wire loads. The phase is the reference edge minus the divider
+edge at the two buffers' inputs, negative when the reference leads and UP wins. The charge is the sum of the filter
+capacitors' currents over one reference period, from the quiet point 9.5 ns before the reference edge.
+
+## How the curve is taken
+
+Each output voltage gets two runs, one for each sign of the phase. Both start from the operating point with the
+filter at the output voltage, hold zero phase for a few cycles, and then step outwards one point at a time:
+
+| region | spacing | cycles a point (CI) | cycles a point (`make charge-curve`) |
+|---|---|---|---|
+| zero phase | | 4 after one unmeasured cycle | 6 after one unmeasured cycle |
+| 0.025 to 0.1 ns | 25 ps | 3 | 6 |
+| 0.15 to 0.3 ns | 50 ps | 3 | 6 |
+| 0.5 to 3.5 ns | 0.25 ns | 4 | 6 |
+
+That is 43 points at each voltage, 215 in all. The last cycle of each point goes into the table, and the last two
+cycles must agree within 1% of the charge or 1 fC, whichever is larger, or the bench fails. The bench also checks
+that the measured phase of every cycle is within 20 ps of the point's phase, so a cycle that times the wrong edge
+cannot pass. CI runs at reltol 3e-4 with a 100 ps step ceiling, as the nine-point curve did; `make charge-curve`
+runs at reltol 1e-4, so that it also shows what the tolerance costs.
+
+The pump has memory (design review case 36), so a point needs several cycles after each step, and the steps are
+kept small. The number of cycles was measured, not assumed. In the CI runs below, the second cycle after a step
+beyond 0.3 ns moved by up to 1.23 times its tolerance (ff, 1.05 V, -2.25 ns) and the third by up to 0.94 times
+(ff, 0.8 V, -2.75 ns). Within 0.3 ns the second cycle moved by up to 0.94 times (ff, 0.8 V, 0.15 ns). Two cycles a
+point would therefore fail, and three beyond 0.3 ns would leave almost no margin.
+
+The 1 fC floor applies within about 1 ns of zero, where 1% of the charge is below 1 fC. It sits above the run's
+own scatter, since single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns). Design review case 27 puts 1 fC
+over +-0.5 ns at -42 dBc for the 1.584 MHz line. One point's error reaches only its neighbours 25 to 50 ps away, a
+tenth or less of that width, so by that scaling an error at the floor would make a line near -60 dBc. This is an
+estimate, not a model run.
+
+### Why the sweep starts at zero
+
+Every cycle's charge stays on the filter, so a sweep moves its own output voltage. At -3 ns the C2 node rises by
+1.0 to 1.6 mV a cycle. The charge near zero depends strongly on the output voltage at tt. The charge deck held at
+zero phase for six cycles at each voltage (tt) gives, to within the 0.3 fC scatter of single cycles:
+
+| output voltage (V) | 0.6 | 0.7 | 0.75 | 0.8 | 0.825 | 0.85 | 0.875 | 0.9 | 1.0 |
+|---|---|---|---|---|---|---|---|---|---|
+| charge at zero (fC) | -3.4 | -5.1 | -6.3 | -5.7 | -2.0 | 0.8 | 1.8 | 2.4 | 2.4 |
+
+Away from zero the effect is smaller but still large near 0.8 V. Held from the operating point for ten cycles,
+-0.5 ns reads 25.87 fC at 0.80 V and 30.98 fC at 0.84 V, and -1 ns reads 55.72 and 58.26 fC (tt). A sweep from
+-3.5 ns upwards would reach the fine points with the whole far side's charge on the filter, 36 to 58 mV by the
+C2 offsets below, and so would read the charge of another operating point.
+
+Sweeping outwards from zero keeps the C2 node within 3.1 mV of the output voltage over the fine points (ff, 0.8 V
+at worst). The far points drift further, and the largest C2 offset of each run is in the table below.
+
+Note that the five-voltage grid cannot follow the step between 0.8 and 0.85 V at tt. The model interpolates
+linearly between 0.8 and 1.05 V, where the charge at zero changes by about 8 fC within 100 mV. The band-hold rows
+put the control voltage for the two audio clocks between 0.63 and 1.14 V, so a finer voltage grid there matters
+for the spur as much as the phase grid does.
+
+## Results
+
+All figures are from the schematic. The tt CI column comes from `signoff sim signoff/pll.toml model --corner
+tt_27c_1v80`, the ss and ff CI columns from `benches/blocks.sh OUT pump charge memory` run alone with the model
+bench's variables and its ngspice start-up file. The whole columns come from the same command with
+`CHARGE_CURVE=whole` at tt and ss, and from `make charge-curve CORNER=ff_m40c_1v89`. Every deck ran alone
+(`CHARGE_JOBS` of one), and CPU times are single-thread, measured by the script while two or three such runs
+shared the machine.
+
+| figure | tt CI | ss CI | ff CI | tt whole | ss whole | ff whole |
+|---|---|---|---|---|---|---|
+| charge at zero, 0.35 V (fC) | -3.129 | -3.178 | -3.689 | -3.589 | -3.078 | -3.651 |
+| charge at zero, 0.55 V (fC) | -3.363 | -3.280 | -3.273 | -3.419 | -3.424 | -3.271 |
+| charge at zero, 0.8 V (fC) | -5.613 | -0.540 | -5.817 | -5.861 | -0.597 | -5.284 |
+| charge at zero, 1.05 V (fC) | 1.930 | 1.164 | 2.721 | 2.123 | 1.311 | 2.796 |
+| charge at zero, 1.25 V (fC) | -1.333 | 3.079 | -1.286 | -1.273 | 2.877 | -1.350 |
+| UP slope over DC current, 0.8 V | 1.157 | 1.140 | 1.147 | 1.153 | 1.139 | 1.153 |
+| DN slope over DC current, 0.8 V | 0.964 | 0.987 | 0.960 | 0.970 | 0.987 | 0.961 |
+| slope within 0.1 ns over mean DC current, 0.8 V | 1.454 | 1.560 | 1.350 | 1.457 | 1.576 | 1.370 |
+| PFD reset pulse (ps) | 290.2 | 354.4 | 257.4 | 289.0 | 343.0 | 255.0 |
+| largest last-two change over its tolerance | 0.748 | 0.824 | 0.762 | 0.331 | 0.301 | 0.452 |
+| largest C2 offset (mV) | 45.4 | 35.9 | 58.4 | 70.3 | 56.4 | 90.1 |
+| charge part CPU (s) | 595.2 | 553.3 | 598.1 | 1158.2 | 1070.7 | 1168.2 |
+
+The UP and DN slopes are least-squares fits over 0.5 to 3.5 ns on each side, against the pump part's DC currents
+at 0.8 V (51.95, 45.75 and 59.32 uA at tt, ss and ff). The zero slope is fitted over the points within 0.1 ns. The UP
+side gives 1.14 to 1.16 times its DC current at every corner and the DN side 0.96 to 0.99 times, so the two differ
+by 15 to 20%. Near zero the slope is 1.35 to 1.58 times the DC current.
+
+Every point of the whole curves passed its check at all three corners. Against them, the CI curve is within
+0.54 fC at every fine point at tt and ss and within 0.99 fC at ff (0.8 V, 0.15 ns), about the scatter of single
+cycles. Beyond 0.3 ns it is within 1% at 120 of 130 points at tt, 104 at ss and 121 at ff, and within 3%
+everywhere. The largest differences sit at 0.5 to 1 ns on both sides at ss and at 0.8 V on the UP side at tt and
+ff (2.3% at -1 ns at tt, 2.6% at -2.5 ns at ff), where the charge still climbs from one cycle to the next, and at
+the far ends (up to 1.6% at 3.5 ns), where the whole run's own C2 offset is larger. The whole curves cost about
+twice the CI curve's CPU: 1.6 times the cycles at about 1.2 times the CPU a cycle for the tighter tolerance.
+
+## Memory
+
+The `memory` part runs the same deck at 0.8 V: 16 cycles at +1 ns after one unmeasured cycle, then 32 cycles at
+-3 ns ("down", UP pulses) and 32 back at +1 ns ("up"). Each step's cycles are compared with the mean of the last
+four cycles of its own hold, since single cycles scatter by up to 1% at tt. The last two cycles of every hold must
+agree as a curve point's do. The count of cycles to 1% is the first cycle after which every cycle of the hold stays
+within 1% of the hold's end.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| charge before the down step (fC) | -58.32 | -48.31 | -63.84 |
+| first three cycles at -3 ns (fC) | 138.88, 146.65, 154.04 | 127.40, 126.93, 130.98 | 162.10, 176.15, 184.55 |
+| end of the -3 ns hold (fC) | 173.77 | 155.37 | 194.86 |
+| first cycle against it (%) | -20.08 | -18.01 | -16.81 |
+| cycles to within 1% | 19 | 24 | 19 |
+| first three cycles back at +1 ns (fC) | -44.67, -46.01, -47.43 | -41.54, -40.95, -41.75 | -49.06, -52.80, -58.05 |
+| end of the +1 ns hold (fC) | -55.45 | -47.57 | -64.64 |
+| first cycle against it (%) | -19.44 | -12.69 | -24.11 |
+| cycles to within 1% | 16 | 23 | 29 |
+| memory part CPU (s) | 60.1 | 56.6 | 59.8 |
+
+These come from the CI runs above. The first cycle after a step is 13 to 24% short of where the hold ends,
+against the 2% that the plan asks of a memoryless pump. After the fast part the charge overshoots by a few percent
+and comes back over the next twenty cycles, so the count of cycles to 1% is set by that slow tail. Note that the
+hold's own charge moves the C2 node: at tt the -3 ns hold ends 40 mV above where it started and the +1 ns hold
+ends near 0.82 V, which is why its end (-55.45 fC) lies 2.9 fC from the charge before the down step. Near 0.8 V at
+tt that drift alone moves the charge by several percent, so the cycles to 1% include it.
+
+## Cost
+
+In CI the `charge` and `memory` parts together take 610 to 660 s of CPU a corner, against about 40 s for the
+nine-point curve they replace. The model bench runs them at three corners, and again in the filter fault's rerun
+at every corner. The loop bench runs `charge` alone once more at every corner. A CI curve is 810 reference cycles,
+about 0.7 s of CPU each (0.035 s per ns), so the cost follows directly from the cycles a point above.
+
+`CHARGE_JOBS=N` runs N of the ten decks at once (one by default). The decks are the same, so the CPU time is the
+same, and on idle cores the wall time falls with the number of jobs. `CHARGE_VOLTS` takes a shorter list of output
+voltages (three at least), which a bench that needs the curve only around one lock voltage can use.
