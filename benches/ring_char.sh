@@ -16,10 +16,16 @@ kit_cells() {
     cat "${files[@]}" > kit_cells.spice
 }
 
-# The model's pump, filter and reference buffer figures need none of the ring runs, so their block
-# characterisation starts at once beside them.
+# The model's pump, filter and reference buffer figures, beside the runs that follow the ring characterisation
+# The steady-state charge curve costs about 120 s of CPU an output voltage, so these benches take it at the three
+# voltages of the model bench's five that bracket the lock voltage (the set must hold 0.8 V) and run two decks at
+# once. The model holds the end voltage's curve beyond them, which the step from the lock voltage never reaches.
 start_block_characterisation() {
-    (cd "$root" && benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) > blocks.log 2>&1 &
+    local volts
+    volts=$(awk -v v="${vctrl:?characterise the ring first}" 'BEGIN {
+        if (v < 0.55) print "0.35 0.55 0.8"; else if (v > 1.05) print "0.8 1.05 1.25"; else print "0.55 0.8 1.05" }')
+    (cd "$root" && CHARGE_VOLTS=$volts CHARGE_JOBS=2 benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) \
+        > blocks.log 2>&1 &
     blocks_pid=$!
     trap 'kill "$blocks_pid" 2>/dev/null || true' EXIT
 }

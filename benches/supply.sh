@@ -30,8 +30,8 @@ start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
 source "$root/benches/ring_char.sh"
 kit_cells buf_2 dfxtp_1
-start_block_characterisation
 characterise_ring
+start_block_characterisation
 
 # Ripple run
 # Left out: the supply's coupling into vctrl through the pump, the PFD and the filter, and the ripple's harmonics.

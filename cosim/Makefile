@@ -1,6 +1,8 @@
 # Shared libraries of loop_cosim and of the settling run's settle_cosim for d_cosim, one per fast-relock
 # configuration.
 # Override a configuration from the command line, e.g. make -C cosim BAND_9p8304=5 START_9p8304='-GSTART_ACC1=123'.
+# Any other configuration name works when its NINT_, NFRAC_ and BAND_ are given there (the loop bench names one
+# after its ratio, 12p0 for 12.0).
 
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 RTL   := $(ROOT)/rtl
@@ -25,7 +27,9 @@ START_9p03168  ?=
 
 SETTLE := $(ROOT)/benches/settle_cosim.sv
 
-params = -GNINT=$(NINT_$(1)) -GNFRAC=$(NFRAC_$(1)) -GBAND=$(BAND_$(1)) -GDITHER=$(DITHER_$(1)) $(START_$(1))
+need = $(if $($(1)_$(2)),$($(1)_$(2)),$(error configuration $(2) has no $(1)_$(2)))
+params = -GNINT=$(call need,NINT,$(1)) -GNFRAC=$(call need,NFRAC,$(1)) -GBAND=$(call need,BAND,$(1)) \
+         -GDITHER=$(or $(DITHER_$(1)),0) $(START_$(1))
 
 .PHONY: all clean
 all: $(foreach c,$(CONFIGS),$(BUILD)/loop_cosim_$(c).so $(BUILD)/settle_cosim_$(c).so) $(BUILD)/mux_cosim.so
