@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete cases by hand
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run).
 A second reading of the plan added cases 15 to 19, and a review of the split closed-loop run and the completed
-logic added cases 20 to 25. Each row gives the failing case, how serious it is, what was done
+logic added cases 20 to 25. With the specification's table met, a review of the signed-off design added cases 26 to
+30, a reading of the plan beyond the table added cases 31 to 35, and case 36 came from rerunning the pump's charge
+deck with finer phases and several cycles at each. Each row gives the failing case, how serious it is, what was done
 about it, and the test or run that covers it. Where the covering test belongs to later work, the row says so and the
 item stands in ``signoff/pending``.
 
@@ -207,3 +209,91 @@ item stands in ``signoff/pending``.
        synchronised release.
      - ``tb_pll_digital`` and the ``logic`` bench's ratio change through relock; the ``flow`` bench's constraints
        list the crossing as a true cut (``doc/flow.md``), and its timing rows hold at the slow and fast corners.
+   * - 26
+     - Jitter was reported at 491.52 MHz alone. At 451.584 MHz the fraction 0.03168 makes MASH 1-1 tonal near the
+       loop's peaking, so the 44.1 kHz family's clock is the worse one (about 60 ps against 50.5 ps).
+     - serious
+     - The model prints jitter and its parts at both audio clocks, and the locked row ``jitter_rms_44k1`` (60 ps at
+       tt) reads the 451.584 MHz figure. The loop bench and ``make typical`` take the ratio.
+     - ``model`` bench, ``jitter_44k1_rms_ps`` with its parts (row ``jitter_rms_44k1``); ``make typical
+       RATIO=9.03168``.
+   * - 27
+     - The charge table behind the spur figure had nine points 0.5 ns apart, one cycle each, so a few femtocoulombs
+       at zero phase interpolated over +-0.5 ns could make the 1.584 MHz line by themselves, and a transistor record
+       short enough to afford cannot resolve a line under about -30 dBc.
+     - serious
+     - The block characterisation takes the charge per cycle in steady state, finely around zero phase and 0.25 ns
+       apart out to the modulator's spread, at five output voltages, and checks at every point that the charge has
+       stopped moving. The model is compared with a 10 us settling run at 451.584 MHz cycle by cycle (``make spur``).
+       The pulsed offset that linearises the pump is not built yet (``pump_linearisation`` in
+       ``signoff/pending``).
+     - ``model`` bench, ``spur_48k_dbc`` and ``spur_44k1_dbc`` at every corner from the steady-state curve;
+       ``make spur`` at tt, ss and ff (``doc/spur.md``).
+   * - 28
+     - The amplifier's folded loads dominate its offset, and the mismatch limit was judged only over 10 samples, which
+       says little about yield.
+     - minor (margin)
+     - The locked row ``pump_mismatch_3sigma`` (mean plus three sigma over 30 samples, both temperature ends, every
+       corner). The amplifier's redesign is not done yet (``cp_ota_cascode_headroom`` and ``cp_mismatch_margin`` in
+       ``signoff/pending``).
+     - ``pump`` bench, row ``pump_mismatch_3sigma``.
+   * - 29
+     - The ring's phase noise (-87.9 dBc/Hz at 1 MHz for 1.9 mW) is set by the shared bias and the regulator, and the
+       floor device's gate on vreg gives the ring as much gain from its supply as from vctrl.
+     - serious against the stretch goal
+     - Filtered floor and regulator references, larger mirror and V-to-I devices, checked by a transient-noise run of
+       the ring. Not built yet (``ring_noise`` in ``signoff/pending``).
+     - To come: the noise estimate and ``make ring-noise``; rows ``jitter_rms`` and ``jitter_rms_44k1`` today.
+   * - 30
+     - ``loop_bandwidth`` reports the open-loop crossover, while a reader may take loop bandwidth as the closed loop's
+       -3 dB frequency, which is higher, with peaking.
+     - minor
+     - The row keeps the crossover. The model prints the closed loop's -3 dB frequency and peaking at both audio
+       clocks, and the datasheet gives them beside the crossover at every corner.
+     - ``model`` bench, ``closed_loop_3db_mhz``, ``peaking_db`` and their ``_44k1`` figures.
+   * - 31
+     - A pump offset of 2 to 3 ns moves the locked phase at the PFD's pins by as much, so ``lock_phase`` and
+       ``model_match`` would lose their meaning.
+     - serious
+     - The offset's timing sits inside the PFD, with the same delay on the divider's path, so the pins stay aligned.
+       Not built yet (``pump_linearisation`` in ``signoff/pending``).
+     - To come: ``lock_phase`` and ``model_match`` with the offset on.
+   * - 32
+     - At 451.584 MHz the spread at the PFD is up to +-3.3 ns, so an offset of 2 to 3 ns still lets both edges move in
+       a few percent of cycles.
+     - serious
+     - An offset of about 4 ns, and a charge curve sampled finely around zero and around the operating point. The
+       curve's fine steps around zero and its span to +-3.5 ns are built; the offset is not
+       (``pump_linearisation``).
+     - ``model`` bench's charge curve at every corner; to come: the settling run's count of cycles within 0.3 ns of
+       zero.
+   * - 33
+     - A DC bleed puts a reference line near -40 dBc on vctrl and keeps draining the filter while the pump is held.
+     - serious
+     - No bleed; a pulsed offset that is off while ``cp_hold`` is asserted. Not built yet (``pump_linearisation``).
+     - To come: the model's reference spur and drift after a lost reference.
+   * - 34
+     - References filtered near 10 kHz settle only 22 to 51% during band search, so the search would count the ring at
+       about half its final frequency.
+     - serious
+     - Precharge or bypass both filters until soft-start ends. Not built yet (``ring_noise``).
+     - To come: the model's ``lock_time`` with the filters' settling.
+   * - 35
+     - A fine charge curve with settling cycles at five voltages costs 18 to 26 us of transient a corner, which the
+       filter fault counts again, and a white-noise transient check of the ring would miss its flicker.
+     - serious for the budget
+     - Fine steps only where the curve bends, a monotonic sweep whose settling is checked at every point, and the
+       whole curve as a make target with recorded results; the CPU of each part is printed. The ring check belongs to
+       the quieter ring (``ring_noise``).
+     - ``blocks_charge_cpu_s`` in the ``model`` and ``loop`` benches; the whole CI's wall time in the README;
+       ``make charge-curve`` (``doc/charge_curve.md``).
+   * - 36
+     - The pump has memory: after a phase step its charge per cycle takes several reference cycles to settle, and its
+       UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
+     - serious
+     - Measured first: the block characterisation's ``memory`` part steps the phase across the window and prints
+       the first cycles against the steady value, and the charge curve is taken in steady state. Making the pump
+       memoryless and dynamically matched is not done yet (``pump_memory`` and ``pump_dynamic_match`` in
+       ``signoff/pending``).
+     - ``model`` bench, ``memory_*`` and ``charge_slope_*`` figures at every corner; ``make spur`` shows how far the
+       memory takes the transistor run from the model.

@@ -283,6 +283,38 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   charge against phase near zero (the source of the folding in the model), which has not been tried. Best figure
   -30.7 dBc against -35; `stretch_spur` stays listed.
 
+## Charge curve and both audio clocks
+
+- **Charge curve swept from one end read the fine points at another voltage.** Every cycle's charge stays on the
+  filter, so a sweep from -3.5 ns upwards with eight cycles a point had raised the C2 node by about 0.1 V by zero
+  phase, and read +2.78 fC there against -5.6 fC from a start at zero (tt, 0.8 V). The charge at zero moves from
+  -5.6 to +2.5 fC between 0.8 and 0.9 V. Fix: each voltage has two runs that start at zero phase from the operating
+  point and step outwards, which keeps the C2 node within 3.1 mV over the fine points.
+- **Too few cycles a point.** With two cycles a point the second read up to 1.5% above the first after a 0.25 ns step
+  (0.35 V, tt and ff), and with three beyond 0.3 ns the third read 1.08 fC above the second at -1 ns (0.8 V, tt).
+  Fix: three cycles within 0.3 ns and four beyond, and the bench refuses any point whose last two cycles differ by
+  more than 1% or 1 fC.
+- **The whole curve failed its own check at reltol 3e-4.** Held six cycles a point, the run at tt failed at 1.25 V,
+  -2.5 ns on a single-cycle jump of 1.5 fC after four cycles within 0.6 fC. Fix: `make charge-curve` runs at
+  reltol 1e-4 (about 1.4 times the CPU).
+- **The charge curve doubled the loop bench's CPU.** Taken at five voltages in the loop bench's own block
+  characterisation, it raised the bench from 662 to 1279 s at tt. Fix: the loop and supply benches take the curve at
+  the three voltages that bracket the lock voltage, after the ring characterisation that gives it, two decks at
+  once beside the settling run.
+- **Integer ratios stopped the ten-cycle check.** At N = 9.0 and 12.0 the idle modulator left the ten transistor
+  cycles under the 100 ps of phase spread that the charge fit needs, so the loop bench stopped at tt and ff. Fix:
+  with the fraction at zero the ten-cycle run's reference edges follow a fixed pattern of displacements of up to
+  500 ps; the fit's sign and slope window are unchanged (1.06 of Icp at 12.0 and 9.0, tt).
+- **The model does not follow the transistor pump at 451.584 MHz to 10%.** In the 10.4 us settling runs of `make
+  spur` the rms difference of the output time errors is 27%, 22% and 27% of the settling run's rms at tt, ss and ff,
+  and 16%, 10.5% and 7.4% with the 1.584 MHz line removed. The steady-state curve carries all of the pump's memory
+  (its UP slope is 58.9 uA at tt against 49.0 uA in the run, whose phase moves every cycle), so the model puts the
+  line 0.8 to 7.6 dB low. Not fixed: the pump has to lose its memory first (`spur_model_match` in
+  `signoff/pending`). The nine-point curve did no better (24.0% at tt).
+- **Block runs outside sign-off read a different pump.** Run alone, `benches/blocks.sh` gave 2.7% more pump current
+  at tt, because ngspice then lacks the start-up file that sign-off gives it (`ngbehavior=hsa`). Runs of a block
+  deck outside `signoff sim` must point SPICE_USERINIT_DIR at that file.
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
