@@ -88,7 +88,7 @@ for table in tables:
     with open(table) as handle:
         for record in csv.DictReader(handle):
             corner, *rest = record["where"].split()
-            temp = next((word[5:] for word in rest if word.startswith("temp=")), "")
+            temp = next((word[5:].rstrip(",") for word in rest if word.startswith("temp=")), "")
             found.setdefault(record["row"], {}).setdefault(corner, {}).setdefault(temp, []).append(float(record["value"]))
 
 print("| row | limit | " + " | ".join(CORNERS) + " | from |")

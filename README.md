@@ -27,16 +27,16 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit b32f8b4 with an empty
-HOME. Both configurations ended SIGNOFF PASS: `signoff/vco.toml` (the drawn ring) and `signoff/pll.toml` (lock,
-34 of 34 spec items and 3 of 3 faults). The last column says where each figure comes from: the extracted ring
-(drawn ring and band bank, with the regulator, bias and buffer as schematics), the schematic, the settling run
-(transistor reference buffer, PFD, pump, filter and bias around the ring fitted to the extracted ring), the ten
-transistor cycles of the whole PLL, the loop model on block characterisation at the same corner, the logic bench,
-or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are listed at tt because the bench
-runs once). The supply row is a transistor bench (extracted ring, other blocks as schematics) closed by the model's
-loop response. Jitter is an estimate. Limits are the specification's; `(own)` marks the project's own rows, and the
-stretch rows gate nothing. The table is printed by `doc/results_table.py`.
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 20ad26a with an empty
+HOME on the idle 8-core machine. Both configurations ended SIGNOFF PASS: `signoff/vco.toml` (the drawn ring) and
+`signoff/pll.toml` (lock, 36 of 36 spec items and 3 of 3 faults). The last column says where each figure comes
+from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics), the
+schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to the
+extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the same
+corner, the logic bench, or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are listed
+at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
+schematics) closed by the model's loop response. Jitter is an estimate. Limits are the specification's; `(own)`
+marks the project's own rows, and the stretch rows gate nothing. The table is printed by `doc/results_table.py`.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
@@ -47,12 +47,14 @@ stretch rows gate nothing. The table is printed by `doc/results_table.py`.
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
 | pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
 | pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
-| supply_jitter | <= 120 ps | 17.3 | 31.43 | 21.3 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
-| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
+| pump_mismatch_3sigma | <= 3% | 2.275 (-40 C) / 2.247 (125 C) | 2.436 (-40 C) / 2.426 (125 C) | 2.147 (-40 C) / 2.094 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 53.13 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 53.13 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 57.7 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -28.32 | -31.86 | -32.86 | model |
+| supply_jitter | <= 120 ps | 16.73 | 30.98 | 21.51 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.114 |  |  | model |
+| phase_margin | >= 45 deg | 55.32 | 56.29 | 53.56 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
@@ -61,7 +63,7 @@ stretch rows gate nothing. The table is printed by `doc/results_table.py`.
 | lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
 | lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
 | lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
-| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
+| model_match | <= 20% | 2.05 | 1.81 | 1.68 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -78,13 +80,19 @@ stretch rows gate nothing. The table is printed by `doc/results_table.py`.
 | ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
-That CI run took 4111 s (69 minutes) of wall time on the 8-core machine, against the 30 minutes aimed at; the spec
-phase took 2978 s and the faults 842 s. The supply bench (about 1600 to 1850 s of CPU a corner), the flow (1023 s)
-and the power bench (435 s) are new in it, and the loop benches took 1700 to 2020 s of CPU a corner against 940 to
-1140 s in the run before. A second sign-off run at the lowest priority shared the machine for the last 34 minutes.
-`ci_time` stays listed in `signoff/pending`. Both configurations also end SIGNOFF PASS with `--release` (the
-datasheet records those runs). Every item that `signoff/pending` still holds is the project's own:
-stretch goals with their attempts, design items, and the CI time.
+A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
+MASH 1-1 tonal near the loop's peaking: 57.7 ps of jitter at tt against 53.1 ps at 491.52 MHz (model, estimate),
+and a line at 1.584 MHz of -28.3 dBc at tt, -31.9 at ss and -32.9 at ff, while 491.52 MHz shows no line above
+-43 dBc. The model takes the pump from a charge curve measured in steady state, and a 10.4 us transistor settling
+run at 451.584 MHz (`make spur`) puts the line 0.8 to 7.6 dB higher than the model does, because the pump has
+memory that a steady-state curve cannot hold (`doc/spur.md`). The datasheet gives both clocks at every corner.
+
+That CI run took 2515 s (42 minutes) of wall time on the idle 8-core machine: spec 1636 s, faults 732 s. The steady
+state charge curve is new in it (530 to 580 s of CPU a corner in the model bench, 300 to 360 s at three voltages in
+the loop and supply benches), and the filter fault's rerun of the model bench at tt sets the faults' time. It is
+under the 45 minutes allowed but over the 30 aimed at, so `ci_time` stays listed in `signoff/pending`. Every item
+that `signoff/pending` still holds is the project's own: stretch goals with their attempts, design items, parts
+beyond the table not built yet, and the CI time.
 
 ## Quick start
 
@@ -97,6 +105,7 @@ co-simulated logic and the ring's GDS):
 | `make typical` | the main job: at the typical corner, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs) side by side, writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; each bench prints its CPU time as `cpu_s` |
 | `make typical RATIO=9.03168` | the same with the loop at another ratio, any from 9.0 to 12.0 (9.8304, 491.52 MHz, by default); the lock plot is then `doc/plots/lock_transient_9p03168.png` |
 | `make spur CORNER=ss_125c_1v71` | a 10.4 us settling run at 451.584 MHz (tt by default) and the model from the same start, compared by their output time error cycle by cycle and by the line at 1.584 MHz, outside CI (about 20 minutes of CPU a corner); recorded in `doc/spur.md` |
+| `make charge-curve CORNER=ss_125c_1v71` | the model bench with the PFD-and-pump charge curve held six cycles a point at reltol 1e-4 (tt by default), to check the shorter holds of CI; about 1100 s of CPU for the curve; recorded in `doc/charge_curve.md` |
 | `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
 | `make gds` | draws the ring into `build/gds/vco.gds` (no GDS is committed) |
 | `make layout-plot` | redraws `doc/plots/layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
@@ -148,5 +157,5 @@ through the stock OpenROAD flow and times the routed block at the slow and fast 
 | `tools/` | gm/ID and inverter-delay table generators, and the tables they made |
 | `cosim/` | build of the co-simulated logic |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | datasheet, design review, design failures, crossings, noise method, plots, and the results-table script |
+| `doc/` | datasheet, design review, design failures, crossings, noise method, the charge curve's and the spur comparison's recorded runs, plots, and the results-table script |
 | `tests/` | logic tests, planted faults (the layout fault among them), test inputs (`tests/cases`) |

@@ -29,16 +29,17 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit b32f8b4 with an empty HOME made these figures. Both configurations ended SIGNOFF PASS (the PLL's
-with lock, 34 of 34 spec items and 3 of 3 faults). The last column says where each figure comes from: the extracted
-ring (the `osc`, `band_hold` and `ring` benches, with the regulator, bias and buffer as schematics), the schematic
-(pump, amplifier and mux benches), the settling run, the ten transistor cycles of the whole PLL on the extracted
-ring, the loop model on the block characterisation at the same corner (jitter is an estimate), the logic bench, the
-supply and power benches (extracted ring, other blocks as schematics; the supply bench closed by the model's loop
-response), or the routed logic of the `flow` bench (its rows are listed at tt because the bench runs once; it times
-the slow and fast Liberty). The mismatch rows draw 10 fixed-seed samples at each corner and temperature and give
-the worst. The table is printed by `doc/results_table.py` from the run's `spec/values.csv` files. `(own)` marks
-the project's own rows, and the stretch rows gate nothing.
+clone of commit 20ad26a with an empty HOME made these figures, in 2515 s on the idle 8-core machine. Both
+configurations ended SIGNOFF PASS (the PLL's with lock, 36 of 36 spec items and 3 of 3 faults). The last column says
+where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,
+bias and buffer as schematics), the schematic (pump, amplifier and mux benches), the settling run, the ten
+transistor cycles of the whole PLL on the extracted ring, the loop model on the block characterisation at the same
+corner (jitter is an estimate), the logic bench, the supply and power benches (extracted ring, other blocks as
+schematics; the supply bench closed by the model's loop response), or the routed logic of the `flow` bench (its
+rows are listed at tt because the bench runs once; it times the slow and fast Liberty). `pump_mismatch_mc` draws
+10 fixed-seed samples at each corner and temperature and gives the worst, and `pump_mismatch_3sigma` gives the mean
+plus three standard deviations of 30. The table is printed by `doc/results_table.py` from the run's
+`spec/values.csv` files. `(own)` marks the project's own rows, and the stretch rows gate nothing.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
@@ -49,12 +50,14 @@ the project's own rows, and the stretch rows gate nothing.
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
 | pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
 | pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 50.47 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 50.47 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -28.97 | -32.5 | -27.82 | model |
-| supply_jitter | <= 120 ps | 17.3 | 31.43 | 21.3 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.065 |  |  | model |
-| phase_margin | >= 45 deg | 55.21 | 56.2 | 53.65 | model |
+| pump_mismatch_3sigma | <= 3% | 2.275 (-40 C) / 2.247 (125 C) | 2.436 (-40 C) / 2.426 (125 C) | 2.147 (-40 C) / 2.094 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 53.13 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 53.13 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 57.7 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -28.32 | -31.86 | -32.86 | model |
+| supply_jitter | <= 120 ps | 16.73 | 30.98 | 21.51 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.114 |  |  | model |
+| phase_margin | >= 45 deg | 55.32 | 56.29 | 53.56 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
@@ -63,7 +66,7 @@ the project's own rows, and the stretch rows gate nothing.
 | lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
 | lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
 | lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
-| model_match | <= 20% | 4.28 | 2.74 | 1.58 | model against settling run |
+| model_match | <= 20% | 2.05 | 1.81 | 1.68 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -85,7 +88,8 @@ drawn ring; replica UP source drawn short: pump_mismatch; R2 drawn in the narrow
 dropped before the mux's ack: logic_failures). The stretch goals for jitter and spurs are missed, with three
 attempts each recorded in `doc/failures.md`.
 
-`signoff run signoff/vco.toml --release` (signoff 1.6c, on commit 5bd5482, whose ring, layout script and
+The release runs below were made on the design before the steady-state charge curve and the two new rows, and have
+not been repeated since. `signoff run signoff/vco.toml --release` (signoff 1.6c, on commit 5bd5482, whose ring, layout script and
 configuration are those of the CI run) ended SIGNOFF PASS: lock, LVS, extraction, DRC, the `ring_top` row at every
 corner and the layout fault passed, with no mismatch simulated. `signoff run signoff/pll.toml --release` (signoff
 1.6c) on a clone of commit b32f8b4 ended SIGNOFF PASS after 3770 s: lock, spec 34 of 34 and faults 3 of 3, with the
@@ -165,7 +169,9 @@ buffer and divider (bands at 0.8 V, then five points around the lock voltage on 
 the settling run on the fitted ring with the logic in fast relock and the reference 4 ns early at the first divider
 edge that the pump acts on, then ten reference cycles of the whole PLL on transistors (the extracted ring among
 them) started in lock from the settling run's state, and compares the settling run's step response with the loop
-model started from the same state. The figures are from the CI run named above.
+model started from the same state. The model's pump comes from the bench's own block characterisation, whose
+steady-state charge curve is taken at the three output voltages that bracket the lock voltage (0.55, 0.8 and
+1.05 V at every corner). The figures are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | run |
 |---|---|---|---|---|
@@ -173,11 +179,11 @@ model started from the same state. The figures are from the CI run named above.
 | first-cycle frequency error (ppm) | 3.3 | 2.1 | 0.03 | settling run |
 | lock_phase: worst 32-cycle mean phase error (ps) | 91.0 | 23.9 | 63.5 | settling run |
 | lock_freq (ppm) | 12.8 | 50.8 | 26.0 | settling run |
-| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 4.28 | 2.74 | 1.58 | model and settling run |
+| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 2.05 | 1.81 | 1.68 | model and settling run |
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
 | ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
 | pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
-| bench CPU (s) | 1873 | 1702 | 2020 | |
+| bench CPU (s) | 1045 | 970 | 1095 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
@@ -205,36 +211,108 @@ lock_freq 100.1 and 24.5 ppm, the model within 4.20 and 3.85% of it); it has not
 ## Loop dynamics, start-up and noise (model)
 
 The `model` bench characterises every block at its corner, the extracted ring among them (`benches/blocks.sh`:
-pump currents and leakage, the PFD-and-pump charge per cycle against phase error at five output voltages, the
-filter, presets, the ring over every band, the divider and reference buffer delays, one ring-loaded regulator
-step), adds the noise estimates at tt (`benches/noise.sh`, `doc/noise.md`), and runs the event-driven loop model
-around the Verilated logic. The figures are from the CI run named above.
+pump currents and leakage, the PFD-and-pump charge per cycle against phase error in steady state at five output
+voltages, the pump's memory after phase steps, the filter, presets, the ring over every band, the divider and
+reference buffer delays, one ring-loaded regulator step), adds the noise estimates at tt (`benches/noise.sh`,
+`doc/noise.md`), and runs the event-driven loop model around the Verilated logic at both audio clocks. The figures
+are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
-| loop_bandwidth at 491.52 MHz (MHz) | 1.065 | 0.822 | 1.164 | 0.8 to 1.25 at tt |
-| crossover over N = 9.0 to 12.0 (MHz) | 0.89 to 1.08 | 0.69 to 0.91 | 1.10 to 1.25 | |
-| phase_margin, worst over N = 9.0 to 12.0 (deg) | 55.2 (N = 11.11) | 56.2 (N = 12.00) | 53.7 (N = 11.62) | at least 45 |
+| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 1.114 | 0.862 | 1.151 | 0.8 to 1.25 at tt |
+| crossover over N = 9.0 to 12.0 (MHz) | 0.92 to 1.13 | 0.72 to 0.95 | 1.09 to 1.24 | |
+| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.90, 2.02 | 1.45, 1.94 | 1.92, 2.45 | |
+| closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.73, 2.13 | 1.26, 2.09 | 1.88, 2.47 | |
+| phase_margin, worst over N = 9.0 to 12.0 (deg) | 55.3 (N = 11.11) | 56.3 (N = 9.24) | 53.6 (N = 11.62) | at least 45 |
 | lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.92) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
 | freeze_edges, worst over 64 stopping phases | 4 | 4 | 4 | at most 4 |
-| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 50.5 | | | at most 60 at tt (stretch 45) |
-| of which modulator and pump nonlinearity (ps) | 42.2 | 30.4 | 51.9 | |
-| of which ring (ps, estimate) | 27.5 | | | |
-| of which reference, pump and filter (ps, estimate) | 2.6 | | | |
-| spur_stretch: largest fractional spur (dBc) | -29.0 | -32.5 | -27.8 | stretch -35 |
-| bench CPU (s) | 1071 | 658 | 790 | |
+| band at 491.52 and at 451.584 MHz | 3, 2 | 4, 3 | 1, 0 | |
+| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 53.1 | | | at most 60 at tt (stretch 45) |
+| of which modulator and pump nonlinearity (ps) | 45.9 | 32.4 | 52.1 | |
+| of which ring (ps, estimate) | 26.7 | | | |
+| of which reference, pump and filter (ps, estimate) | 2.5 | | | |
+| jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 57.7 | | | at most 60 at tt |
+| of which modulator and pump nonlinearity (ps) | 48.8 | 31.5 | 56.9 | |
+| of which ring (ps, estimate) | 30.7 | | | |
+| of which reference, pump and filter (ps, estimate) | 2.4 | | | |
+| largest spur at 491.52 MHz (dBc) | below -43.1 (no line) | below -44.7 (no line) | below -43.0 (no line) | |
+| largest spur at 451.584 MHz (dBc), line at 1.584 MHz | -28.3 | -31.9 | -32.9 | |
+| spur_stretch: the worse of the two (dBc) | -28.3 | -31.9 | -32.9 | stretch -35 |
+| bench CPU (s) | 1002 | 822 | 927 | |
 
-Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. The spur is
-one line 1.584 MHz from 451.584 MHz at every corner. `doc/plots/phase_noise.png` shows the phase noise by source at
-tt, from the model (the ring, pump and reference parts are estimates). The ring's phase noise is -87.9 dBc/Hz at
-1 MHz (estimate, extracted ring). The model's linear loop takes the pump's gain from its transient charge per
-cycle, not from its DC current.
+The worse clock is 451.584 MHz at every corner, by 4.6 ps of jitter at tt and by its fractional line. Its ring part
+is taken from the ring's noise at 491.52 MHz, on band 3, since the noise estimate measures that band alone. At
+451.584 MHz the ring runs on band 2 and slower, and most of its noise comes through gains that scale with its
+frequency, so the figure errs high by up to about 0.7 dB of ring noise. Where no line stands out (491.52 MHz) the
+spur figure is the smallest line the run could have found, an upper bound. The loop bandwidth row keeps the
+open-loop crossover, as the plan defines it; the closed loop's -3 dB frequency is 1.6 to 1.7 times higher, with
+about 2 dB of peaking.
+
+Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. `doc/plots/phase_noise.png` shows the phase noise by source at
+tt at both audio clocks, from the model (the ring, pump and reference parts are estimates). The ring's phase noise is -87.9 dBc/Hz at
+1 MHz (estimate, extracted ring). The model's linear loop takes the pump's gain from its steady-state charge per
+cycle, not from its DC current. With the nine-point curve of the run before (one cycle a point, 0.5 ns apart) the
+crossover was 1.065 MHz and the jitter 50.5 ps at tt; the steady-state curve is steeper near zero phase, so the pump
+gain, the crossover and the modulator's folded noise all rose.
 
 On the schematic ring with estimated wire loads the crossover was 1.03 MHz at tt and the jitter 47.1 ps (modulator
 39.1 ps). The extracted ring locks 491.52 MHz on band 3 at 0.73 V with a gain of 329 MHz/V, which put the
 crossover at 1.18 MHz and the modulator's jitter at 45.5 ps; R2 went from 4.35 to 3.8 kohm. The earlier retune
 from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 
+
+## The pump's charge curve and memory
+
+The model takes the charge that the PFD and pump put into the filter in one reference cycle from a curve measured
+on transistors (reference buffers, PFD, pump with its amplifier, filter and bias, with the top's wire loads). Each
+output voltage gets two runs that start at zero phase and step outwards, 25 ps apart to 0.1 ns, 50 ps to 0.3 ns and
+0.25 ns to 3.5 ns, 43 points in all. A point is held for three cycles within 0.3 ns and four beyond, and the bench
+fails if its last two cycles differ by more than 1% or 1 fC. `doc/charge_curve.md` gives the method, why the sweep
+starts at zero, and the longer `make charge-curve` runs it was checked against (within 0.54 fC at every fine point
+at tt and ss, 0.99 fC at ff). The same deck then steps the phase from +1 to -3 ns and back at 0.8 V and prints each
+cycle against the end of its hold. The figures are from the CI run named above (schematic).
+
+| figure at 0.8 V | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| UP charge slope over the UP DC current, 0.5 to 3.5 ns | 1.157 | 1.140 | 1.147 |
+| DN charge slope over the DN DC current, 0.5 to 3.5 ns | 0.964 | 0.987 | 0.960 |
+| slope within 0.1 ns of zero over the mean DC current | 1.45 | 1.56 | 1.35 |
+| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | -3.1 / -3.4 / -5.6 / 1.9 / -1.3 | -3.2 / -3.3 / -0.5 / 1.2 / 3.1 | -3.7 / -3.3 / -5.8 / 2.7 / -1.3 |
+| PFD reset pulse (ps) | 290 | 354 | 257 |
+| first cycle after +1 to -3 ns, against the end of the hold (%) | -20.1 | -18.0 | -16.8 |
+| cycles to within 1% | 19 | 24 | 19 |
+| first cycle back at +1 ns, against the end of the hold (%) | -19.4 | -12.7 | -24.1 |
+| cycles to within 1% | 16 | 23 | 29 |
+| charge curve CPU, model bench (s) | 547 | 532 | 580 |
+| memory CPU (s) | 57 | 53 | 59 |
+
+The pump has memory: the first cycle after a step is 13 to 24% short of where the charge ends up, and in steady
+state the UP side gives 1.14 to 1.16 times its DC current per unit of phase against 0.96 to 0.99 on the DN side.
+The DC mismatch rows do not see either. The counts to 1% include a slow drift of the filter during each hold, so the
+first-cycle figures are the ones to compare.
+
+## The model against transistors at 451.584 MHz
+
+A line under about -30 dBc sits below the modulator's own noise in any transistor record that can be afforded, so
+`make spur` compares the model with a 10.4 us settling run at 451.584 MHz cycle by cycle, from the same start
+state with the same modulator sequence (`doc/spur.md`). The output time error is taken at each reference edge from
+the ring's edges, and the first 150 cycles are left out as settling. The runs below are of the working tree on top
+of commit 81d6209 with the steady-state charge curve, outside CI, on a shared machine.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| output time error rms, settling run and model (ps) | 51.1, 52.9 | 29.7, 30.4 | 62.3, 60.6 |
+| rms of the difference, share of the settling run's rms (%) | 27.0 | 22.4 | 26.9 |
+| the same with the 1.584 MHz line removed from both (%) | 16.0 | 10.5 | 7.4 |
+| line at 1.584 MHz, settling run (dBc) | -26.0 | -31.6 | -25.4 |
+| line at 1.584 MHz, model on the same start (dBc) | -28.1 | -32.4 | -33.0 |
+| bench CPU (s), of which the settling run | 1252, 1019 | 1153, 943 | 1210, 985 |
+
+The model follows the transistors' loop, filter and ring away from the line, but not the line itself, and misses
+the 10% aimed at (`spur_model_match` in `signoff/pending`). Under the modulator the phase changes every cycle, so the
+pump never reaches the steady state that the curve holds: in the settling run its charge slopes are 49.0 uA (UP)
+and 46.7 uA (DN) at tt, against 58.9 and 50.2 uA on the curve. The model's spur figure at 451.584 MHz therefore
+reads 0.8 to 7.6 dB low, and the worst corner for the fractional line on transistors is ff, at -25.4 dBc.
 
 ## Supply ripple
 
@@ -250,13 +328,13 @@ Twice the magnitude of the sum is the peak-to-peak jitter. The figures are from 
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| supply_jitter, peak to peak (ps) | 17.3 | 31.4 | 21.3 |
-| ring part open loop / closed loop (ps) | 8.70 / 8.97 | 9.92 / 11.50 | 10.76 / 10.46 |
+| supply_jitter, peak to peak (ps) | 16.7 | 31.0 | 21.5 |
+| ring part open loop / closed loop (ps) | 8.70 / 8.70 | 9.92 / 11.32 | 10.76 / 10.57 |
 | output path / divider / reference buffer (ps) | 3.73 / 3.28 / 0.14 | 4.46 / 4.51 / 0.23 | 2.77 / 1.87 / 0.15 |
-| abs(1 / (1 + G)) at 1 MHz, crossover (MHz) | 1.03, 1.07 | 1.16, 0.82 | 0.97, 1.21 |
+| abs(1 / (1 + G)) at 1 MHz, crossover (MHz) | 1.00, 1.12 | 1.14, 0.86 | 0.98, 1.20 |
 | regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
 | ring frequency deviation (kHz), against the supply (MHz/V) | 26.9, 2.69 | 30.7, 3.07 | 33.3, 3.32 |
-| bench CPU (s) | 1730 | 1609 | 1847 |
+| bench CPU (s) | 857 | 820 | 992 |
 
 The regulator rejects 38.1 dB at ss with 1.71 V, below the 40 dB that the plan assumed, and the row is still met
 with a wide margin, so the regulator was left as it is. The pump, PFD and filter are not on the rippled supply in
@@ -265,7 +343,9 @@ change of its charge at zero phase would move the PFD by about 0.4 ps, and so wo
 1 MHz. The ripple run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an earlier version of the
 ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps at 2.4 times the CPU, so the figures above
 may be about a quarter low. The
-bench's cost, about 2000 s of CPU a corner, is listed in `signoff/pending`.
+bench's cost, 820 to 990 s of CPU a corner in that run against about 600 s budgeted, is listed in `signoff/pending`.
+The loop's figures moved slightly from the run before because the model's pump gain now comes from the
+steady-state charge curve.
 
 ## Power
 
@@ -350,7 +430,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin 63.2 degrees or more over every corner, temperature end, switch state and output voltage (`benches/design/replica_loop.sp`); charge against phase 0.94 to 1.03 of the DC current and charge at zero phase within 5 fC over 0.35 to 1.25 V at every corner (block characterisation; 1.33 times and up to 33 fC before the parking) |
+| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin 63.2 degrees or more over every corner, temperature end, switch state and output voltage (`benches/design/replica_loop.sp`); steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |
