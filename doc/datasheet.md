@@ -208,6 +208,29 @@ runs off its fitted curve for the first cycles. At ss and ff the whole loop was 
 estimated wire loads, the earlier floor current and R2 of 4.35 kohm (commit a111a84: lock_phase 36.7 and 31.4 ps,
 lock_freq 100.1 and 24.5 ppm, the model within 4.20 and 3.85% of it); it has not been repeated on the drawn ring.
 
+## The closed loop at other ratios
+
+The loop bench takes its ratio from PLL_RATIO (`make typical RATIO=...`), any from 9.0 to 12.0. At an integer ratio
+the modulator is idle, so the ten transistor cycles get their phase spread from a fixed pattern of reference edge
+displacements of up to 500 ps instead, with the charge fit's sign and slope window unchanged. The first two columns
+are `make typical RATIO=9.03168` and `make typical RATIO=12.0` on clean clones of commit 20ad26a (the loop and
+model benches side by side, two such runs at once on the 8-core machine). The others are `PLL_RATIO=... signoff sim
+signoff/pll.toml loop` on the working tree before the steady-state charge curve was cut to three voltages in this
+bench, beside other runs.
+
+| figure | 9.03168, tt | 12.0, tt | 9.0, tt | 12.0, ff | 9.0, ff |
+|---|---|---|---|---|---|
+| band, lock vctrl (V) | 2, 0.816 | 4, 0.822 | | | |
+| lock_phase (ps) | 81.9 | 33.2 | 58.0 | 47.4 | 60.9 |
+| lock_freq (ppm) | 27.5 | 5.5 | 7.7 | 1.2 | 0.8 |
+| model_match (%) | 3.43 | 3.28 | 5.21 | 2.43 | 2.53 |
+| ten_cycle_count | 0 | 0 | 0 | 0 | 0 |
+| ten_cycle_charge (of Icp) | 0.971 | 1.056 | 1.062 | 1.001 | 1.048 |
+| phase spread over the ten cycles (ps) | 2709 | 1050 | 1049 | 1051 | 1028 |
+| bench CPU (s) | 978 | 957 | 628 | 768 | 1241 |
+
+`doc/plots/lock_transient_9p03168.png` shows the settling run at 451.584 MHz.
+
 ## Loop dynamics, start-up and noise (model)
 
 The `model` bench characterises every block at its corner, the extracted ring among them (`benches/blocks.sh`:
