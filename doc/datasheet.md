@@ -215,8 +215,8 @@ the modulator is idle, so the ten transistor cycles get their phase spread from 
 displacements of up to 500 ps instead, with the charge fit's sign and slope window unchanged. The first two columns
 are `make typical RATIO=9.03168` and `make typical RATIO=12.0` on clean clones of commit 20ad26a (the loop and
 model benches side by side, two such runs at once on the 8-core machine). The others are `PLL_RATIO=... signoff sim
-signoff/pll.toml loop` on the working tree before the steady-state charge curve was cut to three voltages in this
-bench, beside other runs.
+signoff/pll.toml loop` on working trees on top of 81d6209 before the bench's charge curve was final (the nine-point
+curve at 9.0 tt and 12.0 ff, the steady-state curve at five voltages at 9.0 ff), beside other runs.
 
 | figure | 9.03168, tt | 12.0, tt | 9.0, tt | 12.0, ff | 9.0, ff |
 |---|---|---|---|---|---|
