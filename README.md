@@ -87,7 +87,9 @@ and a line at 1.584 MHz of -28.3 dBc at tt, -31.9 at ss and -32.9 at ff, while 4
 run at 451.584 MHz (`make spur`) puts the line 0.8 to 7.6 dB higher than the model does, because the pump has
 memory that a steady-state curve cannot hold (`doc/spur.md`). The datasheet gives both clocks at every corner.
 
-That CI run took 2515 s (42 minutes) of wall time on the idle 8-core machine: spec 1636 s, faults 732 s. The steady
+That CI run took 2515 s (42 minutes) of wall time on the idle 8-core machine: spec 1636 s, faults 732 s. A second
+whole run from a clean clone of b4b98d5 (later commits change documents, the results-table script and plots) ended
+SIGNOFF PASS for both configurations with the same values in 2525 s. The steady
 state charge curve is new in it (530 to 580 s of CPU a corner in the model bench, 300 to 360 s at three voltages in
 the loop and supply benches), and the filter fault's rerun of the model bench at tt sets the faults' time. It is
 under the 45 minutes allowed but over the 30 aimed at, so `ci_time` stays listed in `signoff/pending`. Every item
