@@ -311,6 +311,11 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   (its UP slope is 58.9 uA at tt against 49.0 uA in the run, whose phase moves every cycle), so the model puts the
   line 0.8 to 7.6 dB low. Not fixed: the pump has to lose its memory first (`spur_model_match` in
   `signoff/pending`). The nine-point curve did no better (24.0% at tt).
+- **The model bench hid the new figures.** It forwarded only the `blocks_*_cpu_s` lines of the block
+  characterisation, so the charge-curve and memory figures stayed in its log. Fix: `benches/model.sh` forwards the
+  `charge_*`, `memory_*` and `pfd_reset_ps` figures too.
+- **The results table could not read the three-sigma row.** Sign-off writes that row's place as `temp=-40,` with a
+  comma, which `doc/results_table.py` took as part of the temperature and failed on. Fix: the comma is stripped.
 - **Block runs outside sign-off read a different pump.** Run alone, `benches/blocks.sh` gave 2.7% more pump current
   at tt, because ngspice then lacks the start-up file that sign-off gives it (`ngbehavior=hsa`). Runs of a block
   deck outside `signoff sim` must point SPICE_USERINIT_DIR at that file.
