@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-usage="usage: benches/blocks.sh OUT [pump|charge|memory|filter|preset|ring|divider|refbuf|regulator ...]"
+usage="usage: benches/blocks.sh OUT [pump|charge|memory|step|filter|preset|ring|divider|refbuf|regulator ...]"
 out=${1:?$usage}
 shift
 [[ $out = /* ]] || out=$PWD/$out
@@ -17,9 +17,10 @@ decks=$root/benches/blocks
 
 fail() { echo "blocks: $*" >&2; exit 1; }
 
-all=(pump charge memory filter preset ring divider refbuf regulator)
+# step is the pump step bench's (benches/pump_step.sh), so the model bench's default leaves it out
+all=(pump charge memory step filter preset ring divider refbuf regulator)
 parts=("$@")
-(( ${#parts[@]} )) || parts=("${all[@]}")
+(( ${#parts[@]} )) || parts=(pump charge memory filter preset ring divider refbuf regulator)
 for part in "${parts[@]}"; do
     [[ " ${all[*]} " = *" $part "* ]] || fail "unknown part $part ($usage)"
 done
@@ -135,6 +136,10 @@ charge_jobs=${CHARGE_JOBS:-1}
 [[ $charge_jobs =~ ^[1-9][0-9]*$ ]] || fail "CHARGE_JOBS is a count of decks, not $charge_jobs"
 
 # Deck of reference cycles at the given phases, every cycle measured
+# A cycle's charge is taken over the 20 ns that start window_lead tenths of a ns before its nominal start; the
+# reference edge is 5 ns after the start, so the default window holds divider edges from 14.5 ns
+# before the reference edge to about 5 ns after it.
+window_lead=95
 # Segments are PHASE_NS:CYCLES; a first cycle at the first segment's phase is not measured. Each measured cycle
 # gives its segment, nominal phase, the two input edges, its charge and the C2 node at its end.
 cycles_deck() {     # $1 output voltage, $2 deck name, $3... segments
@@ -162,10 +167,10 @@ cycles_deck() {     # $1 output voltage, $2 deck name, $3... segments
     echo "let iq = @c.xlpf.xc1.c1[i] + @c.xlpf.xc2a.c1[i] + @c.xlpf.xc2b.c1[i] + @c.xlpf.xc2c.c1[i] + @c.xlpf.xc2d.c1[i]"
     echo "let iq = iq + @c.xlpf.xc3.c1[i] + @c.xlpf.cw_in[i] + @c.xlpf.cw_c2[i] + @c.xlpf.cw_vctrl[i] + @cw_cp_out[i] + @cw_vctrl[i]"
     for (( cycle = 1; cycle < ${#phases[@]}; cycle++ )); do
-        echo "meas tran tr$cycle when v(ref_in)=0.9 rise=1 td=$(( 20 * cycle ))n"
-        echo "meas tran tf$cycle when v(fb_in)=0.9 rise=1 td=$(( 20 * cycle ))n"
-        echo "meas tran q$cycle integ iq from=$(( 20 * cycle - 10 )).5n to=$(( 20 * cycle + 10 )).5n"
-        echo "meas tran v$cycle find v(xlpf.c2top) at=$(( 20 * cycle + 10 )).5n"
+        echo "meas tran tr$cycle when v(ref_in)=0.9 rise=1 td=$(( 200 * cycle - window_lead ))e-10"
+        echo "meas tran tf$cycle when v(fb_in)=0.9 rise=1 td=$(( 200 * cycle - window_lead ))e-10"
+        echo "meas tran q$cycle integ iq from=$(( 200 * cycle - window_lead ))e-10 to=$(( 200 * cycle + 200 - window_lead ))e-10"
+        echo "meas tran v$cycle find v(xlpf.c2top) at=$(( 200 * cycle + 200 - window_lead ))e-10"
         echo "echo \"cycle: ${segs[cycle]} ${phases[cycle]} \$&tr$cycle \$&tf$cycle \$&q$cycle \$&v$cycle\""
     done
 }
@@ -306,6 +311,87 @@ memory() {
                 printf "memory_%s_cycles_1pct = %d\n", k, settled
             }
         }' memory.cycles | sort || fail "memory figures failed (see $run/memory.cycles)"
+}
+
+# Pump memory and dynamic matching across the output window, for the pump step bench
+# At each of step_volts the phase is held for step_cycles cycles at each of step_phases in turn, ordered so that
+# no step moves the divider edge later by 9 ns or more, which would overlap its pulses. Memory is the
+# first cycle after each step to a phase of 1 ns or more against the mean of the hold's last three cycles;
+# each hold's own charge moves the output by up to 3.3 mV a cycle at 8 ns, which those three cycles follow.
+# The slopes are the steady charges at 0.3 and 8 ns on each side, against the DC currents at the same output
+# voltage from the pump part.
+step_volts=(0.35 0.8 1.25)
+step_phases=(-0.3 -8 -1 -3 3 8 1 0.3)
+step_cycles=5
+step() {
+    local vout name segments phase names=()
+    # the window holds divider edges from 8 ns before the reference edge to 8 ns after it
+    local window_lead=50
+    grep -q '^cp_up 0.8 ' "$rows" && grep -q '^cp_dn 0.8 ' "$rows" || fail "step needs the pump part before it"
+    for vout in "${step_volts[@]}"; do
+        name=step_${vout/./p}
+        segments=("0:4")
+        for phase in "${step_phases[@]}"; do segments+=("$phase:$step_cycles"); done
+        { cycles_deck "$vout" "$name" "${segments[@]}"; echo ".endc"; echo ".end"; } > "$name.sp"
+        names+=("$name")
+    done
+    printf '%s\n' "${names[@]}" | xargs -P "$charge_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' \
+        || fail "a step run failed (see $run/step_*.log)"
+    : > step.cycles
+    for name in "${names[@]}"; do
+        if grep -Eq '^Error|failed!|Timestep too small|singular matrix' "$name.log"; then
+            fail "$name reported an error or a failed measure (see $run/$name.log)"
+        fi
+        vout=${name#step_}
+        tagged "$name.log" cycle: $(( 4 + ${#step_phases[@]} * step_cycles )) \
+            | awk -v v="${vout/p/.}" '{ print v, $0 }' >> step.cycles || fail "step measures missing (see $run/$name.log)"
+    done
+    # VOLTS cycle: SEGMENT PHASE_NS TR TF CHARGE C2_NODE
+    awk -v rowsfile="$rows" -v want="${#step_volts[@]}" '
+        BEGIN {
+            while ((getline line < rowsfile) > 0) {
+                split(line, f, " ")
+                if (f[1] == "cp_up" || f[1] == "cp_dn") { k = f[1]; m[k]++; vx[k, m[k]] = f[2]; ix[k, m[k]] = f[3] }
+            }
+        }
+        function dc(k, v,   i) {
+            for (i = 1; i < m[k]; i++)
+                if (v >= vx[k, i] - 1e-9 && v <= vx[k, i + 1] + 1e-9)
+                    return ix[k, i] + (ix[k, i + 1] - ix[k, i]) * (v - vx[k, i]) / (vx[k, i + 1] - vx[k, i])
+            print "no DC current at " v " V" > "/dev/stderr"; exit 1
+        }
+        function absf(x) { return x < 0 ? -x : x }
+        function close_hold(   s, d) {
+            if (n < 4) return
+            s = (q[n] + q[n - 1] + q[n - 2]) / 3
+            steady[volt, ph] = s
+            if (absf(ph) >= 1) {
+                d = 100 * absf(q[1] - s) / absf(s)
+                printf "step %s V %s ns: first %.2f fC, steady %.2f fC, %.2f%%\n", volt, ph, q[1] * 1e15, s * 1e15, d > "step.memory"
+                if (d > worst_mem) { worst_mem = d; at_mem = volt " V " ph " ns" }
+            }
+        }
+        $2 != "cycle:" || NF != 8 { print "bad step row: " $0 > "/dev/stderr"; exit 1 }
+        $1 != volt || $3 != seg { close_hold(); if ($1 != volt) { nv++; vs[nv] = $1 }; volt = $1; seg = $3; ph = $4; n = 0 }
+        { n++; q[n] = $7
+          if (absf(($5 - $6) * 1e9 - ph) > 0.02) { print "cycle at " ph " ns measured at " ($5 - $6) * 1e9 " ns" > "/dev/stderr"; exit 1 } }
+        END {
+            close_hold()
+            if (nv != want) { print "step has " nv " output voltages, not " want > "/dev/stderr"; exit 1 }
+            for (i = 1; i <= nv; i++) {
+                v = vs[i]; iu = dc("cp_up", v); id = dc("cp_dn", v)
+                su = (steady[v, -8] - steady[v, -0.3]) / 7.7e-9
+                sd = -(steady[v, 8] - steady[v, 0.3]) / 7.7e-9
+                e1 = 100 * absf(su / iu - 1); e2 = 100 * absf(sd / id - 1); e3 = 200 * absf(su - sd) / (su + sd)
+                printf "step %s V: UP slope %.2f uA against %.2f uA DC, DN slope %.2f uA against %.2f uA DC\n", v, su * 1e6, iu * 1e6, sd * 1e6, id * 1e6 > "step.slopes"
+                w = e1; if (e2 > w) w = e2; if (e3 > w) w = e3
+                if (w > worst_dyn) { worst_dyn = w; at_dyn = v }
+                k = v; sub(/\./, "p", k)
+                printf "step_up_slope_ratio_%s = %.4f\nstep_dn_slope_ratio_%s = %.4f\n", k, su / iu, k, sd / id
+            }
+            printf "pump_memory_pct = %.3f\npump_dynamic_match_pct = %.3f\n", worst_mem, worst_dyn
+            print "pump_memory_pct worst at " at_mem ", pump_dynamic_match_pct worst at " at_dyn " V" > "step.memory"
+        }' step.cycles || fail "step figures failed (see $run/step.cycles)"
 }
 
 # Loop filter values at the corner
