@@ -292,8 +292,10 @@ item stands in ``signoff/pending``.
        UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
      - serious
      - Measured first: the block characterisation's ``memory`` part steps the phase across the window and prints
-       the first cycles against the steady value, and the charge curve is taken in steady state. Making the pump
-       memoryless and dynamically matched is not done yet (``pump_memory`` and ``pump_dynamic_match`` in
-       ``signoff/pending``).
-     - ``model`` bench, ``memory_*`` and ``charge_slope_*`` figures at every corner; ``make spur`` shows how far the
-       memory takes the transistor run from the model.
+       the first cycles against the steady value, and the charge curve is taken in steady state. Own rows now judge
+       it at every corner, with the replica loop's margin beside them. A trial pump (parking on a node held by its
+       own follower, 16/8 um switches, a filtered reference for the replica amplifier) brought the memory from
+       17.6% to 2.25% and the slope error from 20% to 5% at tt, but it is not landed (``doc/failures.md``), so both
+       rows stand out of reach with three recorded attempts.
+     - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
+       bench, both temperature ends); ``model`` bench, ``memory_*`` and ``charge_slope_*`` figures; ``make spur``.

@@ -16,6 +16,8 @@ SOURCES = {
     "band_hold": "extracted ring",
     "pump": "schematic",
     "ota": "schematic",
+    "replica": "schematic",
+    "pump_step": "schematic (PFD, pump and filter)",
     "mux": "schematic",
     "model": "model",
     "logic": "logic bench",

@@ -27,9 +27,11 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 20ad26a with an empty
-HOME on the idle 8-core machine. Both configurations ended SIGNOFF PASS: `signoff/vco.toml` (the drawn ring) and
-`signoff/pll.toml` (lock, 36 of 36 spec items and 3 of 3 faults). The last column says where each figure comes
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 834384d with an empty
+HOME on the idle 8-core machine. `signoff/vco.toml` (the drawn ring) ended SIGNOFF PASS, and `signoff/pll.toml`
+SIGNOFF OPEN: lock and 3 of 3 faults passed, and 37 of 39 spec items, the two open ones being the pump's own
+`pump_memory` and `pump_dynamic_match` rows, which are listed in `signoff/pending` with three recorded attempts
+each. Every figure of the rows that 20ad26a had is the same as in its run. The last column says where each figure comes
 from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics), the
 schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to the
 extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the same
@@ -74,6 +76,9 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
 | ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 71.11 (-40 C) / 64.9 (125 C) | 68.15 (-40 C) / 66.02 (125 C) | 70.61 (-40 C) / 63.21 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 17.63 | 39.91 | 33.34 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 20.23 | 16.53 | 22.81 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
@@ -87,14 +92,14 @@ and a line at 1.584 MHz of -28.3 dBc at tt, -31.9 at ss and -32.9 at ff, while 4
 run at 451.584 MHz (`make spur`) puts the line 0.8 to 7.6 dB higher than the model does, because the pump has
 memory that a steady-state curve cannot hold (`doc/spur.md`). The datasheet gives both clocks at every corner.
 
-That CI run took 2515 s (42 minutes) of wall time on the idle 8-core machine: spec 1636 s, faults 732 s. A second
-whole run from a clean clone of b4b98d5 (later commits change documents, the results-table script and plots) ended
-SIGNOFF PASS for both configurations with the same values in 2525 s. The steady
-state charge curve is new in it (530 to 580 s of CPU a corner in the model bench, 300 to 360 s at three voltages in
-the loop and supply benches), and the filter fault's rerun of the model bench at tt sets the faults' time. It is
-under the 45 minutes allowed but over the 30 aimed at, so `ci_time` stays listed in `signoff/pending`. Every item
-that `signoff/pending` still holds is the project's own: stretch goals with their attempts, design items, parts
-beyond the table not built yet, and the CI time.
+That CI run took 2895 s (48 minutes) of wall time on the idle 8-core machine: spec 1992 s, faults 708 s. That is
+over the 45 minutes allowed, so `ci_time` in `signoff/pending` says so. Its spec phase took 356 s longer than that
+of 20ad26a (2515 s in all), which had neither of the two new benches: the pump's step bench at three corners and
+the replica loop's margin at three corners and two temperatures. The pump's own rows show what the next design must fix:
+after a phase step its first cycle is 18 to 40% off its steady charge, and its UP and DN slopes differ from their DC
+currents by up to 23%. A trial pump that parks its sources on a node held by a follower of its own brought those to
+2.25% and 5% at tt, and a trial of the PFD's pulsed offset was built on top of it, but the trial failed its whole CI
+run at ss, so it is not landed (`doc/failures.md`).
 
 ## Quick start
 

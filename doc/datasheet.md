@@ -29,8 +29,11 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 20ad26a with an empty HOME made these figures, in 2515 s on the idle 8-core machine. Both
-configurations ended SIGNOFF PASS (the PLL's with lock, 36 of 36 spec items and 3 of 3 faults). The last column says
+clone of commit 834384d with an empty HOME made these figures, in 2895 s on the idle 8-core machine. The ring's
+configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 37 of 39 spec items; the
+pump's own `pump_memory` and `pump_dynamic_match` rows are open, with their attempts, in `signoff/pending`). The rows
+that the run of 20ad26a had read the same in both runs. Sections below that name the run of 20ad26a keep its
+figures. The last column says
 where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,
 bias and buffer as schematics), the schematic (pump, amplifier and mux benches), the settling run, the ten
 transistor cycles of the whole PLL on the extracted ring, the loop model on the block characterisation at the same
@@ -77,6 +80,9 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
 | ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 71.11 (-40 C) / 64.9 (125 C) | 68.15 (-40 C) / 66.02 (125 C) | 70.61 (-40 C) / 63.21 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 17.63 | 39.91 | 33.34 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 20.23 | 16.53 | 22.81 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
@@ -453,7 +459,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin 63.2 degrees or more over every corner, temperature end, switch state and output voltage (`benches/design/replica_loop.sp`); steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation of the `model` bench in the CI run of 20ad26a; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench, same run) |
+| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; replica-loop phase margin over every switch state and output voltage at every corner and both temperature ends in the `replica` bench (row `replica_margin`, see the results), 63.2 degrees or more in the design deck it came from; steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation of the `model` bench in the CI run of 20ad26a; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench, same run) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |

@@ -320,6 +320,97 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   at tt, because ngspice then lacks the start-up file that sign-off gives it (`ngbehavior=hsa`). Runs of a block
   deck outside `signoff sim` must point SPICE_USERINIT_DIR at that file.
 
+## Pump without memory and the offset (trial, not landed)
+
+These failures were met on a trial of the pump without memory and of the PFD's offset. Each "fix" below is the
+trial's, and the trial itself is not landed: its whole CI run failed (the last two notes), so the pump, PFD and
+logic here are those of the earlier design, and only the replica bench and the pump step bench with their rows are
+new. The block runs named here were made outside sign-off unless a `signoff sim` run is named; those outside it
+read about 3% more pump current (see above), which moves no ratio by more than a few tenths of a percent.
+
+- **Parked charge came back into the replica loop.** A source parked while off sat on a node that met the replica
+  node whenever both switches were open, so the parked DN current of an UP pulse alone (about 52 uA times the
+  pulse width) was returned into the replica node and the replica loop spread it over several cycles. The UP side
+  gave 1.16 times its DC current per unit of phase, and the first cycle after a step from +1 to -3 ns came 19.8%
+  short (memory part of the block characterisation at tt). Fix: the parked sources go to a node of their own,
+  held at out by a follower; the first cycle then came 10.4% short.
+- **The switches were too weak near 1 V.** At 4/2 um a transmission gate dropped 0.2 to 0.45 V at 52 uA between
+  0.8 and 1.2 V, where its NMOS is nearly off and its PMOS carries 0.6 V of body bias, and the source node then crept
+  by 0.1 to 0.3 V over tens of cycles in weak inversion. Fix: 16/8 um gates on the output, parking and replica paths
+  (first cycle 3.0% short with the filtered reference below).
+- **Out's ripple moved the replica loop.** The replica node follows the amplifier's reference through Rz and Cz,
+  which takes current from the replica branch, and with out itself as the reference each pulse's step and ripple
+  moved gate_up for several cycles (first cycle 7.2% short with the wide gates). Fix: the reference is out through
+  2.6 Mohm and 4 pF (10 us), outside the loop and drawing nothing from out.
+- **A larger parking plate gave more memory.** With 16 pF instead of 4 pF the buffer took longer to restore the node
+  after each pulse, and the worst first cycle of the step bench went from 5.6 to 9.0% (1 ns step at 0.8 V, tt).
+  Kept at 4 pF.
+- **A faster parking buffer rang.** A 150 uA output stage with a 2 pF Miller capacitor brought the step bench's
+  memory from 3.0 to 2.5% and its slopes to 0.95 to 0.98 of DC (tt); 250 uA with 0.8 pF gave 9.4% memory. Kept at
+  150 uA and 2 pF.
+- **New devices among the old moved the mismatch draws.** With the parking buffer's bias and the reference filter
+  placed among the pump's devices, the pump bench drew new mismatch for all of them, and `pump_mismatch_3sigma`
+  read 3.35, 3.67 and 3.18% at tt, ss and ff; placed last, so that the earlier devices keep their draws, it read
+  2.22, 2.53 and 2.11% (`signoff sim`, pump bench). The spread between two draws of 30 samples shows how thin that
+  margin is (`cp_mismatch_margin`).
+- **The replica-margin deck measured through the filter.** With the filtered reference the deck's stimulus on out
+  reached the replica node mostly through paths outside the loop, and it read a crossover of 100 to 200 MHz with
+  under 1 degree of margin. Fix: the pump takes the filter's resistor length and capacitor side as parameters, and
+  the replica bench alone sets them small, so that outf follows out far past the crossover (63 to 75 degrees, tt,
+  ss and ff).
+- **The memoryless pump alone made the 451.584 MHz line worse.** Without the offset the charge curve's slope within
+  0.1 ns of zero rose from 1.45 to 1.91 times the DC current, so the model's line at 451.584 MHz went from -28.3 to
+  -24.3 dBc and `jitter_rms_44k1` to 61.3 ps, over its 60 ps (`signoff sim` of the model bench at tt on 173d7c7).
+  `make spur` on the same commit put the transistor line at -23.5 and -24.1 dBc at tt and ss, and the model followed
+  the settling run to 5.2% and 9.2% of its rms (against 27% and 22% before); at ff the bench stopped, a charge point
+  at 0.55 V and -0.75 ns moving by 1.75 fC between its last two cycles. Fix: the offset, which moves the edges that
+  change regime out of the modulator's spread.
+- **The offset started before UP.** Started from the reference edge, the offset pulse led the UP pulse by 0.31 ns,
+  whose flip-flop adds that much, so at zero phase it sank 15 fC more than UP gave and the loop would have locked
+  with the reference 0.3 ns early (tt). Fix: the offset starts from the UP flip-flop's output.
+- **Gated by UP, the offset was cut short.** With the offset as up_q and not ref_d, an UP pulse that ends before
+  ref_d (the divider leading by more than about 0.5 ns) ended the offset with it: at +3 ns the charge read -25 fC
+  against -151 fC. Fix: a reset-dominant latch, set by up_q and cleared by ref_d through six inverters that stand
+  in for the DN flip-flop's clock path; the charge at zero phase is within 4 fC of zero over the window (tt).
+- **The new PFD nodes merged with the flip-flops'.** The offset's mux first used node and device names that the
+  flip-flops already had (up_m1, cw_up_m1), which ngspice refused. Fix: names of their own.
+- **A symmetric RC delay lost a rising edge.** With its resistor in both directions the delay did not recover within
+  a 4 ns low time, and after a step of the divider edge by 6 ns the PFD missed a clock and gave about 870 fC for a
+  cycle. Fix: the falling edge skips the resistor (0.4 to 0.7 ns), and the rising edge is 5.4, 6.5 and 4.1 ns late
+  at tt, ss and ff.
+- **The offset stuck on at ff.** The gate that drives the offset's output stage had 0.84 um devices, half the
+  inverter that drives UP's, and at ff and -40 C its PMOS lost to the stage's weak cross-coupled pair through the
+  pass gate: ofs_nq stayed at 0.74 V and the offset sink was on all cycle (the charge at zero phase read -926 fC).
+  Fix: 1.68 um, as UP's driver.
+- **The divider's pulse was shorter than the delay.** The transistor divider's output is high for one ring period
+  (about 2 ns), and the RC delay with a fast falling edge needs its input high for td, so in the whole PLL the
+  divider's delayed edge never came: the ten transistor cycles read a constant 250 fC a cycle and the phase ran
+  away by 6.8 ns (tt), although the settling run, whose co-simulated divider is high for longer, had locked
+  (`lock_phase` 97 ps). Fix: the delay cell starts from a latch set by a short pulse at each rising edge of its
+  input and cleared by its own output, so its output is a 0.6 ns pulse td after every rising edge, whatever the
+  input's width.
+- **The offset latch set itself again.** With the delayed reference now a short pulse, the offset latch, set by the
+  level of up_q, was set again as soon as the clear ended, since UP lasts past it; the offset stayed on for the
+  rest of the cycle. Fix: the latch is set by a pulse at up_q's rising edge, and the clear's inverters went from five
+  to nine, which brought the offset to within 0.04 to 0.11 ns of UP's excess over the DN pulse (ff to ss, PFD deck).
+- **The charge at zero phase crept with the offset on.** Held at zero phase for four cycles after the start, the
+  charge still moved by about 0.5 fC a cycle at every voltage (tt), and at 1.25 V the last two cycles differed by
+  1.05 fC, so the model bench stopped. Fix: the offset-on curve holds zero phase for eight cycles.
+- **Charge fell into the next cycle's window.** The PFD delays the divider by td, and the reference too with the
+  offset off, so pulses reach up to td + 3.5 ns past the reference edge, beyond the measured window, and the first
+  cycle after each step read the previous phase. Fix: the windows start 2 ns before the reference edge (1 ns in the
+  step bench, whose phases reach 8 ns).
+- **With the offset on, single cycles scattered at reltol 3e-4.** A cycle's charge is then the difference of the UP
+  pulse and the offset, about 300 fC each, and cycles at 0.35 V moved by up to 2.4 fC, past the curve's 1% or 1 fC
+  test. Fix: the offset-on curve runs at reltol 1e-4 (1.6 times the CPU) without the fine steps, which it no longer
+  needs because zero phase at the pins is not where an edge changes regime.
+- **The trial's CI run failed at ss and in the power bench.** With the fixes above, the whole `.ci/run` of the
+  trial stopped in the model bench at ss: at 1.05 and 1.25 V the charge deck read about 914 fC in every cycle
+  whatever the phase, which is the pump's UP current for the whole period, so the PFD stayed with UP on there, while
+  at 0.8 V the same corner read 8 fC at zero phase. The power bench, whose measures look for the first UP and DN
+  edges where the PFD put them before the delay, reported an error at tt. Not fixed: the cause at ss was not found
+  in the time left, and the trial was set aside so that CI stays green.
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's

@@ -92,3 +92,26 @@ model's line 26.06 ps (-28.6 dBc). A static curve, however it is taken, has no m
 the pump's charge follows the modulator's sequence. Until the pump is made memoryless (the fix planned in case 36),
 the line at 451.584 MHz has to be read from the settling run (-26.0 dBc at tt, -31.6 at ss and -25.4 at ff), and
 the model's figure reads low at every corner.
+
+## A trial pump without memory
+
+`make spur` was repeated on commit 173d7c7, a trial pump (not landed, see `doc/failures.md`) that parks its
+sources on a node of its own held by a follower, with 16/8 um switches and a filtered reference for the replica
+amplifier, without the PFD offset. The runs shared the
+machine with other simulations, and only the bench's printed figures were kept.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| band, lock voltage (V) | 2, 0.816 | 3, 0.943 | |
+| output time error rms, settling run and model (ps) | 58.25, 57.24 | 42.58, 40.79 | |
+| rms of the difference, in % of the settling run's rms | 5.2 | 9.2 | |
+| line, settling run (ps peak, dBc) | 47.28, -23.5 | 44.15, -24.1 | |
+| line, model (ps peak) | 45.21 | 41.07 | |
+| model step match over the first 64 cycles (% of 4 ns) | 1.09 | 0.81 | |
+
+At ff the bench stopped in its block characterisation: a charge point at 0.55 V and -0.75 ns moved by 1.75 fC
+between its last two cycles. Without the memory the model follows the transistor run to 5.2% and 9.2% of its rms,
+within the 10% aimed at, where it had been 27% and 22%. The line itself grew, though: the curve's slope within
+0.1 ns of zero rose to 1.91 of the DC current (from 1.45), and both the settling run and the model put the line
+near -24 dBc, which is what the PFD's offset was to remove. The offset's trial is not landed either, so the
+recorded runs above remain those of the pump as built (`spur_model_match` in `signoff/pending`).
