@@ -323,10 +323,11 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
 ## Pump without memory and the offset (trial, not landed)
 
 These failures were met on a trial of the pump without memory and of the PFD's offset. Each "fix" below is the
-trial's, and the trial itself is not landed: its whole CI run failed (the last two notes), so the pump, PFD and
-logic here are those of the earlier design, and only the replica bench and the pump step bench with their rows are
-new. The block runs named here were made outside sign-off unless a `signoff sim` run is named; those outside it
-read about 3% more pump current (see above), which moves no ratio by more than a few tenths of a percent.
+trial's, and the trial itself is not landed: its whole CI run failed (the last note), so the pump, PFD and logic
+here are those of the earlier design, and only the replica bench and the pump step bench with their rows are new.
+The trial is kept on the branch `pump-offset`. The block runs named here were made outside sign-off unless a
+`signoff sim` run is named; those outside it read about 3% more pump current (see above), which moves no ratio by
+more than a few tenths of a percent.
 
 - **Parked charge came back into the replica loop.** A source parked while off sat on a node that met the replica
   node whenever both switches were open, so the parked DN current of an UP pulse alone (about 52 uA times the
