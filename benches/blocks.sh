@@ -46,11 +46,24 @@ deck_head() {
 }
 
 # Run one deck and refuse any error or failed measure in its log
+log_errors='^Error|failed!|Timestep too small|singular matrix'
 simulate() {
     ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "$1 run failed (see $run/$1.log)"
-    if grep -Eq '^Error|failed!|Timestep too small|singular matrix' "$1.log"; then
+    if grep -Eq "$log_errors" "$1.log"; then
         fail "$1 reported an error or a failed measure (see $run/$1.log)"
     fi
+}
+
+# Several decks, charge_jobs at a time, each log checked as simulate checks it
+simulate_together() {
+    local name
+    printf '%s\n' "$@" | xargs -P "$charge_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' \
+        || fail "a run of $* failed (see the logs in $run)"
+    for name in "$@"; do
+        if grep -Eq "$log_errors" "$name.log"; then
+            fail "$name reported an error or a failed measure (see $run/$name.log)"
+        fi
+    done
 }
 
 # Lines of a log that start with a tag, checked for count and numbers
@@ -227,13 +240,9 @@ charge() {
     done
     count=$(( charge_settle + ${#charge_near[@]} * charge_near_cycles + ${#charge_far[@]} * charge_far_cycles ))
 
-    printf '%s\n' "${names[@]}" | xargs -P "$charge_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' \
-        || fail "a charge run failed (see $run/charge_*.log)"
+    simulate_together "${names[@]}"
     : > charge.steady
     for name in "${names[@]}"; do
-        if grep -Eq '^Error|failed!|Timestep too small|singular matrix' "$name.log"; then
-            fail "$name reported an error or a failed measure (see $run/$name.log)"
-        fi
         tagged "$name.log" cycle: "$count" > "$name.cycles" || fail "charge measures missing (see $run/$name.log)"
         settled "$name.cycles" > "$name.steady" || fail "charge not settled (see $run/$name.cycles)"
         # zero phase from the lead side's run only
@@ -335,13 +344,9 @@ step() {
         { cycles_deck "$vout" "$name" "${segments[@]}"; echo ".endc"; echo ".end"; } > "$name.sp"
         names+=("$name")
     done
-    printf '%s\n' "${names[@]}" | xargs -P "$charge_jobs" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1' \
-        || fail "a step run failed (see $run/step_*.log)"
+    simulate_together "${names[@]}"
     : > step.cycles
     for name in "${names[@]}"; do
-        if grep -Eq '^Error|failed!|Timestep too small|singular matrix' "$name.log"; then
-            fail "$name reported an error or a failed measure (see $run/$name.log)"
-        fi
         vout=${name#step_}
         tagged "$name.log" cycle: $(( 4 + ${#step_phases[@]} * step_cycles )) \
             | awk -v v="${vout/p/.}" '{ print v, $0 }' >> step.cycles || fail "step measures missing (see $run/$name.log)"

@@ -19,4 +19,4 @@ grep -E '^(pump_memory_pct|pump_dynamic_match_pct|step_[a-z0-9_]*|icp_[a-z0-9_]*
 cat "$run/step.memory" "$run/step.slopes" >&2
 
 end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-awk -v a="$start_cpu" -v b="$end_cpu" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / 100 }'
+awk -v a="$start_cpu" -v b="$end_cpu" -v rate="$(getconf CLK_TCK)" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / rate }'
