@@ -295,7 +295,8 @@ item stands in ``signoff/pending``.
        the first cycles against the steady value, and the charge curve is taken in steady state. Own rows now judge
        it at every corner, with the replica loop's margin beside them. A trial pump (parking on a node held by its
        own follower, 16/8 um switches, a filtered reference for the replica amplifier) brought the memory from
-       17.6% to 2.25% and the slope error from 20% to 5% at tt, but it is not landed (``doc/failures.md``), so both
-       rows stand out of reach with three recorded attempts.
+       17.6% to 2.25% and the slope error from 20% to 5.0% at tt (``pump_step`` bench on the schematic: the CI run of
+       834384d, and ``signoff sim`` on the trial's commit 173d7c7), but it is not landed (``doc/failures.md``), so
+       both rows stand out of reach with three recorded attempts.
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
        bench, both temperature ends); ``model`` bench, ``memory_*`` and ``charge_slope_*`` figures; ``make spur``.

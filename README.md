@@ -97,9 +97,11 @@ over the 45 minutes allowed, so `ci_time` in `signoff/pending` says so. Its spec
 of 20ad26a (2515 s in all), which had neither of the two new benches: the pump's step bench at three corners and
 the replica loop's margin at three corners and two temperatures. The pump's own rows show what the next design must fix:
 after a phase step its first cycle is 18 to 40% off its steady charge, and its UP and DN slopes differ from their DC
-currents by up to 23%. A trial pump that parks its sources on a node held by a follower of its own brought those to
-2.25% and 5% at tt, and a trial of the PFD's pulsed offset was built on top of it, but the trial failed its whole CI
-run at ss, so it is not landed (`doc/failures.md`).
+currents by up to 23% (`pump_step` bench on the schematic, same run). A trial pump that parks its sources on a node
+held by a follower of its own brought those to 2.25% and 5.0% at tt (`signoff sim` of the `pump_step` bench on the
+trial's schematic, commit 173d7c7 with the amplifier's bias resized, and 173d7c7 itself), and a trial of the PFD's
+pulsed offset was built on top of it, but the trial's whole CI run (0f51c4c) failed at ss, so it is not landed
+(`doc/failures.md`; the trial is on the branch `pump-offset`).
 
 ## Quick start
 

@@ -265,6 +265,11 @@ says otherwise.
   CPU figure first read 0, because the part's process number was taken inside a command substitution. The run of commit 3526142 then took 1634 s,
 with every bench using about 0.6 times the CPU that the 270e301 run measured for the same work.
 
+- **The CI run with the pump's own rows took 48 minutes.** The whole `.ci/run` of 834384d took 2895 s on the idle
+  8-core machine, over the 45 minutes allowed; its spec phase took 356 s longer than that of 20ad26a, which had
+  neither the pump step bench nor the replica bench. Not fixed: no second run was possible in the time left, so
+  `ci_time` in `signoff/pending` holds it with what is not yet cut.
+
 ## Stretch figures
 
 - **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
