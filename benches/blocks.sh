@@ -17,10 +17,12 @@ decks=$root/benches/blocks
 
 fail() { echo "blocks: $*" >&2; exit 1; }
 
-# step is the pump step bench's (benches/pump_step.sh), so the model bench's default leaves it out
+# step is the pump step bench's (benches/pump_step.sh), so the default leaves it out. So does memory, whose
+# phase steps at 0.8 V the step part now takes across the window with the pump's own rows; make charge-curve
+# still runs it, for its long holds (cycles to 1%).
 all=(pump charge memory step filter preset ring divider refbuf regulator)
 parts=("$@")
-(( ${#parts[@]} )) || parts=(pump charge memory filter preset ring divider refbuf regulator)
+(( ${#parts[@]} )) || parts=(pump charge filter preset ring divider refbuf regulator)
 for part in "${parts[@]}"; do
     [[ " ${all[*]} " = *" $part "* ]] || fail "unknown part $part ($usage)"
 done
@@ -122,7 +124,9 @@ pump() {
 # current, so the step is held to 100 ps.
 # CHARGE_CURVE=whole holds every point for six cycles at reltol 1e-4 instead (make charge-curve), to show how far
 # CI is from a longer hold and a tighter tolerance. CHARGE_VOLTS can name fewer output voltages (three at least,
-# for a bench that needs the curve around one lock voltage alone), and CHARGE_JOBS runs that many decks at once.
+# for a bench that needs the curve around one lock voltage alone), CHARGE_REACH_NS can end the far steps sooner
+# (at 1.75 ns at least, one step past the +-1.5 ns that the model's parameter reader takes, for a bench whose model
+# reads the curve only near zero), and CHARGE_JOBS runs that many decks at once.
 charge_volts=(0.35 0.55 0.8 1.05 1.25)
 charge_near=(0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3)
 charge_far=(0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
@@ -144,6 +148,11 @@ if [ -n "${CHARGE_VOLTS:-}" ]; then
             || fail "CHARGE_VOLTS has $vout, not an output voltage from 0.35 to 1.25 V"
     done
     [[ " ${charge_volts[*]} " = *" 0.8 "* ]] || fail "CHARGE_VOLTS needs 0.8, where the slopes and the reset pulse are read"
+fi
+if [ -n "${CHARGE_REACH_NS:-}" ]; then
+    awk -v r="$CHARGE_REACH_NS" 'BEGIN { exit !(r ~ /^[0-9.]+$/ && r >= 1.75 && r <= 3.5) }' \
+        || fail "CHARGE_REACH_NS is a phase from 1.75 to 3.5 ns, not $CHARGE_REACH_NS"
+    read -r -a charge_far <<< "$(printf '%s\n' "${charge_far[@]}" | awk -v r="$CHARGE_REACH_NS" '$1 <= r + 1e-9' | tr '\n' ' ')"
 fi
 charge_jobs=${CHARGE_JOBS:-1}
 [[ $charge_jobs =~ ^[1-9][0-9]*$ ]] || fail "CHARGE_JOBS is a count of decks, not $charge_jobs"

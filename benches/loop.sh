@@ -195,7 +195,7 @@ match_model() {
 cpu_figure() {
     local end_cpu
     end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-    awk -v a="$start_cpu" -v b="$end_cpu" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / 100 }'
+    awk -v a="$start_cpu" -v b="$end_cpu" -v hz="$(getconf CLK_TCK)" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / hz }'
 }
 
 # Pre-run of the whole PLL for its first divider edge and the reference buffer's delay, with two reference edges

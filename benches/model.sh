@@ -11,9 +11,11 @@ fail() { echo "model: $*" >&2; exit 1; }
 cd "$run"
 start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
-# The charge curve's ten decks are independent, so three run at once to keep the bench's wall time near what it was
-# with the one-cycle curve; the CPU is the same.
-(cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-3} benches/blocks.sh "$run/params.txt") > blocks.log 2>&1 \
+# The charge curve's ten decks are independent, so five run at once, in two rounds; the CPU is the same. The whole
+# curve (CHARGE_CURVE=whole, make charge-curve) takes the memory part too.
+parts=()
+[ "${CHARGE_CURVE:-ci}" = whole ] && parts=(pump charge memory filter preset ring divider refbuf regulator)
+(cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-5} benches/blocks.sh "$run/params.txt" "${parts[@]}") > blocks.log 2>&1 \
     || fail "block characterisation failed (see $run/blocks.log)"
 grep -E '^(blocks_[a-z]*_cpu_s|charge_[a-z0-9_]*|memory_[a-z0-9_]*|pfd_reset_ps) = ' blocks.log || true
 
@@ -30,4 +32,4 @@ grep -v '^cpu_s = ' rows.log
 sed -n 's/^cpu_s = /rows_cpu_s = /p' rows.log
 
 end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-awk -v a="$start_cpu" -v b="$end_cpu" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / 100 }'
+awk -v a="$start_cpu" -v b="$end_cpu" -v hz="$(getconf CLK_TCK)" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / hz }'

@@ -20,11 +20,14 @@ kit_cells() {
 # The steady-state charge curve costs about 120 s of CPU an output voltage, so these benches take it at the three
 # voltages of the model bench's five that bracket the lock voltage (the set must hold 0.8 V) and run two decks at
 # once. The model holds the end voltage's curve beyond them, which the step from the lock voltage never reaches.
-start_block_characterisation() {
-    local volts
+# A bench whose model reads the curve only near zero (the supply bench's linear loop, at +-1 ns) passes 1.75, one
+# step past the +-1.5 ns that the model's parameter reader takes, to end the phase steps there: 52 cycles a deck
+# instead of 80.
+start_block_characterisation() {     # $1 optional: the phase in ns to which the curve is needed
+    local volts reach=${1:-}
     volts=$(awk -v v="${vctrl:?characterise the ring first}" 'BEGIN {
         if (v < 0.55) print "0.35 0.55 0.8"; else if (v > 1.05) print "0.8 1.05 1.25"; else print "0.55 0.8 1.05" }')
-    (cd "$root" && CHARGE_VOLTS=$volts CHARGE_JOBS=2 benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) \
+    (cd "$root" && CHARGE_VOLTS=$volts CHARGE_REACH_NS=$reach CHARGE_JOBS=2 benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) \
         > blocks.log 2>&1 &
     blocks_pid=$!
     trap 'kill "$blocks_pid" 2>/dev/null || true' EXIT

@@ -31,7 +31,10 @@ start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 source "$root/benches/ring_char.sh"
 kit_cells buf_2 dfxtp_1
 characterise_ring
-start_block_characterisation
+# the model's linear loop takes the pump's gain from the charge curve at +-1 ns alone, and its parameter reader
+# wants the curve to +-1.5 ns, which a point measured a fraction of a picosecond short of 1.5 ns misses, so the
+# curve goes one step further
+start_block_characterisation 1.75
 
 # Ripple run
 # Left out: the supply's coupling into vctrl through the pump, the PFD and the filter, and the ripple's harmonics.
@@ -190,4 +193,4 @@ awk -v re="$vreg_re_v" -v im="$vreg_im_v" -v ripple="$ripple_v" -v xre="$ring_re
 }' || fail "no regulator figures"
 
 end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
-awk -v a="$start_cpu" -v b="$end_cpu" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / 100 }'
+awk -v a="$start_cpu" -v b="$end_cpu" -v hz="$(getconf CLK_TCK)" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / hz }'

@@ -101,7 +101,8 @@ currents by up to 23% (`pump_step` bench on the schematic, same run). A trial pu
 held by a follower of its own brought those to 2.25% and 5.0% at tt (`signoff sim` of the `pump_step` bench on the
 trial's schematic, commit 173d7c7 with the amplifier's bias resized, and 173d7c7 itself), and a trial of the PFD's
 pulsed offset was built on top of it, but the trial's whole CI run (0f51c4c) failed at ss, so it is not landed
-(`doc/failures.md`; the trial is on the branch `pump-offset`).
+(`doc/failures.md`; the trial's commits named here were not kept in the repository, so its notes and figures are
+what remains of it).
 
 ## Quick start
 

@@ -100,7 +100,9 @@ twice the CI curve's CPU: 1.6 times the cycles at about 1.2 times the CPU a cycl
 
 ## Memory
 
-The `memory` part runs the same deck at 0.8 V: 16 cycles at +1 ns after one unmeasured cycle, then 32 cycles at
+The `memory` part is no longer run in CI: the `pump_step` bench takes the pump's memory at three output voltages
+across the window with the rows `pump_memory` and `pump_dynamic_match`, and `make charge-curve` runs this part with
+the whole curve for its long holds. It runs the same deck at 0.8 V: 16 cycles at +1 ns after one unmeasured cycle, then 32 cycles at
 -3 ns ("down", UP pulses) and 32 back at +1 ns ("up"). Each step's cycles are compared with the mean of the last
 four cycles of its own hold, since single cycles scatter by up to 1% at tt. The last two cycles of every hold must
 agree as a curve point's do. The count of cycles to 1% is the first cycle after which every cycle of the hold stays
@@ -128,9 +130,11 @@ tt that drift alone moves the charge by several percent, so the cycles to 1% inc
 
 ## Cost
 
-In CI the `charge` and `memory` parts together take 610 to 660 s of CPU a corner, against about 40 s for the
-nine-point curve they replace. The model bench runs them at three corners, and again in the filter fault's rerun
-at every corner. The loop bench runs `charge` alone once more at every corner. A CI curve is 810 reference cycles,
+In CI the `charge` and `memory` parts together took 610 to 660 s of CPU a corner, against about 40 s for the
+nine-point curve they replace. The model bench runs `charge` at three corners, and again in the filter fault's
+rerun at tt. The loop bench runs it once more at every corner at three voltages, and the supply bench at three
+voltages out to 1.75 ns alone (`CHARGE_REACH_NS`), since its linear loop reads the curve at +-1 ns and the model's
+parameter reader wants +-1.5 ns, which a point measured a fraction of a picosecond short of its nominal phase misses. A CI curve is 810 reference cycles,
 about 0.7 s of CPU each (0.035 s per ns), so the cost follows directly from the cycles a point above.
 
 `CHARGE_JOBS=N` runs N of the ten decks at once (one by default). The decks are the same, so the CPU time is the

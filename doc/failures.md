@@ -112,6 +112,15 @@ says otherwise.
 
 ## Charge pump
 
+- **Cascode bias in triode.** In the pump's amplifier the NMOS that feeds the PMOS cascodes' bias diode sat in
+  triode (vds 0.14 V against vdsat 0.175 V at tt, -0.09 V of margin at ss and 125 C), and the input pairs' tails ran
+  at 1.05 and 1.9 uA instead of 1.25 uA from narrow (0.5 and 1 um) tail devices 2 um long. Fix: lvt PMOS cascodes
+  and bias diode, a 1/6 um NMOS cascode-bias diode, and tail mirrors of 1.5/6 and 4/8 um at the same ratios (tails
+  1.18 to 1.37 uA at 0.8 V over the corners and temperature ends). Every device but the input pairs and their tails
+  now keeps 113 mV or more of |vds| - |vdsat| over the common mode at every corner and temperature end (own row
+  `ota_saturation`, `signoff sim` of the `ota` bench); the PMOS tail keeps 10 mV at ss, -40 C and 0.8 V, where the
+  PMOS pair hands over to the NMOS pair (operating-point run outside sign-off).
+
 - **Newton stalled on the hold gating.** NAND pull-downs of 1.26 to 2 um at l = 0.15 stalled the DC solution at zero
   drain voltage. Fix: w = 1.
 - **Gmin stepping at almost every sweep point.** Newton failed at every DC sweep point of the pump bench, even 1 mV
@@ -269,6 +278,18 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   8-core machine, over the 45 minutes allowed; its spec phase took 356 s longer than that of 20ad26a, which had
   neither the pump step bench nor the replica bench. Not fixed: no second run was possible in the time left, so
   `ci_time` in `signoff/pending` holds it with what is not yet cut.
+- **Parts side by side again: more processes, no less time.** To cut the filter fault's rerun of the `model` bench,
+  the ten charge decks ran at once beside every other part (fourteen processes). On the otherwise idle machine the
+  bench took 806 s at tt (`signoff sim`, with a 40 s check beside it) against about 707 s for the fault's rerun
+  with the parts one after another, because every deck ran two to three times slower: the ring part took 407 s of
+  CPU against 165 s, and the memory part 190 s against 68 s. A second try in two lanes (the pump decks beside the
+  other parts, five processes) was no better. On the idle machine a 9.7 s divider deck took 13.1 s with four copies
+  at once and 16.4 s with eight processes, so the eight cores give about four times one core when all are busy.
+  Fix: the parts run one after another again, and the work is cut instead: the model bench's charge decks run five
+  at a time in two rounds rather than three at a time in four, its `memory` part left CI (the `pump_step` bench
+  measures the pump's memory across the window with its own rows), and the supply bench's charge curve stops at
+  1.75 ns (its linear loop reads the curve at +-1 ns). At 1.5 ns, the least that the model's parameter reader
+  takes, the last DN point was measured at 1.499 ns and the reader refused the curve.
 
 ## Stretch figures
 
@@ -330,7 +351,8 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
 These failures were met on a trial of the pump without memory and of the PFD's offset. Each "fix" below is the
 trial's, and the trial itself is not landed: its whole CI run failed (the last note), so the pump, PFD and logic
 here are those of the earlier design, and only the replica bench and the pump step bench with their rows are new.
-The trial is kept on the branch `pump-offset`. The block runs named here were made outside sign-off unless a
+The trial's commits (173d7c7, cdfea12, 0f51c4c and those between) were not kept in the repository, so these notes,
+its pending rows and its figures are what remains of it. The block runs named here were made outside sign-off unless a
 `signoff sim` run is named; those outside it read about 3% more pump current (see above), which moves no ratio by
 more than a few tenths of a percent.
 
