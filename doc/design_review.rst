@@ -293,12 +293,14 @@ item stands in ``signoff/pending``.
      - The pump has memory: after a phase step its charge per cycle takes several reference cycles to settle, and its
        UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
      - serious
-     - Measured first: the block characterisation's ``memory`` part steps the phase across the window and prints
-       the first cycles against the steady value, and the charge curve is taken in steady state. Own rows now judge
+     - Measured first: the block characterisation's ``step`` part steps the phase across the window and prints
+       the first cycles against the steady value (its ``memory`` part, with long holds at 0.8 V, now runs in
+       ``make charge-curve`` only), and the charge curve is taken in steady state. Own rows now judge
        it at every corner, with the replica loop's margin beside them. A trial pump (parking on a node held by its
        own follower, 16/8 um switches, a filtered reference for the replica amplifier) brought the memory from
        17.6% to 2.25% and the slope error from 20% to 5.0% at tt (``pump_step`` bench on the schematic: the CI run of
        834384d, and ``signoff sim`` on the trial's commit 173d7c7), but it is not landed (``doc/failures.md``), so
        both rows stand out of reach with three recorded attempts.
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
-       bench, both temperature ends); ``model`` bench, ``memory_*`` and ``charge_slope_*`` figures; ``make spur``.
+       bench, both temperature ends); ``model`` bench, ``charge_slope_*`` figures; ``make charge-curve``,
+       ``memory_*`` figures; ``make spur``.

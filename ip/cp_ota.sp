@@ -12,28 +12,23 @@ xmnb bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * cascode gates
 xmpnc casc_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5.4 uA, gm/ID 3 at 11 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 43 uA/um, L 4 um, table at 1 um)
-* W/L 1/24 of the cascodes, 6 um long against the kit's short-length spread; leaves the NMOS cascodes 0.15 V
-* and the sink mirror 0.11 V over vdsat at the worst corner (ss 125 C, common mode 1.25 V; ff -40 C, 0.35 V)
-xmnnc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 4.5 uA into the PMOS cascodes' bias diode; lvt there lifts casc_p, so this device keeps 0.18 V over vdsat at ss
-* 125 C, where the plain pfet left it 0.09 V in triode
+* W/L 1/32 of the cascodes, sink node near 0.3 V
+xmnnc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmnpc casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmppc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmppc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS pair, works from about 0.7 V up
-* 1.25 uA keeps gm, and so the compensation caps, small; W/L of the bias diode / 8 at three times its length,
-* 1.2 to 1.4 uA over the corners and temperature ends (0.5/2 um gave 1.05 uA at tt)
-xmnt tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 0.64 uA a side at tt (operating point), 0.064 uA/um
+* 1.25 uA keeps gm, and so the compensation caps, small
+xmnt tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.53 uA a side, gm/ID 25 at 0.053 uA/um (gmid_nfet_01v8_lvt_l1p0_tt_27c_1v80)
 * weak inversion, low vgs for range
 xmn1 fold1 inn tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmn2 fold2 inp tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS pair, works up to about 0.9 V at ss and -40 C
-* 1.25 uA: W/L of xmpb / 8 at four times its length, 1.18 to 1.25 uA (1/2 um gave 1.9 uA at tt); at ss, -40 C and
-* a common mode of 0.8 V it keeps only 10 mV over vdsat, where the NMOS pair carries the loop
-xmpt tail_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.61 uA a side at tt (operating point), 0.061 uA/um
+* 1.25 uA
+xmpt tail_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.95 uA a side, gm/ID 16 at 0.095 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80)
 * lvt, the plain pfet would leave a dead band near 0.6 V when cold
 xmp1 sink1 inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp2 sink2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -42,10 +37,9 @@ xmp2 sink2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2
 * gm/ID 7 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
 xmps1 fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmps2 fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 9.3 uA, gm/ID 10 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80); lvt as their bias diode, 0.16 V over vdsat at
-* ss 125 C
-xmpc1 mirror casc_p fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpc2 first casc_p fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 9.3 uA, gm/ID 10 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80)
+xmpc1 mirror casc_p fold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpc2 first casc_p fold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gm/ID 13 at 2.3 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80)
 xmnc1 mirror casc_n sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc2 first casc_n sink2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
