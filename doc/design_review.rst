@@ -234,11 +234,11 @@ item stands in ``signoff/pending``.
        says little about yield.
      - minor (margin)
      - The locked row ``pump_mismatch_3sigma`` (mean plus three sigma over 30 samples, both temperature ends, every
-       corner). The amplifier's cascode bias and tail mirrors were resized so that every device other than the input
-       pairs stays saturated over the common mode (own row ``ota_saturation``). Four times the input pairs' current
-       moved the mismatch only from 2.24 to 2.16% at tt, so the pairs were kept and the 2% aimed at stays open
-       (``cp_mismatch_margin`` in ``signoff/pending``).
-     - ``pump`` bench, row ``pump_mismatch_3sigma``; ``ota`` bench, row ``ota_saturation``.
+       corner). Four times the input pairs' current moved the mismatch only from 2.24 to 2.16% at tt (on a resized
+       amplifier), so the pairs were kept and the 2% aimed at stays open. The resize of the cascode bias and tail
+       mirrors that puts every device but the input pairs in saturation failed the charge curve's settling test at ss
+       in CI and is not landed (``cp_ota_cascode_headroom`` and ``cp_mismatch_margin`` in ``signoff/pending``).
+     - ``pump`` bench, row ``pump_mismatch_3sigma``; ``ota`` bench, figure ``ota_sat_margin_min_mv``.
    * - 29
      - The ring's phase noise (-87.9 dBc/Hz at 1 MHz for 1.9 mW) is set by the shared bias and the regulator, and the
        floor device's gate on vreg gives the ring as much gain from its supply as from vctrl.

@@ -461,7 +461,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier (input pairs on 1.25 uA tails from 6 and 8 um long mirrors, lvt PMOS cascodes and their bias diode) with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C, and every device but the input pairs and their tails saturated there with 113 mV or more (rows `ota_gain` and `ota_saturation`, `signoff sim` of the `ota` bench); replica-loop phase margin over every switch state and output voltage at every corner and both temperature ends in the `replica` bench (row `replica_margin`, see the results), 63.2 degrees or more in the design deck it came from; steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation of the `model` bench in the CI run of 20ad26a; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench, same run) |
+| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; the cascode bias device is in triode at ss (the `ota` bench prints `ota_sat_margin_min_mv`, -61 and -91 mV at ss at -40 and 125 C, `signoff sim`; `cp_ota_cascode_headroom` in `signoff/pending`); replica-loop phase margin over every switch state and output voltage at every corner and both temperature ends in the `replica` bench (row `replica_margin`, see the results), 63.2 degrees or more in the design deck it came from; steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation of the `model` bench in the CI run of 20ad26a; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench, same run) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |

@@ -112,15 +112,17 @@ says otherwise.
 
 ## Charge pump
 
-- **Cascode bias in triode.** In the pump's amplifier the NMOS that feeds the PMOS cascodes' bias diode sat in
-  triode (vds 0.14 V against vdsat 0.175 V at tt, -0.09 V of margin at ss and 125 C), and the input pairs' tails ran
-  at 1.05 and 1.9 uA instead of 1.25 uA from narrow (0.5 and 1 um) tail devices 2 um long. Fix: lvt PMOS cascodes
-  and bias diode, a 1/6 um NMOS cascode-bias diode, and tail mirrors of 1.5/6 and 4/8 um at the same ratios (tails
-  1.18 to 1.37 uA at 0.8 V over the corners and temperature ends). Every device but the input pairs and their tails
-  now keeps 113 mV or more of |vds| - |vdsat| over the common mode at every corner and temperature end (own row
-  `ota_saturation`, `signoff sim` of the `ota` bench); the PMOS tail keeps 10 mV at ss, -40 C and 0.8 V, where the
-  PMOS pair hands over to the NMOS pair (operating-point run outside sign-off).
-
+- **Cascode bias in triode (open).** In the pump's amplifier the NMOS that feeds the PMOS cascodes' bias diode sits
+  in triode (vds 0.14 V against vdsat 0.175 V at tt, -0.09 V of margin at ss and 125 C), and the input pairs' tails
+  run at 1.05 and 1.9 uA instead of 1.25 uA from narrow (0.5 and 1 um) tail devices 2 um long. Tried: lvt PMOS
+  cascodes and bias diode, a 1/6 um NMOS cascode-bias diode, and tail mirrors of 1.5/6 and 4/8 um at the same
+  ratios (tails 1.18 to 1.37 uA at 0.8 V over the corners and temperature ends). Every device but the input pairs
+  and their tails then kept 113 mV or more of |vds| - |vdsat| over the common mode at every corner and temperature
+  end (`signoff sim` of the `ota` bench), and `ota_gain`, `replica_margin`, the pump rows and the model rows at tt
+  held (`signoff sim`). But in the whole CI run of 328bce3 the charge curve at ss failed its settling test at 1.05 V
+  and -1.5 ns, its last two cycles 75.12 and 76.19 fC against 1 fC, in the model, loop and supply benches, so the
+  amplifier went back to its earlier sizes. Not fixed: why that point moves by more than 1 fC between cycles with the
+  resized amplifier is not yet known; the `ota` bench prints the saturation margin (`ota_sat_margin_min_mv`).
 - **Newton stalled on the hold gating.** NAND pull-downs of 1.26 to 2 um at l = 0.15 stalled the DC solution at zero
   drain voltage. Fix: w = 1.
 - **Gmin stepping at almost every sweep point.** Newton failed at every DC sweep point of the pump bench, even 1 mV
@@ -290,6 +292,11 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   measures the pump's memory across the window with its own rows), and the supply bench's charge curve stops at
   1.75 ns (its linear loop reads the curve at +-1 ns). At 1.5 ns, the least that the model's parameter reader
   takes, the last DN point was measured at 1.499 ns and the reader refused the curve.
+- **The CI run of 328bce3 took 94 minutes and failed.** From a clean clone on the idle machine it took 5645 s (spec
+  4361 s, faults 1006 s) and ended SIGNOFF FAIL on the resized amplifier above. The machine ran every deck about
+  twice as slowly as in the earlier runs: alone, the memory deck took 115 s against 57 to 68 s in the CI runs of
+  20ad26a and 834384d, and a charge deck 139 to 152 s against about 60 s. Fix: the amplifier's resize is out, and
+  `ci_time` in `signoff/pending` holds the time of the run that followed.
 
 ## Stretch figures
 
