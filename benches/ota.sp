@@ -18,7 +18,8 @@ set num_threads=1
 let worst = 1000
 * Saturation margin, |vds| - |vdsat|, of every bias, cascode, folding and output device; the input pairs and their
 * tails leave saturation at the ends of the common mode by design, as one pair takes over from the other. A device
-* whose values can't be read counts as -1 V.
+* whose values can't be read is an ngspice error, which voids the run; m is set to -1 V first so that no earlier
+* device's margin could stand in for it.
 let sat = 1000
 foreach volts 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
   alter vcm dc = $volts
