@@ -29,9 +29,14 @@ foreach volts 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0
     let m = abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
     let sat = min(sat, m)
   end
-  foreach dev xmpb xmpn xmpnc xmps1 xmps2 xmpo xmppc xmpc1 xmpc2
+  foreach dev xmpb xmpn xmpnc xmps1 xmps2 xmpo
     let m = -1
     let m = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
+    let sat = min(sat, m)
+  end
+  foreach dev xmppc xmpc1 xmpc2
+    let m = -1
+    let m = abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let sat = min(sat, m)
   end
   ac dec 5 1 1e9

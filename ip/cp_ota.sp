@@ -1,5 +1,6 @@
 * Pump replica amplifier, rail-to-rail folded cascode and common-source output
-.subckt cp_ota inp inn out ibias vdd vss
+* po multiplies the output stage and cc is the Miller capacitor's side in um; the defaults are the pump's own.
+.subckt cp_ota inp inn out ibias vdd vss po=1 cc=55
 
 * bias, 10 uA in, unit PMOS 8/2 and unit NMOS 4/2 per 10 uA
 * gm/ID 7 at 1.25 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
@@ -11,24 +12,34 @@ xmnb bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 
 * cascode gates
 xmpnc casc_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5.4 uA, gm/ID 3 at 11 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 43 uA/um, L 4 um, table at 1 um)
-* W/L 1/32 of the cascodes, sink node near 0.3 V
-xmnnc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 5.4 uA, gm/ID 3.4 at 5.4 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 32 uA/um, L 6 um, table at 1 um)
+* W/L 1/24 of the cascodes puts casc_n where the NMOS cascodes and the sink mirror share the headroom, 0.15 and
+* 0.11 V over vdsat at their worst (ss 125 C, ff -40 C). The old 0.5/4 um left the cascodes 21 mV at ss 125 C.
+xmnnc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4.5 uA, gm/ID 10 at 2.3 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 4.5 uA/um, L 2 um, table at 1 um)
 xmnpc casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmppc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gm/ID 2.9 at 4.5 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80 read at 18 uA/um, L 4 um, table at 1 um)
+* lvt lifts casc_p, and so the drain of xmnpc, which the plain pfet left 91 mV in triode at ss 125 C (now 0.18 V
+* over vdsat there). The cascodes it biases are lvt too, so the folding sources keep their headroom.
+xmppc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS pair, works from about 0.7 V up
 * 1.25 uA keeps gm, and so the compensation caps, small
-xmnt tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.53 uA a side, gm/ID 25 at 0.053 uA/um (gmid_nfet_01v8_lvt_l1p0_tt_27c_1v80)
+* gm/ID 9.4 at 0.85 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 5.1 uA/um, L 6 um, table at 1 um)
+* W/L of xmnb / 8 at three times its length, 1.20 to 1.38 uA at 0.8 V over the corners and temperature ends
+* (0.5/2 um gave 1.05 uA at tt)
+xmnt tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 0.64 uA a side, gm/ID 25 at 0.064 uA/um (gmid_nfet_01v8_lvt_l1p0_tt_27c_1v80)
 * weak inversion, low vgs for range
 xmn1 fold1 inn tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmn2 fold2 inp tail_n vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS pair, works up to about 0.9 V at ss and -40 C
-* 1.25 uA
-xmpt tail_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.95 uA a side, gm/ID 16 at 0.095 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80)
+* 1.25 uA, gm/ID 7.3 at 0.3 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.4 uA/um, L 8 um, table at 1 um)
+* W/L of xmpb / 8 at four times its length, 1.18 to 1.25 uA at 0.8 V (1/2 um gave 1.9 uA at tt). At ss and -40 C
+* it keeps only 10 mV over vdsat at a common mode of 0.8 V, where the NMOS pair carries the loop.
+xmpt tail_p ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.61 uA a side, gm/ID 17 at 0.061 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80)
 * lvt, the plain pfet would leave a dead band near 0.6 V when cold
 xmp1 sink1 inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmp2 sink2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -37,9 +48,10 @@ xmp2 sink2 inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2
 * gm/ID 7 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
 xmps1 fold1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmps2 fold2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 9.3 uA, gm/ID 10 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80)
-xmpc1 mirror casc_p fold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmpc2 first casc_p fold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 9.2 uA, gm/ID 8.6 at 1.15 uA/um (gmid_pfet_01v8_lvt_l1p0_tt_27c_1v80; 9.8 in the operating point)
+* lvt to match their bias diode, 0.16 V over vdsat at ss 125 C
+xmpc1 mirror casc_p fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpc2 first casc_p fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gm/ID 13 at 2.3 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80)
 xmnc1 mirror casc_n sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc2 first casc_n sink2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,16 +60,18 @@ xmns1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmns2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
+* po goes on m (and on mult, which scales the kit's mismatch) rather than on w. An expression in w or l moves an
+* L = 2 um device from the kit's 2 to 4 um bin into its 1 to 2 um bin, which would change the default amplifier.
 * 50 uA, gm/ID 7 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
 * 50 uA puts the output pole near 60 MHz with 1.5 pF of pump gates
-xmpo out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xmpo out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult={po} m={po}
 * gm/ID 9.5 at 2.5 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 5 uA/um, L 2 um, table at 1 um)
 * same density as the sink mirror
-xmno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult={po} m={po}
 
 * Miller compensation
 * 4 kohm, about 2/gm of the output stage
 xrc out comp vss sky130_fd_pr__res_high_po_0p35 l=3
-* 6 pF, unity gain near 0.5 MHz for one pair
-xcc comp first sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* 6 pF at cc = 55, unity gain near 0.5 MHz for one pair
+xcc comp first sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
 .ends

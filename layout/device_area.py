@@ -12,6 +12,7 @@ RESISTOR_WIDTH_UM = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41}
 
 def read_subcircuits(paths):
     circuits = {}
+    defaults = {}
     for path in paths:
         name = None
         for line in open(path):
@@ -21,43 +22,50 @@ def read_subcircuits(paths):
             if words[0].lower() == ".subckt":
                 name = words[1]
                 circuits[name] = []
+                defaults[name] = parameters(words, {})
             elif words[0].lower() == ".ends":
                 name = None
             elif name and words[0][0] in "xX":
                 circuits[name].append(words)
-    return circuits
+    return circuits, defaults
 
 
-def parameters(words):
-    return {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}
+# values in braces are expressions of the subcircuit's parameters
+def parameters(words, scope):
+    values = {}
+    for key, value in (word.split("=") for word in words if "=" in word):
+        values[key] = float(eval(value[1:-1], {}, scope)) if value.startswith("{") else float(value)
+    return values
 
 
 def device_um2(model, values):
+    copies = values.get("m", 1)
     if "fet" in model:
         fingers = values.get("nf", 1)
         width = values["w"] / fingers
-        return width * (fingers * values["l"] + (fingers + 1) * DIFFUSION_UM)
+        return copies * width * (fingers * values["l"] + (fingers + 1) * DIFFUSION_UM)
     if "cap_mim" in model:
-        return values["w"] * values["l"]
+        return copies * values["w"] * values["l"]
     if "res_high_po" in model:
-        return RESISTOR_WIDTH_UM[model.rsplit("_", 1)[1]] * values["l"]
+        return copies * RESISTOR_WIDTH_UM[model.rsplit("_", 1)[1]] * values["l"]
     raise ValueError(f"no area rule for {model}")
 
 
-def area_um2(circuits, name):
+def area_um2(circuits, name, scope=None):
+    scope = {**defaults[name], **(scope or {})}
     total = 0.0
     for words in circuits[name]:
         model = [word for word in words if "=" not in word][-1]
         if model.startswith("sky130_fd_pr__"):
-            total += device_um2(model, parameters(words))
+            total += device_um2(model, parameters(words, scope))
         elif model in circuits:
-            total += area_um2(circuits, model)
+            total += area_um2(circuits, model, parameters(words, scope))
         else:
             raise ValueError(f"{name}: unknown subcircuit {model}")
     return total
 
 
-circuits = read_subcircuits(sorted(glob.glob("ip/*.sp")))
+circuits, defaults = read_subcircuits(sorted(glob.glob("ip/*.sp")))
 drawn = dict(item.split("=") for item in sys.argv[1:])
 rows = []
 for words in circuits["pll"]:

@@ -112,17 +112,20 @@ says otherwise.
 
 ## Charge pump
 
-- **Cascode bias in triode (open).** In the pump's amplifier the NMOS that feeds the PMOS cascodes' bias diode sits
-  in triode (vds 0.14 V against vdsat 0.175 V at tt, -0.09 V of margin at ss and 125 C), and the input pairs' tails
-  run at 1.05 and 1.9 uA instead of 1.25 uA from narrow (0.5 and 1 um) tail devices 2 um long. Tried: lvt PMOS
-  cascodes and bias diode, a 1/6 um NMOS cascode-bias diode, and tail mirrors of 1.5/6 and 4/8 um at the same
-  ratios (tails 1.18 to 1.37 uA at 0.8 V over the corners and temperature ends). Every device but the input pairs
-  and their tails then kept 113 mV or more of |vds| - |vdsat| over the common mode at every corner and temperature
-  end (`signoff sim` of the `ota` bench), and `ota_gain`, `replica_margin`, the pump rows and the model rows at tt
-  held (`signoff sim`). But in the whole CI run of 328bce3 the charge curve at ss failed its settling test at 1.05 V
-  and -1.5 ns, its last two cycles 75.12 and 76.19 fC against 1 fC, in the model, loop and supply benches, so the
-  amplifier went back to its earlier sizes. Not fixed: why that point moves by more than 1 fC between cycles with the
-  resized amplifier is not yet known; the `ota` bench prints the saturation margin (`ota_sat_margin_min_mv`).
+- **Cascode bias in triode.** In the pump's amplifier the NMOS that feeds the PMOS cascodes' bias diode sat in
+  triode (vds 0.14 V against vdsat 0.175 V at tt, -91 mV of margin at ss and 125 C), and the input pairs' tails ran
+  at 1.05 and 1.9 uA instead of 1.25 uA from narrow (0.5 and 1 um) tail devices 2 um long. Fix: lvt PMOS cascodes
+  and bias diode, a 1/6 um NMOS cascode-bias diode, and tail mirrors of 1.5/6 and 4/8 um at the same ratios (tails
+  1.18 to 1.38 uA at 0.8 V over the corners and temperature ends). Every device but the input pairs and their tails
+  now keeps 113 mV or more of |vds| - |vdsat| over the common mode at every corner and temperature end
+  (`ota_sat_margin_min_mv`, `signoff sim` of the `ota` bench on the schematic), and `ota_gain`, `replica_margin` and
+  the pump rows hold at tt. The same sizes were in 328bce3 and were taken out because the charge curve at ss failed
+  its settling test at 1.05 V and -1.5 ns in the whole CI run (last two cycles 75.12 and 76.19 fC against 1 fC).
+  That failure is not mended yet. Its cause is unknown, and it is taken up with the pump's redesign.
+- **Kit length bin at 2 um.** The amplifier's output stage first took its multiplier `po` as `w={40*po}`. In
+  ngspice 45 a brace expression in w or l put these L = 2 um devices in the kit's 1 to 2 um length bin instead of
+  its 2 to 4 um bin, so the default amplifier's output current moved by 0.03% and its gain by 0.03 dB at ss and
+  125 C. Fix: the multiplier goes on `m` and `mult`, and w stays a number.
 - **Newton stalled on the hold gating.** NAND pull-downs of 1.26 to 2 um at l = 0.15 stalled the DC solution at zero
   drain voltage. Fix: w = 1.
 - **Gmin stepping at almost every sweep point.** Newton failed at every DC sweep point of the pump bench, even 1 mV
