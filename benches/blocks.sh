@@ -104,56 +104,72 @@ pump() {
 
 # PFD and pump charge per reference cycle, in steady state
 # Every output voltage has two runs, one for each sign of the phase error. Each starts from the operating point,
-# holds zero phase for charge_settle cycles after a first unmeasured one, and then steps outwards: 25 ps apart to
-# 0.1 ns, 50 ps to 0.3 ns and 0.25 ns to 3.5 ns. A point is held for three cycles within 0.3 ns and four beyond,
-# each counted from the quiet point 9.5 ns before its reference edge, and its last cycle is the table's value.
-# The last two cycles must agree within 1% of the charge or charge_floor, whichever is larger, or the point is
-# refused. The pump takes several cycles after a step, so the steps are kept small. Fewer cycles would not pass:
-# beyond 0.3 ns the second cycle after a step moved by up to 1.23 tolerances (ff, 1.05 V, -2.25 ns) and the
-# third by up to 0.94 (ff, 0.8 V, -2.75 ns); within 0.3 ns the second moved by up to 0.94 (ff, 0.8 V, 0.15 ns).
+# holds zero phase for charge_settle cycles after a first unmeasured one, and then steps outwards 0.25 ns at a time
+# to 3.5 ns. A point is held for four cycles, each counted from the quiet point 9.5 ns before its reference edge,
+# and its last cycle is the table's value. The last two cycles must agree within 1% of the charge or
+# charge_floor, whichever is larger, or the point is refused. The pump takes several cycles after a step, so the
+# steps are kept small. Three cycles would not pass: on the earlier curve at reltol 3e-4 the second cycle after a
+# 0.25 ns step moved by up to 1.23 tolerances (ff, 1.05 V, -2.25 ns) and the third by up to 0.94 (ff, 0.8 V,
+# -2.75 ns). The first step, 0 to 0.25 ns, also gets four cycles, since it is ten times the 25 ps steps that
+# three cycles used to cover.
 # The sweep starts at zero because every cycle's charge stays on the filter, and near 0.8 V the charge depends
-# strongly on that voltage: at tt the charge at zero goes from -5.7 to +2.4 fC between 0.8 and 0.9 V. Going
-# outwards the C2 node stays within 3.1 mV over the fine points; its largest offset over the sweep is printed.
+# strongly on that voltage: at tt the charge at zero goes from -5.7 to +2.4 fC between 0.8 and 0.9 V. The C2
+# node's largest offset over the sweep is printed.
 # charge_floor is set by the run's own scatter: single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns).
-# One point's error reaches only its neighbours 25 to 50 ps away, a tenth or less of the +-0.5 ns over which
-# 1 fC makes a -42 dBc line.
 # The phase is timed at the two buffers' inputs, where the edges are slow enough to time exactly; the buffers
 # are the same cell with the same load, so the PFD inputs see the same skew. The charge is a change of the
-# filter's voltages by tens of microvolts, so the run needs reltol 3e-4: at tt it reads within 0.7 fC of
-# reltol 1e-4, where 1e-3 is up to 7 fC off. With a 0.5 ns time step one cycle at ff read a whole cycle of UP
+# filter's voltages by tens of microvolts, so the run needs a tight tolerance: 1e-3 is up to 7 fC off, and at
+# 3e-4 single cycles jumped by 1.5 fC on the long holds. A PFD whose reset outlasts the switches' turn-on nets
+# two longer pulses every cycle, which makes that worse, so the run is at 1e-4. That costs about 1.2 times the CPU
+# a cycle of 3e-4 (0.88 s a cycle at tt). With a 0.5 ns time step one cycle at ff read a whole cycle of UP
 # current, so the step is held to 100 ps.
-# CHARGE_CURVE=whole holds every point for six cycles at reltol 1e-4 instead (make charge-curve), to show how far
-# CI is from a longer hold and a tighter tolerance. CHARGE_VOLTS can name fewer output voltages (three at least,
-# for a bench that needs the curve around one lock voltage alone), CHARGE_REACH_NS can end the far steps sooner
-# (at 1.75 ns at least, one step past the +-1.5 ns that the model's parameter reader takes, for a bench whose model
-# reads the curve only near zero), and CHARGE_JOBS runs that many decks at once.
+# CHARGE_CURVE=whole adds the fine points within 0.3 ns (25 ps apart to 0.1 ns, then 50 ps) and holds every
+# point for six cycles (make charge-curve), to show that the curve has no kink there and how far CI is from a
+# longer hold. A bench that needs the curve at one operating point alone can set CHARGE_VOLTS to one output
+# voltage, or three at least, and CHARGE_REACH_NS to end the steps sooner, as LEAD or LEAD LAG in ns. The model's
+# parameter reader takes a one-voltage curve to +-1 ns, and three voltages or more to +-1.5 ns, and a point can be
+# measured a fraction of a picosecond short of its nominal phase, so the reach must be one step past those
+# (1.25 and 1.75 ns at least). CHARGE_JOBS runs that many decks at once.
 charge_volts=(0.35 0.55 0.8 1.05 1.25)
-charge_near=(0.025 0.05 0.075 0.1 0.15 0.2 0.25 0.3)
-charge_far=(0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
+charge_fine=(0.025 0.05 0.075 0.1 0.15 0.2 0.3)
+charge_grid=(0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
 charge_settle=4
-charge_near_cycles=3
+charge_near_cycles=4
 charge_far_cycles=4
 charge_floor=1e-15
-charge_reltol=3e-4
+charge_reltol=1e-4
 case ${CHARGE_CURVE:-ci} in
     ci) ;;
-    whole) charge_settle=6 charge_near_cycles=6 charge_far_cycles=6 charge_reltol=1e-4 ;;
+    whole) charge_settle=6 charge_near_cycles=6 charge_far_cycles=6
+           read -r -a charge_grid <<< "$(printf '%s\n' "${charge_fine[@]}" "${charge_grid[@]}" | sort -g | tr '\n' ' ')" ;;
     *) fail "CHARGE_CURVE is ci or whole, not $CHARGE_CURVE" ;;
 esac
 if [ -n "${CHARGE_VOLTS:-}" ]; then
     read -r -a charge_volts <<< "$CHARGE_VOLTS"
-    (( ${#charge_volts[@]} >= 3 )) || fail "CHARGE_VOLTS needs three output voltages at least, not '$CHARGE_VOLTS'"
+    (( ${#charge_volts[@]} == 1 || ${#charge_volts[@]} >= 3 )) \
+        || fail "CHARGE_VOLTS needs one output voltage or three at least, not '$CHARGE_VOLTS'"
     for vout in "${charge_volts[@]}"; do
         awk -v v="$vout" 'BEGIN { exit !(v ~ /^[0-9.]+$/ && v >= 0.35 && v <= 1.25) }' \
             || fail "CHARGE_VOLTS has $vout, not an output voltage from 0.35 to 1.25 V"
     done
-    [[ " ${charge_volts[*]} " = *" 0.8 "* ]] || fail "CHARGE_VOLTS needs 0.8, where the slopes and the reset pulse are read"
 fi
+charge_lead=("${charge_grid[@]}")
+charge_lag=("${charge_grid[@]}")
 if [ -n "${CHARGE_REACH_NS:-}" ]; then
-    awk -v r="$CHARGE_REACH_NS" 'BEGIN { exit !(r ~ /^[0-9.]+$/ && r >= 1.75 && r <= 3.5) }' \
-        || fail "CHARGE_REACH_NS is a phase from 1.75 to 3.5 ns, not $CHARGE_REACH_NS"
-    read -r -a charge_far <<< "$(printf '%s\n' "${charge_far[@]}" | awk -v r="$CHARGE_REACH_NS" '$1 <= r + 1e-9' | tr '\n' ' ')"
+    read -r -a reach <<< "$CHARGE_REACH_NS"
+    (( ${#reach[@]} == 1 || ${#reach[@]} == 2 )) || fail "CHARGE_REACH_NS is LEAD or LEAD LAG in ns, not '$CHARGE_REACH_NS'"
+    (( ${#reach[@]} == 2 )) || reach+=("${reach[0]}")
+    least=1.75; (( ${#charge_volts[@]} == 1 )) && least=1.25
+    for phase in "${reach[@]}"; do
+        awk -v r="$phase" -v least="$least" 'BEGIN { exit !(r ~ /^[0-9.]+$/ && r >= least && r <= 3.5) }' \
+            || fail "CHARGE_REACH_NS has $phase, not a phase from $least to 3.5 ns for ${#charge_volts[@]} output voltage(s)"
+    done
+    read -r -a charge_lead <<< "$(printf '%s\n' "${charge_grid[@]}" | awk -v r="${reach[0]}" '$1 <= r + 1e-9' | tr '\n' ' ')"
+    read -r -a charge_lag <<< "$(printf '%s\n' "${charge_grid[@]}" | awk -v r="${reach[1]}" '$1 <= r + 1e-9' | tr '\n' ' ')"
 fi
+# the reset pulse is read at 0.8 V, or at the first output voltage when 0.8 V is not taken
+charge_reset_volt=${charge_volts[0]}
+[[ " ${charge_volts[*]} " = *" 0.8 "* ]] && charge_reset_volt=0.8
 charge_jobs=${CHARGE_JOBS:-1}
 [[ $charge_jobs =~ ^[1-9][0-9]*$ ]] || fail "CHARGE_JOBS is a count of decks, not $charge_jobs"
 
@@ -221,7 +237,8 @@ settled() {     # $1 cycle rows
 }
 
 charge() {
-    local vout name side sign phase segments count reset points names=()
+    local vout name side sign phase phases segments reset points names=()
+    local -A count
     grep -q '^cp_up 0.8 ' "$rows" && grep -q '^cp_dn 0.8 ' "$rows" || fail "charge needs the pump part before it"
     for vout in "${charge_volts[@]}"; do
         # the reference leads (UP wins) on the lead side
@@ -229,11 +246,18 @@ charge() {
             name=charge_${vout/./p}_$side
             sign=; [ $side = lead ] && sign=-
             segments=("0:$charge_settle")
-            for phase in "${charge_near[@]}"; do segments+=("$sign$phase:$charge_near_cycles"); done
-            for phase in "${charge_far[@]}"; do segments+=("$sign$phase:$charge_far_cycles"); done
+            count[$name]=$charge_settle
+            [ $side = lead ] && phases=("${charge_lead[@]}") || phases=("${charge_lag[@]}")
+            for phase in "${phases[@]}"; do
+                if awk -v p="$phase" 'BEGIN { exit !(p <= 0.3) }'; then
+                    segments+=("$sign$phase:$charge_near_cycles"); count[$name]=$(( count[$name] + charge_near_cycles ))
+                else
+                    segments+=("$sign$phase:$charge_far_cycles"); count[$name]=$(( count[$name] + charge_far_cycles ))
+                fi
+            done
             {
                 cycles_deck "$vout" "$name" "${segments[@]}"
-                if [ "$name" = charge_0p8_lead ]; then
+                if [ "$vout" = "$charge_reset_volt" ] && [ $side = lead ]; then
                     # both outputs high at zero phase error, in the last settling cycle
                     echo "meas tran ur when v(up)=$half rise=1 td=$(( 20 * charge_settle ))n"
                     echo "meas tran uf when v(up)=$half fall=1 td=$(( 20 * charge_settle ))n"
@@ -247,12 +271,11 @@ charge() {
             names+=("$name")
         done
     done
-    count=$(( charge_settle + ${#charge_near[@]} * charge_near_cycles + ${#charge_far[@]} * charge_far_cycles ))
 
     simulate_together "${names[@]}"
     : > charge.steady
     for name in "${names[@]}"; do
-        tagged "$name.log" cycle: "$count" > "$name.cycles" || fail "charge measures missing (see $run/$name.log)"
+        tagged "$name.log" cycle: "${count[$name]}" > "$name.cycles" || fail "charge measures missing (see $run/$name.log)"
         settled "$name.cycles" > "$name.steady" || fail "charge not settled (see $run/$name.cycles)"
         # zero phase from the lead side's run only
         vout=${name#charge_} vout=${vout%_*}
@@ -260,7 +283,8 @@ charge() {
     done
     sort -k1,1g -k3,3g charge.steady | awk '{ printf "cp_charge %s %.4g %.6g\n", $1, $3, $4 }' >> "$rows"
 
-    tagged charge_0p8_lead.log reset: 1 > reset.rows || fail "reset measures missing (see $run/charge_0p8_lead.log)"
+    name=charge_${charge_reset_volt/./p}_lead
+    tagged "$name.log" reset: 1 > reset.rows || fail "reset measures missing (see $run/$name.log)"
     reset=$(awk '{ fall = $3 < $5 ? $3 : $5; rise = $2 > $4 ? $2 : $4; printf "%.5g", fall - rise }' reset.rows)
     awk -v r="$reset" 'BEGIN { exit !(r > 50e-12 && r < 2e-9) }' || fail "reset pulse $reset s is out of range"
     echo "pfd_reset_s $reset" >> "$rows"
@@ -268,19 +292,32 @@ charge() {
     awk '$1 == "cp_charge" && $3 == 0 { v = $2; sub(/\./, "p", v); printf "charge_zero_%s_fc = %.3f\n", v, $4 * 1e15; n++ }
          END { exit n != '"${#charge_volts[@]}"' }' "$rows" || fail "charge has no row at zero phase for every output voltage"
 
-    # slopes at 0.8 V: UP and DN alone from 0.5 ns out, both edges within 0.1 ns of zero
-    awk -v up="$(awk '$1 == "cp_up" && $2 == 0.8 { print $3 }' "$rows")" -v dn="$(awk '$1 == "cp_dn" && $2 == 0.8 { print $3 }' "$rows")" '
+    # Slopes at each output voltage: UP and DN alone from 0.5 ns out, and both edges within 0.3 ns of zero. The
+    # zero slope is taken against the mean of the UP and DN slopes, and at 0.8 V those two against the DC
+    # currents too. Points are picked 20 ps wide of the bounds, as far as the phase check lets them stray.
+    awk -v up="$(awk '$1 == "cp_up" && $2 == 0.8 { print $3 }' "$rows")" \
+        -v dn="$(awk '$1 == "cp_dn" && $2 == 0.8 { print $3 }' "$rows")" '
         function slope(k) { return (n[k] * sxy[k] - sx[k] * sy[k]) / (n[k] * sxx[k] - sx[k] * sx[k]) }
-        $1 != 0.8 { next }
-        { k = $3 <= -0.5e-9 ? "up" : $3 >= 0.5e-9 ? "dn" : ($3 >= -0.1e-9 && $3 <= 0.1e-9) ? "zero" : ""
+        { k = $3 <= -0.48e-9 ? "up" : $3 >= 0.48e-9 ? "dn" : ($3 >= -0.32e-9 && $3 <= 0.32e-9) ? "zero" : ""
           if (k == "") next
+          if (!($1 in seen)) { seen[$1] = 1; volts[++nv] = $1 }
+          k = $1 SUBSEP k
           n[k]++; sx[k] += $3; sy[k] += $4; sxx[k] += $3 * $3; sxy[k] += $3 * $4 }
         END {
-            if (n["up"] < 3 || n["dn"] < 3 || n["zero"] < 3 || up <= 0 || dn <= 0) { print "too few points for the slopes" > "/dev/stderr"; exit 1 }
-            printf "charge_slope_up_ratio = %.4f\n", -slope("up") / up
-            printf "charge_slope_dn_ratio = %.4f\n", -slope("dn") / dn
-            printf "charge_slope_zero_ratio = %.4f\n", -slope("zero") / ((up + dn) / 2)
-        }' charge.steady || fail "charge slopes at 0.8 V failed (see $run/charge.steady)"
+            for (i = 1; i <= nv; i++) {
+                v = volts[i]
+                if (n[v, "up"] < 3 || n[v, "dn"] < 3 || n[v, "zero"] < 3) { print "too few points for the slopes at " v " V" > "/dev/stderr"; exit 1 }
+                su = slope(v SUBSEP "up"); sd = slope(v SUBSEP "dn"); ratio = slope(v SUBSEP "zero") / ((su + sd) / 2)
+                if (v == 0.8) {
+                    if (up <= 0 || dn <= 0) { print "no DC currents at 0.8 V" > "/dev/stderr"; exit 1 }
+                    printf "charge_slope_up_ratio = %.4f\ncharge_slope_dn_ratio = %.4f\n", -su / up, -sd / dn
+                }
+                name = v; sub(/\./, "p", name)
+                printf "charge_slope_zero_ratio_%s = %.4f\n", name, ratio
+                d = 100 * (ratio > 1 ? ratio - 1 : 1 - ratio); if (d > worst) worst = d
+            }
+            printf "charge_slope_zero_dev_pct = %.2f\n", worst
+        }' charge.steady || fail "charge slopes failed (see $run/charge.steady)"
 
     points=$(wc -l < charge.steady)
     figure charge_points "$points"

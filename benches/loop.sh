@@ -49,7 +49,9 @@ start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 source "$root/benches/ring_char.sh"
 kit_cells buf_2 dfxtp_1
 characterise_ring
-start_block_characterisation
+# The model's step starts 4 ns out, and the modulator then moves the phase at the PFD by a ring period or two each
+# cycle, so the step reads the whole curve out to 3.5 ns on both sides and the pump's DC current beyond it
+if [ "$mode" = spur ]; then start_block_characterisation 3.5 bracket; else start_block_characterisation 3.5; fi
 
 # Whole PLL on transistors, for the ten cycles and the whole-loop mode
 # Every capacitor of the filter, top wiring included, so that their summed current is the pump's output

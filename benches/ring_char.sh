@@ -17,17 +17,22 @@ kit_cells() {
 }
 
 # The model's pump, filter and reference buffer figures, beside the runs that follow the ring characterisation
-# The steady-state charge curve costs about 120 s of CPU an output voltage, so these benches take it at the three
-# voltages of the model bench's five that bracket the lock voltage (the set must hold 0.8 V) and run two decks at
-# once. The model holds the end voltage's curve beyond them, which the step from the lock voltage never reaches.
-# A bench whose model reads the curve only near zero (the supply bench's linear loop, at +-1 ns) passes 1.75, one
-# step past the +-1.5 ns that the model's parameter reader takes, to end the phase steps there: 52 cycles a deck
-# instead of 80.
-start_block_characterisation() {     # $1 optional: the phase in ns to which the curve is needed
-    local volts reach=${1:-}
-    volts=$(awk -v v="${vctrl:?characterise the ring first}" 'BEGIN {
-        if (v < 0.55) print "0.35 0.55 0.8"; else if (v > 1.05) print "0.8 1.05 1.25"; else print "0.55 0.8 1.05" }')
-    (cd "$root" && CHARGE_VOLTS=$volts CHARGE_REACH_NS=$reach CHARGE_JOBS=2 benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) \
+# The model of these benches works near one operating point, so the charge curve is taken at one output voltage,
+# the one of the model bench's grid nearest the lock voltage, which the model then uses at every voltage. It goes
+# only as far out as the bench's model reads it ($1, LEAD or LEAD LAG in ns, see CHARGE_REACH_NS in
+# benches/blocks.sh), and its two decks run at once. With "bracket" the curve is taken instead at the three grid
+# voltages around the lock voltage, for the spur mode's cycle-by-cycle comparison across vctrl.
+start_block_characterisation() {     # $1 reach, $2 optional: bracket
+    local volts
+    volts=$(awk -v v="${vctrl:?characterise the ring first}" -v bracket="${2:-}" 'BEGIN {
+        if (bracket == "bracket") {
+            if (v < 0.55) print "0.35 0.55 0.8"; else if (v > 1.05) print "0.8 1.05 1.25"; else print "0.55 0.8 1.05"
+            exit
+        }
+        n = split("0.35 0.55 0.8 1.05 1.25", grid, " ")
+        for (k = 1; k <= n; k++) { d = v - grid[k]; if (d < 0) d = -d; if (k == 1 || d < best) { best = d; pick = grid[k] } }
+        print pick }')
+    (cd "$root" && CHARGE_VOLTS=$volts CHARGE_REACH_NS=$1 CHARGE_JOBS=2 benches/blocks.sh "$run/block_params.txt" pump charge filter refbuf) \
         > blocks.log 2>&1 &
     blocks_pid=$!
     trap 'kill "$blocks_pid" 2>/dev/null || true' EXIT
@@ -162,6 +167,7 @@ characterise_ring() {
 # The model's parameters: pump, filter and reference buffer from the block benches, ring and divider from above
 model_params() {
     wait "$blocks_pid" || fail "block characterisation failed (see $run/blocks.log)"
+    grep -E '^blocks_[a-z]*_cpu_s = ' blocks.log || true
     {
         cat block_params.txt
         echo "# ring and divider from this bench's characterisation"

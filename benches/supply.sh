@@ -31,10 +31,9 @@ start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 source "$root/benches/ring_char.sh"
 kit_cells buf_2 dfxtp_1
 characterise_ring
-# the model's linear loop takes the pump's gain from the charge curve at +-1 ns alone, and its parameter reader
-# wants the curve to +-1.5 ns, which a point measured a fraction of a picosecond short of 1.5 ns misses, so the
-# curve goes one step further
-start_block_characterisation 1.75
+# The model's linear loop takes the pump's gain from the charge curve at +-1 ns alone. A point can be measured a
+# fraction of a picosecond short of its nominal phase, so the curve goes one step further.
+start_block_characterisation 1.25
 
 # Ripple run
 # Left out: the supply's coupling into vctrl through the pump, the PFD and the filter, and the ripple's harmonics.
@@ -55,7 +54,8 @@ start_block_characterisation 1.75
 # cosine and amplifies the simulator's slow wander (about 1 ps): in a 2 us run at tt the 1 us windows read 6.4
 # to 11 ps with it and 8.3 to 8.9 ps without, and 1.76 us from 300 ns with it 8.3 ps. Without ripple the run read
 # 0.4 to 1 ps at 1 MHz. At 50 points a ring cycle the run took 1110 to 1280 s of CPU at the three corners, beside
-# 690 to 775 s for the ring characterisation and 120 to 140 s for the block characterisation.
+# 690 to 775 s for the ring characterisation, in an earlier CI run. The block characterisation, with its charge
+# curve at one output voltage, took 51 s at tt.
 #
 # The run keeps the default reltol of 1e-3, which reads low. The same run at tt with reltol 1e-4 took 2.4 times the
 # CPU and gave the ring 9.2 ps against 8.4, the output path 3.7 against 3.5, the divider 3.4 against 3.8 and

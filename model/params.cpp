@@ -172,17 +172,23 @@ Params read_params(const std::string& path, bool warm_start_only) {
             if (!(row.y > 0)) fail(path, 0, "ring_freq must be positive");
     }
 
-    // cp_charge: each measured vout with its own phases, which need not match from one vout to the next
+    // cp_charge: each measured vout with its own phases, which need not match from one vout to the next. A
+    // warm-start step or the linear loop may take one vout, which then stands for every vout, and needs to reach
+    // only the +-1 ns over which the linear loop takes the pump's gain.
     auto& charge = params.cp_charge;
     std::sort(charge.begin(), charge.end(), [](const ChargeCurve& a, const ChargeCurve& b) { return a.vout < b.vout; });
-    if (charge.size() < 3) fail(path, 0, "cp_charge needs at least 3 vout values");
+    const bool one_vout = warm_start_only && charge.size() == 1;
+    if (charge.size() < 3 && !one_vout)
+        fail(path, 0, warm_start_only ? "cp_charge needs 1 or at least 3 vout values"
+                                      : "cp_charge needs at least 3 vout values");
+    const double reach = one_vout ? 1e-9 : 1.5e-9;
     for (auto& curve : charge) {
         const std::string name = "cp_charge at " + std::to_string(curve.vout) + " V";
         check_curve(path, name, curve.rows, 9);
         if (std::none_of(curve.rows.begin(), curve.rows.end(), [](const CurveRow& row) { return row.x == 0; }))
             fail(path, 0, name + " needs phase 0");
-        if (curve.rows.front().x > -1.5e-9 || curve.rows.back().x < 1.5e-9)
-            fail(path, 0, name + " must reach -1.5 and +1.5 ns");
+        if (curve.rows.front().x > -reach || curve.rows.back().x < reach)
+            fail(path, 0, name + (one_vout ? " must reach -1 and +1 ns" : " must reach -1.5 and +1.5 ns"));
     }
 
     if (params.has_noise) {

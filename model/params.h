@@ -56,5 +56,5 @@ struct Params {
 };
 
 // Throws std::runtime_error naming the file and line (or the missing key). A warm-start step needs neither the
-// presets nor the regulator, and only the ring bands that the file gives.
+// presets nor the regulator, only the ring bands that the file gives, and may have cp_charge at one vout alone.
 Params read_params(const std::string& path, bool warm_start_only = false);

@@ -267,19 +267,65 @@ TEST(pump_charge_fine_unequal_curve) {
     near(loop_point(params, 4, 9.8304).pump_current, (blend(-1e-9) - blend(1e-9)) / 2e-9, 1e-12, "pump gain");
 }
 
-TEST(pump_charge_rows_short_of_the_window) {
-    std::ifstream source(cases("params_fine_charge.txt"));
-    const std::string copy = options["root"] + "/build/model/test_short_charge.txt";
+// copy of a case file without the cp_charge rows that `drop` picks (vout, phase)
+std::string without_charge_rows(const std::string& name, const std::string& copy_name,
+                                const std::function<bool(double, double)>& drop) {
+    std::ifstream source(cases(name));
+    const std::string copy = options["root"] + "/build/model/" + copy_name;
     std::ofstream target(copy);
     for (std::string line; std::getline(source, line);) {
         std::istringstream words(line);
         std::string key;
         double vout = 0, phase = 0;
-        if ((words >> key >> vout >> phase) && key == "cp_charge" && vout == 1.05 && phase > 1.4e-9) continue;
+        if ((words >> key >> vout >> phase) && key == "cp_charge" && drop(vout, phase)) continue;
         target << line << '\n';
     }
     target.close();
+    return copy;
+}
+
+TEST(pump_charge_rows_short_of_the_window) {
+    const std::string copy = without_charge_rows("params_fine_charge.txt", "test_short_charge.txt",
+                                                 [](double vout, double phase) {
+                                                     return vout == 1.05 && phase > 1.4e-9;
+                                                 });
     throws([&] { read_params(copy); }, "must reach -1.5 and +1.5 ns");
+    // a warm-start step keeps the rule when it has several vouts
+    throws([&] { read_params(copy, true); }, "must reach -1.5 and +1.5 ns");
+}
+
+TEST(pump_charge_one_vout) {
+    // 0.8 V alone, out to +-1.3 ns: enough for a warm-start step or the linear loop, not for the whole model
+    const std::string copy = without_charge_rows("params_fine_charge.txt", "test_one_vout.txt",
+                                                 [](double vout, double phase) {
+                                                     return vout != 0.8 || std::abs(phase) > 1.3e-9;
+                                                 });
+    throws([&] { read_params(copy); }, "cp_charge needs at least 3 vout values");
+    const Params params = read_params(copy, true);
+    check(params.cp_charge.size() == 1, "one output voltage");
+
+    // the one curve stands for every vout, and one pump runs alone at its DC current beyond it
+    auto rows = charge_rows("params_fine_charge.txt").at(0.8);
+    rows.erase(std::remove_if(rows.begin(), rows.end(), [](const CurveRow& row) { return std::abs(row.x) > 1.3e-9; }),
+               rows.end());
+    for (double vout : {0.35, 0.8, 0.93, 1.25})
+        for (double phase : {-1.1e-9, -0.26e-9, 0.0, 0.04e-9, 0.9e-9})
+            near(pump_charge(params, phase, vout), between_rows(rows, phase), 1e-22,
+                 "charge at " + std::to_string(vout) + " V");
+    near(pump_charge(params, -2e-9, 1.0), rows.front().y + pump_up(params, 0.8) * (rows.front().x + 2e-9), 1e-22,
+         "UP beyond the rows, at the curve's own DC current");
+    near(loop_point(params, 4, 9.8304).pump_current, (between_rows(rows, -1e-9) - between_rows(rows, 1e-9)) / 2e-9,
+         1e-12, "pump gain");
+
+    // still +-1 ns at least, and never two vouts
+    const std::string short_copy = without_charge_rows("params_fine_charge.txt", "test_one_vout_short.txt",
+                                                       [](double vout, double phase) {
+                                                           return vout != 0.8 || phase > 0.9e-9;
+                                                       });
+    throws([&] { read_params(short_copy, true); }, "must reach -1 and +1 ns");
+    const std::string two_copy = without_charge_rows("params_fine_charge.txt", "test_two_vouts.txt",
+                                                     [](double vout, double) { return vout != 0.8 && vout != 1.05; });
+    throws([&] { read_params(two_copy, true); }, "cp_charge needs 1 or at least 3 vout values");
 }
 
 // linear loop

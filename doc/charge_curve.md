@@ -16,27 +16,34 @@ filter at the output voltage, hold zero phase for a few cycles, and then step ou
 | region | spacing | cycles a point (CI) | cycles a point (`make charge-curve`) |
 |---|---|---|---|
 | zero phase | | 4 after one unmeasured cycle | 6 after one unmeasured cycle |
-| 0.025 to 0.1 ns | 25 ps | 3 | 6 |
-| 0.15 to 0.3 ns | 50 ps | 3 | 6 |
-| 0.5 to 3.5 ns | 0.25 ns | 4 | 6 |
+| 0.025 to 0.3 ns | 25 ps to 0.1 ns, then 50 ps | not taken | 6 |
+| 0.25 to 3.5 ns | 0.25 ns | 4 | 6 |
 
-That is 43 points at each voltage, 215 in all. The last cycle of each point goes into the table, and the last two
-cycles must agree within 1% of the charge or 1 fC, whichever is larger, or the bench fails. The bench also checks
-that the measured phase of every cycle is within 20 ps of the point's phase, so a cycle that times the wrong edge
-cannot pass. CI runs at reltol 3e-4 with a 100 ps step ceiling, as the nine-point curve did; `make charge-curve`
-runs at reltol 1e-4, so that it also shows what the tolerance costs.
+That is 29 points at each voltage in CI, 145 in all, and 43 (215) in `make charge-curve`. The last cycle of each
+point goes into the table, and the last two cycles must agree within 1% of the charge or 1 fC, whichever is
+larger, or the bench fails. The bench also checks that the measured phase of every cycle is within 20 ps of the
+point's phase, so a cycle that times the wrong edge cannot pass. Both run at reltol 1e-4 with a 100 ps step
+ceiling.
+
+The CI grid assumes a PFD whose reset outlasts the pump switches' turn-on, so that zero phase is no longer a place
+where the curve changes regime. The fine points then add nothing in CI, and `make charge-curve` keeps them to show
+that no kink remains. Each cycle of such a PFD nets two longer pulses, so the charge is the difference of two larger
+numbers, which is why CI moved from reltol 3e-4 to 1e-4 with the grid. Note that the pump as built still has its
+kink: at 0.8 V and tt the slope within 0.3 ns of zero is 1.12 times the mean of the UP and DN slopes beyond 0.5 ns,
+and the 0.25 ns grid reads that kink only coarsely.
 
 The pump has memory (design review case 36), so a point needs several cycles after each step, and the steps are
-kept small. The number of cycles was measured, not assumed. In the CI runs below, the second cycle after a step
-beyond 0.3 ns moved by up to 1.23 times its tolerance (ff, 1.05 V, -2.25 ns) and the third by up to 0.94 times
-(ff, 0.8 V, -2.75 ns). Within 0.3 ns the second cycle moved by up to 0.94 times (ff, 0.8 V, 0.15 ns). Two cycles a
-point would therefore fail, and three beyond 0.3 ns would leave almost no margin.
+kept small. The number of cycles was measured, not assumed. On the earlier CI grid (fine points within 0.3 ns,
+reltol 3e-4), the second cycle after a 0.25 ns step moved by up to 1.23 times its tolerance (ff, 1.05 V,
+-2.25 ns) and the third by up to 0.94 times (ff, 0.8 V, -2.75 ns). Two cycles a point would therefore fail, and
+three would leave almost no margin. The first step, from zero to 0.25 ns, gets four cycles too, since it is ten
+times the 25 ps steps that used to start the sweep with three.
 
 The 1 fC floor applies within about 1 ns of zero, where 1% of the charge is below 1 fC. It sits above the run's
 own scatter, since single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns). Design review case 27 puts 1 fC
-over +-0.5 ns at -42 dBc for the 1.584 MHz line. One point's error reaches only its neighbours 25 to 50 ps away, a
-tenth or less of that width, so by that scaling an error at the floor would make a line near -60 dBc. This is an
-estimate, not a model run.
+over +-0.5 ns at -42 dBc for the 1.584 MHz line. On the 0.25 ns grid one point's error reaches its neighbours
+0.25 ns away, half that width, so by that scaling an error at the floor would make a line near -48 dBc (25 to
+50 ps on the fine grid, near -60 dBc). This is an estimate, not a model run.
 
 ### Why the sweep starts at zero
 
@@ -53,8 +60,9 @@ Away from zero the effect is smaller but still large near 0.8 V. Held from the o
 -3.5 ns upwards would reach the fine points with the whole far side's charge on the filter, 36 to 58 mV by the
 C2 offsets below, and so would read the charge of another operating point.
 
-Sweeping outwards from zero keeps the C2 node within 3.1 mV of the output voltage over the fine points (ff, 0.8 V
-at worst). The far points drift further, and the largest C2 offset of each run is in the table below.
+Sweeping outwards from zero kept the C2 node within 3.1 mV of the output voltage over the fine points of the
+earlier CI grid (ff, 0.8 V at worst). The far points drift further, and the largest C2 offset of each run is in
+the tables below.
 
 Note that the five-voltage grid cannot follow the step between 0.8 and 0.85 V at tt. The model interpolates
 linearly between 0.8 and 1.05 V, where the charge at zero changes by about 8 fC within 100 mV. The band-hold rows
@@ -63,12 +71,35 @@ for the spur as much as the phase grid does.
 
 ## Results
 
-All figures are from the schematic. The tt CI column comes from `signoff sim signoff/pll.toml model --corner
+All figures are from the schematic. The run below is `signoff sim signoff/pll.toml model --corner tt_27c_1v80`
+on the 0.25 ns grid at reltol 1e-4, three decks at once (`CHARGE_JOBS=3`), while other simulations shared the
+machine.
+
+| figure | tt CI |
+|---|---|
+| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | -3.550 / -3.401 / -5.798 / 2.119 / -1.264 |
+| UP slope over DC current, 0.8 V | 1.158 |
+| DN slope over DC current, 0.8 V | 0.967 |
+| slope within 0.3 ns over the mean of the UP and DN slopes, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V | 0.998 / 1.016 / 1.122 / 1.086 / 1.118 |
+| largest deviation of that ratio from 1 (%) | 12.23 |
+| PFD reset pulse (ps) | 288.4 |
+| largest last-two change over its tolerance | 0.765 |
+| largest C2 offset (mV) | 43.9 |
+| charge part CPU (s) | 537.7 |
+
+The model bench prints the zero-slope ratio of each voltage as `charge_slope_zero_ratio_0p35` and so on, and the
+worst deviation as `charge_slope_zero_dev_pct`. The zero slope is fitted over the points within 0.3 ns (-0.25, 0
+and +0.25 ns in CI, all thirteen fine points in `make charge-curve`), and the UP and DN slopes over 0.5 to 3.5 ns
+on each side. With the same tolerance as the whole curve, the charge at zero is within 0.07 fC of the tt whole
+column below at every voltage, and the UP and DN slopes within 0.5%.
+
+The table below was taken on the earlier CI grid, with the fine points within 0.3 ns held three cycles at
+reltol 3e-4, against the whole curves. Its tt CI column comes from `signoff sim signoff/pll.toml model --corner
 tt_27c_1v80`, the ss and ff CI columns from `benches/blocks.sh OUT pump charge memory` run alone with the model
 bench's variables and its ngspice start-up file. The whole columns come from the same command with
 `CHARGE_CURVE=whole` at tt and ss, and from `make charge-curve CORNER=ff_m40c_1v89`. Every deck ran alone
 (`CHARGE_JOBS` of one), and CPU times are single-thread, measured by the script while two or three such runs
-shared the machine.
+shared the machine. The zero slope there is fitted over the points within 0.1 ns, against the mean DC current.
 
 | figure | tt CI | ss CI | ff CI | tt whole | ss whole | ff whole |
 |---|---|---|---|---|---|---|
@@ -85,18 +116,18 @@ shared the machine.
 | largest C2 offset (mV) | 45.4 | 35.9 | 58.4 | 70.3 | 56.4 | 90.1 |
 | charge part CPU (s) | 595.2 | 553.3 | 598.1 | 1158.2 | 1070.7 | 1168.2 |
 
-The UP and DN slopes are least-squares fits over 0.5 to 3.5 ns on each side, against the pump part's DC currents
-at 0.8 V (51.95, 45.75 and 59.32 uA at tt, ss and ff). The zero slope is fitted over the points within 0.1 ns. The UP
-side gives 1.14 to 1.16 times its DC current at every corner and the DN side 0.96 to 0.99 times, so the two differ
+The UP and DN slopes are taken against the pump part's DC currents at 0.8 V (51.95, 45.75 and 59.32 uA at tt, ss
+and ff). The UP side gives 1.14 to 1.16 times its DC current at every corner and the DN side 0.96 to 0.99 times, so the two differ
 by 15 to 20%. Near zero the slope is 1.35 to 1.58 times the DC current.
 
-Every point of the whole curves passed its check at all three corners. Against them, the CI curve is within
+Every point of the whole curves passed its check at all three corners. Against them, the earlier CI curve is within
 0.54 fC at every fine point at tt and ss and within 0.99 fC at ff (0.8 V, 0.15 ns), about the scatter of single
 cycles. Beyond 0.3 ns it is within 1% at 120 of 130 points at tt, 104 at ss and 121 at ff, and within 3%
 everywhere. The largest differences sit at 0.5 to 1 ns on both sides at ss and at 0.8 V on the UP side at tt and
 ff (2.3% at -1 ns at tt, 2.6% at -2.5 ns at ff), where the charge still climbs from one cycle to the next, and at
 the far ends (up to 1.6% at 3.5 ns), where the whole run's own C2 offset is larger. The whole curves cost about
-twice the CI curve's CPU: 1.6 times the cycles at about 1.2 times the CPU a cycle for the tighter tolerance.
+twice the earlier CI curve's CPU (1.6 times the cycles at about 1.2 times the CPU a cycle for the tighter
+tolerance), and 2.2 times that of the 0.25 ns grid at tt.
 
 ## Memory
 
@@ -130,13 +161,26 @@ tt that drift alone moves the charge by several percent, so the cycles to 1% inc
 
 ## Cost
 
-In CI the `charge` and `memory` parts together took 610 to 660 s of CPU a corner, against about 40 s for the
-nine-point curve they replace. The model bench runs `charge` at three corners, and again in the filter fault's
-rerun at tt. The loop bench runs it once more at every corner at three voltages, and the supply bench at three
-voltages out to 1.75 ns alone (`CHARGE_REACH_NS`), since its linear loop reads the curve at +-1 ns and the model's
-parameter reader wants +-1.5 ns, which a point measured a fraction of a picosecond short of its nominal phase misses. A CI curve is 810 reference cycles,
-about 0.7 s of CPU each (0.035 s per ns), so the cost follows directly from the cycles a point above.
+A CI curve is now 610 reference cycles (ten decks of 61), about 0.88 s of CPU each at reltol 1e-4, and took 538 s
+at tt in the model bench against 595 s for the earlier grid's 810 cycles at 3e-4. The tighter tolerance takes back
+most of what the shorter grid saves there. The model bench runs the curve at three corners, and again in the
+filter fault's rerun at tt.
 
-`CHARGE_JOBS=N` runs N of the ten decks at once (one by default). The decks are the same, so the CPU time is the
-same, and on idle cores the wall time falls with the number of jobs. `CHARGE_VOLTS` takes a shorter list of output
-voltages (three at least), which a bench that needs the curve only around one lock voltage can use.
+The loop and supply benches take the curve at one output voltage, the grid voltage nearest their lock voltage
+(0.8 V at tt, where both lock at 0.73 V), which their models then use at every voltage:
+
+| bench | what its model reads | reach | cycles | charge part CPU at tt (s) |
+|---|---|---|---|---|
+| `loop` | the 4 ns step of `model_match`, which with the modulator moves the phase by one or two ring periods a cycle | 3.5 ns both sides | 122 | 105.3 |
+| `supply` | the pump's gain over +-1 ns in the linear loop | 1.25 ns both sides | 50 | 41.8 |
+
+Before, both took three voltages (the loop bench out to 3.5 ns, the supply bench to 1.75 ns), 300 to 360 s of CPU
+a corner. The `charge_slope_ratio` of the ten transistor cycles takes the pump's DC current, not the curve. We ran
+the model's 4 ns step by hand on the model bench's parameter file at tt (band 3 at 0.73 V): from the 0.8 V curve
+alone it differs from the five-voltage step by 0.56% of the step at most, and ending both sides at 3 ns would move
+it by another 0.15%, so the loop bench keeps the whole reach. The supply bench's curve goes one step past 1 ns, since a point can be measured a fraction of a picosecond
+short of its nominal phase.
+
+`CHARGE_JOBS=N` runs N of the decks at once (one by default). The decks are the same, so the CPU time is the
+same, and on idle cores the wall time falls with the number of jobs. `CHARGE_VOLTS` takes one output voltage, or a
+shorter list of three at least, and `CHARGE_REACH_NS` the reach on the lead side and, if it differs, the lag side.

@@ -294,14 +294,16 @@ from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 
 The model takes the charge that the PFD and pump put into the filter in one reference cycle from a curve measured
 on transistors (reference buffers, PFD, pump with its amplifier, filter and bias, with the top's wire loads). Each
-output voltage gets two runs that start at zero phase and step outwards, 25 ps apart to 0.1 ns, 50 ps to 0.3 ns and
-0.25 ns to 3.5 ns, 43 points in all. A point is held for three cycles within 0.3 ns and four beyond, and the bench
-fails if its last two cycles differ by more than 1% or 1 fC. `doc/charge_curve.md` gives the method, why the sweep
-starts at zero, and the longer `make charge-curve` runs it was checked against (within 0.54 fC at every fine point
-at tt and ss, 0.99 fC at ff). The same deck then steps the phase from +1 to -3 ns and back at 0.8 V and prints each
-cycle against the end of its hold (the `memory` part). The figures are from the CI run of 834384d (schematic), the
-last that ran the memory part: CI now leaves it out, since the `pump_step` bench takes the pump's memory across the
-window with its own rows, and `make charge-curve` still runs it.
+output voltage gets two runs that start at zero phase and step outwards 0.25 ns at a time to 3.5 ns, 29 points in
+all, each held for four cycles at reltol 1e-4. The bench fails if a point's last two cycles differ by more than 1%
+or 1 fC. `make charge-curve` adds points 25 to 50 ps apart within 0.3 ns and holds every point for six cycles.
+`doc/charge_curve.md` gives the method, why the sweep starts at zero, and the runs behind it. The same deck then
+steps the phase from +1 to -3 ns and back at 0.8 V and prints each cycle against the end of its hold (the `memory`
+part). The figures below are from the CI run of 834384d (schematic), on the earlier CI grid that had the fine
+points at reltol 3e-4, and the last that ran the memory part: CI now leaves it out, since the `pump_step` bench
+takes the pump's memory across the window with its own rows, and `make charge-curve` still runs it. On the
+0.25 ns grid at tt (`signoff sim` of the model bench) the UP and DN slopes are 1.158 and 0.967 of their DC
+currents, and the slope within 0.3 ns of zero is 1.12 times the mean of the two at 0.8 V.
 
 | figure at 0.8 V | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|

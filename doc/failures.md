@@ -297,6 +297,12 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   twice as slowly as in the earlier runs: alone, the memory deck took 115 s against 57 to 68 s in the CI runs of
   20ad26a and 834384d, and a charge deck 139 to 152 s against about 60 s. Fix: the amplifier's resize is out, and
   `ci_time` in `signoff/pending` holds the time of the run that followed.
+- **The shorter grid barely cut the model bench's curve.** With the fine points left to `make charge-curve` and
+  the curve on the 0.25 ns grid alone, the model bench's charge part went from 595 to 538 s of CPU at tt
+  (`signoff sim` of the model bench), because the grid came with reltol 1e-4, which costs about 1.2 times the CPU
+  a cycle of 3e-4. Not fixed: the tolerance is what the settling test needs once each cycle nets two longer
+  pulses. The cut came from the loop and supply benches instead, which now take the curve at one output voltage
+  (105 and 42 s of CPU at tt, against 300 to 360 s at three voltages).
 
 ## Stretch figures
 

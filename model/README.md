@@ -283,7 +283,7 @@ positive.
 | cp_up | vout_v amps | UP alone, current into the pump output, DC, output held at vout (0.35 to 1.25 V, at least 10 rows) |
 | cp_dn | vout_v amps | DN alone, current drawn out of the output (positive), same vout rows |
 | cp_leak | vout_v amps | both switches off (hold asserted), net current into the output, signed, same vout rows |
-| cp_charge | vout_v phase_s coulombs | PFD and pump transient with the loop filter as load, net charge into the filter over one reference cycle against the phase error at the PFD inputs. At least 3 vout values across 0.35 to 1.25 V and at least 9 phases at each vout, including 0 and reaching at least 1.5 ns each way; the block characterisation gives 43 unequal phases out to 3.5 ns, in steady state |
+| cp_charge | vout_v phase_s coulombs | PFD and pump transient with the loop filter as load, net charge into the filter over one reference cycle against the phase error at the PFD inputs. At least 3 vout values across 0.35 to 1.25 V and at least 9 phases at each vout, including 0 and reaching at least 1.5 ns each way; the block characterisation gives 29 phases 0.25 ns apart out to 3.5 ns in steady state (43, finer within 0.3 ns, in `make charge-curve`). A file for `step` or `supply` may instead hold one vout, which then stands for every vout, reaching at least 1 ns each way |
 | pfd_reset_s | s | PFD reset pulse width (both outputs high at zero phase error) |
 | lpf_c1_f, lpf_r2_ohm, lpf_c2_f, lpf_r3_ohm, lpf_c3_f | value | loop filter (C1 shunt at the pump output, R2 in series with C2, R3 to vctrl with C3) at the corner |
 | preset_tau_s | s | time constant of a filter preset pulling C2 and vctrl to a bias tap |
@@ -298,7 +298,10 @@ positive.
 | ref_pn | offset_hz dbc_per_hz | phase noise added by the reference buffer at 50 MHz (optional) |
 
 The phases of cp_charge are the ones measured at the PFD inputs, so they may differ a little from one vout to the
-next. The reader asks for phase 0 and for phases reaching at least 1.5 ns each way at every vout. The four noise keys
+next. The reader asks for phase 0 and for phases reaching at least 1.5 ns each way at every vout. The loop and
+supply benches work near one operating point and give one vout, the grid voltage nearest their lock voltage.
+`step` and `supply` take such a curve, held the same at every vout, out to at least 1 ns each way, the reach of
+the linear loop's pump gain. `rows` and `loop` still need three vouts. The four noise keys
 go together: a file with some of them and not the others is refused.
 
 ## Tests
@@ -306,7 +309,8 @@ go together: a file with some of them and not the others is refused.
 `make -C model test` checks each block function against a known answer: the filter's impedance from its modes
 against the closed form, a charge step against C1 alone and against the total capacitance, the presets, the ring's
 cycles at a fixed and at a moving vctrl, the divider count, the composition of the soft-start steps, the pump charge with its sign, its interpolation between
-unequal phase rows and its extension beyond them, the phase margin of a second-order loop with and without the
+unequal phase rows and its extension beyond them, a one-vout curve (taken only for a warm-start step, held at every
+vout, refused short of 1 ns or with two vouts), the phase margin of a second-order loop with and without the
 sampling delay, and the supply transfer against the same loop in closed form, with a ring part taken out far inside
 the loop and passed far outside it and the delay parts followed with their signs. It also feeds the worst-of picker in both orders, finds a known line in noise, refuses a missing file,
 an unparsable number, an unknown key and a missing key, runs the supply command on a small parts file and refuses a
