@@ -175,9 +175,10 @@ charge_jobs=${CHARGE_JOBS:-1}
 
 # Deck of reference cycles at the given phases, every cycle measured
 # A cycle's charge is taken over the 20 ns that start window_lead tenths of a ns before its nominal start; the
-# reference edge is 5 ns after the start, so the default window holds divider edges from 14.5 ns
-# before the reference edge to about 5 ns after it.
-window_lead=95
+# reference edge is 5 ns after the start, so the default window holds divider edges from 12.5 ns before the
+# reference edge to 7.5 ns after it. The pulses end up to 3 ns after the divider edge at ss (0.9 ns through the
+# buffer and flip-flop, the 1.8 ns reset and the switches' turn-off), so the 3.5 ns phases keep 0.5 ns at either end.
+window_lead=75
 # Segments are PHASE_NS:CYCLES; a first cycle at the first segment's phase is not measured. Each measured cycle
 # gives its segment, nominal phase, the two input edges, its charge and the C2 node at its end.
 cycles_deck() {     # $1 output voltage, $2 deck name, $3... segments
@@ -380,8 +381,9 @@ step_phases=(-0.3 -8 -1 -3 3 8 1 0.3)
 step_cycles=5
 step() {
     local vout name segments phase names=()
-    # the window holds divider edges from 8 ns before the reference edge to 8 ns after it
-    local window_lead=50
+    # the window holds divider edges from 8 ns before the reference edge to 12 ns after it; pulses end up to 3 ns
+    # after the divider edge at ss, so the 8 ns phases keep 0.5 ns at either end
+    local window_lead=30
     grep -q '^cp_up 0.8 ' "$rows" && grep -q '^cp_dn 0.8 ' "$rows" || fail "step needs the pump part before it"
     for vout in "${step_volts[@]}"; do
         name=step_${vout/./p}

@@ -111,14 +111,22 @@ cw_dn_nq dn_nq vss 2f
 cw_dn_x dn_x vss 2f
 cw_dn_y dn_y vss 2f
 
-* AND reset with delay, about 290 ps minimum pulse at tt so both pump switches turn fully on
-* about four FO4 of 70 ps (invdelay_tt_27c_1v80) through the nand, three inverters and the slave clear
+* AND reset with delay, 1.2 ns at tt (0.94 at ff, 1.54 at ss), so that at zero phase both pump switches are past
+* their turn-on and the charge curve keeps one slope through zero. The 16/8 um switches settle to 2% about 0.45 ns
+* after their drive crosses (tt); with a 0.29 ns reset the curve was 1.37 times steeper within 0.1 ns of zero.
 xmn39 rst_n0 up_q rst_x vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmn40 rst_x dn_q vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xmp39 rst_n0 up_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xmp40 rst_n0 dn_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xmn41 rst_d1 rst_n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp41 rst_d1 rst_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn41 rst_d1 rst_e2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp41 rst_d1 rst_e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two slow inverters, 1 um long, for about 0.45 ns each at tt; the delay follows the switches' speed over corners
+xmn44 rst_e1 rst_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp44 rst_e1 rst_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn45 rst_e2 rst_e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp45 rst_e2 rst_e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_rst_e1 rst_e1 vss 2f
+cw_rst_e2 rst_e2 vss 2f
 cw_rst_d1 rst_d1 vss 2f
 xmn42 rstb rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmp42 rstb rst_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
