@@ -105,13 +105,11 @@ pump() {
 # PFD and pump charge per reference cycle, in steady state
 # Every output voltage has two runs, one for each sign of the phase error. Each starts from the operating point,
 # holds zero phase for charge_settle cycles after a first unmeasured one, and then steps outwards 0.25 ns at a time
-# to 3.5 ns. A point is held for four cycles, each counted from the quiet point 9.5 ns before its reference edge,
-# and its last cycle is the table's value. The last two cycles must agree within 1% of the charge or
-# charge_floor, whichever is larger, or the point is refused. The pump takes several cycles after a step, so the
-# steps are kept small. Three cycles would not pass: on the earlier curve at reltol 3e-4 the second cycle after a
-# 0.25 ns step moved by up to 1.23 tolerances (ff, 1.05 V, -2.25 ns) and the third by up to 0.94 (ff, 0.8 V,
-# -2.75 ns). The first step, 0 to 0.25 ns, also gets four cycles, since it is ten times the 25 ps steps that
-# three cycles used to cover.
+# to 3.5 ns. A point is held for three cycles, each counted from the start of its window, and its last cycle is
+# the table's value. The last two cycles must agree within 1% of the charge or charge_floor, whichever is larger,
+# or the point is refused. The pump without memory settles within a cycle: at tt its first and second cycles after
+# a 0.25 ns step agreed within 0.37 tolerances, and the second and third within 0.48 (1.25 V, -0.5 ns). The pump
+# before it needed four cycles a point.
 # The sweep starts at zero because every cycle's charge stays on the filter, and near 0.8 V the charge depends
 # strongly on that voltage: at tt the charge at zero goes from -5.7 to +2.4 fC between 0.8 and 0.9 V. The C2
 # node's largest offset over the sweep is printed.
@@ -120,9 +118,11 @@ pump() {
 # are the same cell with the same load, so the PFD inputs see the same skew. The charge is a change of the
 # filter's voltages by tens of microvolts, so the run needs a tight tolerance: 1e-3 is up to 7 fC off, and at
 # 3e-4 single cycles jumped by 1.5 fC on the long holds. A PFD whose reset outlasts the switches' turn-on nets
-# two longer pulses every cycle, which makes that worse, so the run is at 1e-4. That costs about 1.2 times the CPU
-# a cycle of 3e-4 (0.88 s a cycle at tt). With a 0.5 ns time step one cycle at ff read a whole cycle of UP
-# current, so the step is held to 100 ps.
+# two longer pulses every cycle, which makes that worse. On the pump whose park node a native follower holds,
+# single cycles still jumped by 2 to 4 fC at 1e-4 and by 1 fC at 3e-5, and a rerun of the same deck with more
+# vectors saved read other values, so the run is at 1e-5, where the same deck moved by 0.03 fC a cycle (0.55 V,
+# tt). That costs about 1.7 times the CPU of 1e-4. With a 0.5 ns time step one cycle at ff read a whole cycle of
+# UP current, so the step is held to 100 ps.
 # CHARGE_CURVE=whole adds the fine points within 0.3 ns (25 ps apart to 0.1 ns, then 50 ps) and holds every
 # point for six cycles (make charge-curve), to show that the curve has no kink there and how far CI is from a
 # longer hold. A bench that needs the curve at one operating point alone can set CHARGE_VOLTS to one output
@@ -134,10 +134,10 @@ charge_volts=(0.35 0.55 0.8 1.05 1.25)
 charge_fine=(0.025 0.05 0.075 0.1 0.15 0.2 0.3)
 charge_grid=(0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
 charge_settle=4
-charge_near_cycles=4
-charge_far_cycles=4
+charge_near_cycles=3
+charge_far_cycles=3
 charge_floor=1e-15
-charge_reltol=1e-4
+charge_reltol=1e-5
 case ${CHARGE_CURVE:-ci} in
     ci) ;;
     whole) charge_settle=6 charge_near_cycles=6 charge_far_cycles=6

@@ -46,7 +46,7 @@ def device_um2(model, values):
         return copies * width * (fingers * values["l"] + (fingers + 1) * DIFFUSION_UM)
     if "cap_mim" in model:
         return copies * values["w"] * values["l"]
-    if "res_high_po" in model:
+    if "res_high_po" in model or "res_xhigh_po" in model:
         return copies * RESISTOR_WIDTH_UM[model.rsplit("_", 1)[1]] * values["l"]
     raise ValueError(f"no area rule for {model}")
 

@@ -455,6 +455,48 @@ more than a few tenths of a percent.
   edges where the PFD put them before the delay, reported an error at tt. Not fixed: the cause at ss was not found
   in the time left, and the trial was set aside so that CI stays green.
 
+## Pump without memory (landed)
+
+These failures were met while building the pump that is now in `ip/cp.sp`, on the trial's record above. Every
+figure is from `signoff sim` of the `pump_step` bench on the schematic unless another run is named, with the
+memory first and the dynamic match second, at tt, ss and ff.
+
+- **The trial pump rebuilt, with the old reset and windows.** Parked on a node held by a `cp_ota` follower (150 uA,
+  2 pF Miller), 16/8 um switches and the amplifier's reference filtered at 10 us, the rebuilt pump read 4.7, 9.2 and
+  5.5% of memory and 5.6, 8.6 and 4.2% of dynamic match, against 17.6, 39.9 and 33.3% and 20.2, 16.5 and 22.8% on
+  the pump it replaced. The UP and DN slopes matched within 1% at 0.8 V but sat 3 to 5% under the DC current.
+- **The longer reset ran past the measured windows.** With the PFD's reset at 1.2 ns (1.5 ns at ss) the memory
+  read 15.9, 26.0 and 13.1%: the 8 ns steps' pulses end up to 3 ns after the divider edge at ss (0.9 ns through the
+  buffer and flip-flop, the reset and the switches' turn-off), past the step bench's window 10 ns after the
+  reference edge, so part of a cycle's charge was counted in the next one. Fix: the step bench's window runs from
+  8 ns before to 12 ns after the reference edge, and the charge curve's from 7.5 ns before to 12.5 ns after, which
+  keeps 0.5 ns at either end at ss.
+- **The cp_ota follower corrected park too slowly.** Probing the step deck showed park 36 mV off out just before the
+  pulses, for many cycles after each 8 ns hold: the follower's first stage integrates the error of every one-sided
+  pulse and takes several reference cycles to bring park back, and the next turn-on shares that offset between the
+  switched node (about 75 fF) and out. Memory 10.1, 18.0 and 3.7%, dynamic match 5.9, 8.7 and 4.8% (attempt 1).
+  Neither a faster follower (40 uA of bias, 0.5 pF Miller, 1 or 2 pF on park: 14.7, 14.1 and 14.9%, attempt 2) nor
+  a bias of its own, away from `gate_dn` (9.4, 18.0 and 3.7%), helped. Fix: below.
+- **A native follower under the slow amplifier lagged out.** A native NMOS source follower (fast, with no slow tail)
+  whose gate the `cp_ota` set alone followed out only at the amplifier's speed: park sat 55 mV under out after an
+  8 ns hold at 0.35 V, since out itself moves by 3 mV a cycle there. Memory 6.8, 23.0 and 5.2% (attempt 3). Fix:
+  the follower's gate also follows out through 3 pF, and the amplifier sets only its DC level through 370 kohm:
+  3.9, 8.4 and 3.2%, and 3.2, 8.2 and 3.1% with the sources three and four times their first area (0.245 and
+  0.18 V of overdrive, for headroom near 1.25 and 0.35 V). With the same sources and the `cp_ota` follower the
+  memory was no better (8.2, 13.9 and 3.8%), so the native follower stays.
+- **An ideal park bounds what the rest can reach.** With park a controlled source equal to out (a copy of the
+  netlist outside the product), the memory read 1.75% at tt and the dynamic match 2.38%, so the rest of the pump
+  leaves about 2% of slope error against its DC current. What remains is not found yet: the switched nodes follow
+  out's own ramp during a pulse (about 1%), and the UP and DN slopes stay within 1% of each other.
+- **The charge decks scattered at reltol 1e-4.** On the new pump single cycles of the model bench's charge curve
+  jumped by 2 to 4 fC at 1e-4, and 0.55 V failed its settling test at tt (62.78 and 60.63 fC at -1.25 ns); the same
+  deck with more vectors saved read other values, and 3e-5 still moved by 1 fC. At 1e-5 the deck moved by 0.03 fC
+  a cycle. Fix: the charge and step parts run at 1e-5, about 1.7 times the CPU of 1e-4.
+- **The reference filter's resistor was too long.** At 455 um the xhigh_po resistor read 3.4 Mohm; 352 um gives
+  the 2.6 Mohm planned (tt).
+- **The area script had no rule for xhigh_po.** `layout/device_area.py` stopped on the filter's resistor. Fix:
+  xhigh_po counts its body as high_po does.
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
