@@ -11,11 +11,12 @@ fail() { echo "model: $*" >&2; exit 1; }
 cd "$run"
 start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
-# The charge curve's ten decks are independent, so five run at once, in two rounds; the CPU is the same. The whole
-# curve (CHARGE_CURVE=whole, make charge-curve) takes the memory part too.
+# The charge curve's ten decks are independent and run at once, in one round; the CPU is the same, and where the
+# bench runs alone (the filter fault's rerun) it ends in about half the time of two rounds of five. The whole curve
+# (CHARGE_CURVE=whole, make charge-curve) takes the memory part too.
 parts=()
 [ "${CHARGE_CURVE:-ci}" = whole ] && parts=(pump charge memory filter preset ring divider refbuf regulator)
-(cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-5} benches/blocks.sh "$run/params.txt" "${parts[@]}") > blocks.log 2>&1 \
+(cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-10} benches/blocks.sh "$run/params.txt" "${parts[@]}") > blocks.log 2>&1 \
     || fail "block characterisation failed (see $run/blocks.log)"
 grep -E '^(blocks_[a-z]*_cpu_s|charge_[a-z0-9_]*|memory_[a-z0-9_]*|pfd_reset_ps) = ' blocks.log || true
 

@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had no part in it, worki
 (headroom, range, stability and start-up at the worst corner, the logic's sequences, the CPU time of the longest run).
 A second reading of the plan added cases 15 to 19, and a review of the split closed-loop run and the completed
 logic added cases 20 to 25. With the specification's table met, a review of the signed-off design added cases 26 to
-30, a reading of the plan beyond the table added cases 31 to 35, and case 36 came from rerunning the pump's charge
-deck with finer phases and several cycles at each. Each row gives the failing case, how serious it is, what was done
+30, a reading of the plan beyond the table added cases 31 to 35, case 36 came from rerunning the pump's charge
+deck with finer phases and several cycles at each, and a review of the ring-timed PFD reset added cases 37 to 42.
+Each row gives the failing case, how serious it is, what was done
 about it, and the test or run that covers it. Where the covering test belongs to later work, the row says so and the
 item stands in ``signoff/pending``.
 
@@ -293,14 +294,58 @@ item stands in ``signoff/pending``.
      - The pump has memory: after a phase step its charge per cycle takes several reference cycles to settle, and its
        UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
      - serious
-     - Measured first: the block characterisation's ``step`` part steps the phase across the window and prints
-       the first cycles against the steady value (its ``memory`` part, with long holds at 0.8 V, now runs in
-       ``make charge-curve`` only), and the charge curve is taken in steady state. Own rows now judge
-       it at every corner, with the replica loop's margin beside them. A trial pump (parking on a node held by its
-       own follower, 16/8 um switches, a filtered reference for the replica amplifier) brought the memory from
-       17.6% to 2.25% and the slope error from 20% to 5.0% at tt (``pump_step`` bench on the schematic: the CI run of
-       834384d, and ``signoff sim`` on the trial's commit 173d7c7), but it is not landed (``doc/failures.md``), so
-       both rows stand out of reach with three recorded attempts.
+     - The sources are parked on a node of their own, held at out by a native follower whose gate follows out
+       through 3 pF and whose DC level a slow copy of the amplifier sets; 16/8 um switches; the amplifier's reference
+       is out through 2.6 Mohm and 4 pF. Memory went from 17.6, 39.9 and 33.3% to 2.9, 3.2 and 3.0% at tt, ss and ff,
+       and the slope error from 20.2, 16.5 and 22.8% to 4.0, 5.2 and 3.4%; the UP and DN slopes agree within 1.3%
+       and sit 2 to 5% under the DC current (``signoff sim`` of the ``pump_step`` bench on the schematic). Both rows
+       stay open in ``signoff/pending``; the attempts are in ``doc/failures.md``.
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
        bench, both temperature ends); ``model`` bench, ``charge_slope_*`` figures; ``make charge-curve``,
        ``memory_*`` figures; ``make spur``.
+   * - 37
+     - With a reset timed by the ring, the static phase is the UP and DN current mismatch during the pulses times
+       the time both are on, up to 4.8 ns, which can use most of ``lock_phase``'s 200 ps.
+     - serious
+     - Only the first step is built: a PFD reset of 1.2 ns at tt (1.5 ns at ss) past the switches' turn-on, so
+       both pulses last about 1.4 ns in lock and the phase costs the mismatch times 1.4 ns. The ring-timed reset
+       and its both-on charge row belong to later work.
+     - ``lock_phase`` at every corner (77 ps at tt, ``signoff sim`` of the ``loop`` bench); ``pump_mismatch_3sigma``.
+   * - 38
+     - A late edge taken from the divider's own retiming would follow the modulus bit and make the DN pulse jump by a
+       ring period from cycle to cycle.
+     - serious
+     - Not built: the reset is timed by two inverters of 1 um length, not by the divider. The ring-timed reset, when
+       built, takes its edge from two flip-flops on the ring buffer's output.
+     - To come with the ring-timed reset: the DN pulse's width per cycle in the settling run and the ten cycles.
+   * - 39
+     - With two long pulses a cycle the charge curve needs a tighter tolerance, which pushes CI over 45 minutes.
+     - serious for the budget
+     - CI takes the curve on the 0.25 ns grid alone, at reltol 1e-5 (the new pump scattered by 2 to 4 fC a cycle at
+       1e-4) and three cycles a point, since the pump settles within a cycle; the fine points within 0.3 ns stay in
+       ``make charge-curve``. The loop and supply benches take the curve at one output voltage.
+     - ``blocks_charge_cpu_s`` in the ``model``, ``loop`` and ``supply`` benches; the whole CI's wall time in the
+       README.
+   * - 40
+     - The noise estimate weights the pump's switches-on ``.noise`` by the PFD reset, and the block characterisation
+       refuses an overlap outside 50 ps to 2 ns.
+     - minor
+     - The reset is the real overlap of the built PFD (1.40 ns at 0.8 V and tt, measured by the block
+       characterisation in lock), so the weight and the check follow it; the in-band part rose from 2.5 to 4.2 ps at
+       tt. A ring-timed reset would widen both.
+     - ``jitter_inband_ps`` and ``jitter_44k1_inband_ps`` in the ``model`` bench; ``pfd_reset_ps``.
+   * - 41
+     - Linearising the pump cannot bring 451.584 MHz under about 48 ps, since MASH 1-1 through this loop gives that
+       much on its own.
+     - minor
+     - The goals are 55 ps with the linear pump and 50 ps with the quieter ring. With the pump without memory
+       ``jitter_rms_44k1`` is 50.9 ps and ``jitter_rms`` 48.8 ps at tt (model, estimate).
+     - ``jitter_rms`` and ``jitter_rms_44k1``.
+   * - 42
+     - The replica bench drove out and read the replica node, which with a filtered reference measured paths
+       outside the loop; the trial then gave the pump parameters that the bench alone set.
+     - serious for the row's meaning
+     - The ``replica`` bench breaks the loop at the amplifier's output in its own copy of the netlist and
+       measures the loop gain by Tian's two injections; the pump has no parameter that a bench sets.
+     - ``replica_margin`` at every corner and both temperature ends (61.0, 62.4 and 59.0 degrees or more at tt, ss
+       and ff, ``signoff sim``).

@@ -1,6 +1,5 @@
 * Pump replica amplifier, rail-to-rail folded cascode and common-source output
-* po multiplies the output stage and cc is the Miller capacitor's side in um; the defaults are the pump's own.
-.subckt cp_ota inp inn out ibias vdd vss po=1 cc=55
+.subckt cp_ota inp inn out ibias vdd vss
 
 * bias, 10 uA in, unit PMOS 8/2 and unit NMOS 4/2 per 10 uA
 * gm/ID 7 at 1.25 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
@@ -60,18 +59,16 @@ xmns1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmns2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-* po goes on m (and on mult, which scales the kit's mismatch) rather than on w. An expression in w or l moves an
-* L = 2 um device from the kit's 2 to 4 um bin into its 1 to 2 um bin, which would change the default amplifier.
 * 50 uA, gm/ID 7 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
 * 50 uA puts the output pole near 60 MHz with 1.5 pF of pump gates
-xmpo out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 mult={po} m={po}
+xmpo out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * gm/ID 9.5 at 2.5 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 5 uA/um, L 2 um, table at 1 um)
 * same density as the sink mirror
-xmno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 mult={po} m={po}
+xmno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Miller compensation
 * 4 kohm, about 2/gm of the output stage
 xrc out comp vss sky130_fd_pr__res_high_po_0p35 l=3
-* 6 pF at cc = 55, unity gain near 0.5 MHz for one pair
-xcc comp first sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+* 6 pF, unity gain near 0.5 MHz for one pair
+xcc comp first sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 .ends

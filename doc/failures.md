@@ -486,8 +486,13 @@ memory first and the dynamic match second, at tt, ss and ff.
   memory was no better (8.2, 13.9 and 3.8%), so the native follower stays.
 - **An ideal park bounds what the rest can reach.** With park a controlled source equal to out (a copy of the
   netlist outside the product), the memory read 1.75% at tt and the dynamic match 2.38%, so the rest of the pump
-  leaves about 2% of slope error against its DC current. What remains is not found yet: the switched nodes follow
-  out's own ramp during a pulse (about 1%), and the UP and DN slopes stay within 1% of each other.
+  leaves about 2% of slope error against its DC current. That part comes from out's own ramp: during a pulse the
+  switched node follows out, which C1 (5 pF) moves by about 10 mV/ns, and the charge that moves it (some 110 fF of
+  source drain, switch junctions and overlaps) goes to park when the switch opens, so the slope falls short of the
+  DC current by about the node's capacitance over C1. With C1 made 5 nF in a copy of the step deck at 0.8 V and
+  tt, the UP and DN slopes came within 0.3 and 0.6% of the DC current, against 2.9 and 2.8% with the filter as
+  built. Not fixed: a smaller switched node (a cascode under the switches, smaller sources) costs headroom near
+  1.25 V at ss or the mismatch that the larger sources bought.
 - **The charge decks scattered at reltol 1e-4.** On the new pump single cycles of the model bench's charge curve
   jumped by 2 to 4 fC at 1e-4, and 0.55 V failed its settling test at tt (62.78 and 60.63 fC at -1.25 ns); the same
   deck with more vectors saved read other values, and 3e-5 still moved by 1 fC. At 1e-5 the deck moved by 0.03 fC
