@@ -151,20 +151,20 @@ set the analog total. The logic's row is the routed core of the `flow` bench in 
 | bias | 16,731 | devices |
 | ldo | 65,342 | devices |
 | refbuf | 7 | devices |
-| pfd | 64 | devices |
-| cp | 14,172 | devices |
+| pfd | 68 | devices |
+| cp | 22,830 | devices |
 | lpf | 65,216 | devices |
 | vco | 2,873 | drawn |
 | ringbuf | 10 | devices |
 | mmd | 112 | devices |
 | clkmux | 73 | devices |
 | outbuf | 15 | devices |
-| analog total | 164,614 | |
+| analog total | 173,276 | |
 | `pll_digital` | 41,017 | routed core (`flow` bench) |
-| total | 205,631 | |
+| total | 214,293 | |
 
 The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other analog blocks and
-the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.206 mm2 before the analog
+the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.214 mm2 before the analog
 blocks' wells, spacing and wiring.
 
 
@@ -295,34 +295,38 @@ from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 The model takes the charge that the PFD and pump put into the filter in one reference cycle from a curve measured
 on transistors (reference buffers, PFD, pump with its amplifier, filter and bias, with the top's wire loads). Each
 output voltage gets two runs that start at zero phase and step outwards 0.25 ns at a time to 3.5 ns, 29 points in
-all, each held for four cycles at reltol 1e-4. The bench fails if a point's last two cycles differ by more than 1%
+all, each held for three cycles at reltol 1e-5. The bench fails if a point's last two cycles differ by more than 1%
 or 1 fC. `make charge-curve` adds points 25 to 50 ps apart within 0.3 ns and holds every point for six cycles.
-`doc/charge_curve.md` gives the method, why the sweep starts at zero, and the runs behind it. The same deck then
-steps the phase from +1 to -3 ns and back at 0.8 V and prints each cycle against the end of its hold (the `memory`
-part). The figures below are from the CI run of 834384d (schematic), on the earlier CI grid that had the fine
-points at reltol 3e-4, and the last that ran the memory part: CI now leaves it out, since the `pump_step` bench
-takes the pump's memory across the window with its own rows, and `make charge-curve` still runs it. On the
-0.25 ns grid at tt (`signoff sim` of the model bench) the UP and DN slopes are 1.158 and 0.967 of their DC
-currents, and the slope within 0.3 ns of zero is 1.12 times the mean of the two at 0.8 V.
+`doc/charge_curve.md` gives the method and the runs behind it. The `pump_step` bench steps the phase across the
+window (to 1, 3 and 8 ns of either sign, at 0.35, 0.8 and 1.25 V) and judges the first cycle after each step and
+the slopes between 0.3 and 8 ns against the DC currents.
 
-| figure at 0.8 V | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+The pump parks each source, while its switch is off, on a node of its own that a native follower holds at the
+output: the follower's gate follows out through 3 pF, and a slow copy of the amplifier sets its DC level. The PFD's
+reset lasts 1.1 to 1.8 ns in lock, past the switches' turn-on, so at zero phase both pulses have settled and the
+curve keeps one slope through zero. The figures below are from `signoff sim` runs on the schematic: the model bench
+at tt on commit 5121c32 with the tolerance of commit 1f762d8 and four cycles a point, at ss and ff on 1f762d8, and
+the `pump_step` bench on 1f762d8.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| UP charge slope over the UP DC current, 0.5 to 3.5 ns | 1.157 | 1.140 | 1.147 |
-| DN charge slope over the DN DC current, 0.5 to 3.5 ns | 0.964 | 0.987 | 0.960 |
-| slope within 0.1 ns of zero over the mean DC current | 1.45 | 1.56 | 1.35 |
-| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | -3.1 / -3.4 / -5.6 / 1.9 / -1.3 | -3.2 / -3.3 / -0.5 / 1.2 / 3.1 | -3.7 / -3.3 / -5.8 / 2.7 / -1.3 |
-| PFD reset pulse (ps) | 290 | 354 | 257 |
-| first cycle after +1 to -3 ns, against the end of the hold (%) | -20.1 | -18.0 | -16.8 |
-| cycles to within 1% | 19 | 24 | 19 |
-| first cycle back at +1 ns, against the end of the hold (%) | -19.4 | -12.7 | -24.1 |
-| cycles to within 1% | 16 | 23 | 29 |
-| charge curve CPU, model bench (s) | 547 | 532 | 580 |
-| memory CPU (s) | 57 | 53 | 59 |
+| PFD reset at 0.8 V, both pulses high (ps) | 1403 | 1788 | 1087 |
+| UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.959 | 0.953 | 0.971 |
+| DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.956 | 0.946 | 0.964 |
+| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 0.93 | 1.34 | 1.68 |
+| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 3.3 / 2.4 / 1.0 / 0.8 / 2.0 | 3.7 / 3.0 / 1.0 / 1.0 / 2.1 | 3.6 / 2.9 / 1.2 / 0.2 / 1.6 |
+| largest change between a point's last two cycles, of the tolerance | 0.43 | 0.68 | 0.51 |
+| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 2.87 | 3.20 | 2.98 |
+| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 3.98 | 5.20 | 3.41 |
+| charge curve CPU, model bench (s) | 1356 | 1068 | 1102 |
 
-The pump has memory: the first cycle after a step is 13 to 24% short of where the charge ends up, and in steady
-state the UP side gives 1.14 to 1.16 times its DC current per unit of phase against 0.96 to 0.99 on the DN side.
-The DC mismatch rows do not see either. The counts to 1% include a slow drift of the filter during each hold, so the
-first-cycle figures are the ones to compare.
+The UP and DN slopes agree within 1.3% of each other at every voltage and corner, and both sit 2 to 5% under the
+DC current. That shortfall comes from out's own ramp: during a pulse the switched node (about 110 fF) follows out,
+which C1 moves by about 10 mV/ns, and the charge that moved it returns to the parking node when the switch opens.
+With C1 made 5 nF in a copy of the step deck (0.8 V, tt) the slopes came within 0.6% of the DC current. So
+`pump_memory` and `pump_dynamic_match` are still open (`signoff/pending`), and the attempts are in
+`doc/failures.md`. The pump before this one had 18 to 40% of memory and slopes up to 23% off, and its slope within
+0.1 ns of zero was 1.35 to 1.56 times the DC current.
 
 ## The model against transistors at 451.584 MHz
 
@@ -463,10 +467,10 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 52 uA, UP 40/2 and DN 20/3 sources with a replica branch, drain-side transmission-gate switches, each source or sink parked while off on a node that the replica holds at the output voltage, rail-to-rail folded-cascode amplifier with a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 82 dB or more over common mode 0.3 to 1.3 V at tt, ss and ff at -40 and 125 C; the cascode bias device is in triode at ss (the `ota` bench prints `ota_sat_margin_min_mv`, -61 and -91 mV at ss at -40 and 125 C, `signoff sim`; `cp_ota_cascode_headroom` in `signoff/pending`); replica-loop phase margin over every switch state and output voltage at every corner and both temperature ends in the `replica` bench (row `replica_margin`, see the results), 63.2 degrees or more in the design deck it came from; steady-state charge against phase 1.14 to 1.16 of the DC current on the UP side and 0.96 to 0.99 on the DN side, charge at zero phase within 5.8 fC over 0.35 to 1.25 V, and a first cycle 13 to 24% short after a phase step, at every corner (block characterisation of the `model` bench in the CI run of 20ad26a; see the charge curve and memory); mean plus three sigma of the mismatch over 30 samples 2.09 to 2.44% (`pump` bench, same run) |
+| `cp`, `cp_ota` | 52 uA; UP 84/2.8 and DN 56/4.2 um sources with a replica branch, 235 um2 each; 16/8 um transmission-gate switches on the output, parking and replica paths; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF and whose DC level a second `cp_ota` sets through 370 kohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 59.0 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.65, 2.00 and 1.56% at tt, ss and ff (`pump` bench); memory 2.9 to 3.2% and slopes 2 to 5% under DC (see the charge curve and memory); 0.86 mW at 600 MHz (`power` bench, tt) (`signoff sim` on commit 1f762d8) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
-| `pfd` | two static resettable flip-flops, NAND reset with two inverters, complementary outputs aligned by weak cross-coupled pairs | reset pulse 288, 343 and 257 ps at tt, ss and ff (403 ps at ss -40 C 1.71 V), no dead zone, up/upb aligned within 6 ps (design decks) |
+| `pfd` | two static resettable flip-flops, NAND reset with two inverters 1 um long and two more, complementary outputs aligned by weak cross-coupled pairs | reset 1.40, 1.79 and 1.09 ns at tt, ss and ff in lock at 0.8 V (block characterisation of the `model` bench), past the 16/8 um switches' turn-on, about 0.45 ns at tt; no dead zone, up/upb aligned within 6 ps (design decks on the PFD before its reset was lengthened) |
 | `mmd`, `div23_tspc`, `div23` | three 2/3 cells, the first in TSPC, p registered inside the divider | divides up to 3.1 GHz at tt, 2.4 GHz at ss_125c_1v71, 4.0 GHz at ff_m40c_1v89 (modulus 15); a new p sets the period two periods after the output edge that follows it; 0.22 mW at 600 MHz (design decks) |
 | `clkmux` | glitch-free mux, two falling-edge flip-flops a side with asynchronous clear, each side waits for the other side's first flip-flop | see the `mux` row |
 | `outbuf` | inverter chain | edges 178/139 ps at tt into 200 fF and a flip-flop clock pin |
