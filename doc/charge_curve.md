@@ -6,7 +6,8 @@ phase error against charge at five output voltages, and interpolates it linearly
 its own model comparison. Its deck (`benches/blocks/charge.sp`) holds the transistor reference buffers, PFD, pump
 with its amplifier, filter and bias, with the top's wire loads. The phase is the reference edge minus the divider
 edge at the two buffers' inputs, negative when the reference leads and UP wins. The charge is the sum of the filter
-capacitors' currents over one reference period, from the quiet point 9.5 ns before the reference edge.
+capacitors' currents over one reference period, from 7.5 ns before the reference edge, so that pulses that end up
+to 3 ns after a divider edge 3.5 ns late still fall in their own cycle.
 
 ## How the curve is taken
 
@@ -17,27 +18,25 @@ filter at the output voltage, hold zero phase for a few cycles, and then step ou
 |---|---|---|---|
 | zero phase | | 4 after one unmeasured cycle | 6 after one unmeasured cycle |
 | 0.025 to 0.3 ns | 25 ps to 0.1 ns, then 50 ps | not taken | 6 |
-| 0.25 to 3.5 ns | 0.25 ns | 4 | 6 |
+| 0.25 to 3.5 ns | 0.25 ns | 3 | 6 |
 
 That is 29 points at each voltage in CI, 145 in all, and 43 (215) in `make charge-curve`. The last cycle of each
 point goes into the table, and the last two cycles must agree within 1% of the charge or 1 fC, whichever is
 larger, or the bench fails. The bench also checks that the measured phase of every cycle is within 20 ps of the
-point's phase, so a cycle that times the wrong edge cannot pass. Both run at reltol 1e-4 with a 100 ps step
+point's phase, so a cycle that times the wrong edge cannot pass. Both run at reltol 1e-5 with a 100 ps step
 ceiling.
 
 The CI grid assumes a PFD whose reset outlasts the pump switches' turn-on, so that zero phase is no longer a place
-where the curve changes regime. The fine points then add nothing in CI, and `make charge-curve` keeps them to show
-that no kink remains. Each cycle of such a PFD nets two longer pulses, so the charge is the difference of two larger
-numbers, which is why CI moved from reltol 3e-4 to 1e-4 with the grid. Note that the pump as built still has its
-kink: at 0.8 V and tt the slope within 0.3 ns of zero is 1.12 times the mean of the UP and DN slopes beyond 0.5 ns,
-and the 0.25 ns grid reads that kink only coarsely.
+where the curve changes regime. The PFD's reset now lasts 1.1 to 1.8 ns, and `make charge-curve` keeps the fine
+points to show that no kink remains (the results below). Each cycle nets two pulses of that length, so the charge
+is the difference of two larger numbers: on the pump without memory single cycles jumped by 2 to 4 fC at reltol
+1e-4 and by 1 fC at 3e-5, and the same deck read other values when more vectors were saved, while at 1e-5 it moved
+by 0.03 fC a cycle (0.55 V, tt). So both the CI curve and the whole curve run at 1e-5, about 1.7 times the CPU of
+1e-4.
 
-The pump has memory (design review case 36), so a point needs several cycles after each step, and the steps are
-kept small. The number of cycles was measured, not assumed. On the earlier CI grid (fine points within 0.3 ns,
-reltol 3e-4), the second cycle after a 0.25 ns step moved by up to 1.23 times its tolerance (ff, 1.05 V,
--2.25 ns) and the third by up to 0.94 times (ff, 0.8 V, -2.75 ns). Two cycles a point would therefore fail, and
-three would leave almost no margin. The first step, from zero to 0.25 ns, gets four cycles too, since it is ten
-times the 25 ps steps that used to start the sweep with three.
+The pump without memory settles within a cycle after a 0.25 ns step: at tt its first and second cycles agreed
+within 0.37 tolerances and its second and third within 0.48, so CI holds each point for three cycles. The pump
+before it needed four (its second cycle after a step moved by up to 1.23 tolerances at ff).
 
 The 1 fC floor applies within about 1 ns of zero, where 1% of the charge is below 1 fC. It sits above the run's
 own scatter, since single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns). Design review case 27 puts 1 fC
@@ -64,12 +63,44 @@ Sweeping outwards from zero kept the C2 node within 3.1 mV of the output voltage
 earlier CI grid (ff, 0.8 V at worst). The far points drift further, and the largest C2 offset of each run is in
 the tables below.
 
-Note that the five-voltage grid cannot follow the step between 0.8 and 0.85 V at tt. The model interpolates
-linearly between 0.8 and 1.05 V, where the charge at zero changes by about 8 fC within 100 mV. The band-hold rows
-put the control voltage for the two audio clocks between 0.63 and 1.14 V, so a finer voltage grid there matters
-for the spur as much as the phase grid does.
+On the pump before this one the charge at zero changed by about 8 fC between 0.8 and 0.85 V at tt, which the
+five-voltage grid could not follow. On the pump without memory the charge at zero reads 3.3, 2.4, 1.0, 0.8 and
+2.0 fC at the five voltages (tt); no point between them has been run (`charge_voltage_grid` in `signoff/pending`).
 
 ## Results
+
+All figures are from the schematic. The CI columns are `signoff sim signoff/pll.toml model` at each corner on the
+0.25 ns grid at reltol 1e-5 (tt on commit 5121c32 with four cycles a point, ss and ff on 1f762d8 with three),
+and the whole column is `make charge-curve` at tt on 5e976cf (six cycles a point with the fine points), with other
+simulations sharing the machine, so the CPU figures are high. The zero slope is fitted over the points within
+0.3 ns (-0.25, 0 and +0.25 ns in CI, all thirteen fine points in the whole curve), and the UP and DN slopes over 0.5
+to 3.5 ns on each side, against the DC currents at 0.8 V.
+
+| figure | tt CI | ss CI | ff CI | tt whole |
+|---|---|---|---|---|
+| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 3.27 / 2.38 / 0.97 / 0.77 / 2.01 | 3.73 / 2.97 / 1.00 / 1.05 / 2.11 | 3.58 / 2.85 / 1.24 / 0.19 / 1.64 | 3.28 / 2.38 / 0.97 / 0.77 / 2.01 |
+| UP slope over DC current, 0.8 V | 0.959 | 0.953 | 0.971 | 0.961 |
+| DN slope over DC current, 0.8 V | 0.956 | 0.946 | 0.964 | 0.958 |
+| largest deviation of the zero slope from the sides' mean, five voltages (%) | 0.93 | 1.34 | 1.68 | 0.95 |
+| slope within 0.1 ns over the sides' mean, 0.8 V | | | | 1.003 |
+| PFD reset pulse (ps) | 1403 | 1788 | 1087 | 1403 |
+| largest last-two change over its tolerance | 0.43 | 0.68 | 0.51 | 0.46 |
+| largest C2 offset (mV) | 38.2 | 21.7 | 37.1 | 61.0 |
+| charge part CPU (s) | 1356 | 1068 | 1102 | 2701 |
+
+The curve is straight through zero: within 0.1 ns of zero its slope is 1.003 times the sides' mean at 0.8 V and
+tt, against 1.45 on the pump before, and the CI grid reads the same charge at zero as the whole curve within
+0.02 fC. The UP and DN slopes agree within 0.7% of each other and sit 3 to 5% under the DC current, for the reason
+given in the datasheet (the switched node's charge over C1). The memory part of the whole run, at 0.8 V and tt,
+reads the first cycle after the step to -3 ns 0.82% off the end of its hold and the first back at +1 ns 3.92%
+off, against 20.1 and 19.4% on the pump before (170 s of CPU); the counts to 1% (6 and 23 cycles) follow the
+filter's drift during each hold. The `pump_step` bench judges the memory across the window.
+
+### The pump before this one
+
+These figures are of the pump with its sources parked on the replica node and a 0.29 ns reset, kept for
+comparison.
+
 
 All figures are from the schematic. The run below is `signoff sim signoff/pll.toml model --corner tt_27c_1v80`
 on the 0.25 ns grid at reltol 1e-4, three decks at once (`CHARGE_JOBS=3`), while other simulations shared the
@@ -129,7 +160,8 @@ the far ends (up to 1.6% at 3.5 ns), where the whole run's own C2 offset is larg
 twice the earlier CI curve's CPU (1.6 times the cycles at about 1.2 times the CPU a cycle for the tighter
 tolerance), and 2.2 times that of the 0.25 ns grid at tt.
 
-## Memory
+#### Memory of the pump before this one
+
 
 The `memory` part is no longer run in CI: the `pump_step` bench takes the pump's memory at three output voltages
 across the window with the rows `pump_memory` and `pump_dynamic_match`, and `make charge-curve` runs this part with
@@ -161,26 +193,26 @@ tt that drift alone moves the charge by several percent, so the cycles to 1% inc
 
 ## Cost
 
-A CI curve is now 610 reference cycles (ten decks of 61), about 0.88 s of CPU each at reltol 1e-4, and took 538 s
-at tt in the model bench against 595 s for the earlier grid's 810 cycles at 3e-4. The tighter tolerance takes back
-most of what the shorter grid saves there. The model bench runs the curve at three corners, and again in the
-filter fault's rerun at tt.
+A CI curve is now 460 reference cycles (ten decks of 46) at reltol 1e-5, and took 1068 and 1102 s of CPU at ss and
+ff in the model bench (1356 s at tt with four cycles a point), with other simulations sharing the machine; the
+earlier grid's 810 cycles at 3e-4 took 595 s, and the 0.25 ns grid at 1e-4 on the pump before 538 s. The model bench
+runs the curve at three corners, all ten decks at once, and again in the filter fault's rerun at tt.
 
 The loop and supply benches take the curve at one output voltage, the grid voltage nearest their lock voltage
 (0.8 V at tt, where both lock at 0.73 V), which their models then use at every voltage:
 
-| bench | what its model reads | reach | cycles | charge part CPU at tt (s) |
+| bench | what its model reads | reach | cycles | charge part CPU (s) |
 |---|---|---|---|---|
-| `loop` | the 4 ns step of `model_match`, which with the modulator moves the phase by one or two ring periods a cycle | 3.5 ns both sides | 122 | 105.3 |
-| `supply` | the pump's gain over +-1 ns in the linear loop | 1.25 ns both sides | 50 | 41.8 |
+| `loop` | the 4 ns step of `model_match`, which with the modulator moves the phase by one or two ring periods a cycle | 3.5 ns both sides | 92 | 186 (ss) |
+| `supply` | the pump's gain over +-1 ns in the linear loop | 1.25 ns both sides | 38 | 89 (tt), 73 (ss) |
 
 Before, both took three voltages (the loop bench out to 3.5 ns, the supply bench to 1.75 ns), 300 to 360 s of CPU
 a corner. The `charge_slope_ratio` of the ten transistor cycles takes the pump's DC current, not the curve. We ran
-the model's 4 ns step by hand on the model bench's parameter file at tt (band 3 at 0.73 V): from the 0.8 V curve
+the model's 4 ns step by hand on the model bench's parameter file at tt (band 3 at 0.73 V, on the pump before): from the 0.8 V curve
 alone it differs from the five-voltage step by 0.56% of the step at most, and ending both sides at 3 ns would move
 it by another 0.15%, so the loop bench keeps the whole reach. The supply bench's curve goes one step past 1 ns, since a point can be measured a fraction of a picosecond
 short of its nominal phase.
 
-`CHARGE_JOBS=N` runs N of the decks at once (one by default). The decks are the same, so the CPU time is the
+`CHARGE_JOBS=N` runs N of the decks at once (one by default in `benches/blocks.sh`, ten in the model bench). The decks are the same, so the CPU time is the
 same, and on idle cores the wall time falls with the number of jobs. `CHARGE_VOLTS` takes one output voltage, or a
 shorter list of three at least, and `CHARGE_REACH_NS` the reach on the lead side and, if it differs, the lag side.
