@@ -86,23 +86,21 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
-MASH 1-1 tonal near the loop's peaking: 57.7 ps of jitter at tt against 53.1 ps at 491.52 MHz (model, estimate),
-and a line at 1.584 MHz of -28.3 dBc at tt, -31.9 at ss and -32.9 at ff, while 491.52 MHz shows no line above
--43 dBc. The model takes the pump from a charge curve measured in steady state, and a 10.4 us transistor settling
-run at 451.584 MHz (`make spur`) puts the line 0.8 to 7.6 dB higher than the model does, because the pump has
-memory that a steady-state curve cannot hold (`doc/spur.md`). The datasheet gives both clocks at every corner.
+MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.8 ps at 491.52 MHz (model, estimate).
+With the pump without memory and the PFD's reset past the switches' turn-on, the charge curve keeps one slope
+through zero (within 1.7% of its sides' mean at every corner and output voltage), and the model shows no line at
+either audio clock, only the bound that its 65536-cycle record sets: -43.8, -46.3 and -42.4 dBc at tt, ss and ff
+(`signoff sim` of the model bench; the line at 1.584 MHz was -28.3 dBc at tt on the pump before). The datasheet
+gives both clocks at every corner, and `doc/spur.md` compares the model with a 10.4 us transistor settling run.
 
-That CI run took 2895 s (48 minutes) of wall time on the idle 8-core machine: spec 1992 s, faults 708 s. That is
-over the 45 minutes allowed, so `ci_time` in `signoff/pending` says so. Its spec phase took 356 s longer than that
-of 20ad26a (2515 s in all), which had neither of the two new benches: the pump's step bench at three corners and
-the replica loop's margin at three corners and two temperatures. The pump's own rows show what the next design must fix:
-after a phase step its first cycle is 18 to 40% off its steady charge, and its UP and DN slopes differ from their DC
-currents by up to 23% (`pump_step` bench on the schematic, same run). A trial pump that parks its sources on a node
-held by a follower of its own brought those to 2.25% and 5.0% at tt (`signoff sim` of the `pump_step` bench on the
-trial's schematic, commit 173d7c7 with the amplifier's bias resized, and 173d7c7 itself), and a trial of the PFD's
-pulsed offset was built on top of it, but the trial's whole CI run (0f51c4c) failed at ss, so it is not landed
-(`doc/failures.md`; the trial's commits named here were not kept in the repository, so its notes and figures are
-what remains of it).
+The whole `.ci/run` on this pump had not been timed when this paragraph was written; `ci_time` in `signoff/pending` holds
+the last whole run that was.
+
+The pump's own rows show what is still open: after a phase step its first cycle is 2.9 to 3.2% off its steady
+charge, and its UP and DN slopes agree within 1.3% of each other but sit 2 to 5% under their DC currents, against
+the 2% of `pump_memory` and `pump_dynamic_match` (`pump_step` bench on the schematic; the pump before had 18 to 40%
+and up to 23%). Both rows are in `signoff/pending` with the designs tried and what sets the rest
+(`doc/failures.md`).
 
 ## Quick start
 
@@ -115,7 +113,7 @@ co-simulated logic and the ring's GDS):
 | `make typical` | the main job: at the typical corner, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs) side by side, writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; each bench prints its CPU time as `cpu_s` |
 | `make typical RATIO=9.03168` | the same with the loop at another ratio, any from 9.0 to 12.0 (9.8304, 491.52 MHz, by default); the lock plot is then `doc/plots/lock_transient_9p03168.png` |
 | `make spur CORNER=ss_125c_1v71` | a 10.4 us settling run at 451.584 MHz (tt by default) and the model from the same start, compared by their output time error cycle by cycle and by the line at 1.584 MHz, outside CI (about 20 minutes of CPU a corner); recorded in `doc/spur.md` |
-| `make charge-curve CORNER=ss_125c_1v71` | the model bench with the PFD-and-pump charge curve held six cycles a point and with the fine points within 0.3 ns of zero that CI leaves out (tt by default), to check the shorter holds of CI and that the curve has no kink at zero; about 1100 s of CPU for the curve; recorded in `doc/charge_curve.md` |
+| `make charge-curve CORNER=ss_125c_1v71` | the model bench with the PFD-and-pump charge curve held six cycles a point and with the fine points within 0.3 ns of zero that CI leaves out (tt by default), to check the shorter holds of CI and that the curve has no kink at zero; about 2700 s of CPU for the curve at reltol 1e-5; recorded in `doc/charge_curve.md` |
 | `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
 | `make gds` | draws the ring into `build/gds/vco.gds` (no GDS is committed) |
 | `make layout-plot` | redraws `doc/plots/layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`) |

@@ -391,7 +391,8 @@ other blocks as schematics: the ring on the band nearest 600 MHz at 0.8 V, its c
 search and held, the reference at 50 MHz, the divider at modulus 12, the PFD and pump working near lock (their
 edges aligned at the start), the clock mux on the loop clock and the output buffer driving 200 fF and a flip-flop
 clock pin. Each block has its own supply meter, and the ring's share is its current from vreg counted at 1.8 V.
-The power is averaged over four reference periods. The figures are from the CI run named above.
+The power is averaged over four reference periods. The figures are from `signoff sim signoff/pll.toml power
+--corner tt_27c_1v80` on commit 5121c32 (the pump without memory), schematic.
 
 | block | power (mW) | plan (mW) |
 |---|---|---|
@@ -400,21 +401,22 @@ The power is averaged over four reference periods. The figures are from the CI r
 | divider (`mmd`) | 0.217 | 1.0 |
 | ring buffer (`ringbuf`) | 0.131 | 0.5 |
 | output buffer and mux (`outbuf`, `clkmux`) | 0.485 + 0.109 | 1.3 |
-| pump with its amplifier (`cp`) | 0.418 | |
+| pump with its amplifiers and park follower (`cp`) | 0.860 | |
 | bias (`bias`) | 0.348 | |
-| PFD (`pfd`) | 0.048 | |
+| PFD (`pfd`) | 0.058 | |
 | reference buffer (`refbuf`) | 0.008 | |
 | filter (`lpf`, preset logic) | 0.000 | |
-| pump, amplifier, bias, PFD and reference buffer together | 0.822 | 0.8 |
-| power.total_mw | 4.171 | about 6, limit 12 |
+| pump, amplifier, bias, PFD and reference buffer together | 1.274 | 0.8 |
+| power.total_mw | 4.622 | about 6, limit 12 |
 
-The ring ran at 600.03 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
-the UP and DN pulses were 284 and 314 ps (the PFD's reset), so the pump ran as in lock. The bench took 435 s of
-CPU.
+The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 28 ps before the reference at the PFD, and
+the UP and DN pulses were 1400 and 1427 ps (the PFD's reset), so the pump ran as in lock. The bench took 195 s of
+CPU. The pump's share doubled: the park follower (120 uA) with its servo amplifier (a second `cp_ota`) and their
+bias add about 245 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
 
 The logic is not in this bench. Its power from the routed block (`flow` bench, OpenSTA at the typical Liberty,
 inputs toggling once in ten cycles) is 3.11 mW at the signed-off periods (divider clock at 8 ns) and
-2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.3 mW at
+2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.8 mW at
 600 MHz. The regulator's own share is over the plan's 0.4 mW (gate driver and diode 136 uA, bleed and feedback
 84 uA, amplifier tail 61 uA, device currents averaged over 30 to 40 ns of a ring-only run of the power bench's
 decks at the same band and control voltage, schematic regulator, outside CI), as its design comments set, and the row still has wide margin.
