@@ -2,10 +2,11 @@
 
 At 451.584 MHz (N = 9.03168) the fraction 0.03168 makes the MASH 1-1 sequence tonal, and the output carries a
 line at 0.03168 x 50 MHz = 1.584 MHz. The model reports it as `spur_dbc`, from the pump's charge curve. A linear
-pump would leave almost nothing there: the model run by hand with the tt parameter file below and its `cp_charge`
-rows replaced by a straight line through zero at the pump's DC current reads 1.05 ps (-56.6 dBc). So the line is
-made by the pump's nonlinearity, and we check the model against the settling run cycle by cycle from the same
-start rather than by one spectrum, which cannot resolve a line this size in a few microseconds.
+pump would leave almost nothing there: the model run by hand with the tt parameter file of the earlier pump's runs
+(below) and its `cp_charge` rows replaced by a straight line through zero at the pump's DC current reads 1.05 ps
+(-56.6 dBc). So the line is made by the pump's nonlinearity, and we check the model against the settling run cycle
+by cycle from the same start rather than by one spectrum, which cannot resolve a line this size in a few
+microseconds.
 
 ## How it is run
 
@@ -36,82 +37,113 @@ beyond 0.3 ns on the UP side (reference leading), beyond 0.3 ns on the DN side, 
 
 ## Results
 
-The recorded runs are of the working tree on top of 81d6209, with the steady-state charge curve of
-`benches/blocks.sh` (43 points at each of five voltages) and the model's `output_error_s` column. Every figure
-below comes from the settling run (transistor pump and filter) or from the model, as marked.
+The runs below are `make spur CORNER=...` on commit 1f762d8, the pump without memory with the PFD's reset at 1.2 ns
+(tt). The reference buffer, PFD, pump, filter and bias are schematics, and the ring is the XSPICE model fitted to
+the extracted ring. The model reads the charge curve of the bench's own block characterisation, 29 points from -3.5
+to 3.5 ns at each of 0.55, 0.8 and 1.05 V (the three voltages around the lock voltage at every corner), each held
+until it settles, at reltol 1e-5. Each corner was run once, one after another, while other simulations shared the
+machine.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | band, lock voltage (V) | 2, 0.816 | 3, 0.943 | 0, 0.852 |
-| output time error rms, settling run (ps) | 51.08 | 29.68 | 62.33 |
-| output time error rms, model (ps) | 52.86 | 30.42 | 60.55 |
-| rms of the difference (ps) | 13.81 | 6.65 | 16.74 |
-| the same, in % of the settling run's rms | 27.0 | 22.4 | 26.9 |
-| the same without the line at 1.584 MHz (%) | 16.0 | 10.5 | 7.4 |
-| line, settling run (ps peak, dBc) | 35.35, -26.0 | 18.56, -31.6 | 37.82, -25.4 |
-| line, model (ps peak, dBc) | 27.84, -28.1 | 16.87, -32.4 | 15.72, -33.0 |
-| phase of the model's line against the run's (degrees) | 25.6 | 26.4 | 14.3 |
-| model step match over the first 64 cycles (% of 4 ns) | 3.43 | 2.45 | 2.51 |
-| lock phase, last 32 cycles (ps), settling run | 35.3 | 43.3 | 58.6 |
-| charge per cycle rms (fC), settling run | 46.99 | 42.93 | 52.93 |
-| charge off the curve, mean and rms (fC) | 0.50, 5.59 | -0.28, 2.39 | -1.60, 4.70 |
-| share of that rms explained by this and the two previous phases (%) | 89.1 | 78.4 | 92.8 |
-| charge slope beyond 0.3 ns on the UP side, run and curve (uA) | 48.95, 58.93 | 44.18, 49.34 | 55.69, 62.37 |
-| the same on the DN side (uA) | 46.67, 50.21 | 44.65, 45.38 | 51.01, 57.63 |
-| the same within 0.3 ns of zero (uA) | 60.97, 64.47 | 57.58, 60.58 | 67.73, 67.17 |
-| cycles on the UP side, DN side and within 0.3 ns | 138, 135, 95 | 137, 144, 87 | 143, 126, 99 |
+| rms of the difference (ps) | 1.83 | 3.27 | 1.62 |
+| the same, in % of the settling run's rms | 4.4 | 13.5 | 3.0 |
+| the same without the line at 1.584 MHz (%) | 4.3 | 12.8 | 2.9 |
+| 10% aim | met | missed | met |
+| phase of the model's line against the run's (degrees) | -16.2 | 60.8 | 12.8 |
+| model step match over the first 64 cycles (% of 4 ns) | 0.34 | 0.98 | 0.20 |
+| lock phase, last 32 cycles (ps), settling run | 39.7 | 30.2 | 41.5 |
+| pump DC current at 0.8 V (uA), block characterisation | 50.51 | 44.32 | 57.94 |
+| charge per cycle rms (fC), settling run | 44.57 | 38.76 | 51.92 |
+| charge off the curve, mean and rms (fC) | -0.18, 0.14 | -0.93, 0.26 | -0.10, 0.15 |
+| share of that rms explained by this and the two previous phases (%) | 41.7 | 52.5 | 49.2 |
+| cycles on the UP side, DN side and within 0.3 ns | 136, 141, 91 | 137, 139, 92 | 135, 141, 92 |
 
-The settling run of 10.4 us took 1019, 943 and 985 s of CPU at tt, ss and ff, and the whole bench 1252, 1153 and
-1210 s (ring and block characterisation with the steady-state charge curve, model and comparison included).
-These are single-thread times measured by the bench while three or four other simulations shared the machine.
-Each corner was run twice, and both runs gave the same figures.
+Each corner's settling run and model side by side, with the slopes of the run and of the model's curve:
 
-## What limits the agreement
+### tt_27c_1v80
 
-The model does not follow the transistor pump to 10%. At tt the rms difference is 27% of the settling run's rms,
-and at ss and ff 22% and 27%. Most of it sits in the line itself: without the fitted line the difference falls to
-16%, 10.5% and 7.4%, so away from 1.584 MHz the model's loop, filter and ring follow the transistors much more
-closely. The line is where they part. The model puts it 2.1 dB low at tt, 0.8 dB at ss and 7.6 dB at ff, and 14 to
-26 degrees away in phase, so the model's `spur_dbc` at 451.584 MHz is optimistic by as much.
+| figure | settling run | model or its curve |
+|---|---|---|
+| output time error rms (ps) | 41.62 | 41.45 |
+| line at 1.584 MHz (ps peak, dBc) | 1.73, -52.2 | 1.59, -52.9 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 48.56 | 48.33 |
+| the same on the DN side (uA) | 48.26 | 48.06 |
+| the same within 0.3 ns of zero (uA) | 48.49 | 48.37 |
 
-The charge per cycle says why. In the settling run the pump's charge against phase is close to a straight line on
-each side at about the DC current (48.95 uA on the UP side and 46.67 uA on the DN side at tt, 5% apart), with a
-steeper middle within 0.3 ns of zero, where a quarter of the cycles fall. The steady-state curve gives 58.93 and
-50.21 uA at the same phases, 20% and 8% more, and 17% between its two sides. That curve holds each phase until
-the charge settles, so its slopes carry all of the pump's memory: the replica loop recovers from each pulse over
-several reference cycles (case 36 of the design review), and held at one phase it ends up delivering the UP side's
-1.15 times the DC current. Under the modulator the phase changes every cycle and the pump never gets there. Each
-cycle's charge leaves the curve by 5.59 fC rms at tt, and 89% of that is a slope on the cycle's own phase with a
-small term on the previous cycle's (1.28 uA at tt). The same holds at ff, where the curve is 12% and 13% above
-the run on the UP and DN sides, and less at ss (12% and 2%).
+### ss_125c_1v71
 
-A curve sampled differently does not close the gap either. With the nine-point curve of 81d6209, one cycle a
-point, the same bench at tt (working tree on top of 81d6209 before the steady-state curve, the model's
-`output_error_s` column added) had the charge within 2.37 fC rms of the curve, yet the difference was 24.0% and the
-model's line 26.06 ps (-28.6 dBc). A static curve, however it is taken, has no memory, and the line depends on how
-the pump's charge follows the modulator's sequence. Until the pump is made memoryless (the fix planned in case 36),
-the line at 451.584 MHz has to be read from the settling run (-26.0 dBc at tt, -31.6 at ss and -25.4 at ff), and
-the model's figure reads low at every corner.
+| figure | settling run | model or its curve |
+|---|---|---|
+| output time error rms (ps) | 24.26 | 24.02 |
+| line at 1.584 MHz (ps peak, dBc) | 0.47, -63.5 | 1.65, -52.6 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 42.45 | 42.21 |
+| the same on the DN side (uA) | 42.54 | 42.15 |
+| the same within 0.3 ns of zero (uA) | 43.25 | 42.68 |
 
-## A trial pump without memory
+### ff_m40c_1v89
 
-`make spur` was repeated on commit 173d7c7, a trial pump (not landed, see `doc/failures.md`) that parks its
-sources on a node of its own held by a follower, with 16/8 um switches and a filtered reference for the replica
-amplifier, without the PFD offset. The runs shared the
-machine with other simulations, and only the bench's printed figures were kept.
+| figure | settling run | model or its curve |
+|---|---|---|
+| output time error rms (ps) | 53.80 | 54.01 |
+| line at 1.584 MHz (ps peak, dBc) | 2.13, -50.4 | 2.25, -49.9 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 55.95 | 56.00 |
+| the same on the DN side (uA) | 55.74 | 55.72 |
+| the same within 0.3 ns of zero (uA) | 55.54 | 55.84 |
 
-| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+The model follows the transistor run to 4.4% of its rms at tt and 3.0% at ff, within the 10% aimed at. At ss it
+misses the aim with 13.5%. The line has all but gone. The settling run puts it at -52.2, -63.5 and -50.4 dBc at tt,
+ss and ff, near the 1.05 ps (-56.6 dBc) that the model gives at tt with a straight-line pump, and the model agrees
+with it within 0.7 dB at tt and ff. At ss both lines are under 2 ps and the model's is 11 dB above the run's and 61
+degrees away, but the line carries little of the difference there (12.8% without it).
+
+The run's charge against phase is one straight line through zero at every corner. At tt its slopes are 48.56 uA on
+the UP side, 48.26 uA on the DN side and 48.49 uA within 0.3 ns of zero, about 0.96 of the DC current, and the
+curve gives the same within 0.25 uA. At ss and ff run and curve agree within 0.6 uA on every side. Each cycle's
+charge leaves the curve by 0.14 to 0.26 fC rms, and the cycle's own phase and the two before it explain only 42 to
+53% of that, with slopes of 0.22 uA or less. The settling run therefore shows no memory that the curve misses.
+
+The settling run of 10.4 us took 1212, 1119 and 1186 s of CPU at tt, ss and ff (1019, 943 and 985 s on the pump as
+built), and the whole bench 1430, 1320 and 1413 s, of which the charge curve took 639, 584 and 626 s. Two charge
+decks run beside the settling run, so `make spur` took 782, 727 and 778 s of wall time. These are single-thread
+times measured by the bench.
+
+## What limits the agreement at ss
+
+At ss the difference is slow. A nine-cycle moving average of it holds 3.22 ps of its 3.27 ps rms, and in 0.5 us
+averages it swings from +4.7 to -5.2 ps and back over the window, a period of about 6 us. It follows the charge off
+the curve. The run delivers 0.93 fC a cycle less than the curve at the same phase and voltage, which at 42.5 uA is
+22 ps, and the model does lock 22 ps later at the PFD (mean phase error over the window -29.7 ps in the model, -7.4
+ps in the run). The run's offset also drifts, from -1.17 to -0.78 fC in 0.5 us averages while vctrl stays within
+0.3 mV, and a static curve cannot follow that. At tt and ff the offset is -0.18 and -0.10 fC and moves by 0.3 fC at
+most, which leaves 1.8 and 1.6 ps of difference. We have not found the cause of the offset at ss or of its drift.
+The parts of the pump that act over microseconds are the follower's servo and the amplifier's reference filtered at
+10 us. These figures were worked out after the bench from the same runs' records (`settle.dat`, `settle_phase.tsv`,
+`model_step.tsv` and the curve in `model_params.txt`).
+
+## Earlier runs
+
+The same bench on earlier pumps gave the figures below, rms of the difference in % of the settling run's rms and
+the run's line in dBc. The pump as built was run on the working tree on top of 81d6209 with the model's
+`output_error_s` column, once with the nine-point curve of 81d6209 (one cycle a point) and once with the
+steady-state curve of `benches/blocks.sh` (43 points at each of five voltages). The trial pump of commit 173d7c7
+(not landed, see `doc/failures.md`) had a follower on the parked node and the 16/8 um switches but the PFD's
+earlier reset.
+
+| pump and run | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| band, lock voltage (V) | 2, 0.816 | 3, 0.943 | |
-| output time error rms, settling run and model (ps) | 58.25, 57.24 | 42.58, 40.79 | |
-| rms of the difference, in % of the settling run's rms | 5.2 | 9.2 | |
-| line, settling run (ps peak, dBc) | 47.28, -23.5 | 44.15, -24.1 | |
-| line, model (ps peak) | 45.21 | 41.07 | |
-| model step match over the first 64 cycles (% of 4 ns) | 1.09 | 0.81 | |
+| pump as built, nine-point curve | 24.0 | | |
+| pump as built, steady-state curve | 27.0, -26.0 | 22.4, -31.6 | 26.9, -25.4 |
+| trial pump, commit 173d7c7 | 5.2, -23.5 | 9.2, -24.1 | stopped in block characterisation |
+| pump without memory, commit 1f762d8 | 4.4, -52.2 | 13.5, -63.5 | 3.0, -50.4 |
 
-At ff the bench stopped in its block characterisation: a charge point at 0.55 V and -0.75 ns moved by 1.75 fC
-between its last two cycles. Without the memory the model follows the transistor run to 5.2% and 9.2% of its rms,
-within the 10% aimed at, where it had been 27% and 22%. The line itself grew, though: the curve's slope within
-0.1 ns of zero rose to 1.91 of the DC current (from 1.45), and both the settling run and the model put the line
-near -24 dBc, which is what the PFD's offset was to remove. The offset's trial is not landed either, so the
-recorded runs above remain those of the pump as built (`spur_model_match` in `signoff/pending`).
+On the pump as built the steady-state curve carried all of the pump's memory. Held at one phase, the replica loop
+ended up delivering more than under the modulator, whose phase changes every cycle, so the curve's UP slope read
+58.93 uA at tt against 48.95 uA in the run, each cycle left the curve by 2.4 to 5.6 fC rms, and the model put the
+line 0.8 to 7.6 dB low. The run's middle within 0.3 ns of zero was also steeper than its sides (60.97 uA at tt
+against 48.95 and 46.67 uA). The trial pump lost the memory, but its curve's slope within 0.1 ns of zero grew to
+1.91 of the DC current, and the line rose to near -24 dBc. With the reset lengthened the run shows neither, and its
+line fell by 26 dB at tt, 32 dB at ss and 25 dB at ff. The difference itself fell from 13.81 to 1.83 ps at tt, from
+6.65 to 3.27 ps at ss and from 16.74 to 1.62 ps at ff. The run's rms fell by 14 to 19% as well. At ss it is the
+smallest of the three (24.26 ps), and the slow 3.27 ps there make 13.5% of it.
