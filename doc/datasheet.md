@@ -333,23 +333,26 @@ With C1 made 5 nF in a copy of the step deck (0.8 V, tt) the slopes came within 
 A line under about -30 dBc sits below the modulator's own noise in any transistor record that can be afforded, so
 `make spur` compares the model with a 10.4 us settling run at 451.584 MHz cycle by cycle, from the same start
 state with the same modulator sequence (`doc/spur.md`). The output time error is taken at each reference edge from
-the ring's edges, and the first 150 cycles are left out as settling. The runs below are of the working tree on top
-of commit 81d6209 with the steady-state charge curve, outside CI, on a shared machine.
+the ring's edges, and the first 150 cycles are left out as settling. The runs below are `make spur CORNER=...` on
+commit 1f762d8 (the pump without memory), outside CI, on a shared machine.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| output time error rms, settling run and model (ps) | 51.1, 52.9 | 29.7, 30.4 | 62.3, 60.6 |
-| rms of the difference, share of the settling run's rms (%) | 27.0 | 22.4 | 26.9 |
-| the same with the 1.584 MHz line removed from both (%) | 16.0 | 10.5 | 7.4 |
-| line at 1.584 MHz, settling run (dBc) | -26.0 | -31.6 | -25.4 |
-| line at 1.584 MHz, model on the same start (dBc) | -28.1 | -32.4 | -33.0 |
-| bench CPU (s), of which the settling run | 1252, 1019 | 1153, 943 | 1210, 985 |
+| output time error rms, settling run and model (ps) | 41.6, 41.5 | 24.3, 24.0 | 53.8, 54.0 |
+| rms of the difference, share of the settling run's rms (%) | 4.4 | 13.5 | 3.0 |
+| the same with the 1.584 MHz line removed from both (%) | 4.3 | 12.8 | 2.9 |
+| line at 1.584 MHz, settling run (dBc) | -52.2 | -63.5 | -50.4 |
+| line at 1.584 MHz, model on the same start (dBc) | -52.9 | -52.6 | -49.9 |
+| charge slope beyond 0.3 ns, UP and DN, settling run (uA) | 48.6, 48.3 | 42.5, 42.5 | 56.0, 55.7 |
+| charge slope within 0.3 ns of zero, settling run and curve (uA) | 48.5, 48.4 | 43.3, 42.7 | 55.5, 55.8 |
+| bench CPU (s), of which the settling run | 1430, 1212 | 1320, 1119 | 1413, 1186 |
 
-The model follows the transistors' loop, filter and ring away from the line, but not the line itself, and misses
-the 10% aimed at (`spur_model_match` in `signoff/pending`). Under the modulator the phase changes every cycle, so the
-pump never reaches the steady state that the curve holds: in the settling run its charge slopes are 49.0 uA (UP)
-and 46.7 uA (DN) at tt, against 58.9 and 50.2 uA on the curve. The model's spur figure at 451.584 MHz therefore
-reads 0.8 to 7.6 dB low, and the worst corner for the fractional line on transistors is ff, at -25.4 dBc.
+The settling run's charge against phase is one slope through zero at every corner, and the curve follows it within
+0.6 uA, so the model's spur figure now measures the pump. The line fell by 25 to 32 dB against the pump before
+(-26.0, -31.6 and -25.4 dBc in the run at tt, ss and ff). At ss the model misses the 10% aimed at: the difference
+there is slow (a swing of about 5 ps with a period near 6 us), and in the run the pump delivers about 0.9 fC a
+cycle less than the curve, which the model turns into a lock about 22 ps later; the cause is not found
+(`spur_model_match` in `signoff/pending`).
 
 ## Supply ripple
 
