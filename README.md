@@ -27,16 +27,15 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 834384d with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 54527d6 with an empty
 HOME on the idle 8-core machine. `signoff/vco.toml` (the drawn ring) ended SIGNOFF PASS, and `signoff/pll.toml`
-SIGNOFF OPEN: lock and 3 of 3 faults passed, and 37 of 39 spec items, the two open ones being the pump's own
-`pump_memory` and `pump_dynamic_match` rows, which are listed in `signoff/pending` with three recorded attempts
-each. Every figure of the rows that 20ad26a had is the same as in its run. The last column says where each figure comes
-from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics), the
-schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to the
-extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the same
-corner, the logic bench, or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are listed
-at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
+SIGNOFF OPEN: lock and 3 of 3 faults passed, and 38 of 40 spec items, the two open ones being the pump's own
+`pump_memory` and `pump_dynamic_match` rows, which are listed in `signoff/pending`. The last column says where each
+figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics),
+the schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to
+the extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the
+same corner, the logic bench, or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are
+listed at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
 schematics) closed by the model's loop response. Jitter is an estimate. Limits are the specification's; `(own)`
 marks the project's own rows, and the stretch rows gate nothing. The table is printed by `doc/results_table.py`.
 
@@ -47,25 +46,25 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 2.275 (-40 C) / 2.247 (125 C) | 2.436 (-40 C) / 2.426 (125 C) | 2.147 (-40 C) / 2.094 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 53.13 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 53.13 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 57.7 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -28.32 | -31.86 | -32.86 | model |
-| supply_jitter | <= 120 ps | 16.73 | 30.98 | 21.51 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.114 |  |  | model |
-| phase_margin | >= 45 deg | 55.32 | 56.29 | 53.56 | model |
+| pump_mismatch | <= 3% | 0.0001472 (-40 C) / 0.0003272 (125 C) | 0.0004436 (-40 C) / 0.0003309 (125 C) | 0.0001443 (-40 C) / 0.0003566 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.399 (-40 C) / 1.037 (125 C) | 1.593 (-40 C) / 1.074 (125 C) | 1.326 (-40 C) / 0.9885 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.645 (-40 C) / 1.292 (125 C) | 2 (-40 C) / 1.336 (125 C) | 1.558 (-40 C) / 1.246 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.96 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.79 | -46.35 | -42.38 | model |
+| supply_jitter | <= 120 ps | 18.22 | 32.09 | 22.94 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9846 |  |  | model |
+| phase_margin | >= 45 deg | 54.64 | 55.61 | 52.95 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.171 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
-| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
-| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
-| model_match | <= 20% | 2.05 | 1.81 | 1.68 | model against settling run |
+| power | <= 12 mW (tt) | 4.622 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 77.03 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 14.42 |  |  | settling run |
+| lock_phase | <= 200 ps | 77.03 | 42.32 | 78.73 | settling run |
+| lock_freq | <= 200 ppm | 14.42 | 62.74 | 36.35 | settling run |
+| model_match | <= 20% | 0.3 | 0.27 | 0.12 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -75,26 +74,30 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
-| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 71.11 (-40 C) / 64.9 (125 C) | 68.15 (-40 C) / 66.02 (125 C) | 70.61 (-40 C) / 63.21 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 17.63 | 39.91 | 33.34 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 20.23 | 16.53 | 22.81 | schematic (PFD, pump and filter) |
+| ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
+| ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 67.3 (-40 C) / 61.04 (125 C) | 68.82 (-40 C) / 62.4 (125 C) | 65.39 (-40 C) / 58.98 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 2.873 | 3.2 | 2.984 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 3.982 | 5.201 | 3.414 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9559 | 0.9522 | 0.9572 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
-MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.8 ps at 491.52 MHz (model, estimate).
+MASH 1-1 tonal near the loop's peaking: 51.0 ps of jitter at tt against 48.8 ps at 491.52 MHz (model, estimate).
 With the pump without memory and the PFD's reset past the switches' turn-on, the charge curve keeps one slope
 through zero (within 1.7% of its sides' mean at every corner and output voltage), and the model shows no line at
-either audio clock, only the bound that its 65536-cycle record sets: -43.8, -46.3 and -42.4 dBc at tt, ss and ff
-(`signoff sim` of the model bench; the line at 1.584 MHz was -28.3 dBc at tt on the pump before). The datasheet
+either audio clock, only the bound that its 65536-cycle record sets, -43.8, -46.3 and -42.4 dBc at tt, ss and ff
+(model bench in the CI run above; the line at 1.584 MHz was -28.3 dBc at tt on the pump before). The datasheet
 gives both clocks at every corner, and `doc/spur.md` compares the model with a 10.4 us transistor settling run.
 
-The whole `.ci/run` on this pump had not been timed when this paragraph was written; `ci_time` in `signoff/pending` holds
-the last whole run that was.
+That CI run took 2771 s (46 minutes) of wall time on the idle 8-core machine: spec 2082 s, faults 527 s. That is
+over the 45 minutes allowed, so `ci_time` in `signoff/pending` says so. The charge curve now runs at reltol 1e-5,
+which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4 fC), and costs the model bench 1.7 to
+2 times its earlier CPU; the loop and supply benches take the curve at one output voltage, which gave most of that
+back.
 
 The pump's own rows show what is still open: after a phase step its first cycle is 2.9 to 3.2% off its steady
 charge, and its UP and DN slopes agree within 1.3% of each other but sit 2 to 5% under their DC currents, against

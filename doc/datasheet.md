@@ -29,11 +29,10 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 834384d with an empty HOME made these figures, in 2895 s on the idle 8-core machine. The ring's
-configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 37 of 39 spec items; the
-pump's own `pump_memory` and `pump_dynamic_match` rows are open, with their attempts, in `signoff/pending`). The rows
-that the run of 20ad26a had read the same in both runs. Sections below that name the run of 20ad26a keep its
-figures. The last column says
+clone of commit 54527d6 with an empty HOME made these figures, in 2771 s on the idle 8-core machine. The ring's
+configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 38 of 40 spec items; the
+pump's own `pump_memory` and `pump_dynamic_match` rows are open in `signoff/pending`). Sections below that name an
+earlier run keep its figures. The last column says
 where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,
 bias and buffer as schematics), the schematic (pump, amplifier and mux benches), the settling run, the ten
 transistor cycles of the whole PLL on the extracted ring, the loop model on the block characterisation at the same
@@ -51,25 +50,25 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 0.000146 (-40 C) / 0.07931 (125 C) | 0.0001582 (-40 C) / 0.01316 (125 C) | 0.0001867 (-40 C) / 0.4855 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.955 (-40 C) / 1.423 (125 C) | 1.992 (-40 C) / 1.509 (125 C) | 1.829 (-40 C) / 1.714 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 2.275 (-40 C) / 2.247 (125 C) | 2.436 (-40 C) / 2.426 (125 C) | 2.147 (-40 C) / 2.094 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 53.13 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 53.13 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 57.7 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -28.32 | -31.86 | -32.86 | model |
-| supply_jitter | <= 120 ps | 16.73 | 30.98 | 21.51 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 1.114 |  |  | model |
-| phase_margin | >= 45 deg | 55.32 | 56.29 | 53.56 | model |
+| pump_mismatch | <= 3% | 0.0001472 (-40 C) / 0.0003272 (125 C) | 0.0004436 (-40 C) / 0.0003309 (125 C) | 0.0001443 (-40 C) / 0.0003566 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.399 (-40 C) / 1.037 (125 C) | 1.593 (-40 C) / 1.074 (125 C) | 1.326 (-40 C) / 0.9885 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.645 (-40 C) / 1.292 (125 C) | 2 (-40 C) / 1.336 (125 C) | 1.558 (-40 C) / 1.246 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.96 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.79 | -46.35 | -42.38 | model |
+| supply_jitter | <= 120 ps | 18.22 | 32.09 | 22.94 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9846 |  |  | model |
+| phase_margin | >= 45 deg | 54.64 | 55.61 | 52.95 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.171 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 90.97 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.77 |  |  | settling run |
-| lock_phase | <= 200 ps | 90.97 | 23.89 | 63.49 | settling run |
-| lock_freq | <= 200 ppm | 12.77 | 50.77 | 25.96 | settling run |
-| model_match | <= 20% | 2.05 | 1.81 | 1.68 | model against settling run |
+| power | <= 12 mW (tt) | 4.622 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 77.03 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 14.42 |  |  | settling run |
+| lock_phase | <= 200 ps | 77.03 | 42.32 | 78.73 | settling run |
+| lock_freq | <= 200 ppm | 14.42 | 62.74 | 36.35 | settling run |
+| model_match | <= 20% | 0.3 | 0.27 | 0.12 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -79,14 +78,15 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
-| ota_gain | >= 60 dB (own) | 102.8 (-40 C) / 84.7 (125 C) | 100.2 (-40 C) / 82.15 (125 C) | 103.2 (-40 C) / 86.71 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 71.11 (-40 C) / 64.9 (125 C) | 68.15 (-40 C) / 66.02 (125 C) | 70.61 (-40 C) / 63.21 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 17.63 | 39.91 | 33.34 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 20.23 | 16.53 | 22.81 | schematic (PFD, pump and filter) |
+| ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
+| ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 67.3 (-40 C) / 61.04 (125 C) | 68.82 (-40 C) / 62.4 (125 C) | 65.39 (-40 C) / 58.98 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 2.873 | 3.2 | 2.984 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 3.982 | 5.201 | 3.414 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9874 | 1.014 | 0.9545 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9559 | 0.9522 | 0.9572 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
@@ -176,23 +176,24 @@ the settling run on the fitted ring with the logic in fast relock and the refere
 edge that the pump acts on, then ten reference cycles of the whole PLL on transistors (the extracted ring among
 them) started in lock from the settling run's state, and compares the settling run's step response with the loop
 model started from the same state. The model's pump comes from the bench's own block characterisation, whose
-steady-state charge curve is taken at the three output voltages that bracket the lock voltage (0.55, 0.8 and
-1.05 V at every corner). The figures are from the CI run named above.
+steady-state charge curve is taken at the model bench's grid voltage nearest the lock voltage (0.8 V at every
+corner). The figures are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | run |
 |---|---|---|---|---|
 | band, lock vctrl (V), ring gain (MHz/V) | 3, 0.732, 329 | 4, 0.798, 237 | 1, 0.816, 372 | ring characterisation |
-| first-cycle frequency error (ppm) | 3.3 | 2.1 | 0.03 | settling run |
-| lock_phase: worst 32-cycle mean phase error (ps) | 91.0 | 23.9 | 63.5 | settling run |
-| lock_freq (ppm) | 12.8 | 50.8 | 26.0 | settling run |
-| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 2.05 | 1.81 | 1.68 | model and settling run |
+| first-cycle frequency error (ppm) | 3.3 | 2.0 | 0.02 | settling run |
+| lock_phase: worst 32-cycle mean phase error (ps) | 77.0 | 42.3 | 78.7 | settling run |
+| lock_freq (ppm) | 14.4 | 62.7 | 36.3 | settling run |
+| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.30 | 0.27 | 0.12 | model and settling run |
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge: charge slope over the pump's current | 0.987 | 1.014 | 0.954 | ten transistor cycles |
-| pump current at the lock voltage (uA) | 51.8 | 45.7 | 59.3 | block characterisation |
-| bench CPU (s) | 1045 | 970 | 1095 | |
+| ten_cycle_charge: charge slope over the pump's current | 0.956 | 0.952 | 0.957 | ten transistor cycles |
+| pump DC current at 0.8 V (uA) | 50.5 | 44.3 | 57.9 | block characterisation |
+| bench CPU (s) | 1166 | 1012 | 1145 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
-Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
+With the pump without memory the model follows the settling run to 0.1 to 0.3% of the step, against 1.7 to 2.1% on
+the pump before. Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
 held a static phase offset of about 200 ps, from the pump's charge at zero phase; both are recorded in
 `doc/failures.md`.
 
@@ -248,41 +249,43 @@ are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
-| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 1.114 | 0.862 | 1.151 | 0.8 to 1.25 at tt |
-| crossover over N = 9.0 to 12.0 (MHz) | 0.92 to 1.13 | 0.72 to 0.95 | 1.09 to 1.24 | |
-| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.90, 2.02 | 1.45, 1.94 | 1.92, 2.45 | |
-| closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.73, 2.13 | 1.26, 2.09 | 1.88, 2.47 | |
-| phase_margin, worst over N = 9.0 to 12.0 (deg) | 55.3 (N = 11.11) | 56.3 (N = 9.24) | 53.6 (N = 11.62) | at least 45 |
+| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 0.985 | 0.748 | 1.060 | 0.8 to 1.25 at tt |
+| crossover over N = 9.0 to 12.0 (MHz) | 0.81 to 1.00 | 0.63 to 0.84 | 1.00 to 1.14 | |
+| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.64, 2.18 | 1.23, 2.12 | 1.74, 2.58 | |
+| closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.47, 2.32 | 1.07, 2.29 | 1.71, 2.61 | |
+| phase_margin, worst over N = 9.0 to 12.0 (deg) | 54.6 (N = 11.11) | 55.6 (N = 12.0) | 53.0 (N = 11.62) | at least 45 |
 | lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.92) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
 | freeze_edges, worst over 64 stopping phases | 4 | 4 | 4 | at most 4 |
 | band at 491.52 and at 451.584 MHz | 3, 2 | 4, 3 | 1, 0 | |
-| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 53.1 | | | at most 60 at tt (stretch 45) |
-| of which modulator and pump nonlinearity (ps) | 45.9 | 32.4 | 52.1 | |
-| of which ring (ps, estimate) | 26.7 | | | |
-| of which reference, pump and filter (ps, estimate) | 2.5 | | | |
-| jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 57.7 | | | at most 60 at tt |
-| of which modulator and pump nonlinearity (ps) | 48.8 | 31.5 | 56.9 | |
-| of which ring (ps, estimate) | 30.7 | | | |
-| of which reference, pump and filter (ps, estimate) | 2.4 | | | |
-| largest spur at 491.52 MHz (dBc) | below -43.1 (no line) | below -44.7 (no line) | below -43.0 (no line) | |
-| largest spur at 451.584 MHz (dBc), line at 1.584 MHz | -28.3 | -31.9 | -32.9 | |
-| spur_stretch: the worse of the two (dBc) | -28.3 | -31.9 | -32.9 | stretch -35 |
-| bench CPU (s) | 1002 | 822 | 927 | |
+| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 48.8 | | | at most 60 at tt (stretch 45) |
+| of which modulator and pump nonlinearity (ps) | 39.0 | 27.4 | 46.9 | |
+| of which ring (ps, estimate) | 29.1 | | | |
+| of which reference, pump and filter (ps, estimate) | 4.2 | | | |
+| jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 51.0 | | | at most 60 at tt |
+| of which modulator and pump nonlinearity (ps) | 37.9 | 24.7 | 50.6 | |
+| of which ring (ps, estimate) | 33.9 | | | |
+| of which reference, pump and filter (ps, estimate) | 3.9 | | | |
+| largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.3 (no line) | below -43.8 (no line) | |
+| largest spur at 451.584 MHz (dBc) | below -43.8 (no line) | below -46.4 (no line) | below -42.4 (no line) | |
+| spur_stretch: the worse of the two (dBc) | -43.8 | -46.3 | -42.4 | stretch -35 |
+| bench CPU (s) | 1764 | 1518 | 1705 | |
 
-The worse clock is 451.584 MHz at every corner, by 4.6 ps of jitter at tt and by its fractional line. Its ring part
+The worse clock is 451.584 MHz at tt, by 2.1 ps of jitter; neither clock shows a fractional line now. Its ring part
 is taken from the ring's noise at 491.52 MHz, on band 3, since the noise estimate measures that band alone. At
 451.584 MHz the ring runs on band 2 and slower, and most of its noise comes through gains that scale with its
 frequency, so the figure errs high by up to about 0.7 dB of ring noise. Where no line stands out (491.52 MHz) the
-spur figure is the smallest line the run could have found, an upper bound. The loop bandwidth row keeps the
+spur figure is the smallest line the run could have found, an upper bound; it sits near -43 dBc with 65536 cycles,
+so it cannot show the -45 dBc goal. The loop bandwidth row keeps the
 open-loop crossover, as the plan defines it; the closed loop's -3 dB frequency is 1.6 to 1.7 times higher, with
 about 2 dB of peaking.
 
 Freeze is met with no margin: three missed edges when the reference stops high, four when it stops low. `doc/plots/phase_noise.png` shows the phase noise by source at
 tt at both audio clocks, from the model (the ring, pump and reference parts are estimates). The ring's phase noise is -87.9 dBc/Hz at
 1 MHz (estimate, extracted ring). The model's linear loop takes the pump's gain from its steady-state charge per
-cycle, not from its DC current. With the nine-point curve of the run before (one cycle a point, 0.5 ns apart) the
-crossover was 1.065 MHz and the jitter 50.5 ps at tt; the steady-state curve is steeper near zero phase, so the pump
-gain, the crossover and the modulator's folded noise all rose.
+cycle, not from its DC current. On the pump before, whose curve was 1.45 times steeper near zero phase, the
+crossover was 1.114 MHz and the jitter 53.1 ps at tt (57.7 ps at 451.584 MHz); the pump without memory gives 0.96
+of its DC current per unit of phase, so the crossover fell to 0.985 MHz. The in-band part grew from 2.5 to 4.2 ps
+because the pump's on-state noise is now weighted by a 1.4 ns reset instead of 0.29 ns.
 
 On the schematic ring with estimated wire loads the crossover was 1.03 MHz at tt and the jitter 47.1 ps (modulator
 39.1 ps). The extracted ring locks 491.52 MHz on band 3 at 0.73 V with a gain of 329 MHz/V, which put the

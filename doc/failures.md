@@ -307,6 +307,12 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   pulses. The cut came from the loop and supply benches instead, which now take the curve at one output voltage
   (105 and 42 s of CPU at tt, against 300 to 360 s at three voltages).
 
+- **The CI run of 54527d6 took 46 minutes.** From a clean clone on the idle machine it took 2771 s (spec 2082 s,
+  faults 527 s) and ended SIGNOFF OPEN on the pump's two own rows. The charge curve at reltol 1e-5, which the pump
+  without memory needs, costs the model bench 1.7 to 2 times the CPU it had at 1e-4; three cycles a point instead
+  of four, the ten charge decks at once, and the loop and supply benches' one-voltage curves took back most of it,
+  but not all. Not fixed: `ci_time` in `signoff/pending` names the next cut.
+
 ## Stretch figures
 
 - **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
@@ -483,7 +489,9 @@ memory first and the dynamic match second, at tt, ss and ff.
   the follower's gate also follows out through 3 pF, and the amplifier sets only its DC level through 370 kohm:
   3.9, 8.4 and 3.2%, and 3.2, 8.2 and 3.1% with the sources three and four times their first area (0.245 and
   0.18 V of overdrive, for headroom near 1.25 and 0.35 V). With the same sources and the `cp_ota` follower the
-  memory was no better (8.2, 13.9 and 3.8%), so the native follower stays.
+  memory was no better (8.2, 13.9 and 3.8%), so the native follower stays. These runs were at the charge decks'
+  reltol of 3e-4; at 1e-5 the pump as built reads 2.87, 3.20 and 2.98% of memory and 3.98, 5.20 and 3.41% of
+  dynamic match (CI run of 54527d6).
 - **An ideal park bounds what the rest can reach.** With park a controlled source equal to out (a copy of the
   netlist outside the product), the memory read 1.75% at tt and the dynamic match 2.38%, so the rest of the pump
   leaves about 2% of slope error against its DC current. That part comes from out's own ramp: during a pulse the
