@@ -307,7 +307,7 @@ item stands in ``signoff/pending``.
      - With a reset timed by the ring, the static phase is the UP and DN current mismatch during the pulses times
        the time both are on, up to 4.8 ns, which can use most of ``lock_phase``'s 200 ps.
      - serious
-     - Only the first step is built: a PFD reset of 1.2 ns at tt (1.5 ns at ss) past the switches' turn-on, so
+     - Only the first step is built: a PFD reset of 1.4 ns at tt (1.8 ns at ss) past the switches' turn-on, so
        both pulses last about 1.4 ns in lock and the phase costs the mismatch times 1.4 ns. The ring-timed reset
        and its both-on charge row belong to later work.
      - ``lock_phase`` at every corner (77 ps at tt, ``signoff sim`` of the ``loop`` bench); ``pump_mismatch_3sigma``.

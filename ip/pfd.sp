@@ -111,7 +111,7 @@ cw_dn_nq dn_nq vss 2f
 cw_dn_x dn_x vss 2f
 cw_dn_y dn_y vss 2f
 
-* AND reset with delay, 1.2 ns at tt (0.94 at ff, 1.54 at ss), so that at zero phase both pump switches are past
+* AND reset with delay, both pulses high for 1.4 ns at tt (1.1 at ff, 1.8 at ss), so that at zero phase both switches are past
 * their turn-on and the charge curve keeps one slope through zero. The 16/8 um switches settle to 2% about 0.45 ns
 * after their drive crosses (tt); with a 0.29 ns reset the curve was 1.37 times steeper within 0.1 ns of zero.
 xmn39 rst_n0 up_q rst_x vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78

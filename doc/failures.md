@@ -471,7 +471,7 @@ memory first and the dynamic match second, at tt, ss and ff.
   2 pF Miller), 16/8 um switches and the amplifier's reference filtered at 10 us, the rebuilt pump read 4.7, 9.2 and
   5.5% of memory and 5.6, 8.6 and 4.2% of dynamic match, against 17.6, 39.9 and 33.3% and 20.2, 16.5 and 22.8% on
   the pump it replaced. The UP and DN slopes matched within 1% at 0.8 V but sat 3 to 5% under the DC current.
-- **The longer reset ran past the measured windows.** With the PFD's reset at 1.2 ns (1.5 ns at ss) the memory
+- **The longer reset ran past the measured windows.** With the PFD's reset at 1.4 ns (1.8 ns at ss) the memory
   read 15.9, 26.0 and 13.1%: the 8 ns steps' pulses end up to 3 ns after the divider edge at ss (0.9 ns through the
   buffer and flip-flop, the reset and the switches' turn-off), past the step bench's window 10 ns after the
   reference edge, so part of a cycle's charge was counted in the next one. Fix: the step bench's window runs from
