@@ -110,10 +110,10 @@ pump() {
 # or the point is refused. The pump without memory settles within a cycle: at tt its first and second cycles after
 # a 0.25 ns step agreed within 0.37 tolerances, and the second and third within 0.48 (1.25 V, -0.5 ns). The pump
 # before it needed four cycles a point.
-# The sweep starts at zero because every cycle's charge stays on the filter, and near 0.8 V the charge depends
-# strongly on that voltage: at tt the charge at zero goes from -5.7 to +2.4 fC between 0.8 and 0.9 V. The C2
-# node's largest offset over the sweep is printed.
-# charge_floor is set by the run's own scatter: single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns).
+# The sweep starts at zero because every cycle's charge stays on the filter, and the charge depends on that
+# voltage: on the pump before this one the charge at zero went from -5.7 to +2.4 fC between 0.8 and 0.9 V at tt.
+# The C2 node's largest offset over the sweep is printed.
+# charge_floor sits above the run's own scatter, which at reltol 1e-5 is a few hundredths of a fC a cycle.
 # The phase is timed at the two buffers' inputs, where the edges are slow enough to time exactly; the buffers
 # are the same cell with the same load, so the PFD inputs see the same skew. The charge is a change of the
 # filter's voltages by tens of microvolts, so the run needs a tight tolerance: 1e-3 is up to 7 fC off, and at

@@ -55,7 +55,7 @@ start_block_characterisation 1.25
 # to 11 ps with it and 8.3 to 8.9 ps without, and 1.76 us from 300 ns with it 8.3 ps. Without ripple the run read
 # 0.4 to 1 ps at 1 MHz. At 50 points a ring cycle the run took 1110 to 1280 s of CPU at the three corners, beside
 # 690 to 775 s for the ring characterisation, in an earlier CI run. The block characterisation, with its charge
-# curve at one output voltage, took 51 s at tt.
+# curve at one output voltage at reltol 1e-5, took 101 to 105 s (CI run of 54527d6).
 #
 # The run keeps the default reltol of 1e-3, which reads low. The same run at tt with reltol 1e-4 took 2.4 times the
 # CPU and gave the ring 9.2 ps against 8.4, the output path 3.7 against 3.5, the divider 3.4 against 3.8 and
