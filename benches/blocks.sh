@@ -29,11 +29,12 @@ done
 
 cd "$run"
 rows=$run/rows.txt
+part_rows=$rows
 : > "$rows"
 
-# CPU time of this shell and its finished children, in seconds
+# CPU time of a shell and its finished children, in seconds
 ticks=$(getconf CLK_TCK)
-cpu() { awk -v hz="$ticks" '{ printf "%.2f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat; }
+cpu() { awk -v hz="$ticks" '{ printf "%.2f", ($14 + $15 + $16 + $17) / hz }' "/proc/${1:-$$}/stat"; }
 start_cpu=$(cpu)
 
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
@@ -95,7 +96,7 @@ pump() {
         pump.txt > pump.rows || fail "pump gave no currents (see $run/pump.log)"
     awk '$1 != "cp_leak" && ($3 < 20e-6 || $3 > 100e-6) { print "pump current out of range: " $0 > "/dev/stderr"; bad = 1 }
          END { exit bad }' pump.rows || fail "pump currents out of range (see $run/pump.txt)"
-    cat pump.rows >> "$rows"
+    cat pump.rows >> "$part_rows"
     awk '$1 == "cp_up" && $2 > 0.799 && $2 < 0.801 { printf "icp_up_0p8_ua = %.3f\n", $3 * 1e6; found = 1 }
          $1 == "cp_dn" && $2 > 0.799 && $2 < 0.801 { printf "icp_dn_0p8_ua = %.3f\n", $3 * 1e6 }
          $1 == "cp_leak" && $2 > 0.799 && $2 < 0.801 { printf "icp_leak_0p8_na = %.3f\n", $3 * 1e9 }
@@ -105,11 +106,13 @@ pump() {
 # PFD and pump charge per reference cycle, in steady state
 # Every output voltage has two runs, one for each sign of the phase error. Each starts from the operating point,
 # holds zero phase for charge_settle cycles after a first unmeasured one, and then steps outwards 0.25 ns at a time
-# to 3.5 ns. A point is held for three cycles, each counted from the start of its window, and its last cycle is
+# to 3.5 ns. A point is held for two cycles, each counted from the start of its window, and its last cycle is
 # the table's value. The last two cycles must agree within 1% of the charge or charge_floor, whichever is larger,
-# or the point is refused. The pump without memory settles within a cycle: at tt its first and second cycles after
-# a 0.25 ns step agreed within 0.37 tolerances, and the second and third within 0.48 (1.25 V, -0.5 ns). The pump
-# before it needed four cycles a point.
+# or the point is refused. The pump without memory settles within a cycle: in the CI run of 54527d6, which held
+# three cycles a point and four at zero, the first and second cycles after every 0.25 ns step agreed within 0.69
+# tolerances at every corner and output voltage (worst ff, 1.25 V, -0.75 ns), and the second and third cycle
+# differed by 0.7 fC at most. At zero phase the first two measured cycles agreed within 0.17 fC. The pump before
+# it needed four cycles a point.
 # The sweep starts at zero because every cycle's charge stays on the filter, and the charge depends on that
 # voltage: on the pump before this one the charge at zero went from -5.7 to +2.4 fC between 0.8 and 0.9 V at tt.
 # The C2 node's largest offset over the sweep is printed.
@@ -133,14 +136,13 @@ pump() {
 charge_volts=(0.35 0.55 0.8 1.05 1.25)
 charge_fine=(0.025 0.05 0.075 0.1 0.15 0.2 0.3)
 charge_grid=(0.25 0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.25 3.5)
-charge_settle=4
-charge_near_cycles=3
-charge_far_cycles=3
+charge_settle=2
+charge_cycles=2
 charge_floor=1e-15
 charge_reltol=1e-5
 case ${CHARGE_CURVE:-ci} in
     ci) ;;
-    whole) charge_settle=6 charge_near_cycles=6 charge_far_cycles=6
+    whole) charge_settle=6 charge_cycles=6
            read -r -a charge_grid <<< "$(printf '%s\n' "${charge_fine[@]}" "${charge_grid[@]}" | sort -g | tr '\n' ' ')" ;;
     *) fail "CHARGE_CURVE is ci or whole, not $CHARGE_CURVE" ;;
 esac
@@ -250,11 +252,7 @@ charge() {
             count[$name]=$charge_settle
             [ $side = lead ] && phases=("${charge_lead[@]}") || phases=("${charge_lag[@]}")
             for phase in "${phases[@]}"; do
-                if awk -v p="$phase" 'BEGIN { exit !(p <= 0.3) }'; then
-                    segments+=("$sign$phase:$charge_near_cycles"); count[$name]=$(( count[$name] + charge_near_cycles ))
-                else
-                    segments+=("$sign$phase:$charge_far_cycles"); count[$name]=$(( count[$name] + charge_far_cycles ))
-                fi
+                segments+=("$sign$phase:$charge_cycles"); count[$name]=$(( count[$name] + charge_cycles ))
             done
             {
                 cycles_deck "$vout" "$name" "${segments[@]}"
@@ -282,16 +280,16 @@ charge() {
         vout=${name#charge_} vout=${vout%_*}
         awk -v v="${vout/p/.}" -v name="$name" '$1 > 1 || name ~ /_lead$/ { print v, $0 }' "$name.steady" >> charge.steady
     done
-    sort -k1,1g -k3,3g charge.steady | awk '{ printf "cp_charge %s %.4g %.6g\n", $1, $3, $4 }' >> "$rows"
+    sort -k1,1g -k3,3g charge.steady | awk '{ printf "cp_charge %s %.4g %.6g\n", $1, $3, $4 }' >> "$part_rows"
 
     name=charge_${charge_reset_volt/./p}_lead
     tagged "$name.log" reset: 1 > reset.rows || fail "reset measures missing (see $run/$name.log)"
     reset=$(awk '{ fall = $3 < $5 ? $3 : $5; rise = $2 > $4 ? $2 : $4; printf "%.5g", fall - rise }' reset.rows)
     awk -v r="$reset" 'BEGIN { exit !(r > 50e-12 && r < 2e-9) }' || fail "reset pulse $reset s is out of range"
-    echo "pfd_reset_s $reset" >> "$rows"
+    echo "pfd_reset_s $reset" >> "$part_rows"
     figure pfd_reset_ps "$(awk -v r="$reset" 'BEGIN { printf "%.1f", r * 1e12 }')"
     awk '$1 == "cp_charge" && $3 == 0 { v = $2; sub(/\./, "p", v); printf "charge_zero_%s_fc = %.3f\n", v, $4 * 1e15; n++ }
-         END { exit n != '"${#charge_volts[@]}"' }' "$rows" || fail "charge has no row at zero phase for every output voltage"
+         END { exit n != '"${#charge_volts[@]}"' }' "$part_rows" || fail "charge has no row at zero phase for every output voltage"
 
     # Slopes at each output voltage: UP and DN alone from 0.5 ns out, and both edges within 0.3 ns of zero. The
     # zero slope is taken against the mean of the UP and DN slopes, and at 0.8 V those two against the DC
@@ -324,8 +322,7 @@ charge() {
     figure charge_points "$points"
     figure charge_points_per_volt "$(( points / ${#charge_volts[@]} ))"
     figure charge_settle_cycles "$charge_settle"
-    figure charge_near_cycles "$charge_near_cycles"
-    figure charge_far_cycles "$charge_far_cycles"
+    figure charge_point_cycles "$charge_cycles"
     awk -v floor="$charge_floor" '
         { d = $4 - $5; if (d < 0) d = -d; tol = 0.01 * ($4 < 0 ? -$4 : $4); if (tol < floor) tol = floor
           if (d / tol > worst) worst = d / tol
@@ -453,7 +450,7 @@ filter() {
     simulate filter
     tagged filter.log filter: 1 > filter.rows || fail "filter values missing (see $run/filter.log)"
     awk '{ printf "lpf_c1_f %.5g\nlpf_r2_ohm %.5g\nlpf_c2_f %.5g\nlpf_r3_ohm %.5g\nlpf_c3_f %.5g\n", $2, $3, $4, $5, $6 }' \
-        filter.rows >> "$rows"
+        filter.rows >> "$part_rows"
     awk '{ printf "lpf_c1_pf = %.3f\nlpf_r2_kohm = %.3f\nlpf_c2_pf = %.2f\nlpf_r3_kohm = %.3f\nlpf_c3_pf = %.3f\n",
            $2 * 1e12, $3 / 1e3, $4 * 1e12, $5 / 1e3, $6 * 1e12 }' filter.rows
 }
@@ -466,10 +463,10 @@ preset() {
     simulate preset
     tagged preset.log taps: 1 > taps.rows || fail "tap voltages missing (see $run/preset.log)"
     tagged preset.log preset: 1 > preset.rows || fail "preset measures missing (see $run/preset.log)"
-    awk '{ printf "vlow_v %.5g\nvmid_v %.5g\nvhigh_v %.5g\n", $2, $3, $4 }' taps.rows >> "$rows"
+    awk '{ printf "vlow_v %.5g\nvmid_v %.5g\nvhigh_v %.5g\n", $2, $3, $4 }' taps.rows >> "$part_rows"
     awk -v mid="$(awk '{ print $3 }' taps.rows)" '
         { if ($3 - mid > 0.01 || mid - $3 > 0.01) { print "the C2 node ends at " $3 " V, not at vmid " mid " V" > "/dev/stderr"; exit 1 }
-          printf "preset_tau_s %.4g\n", ($5 - 500e-9) / log(100) }' preset.rows >> "$rows" \
+          printf "preset_tau_s %.4g\n", ($5 - 500e-9) / log(100) }' preset.rows >> "$part_rows" \
         || fail "preset did not settle (see $run/preset.log)"
     awk '{ printf "vlow_v = %.4f\nvmid_v = %.4f\nvhigh_v = %.4f\n", $2, $3, $4 }' taps.rows
     awk '{ printf "preset_63pct_ns = %.1f\npreset_1pct_ns = %.1f\n", ($4 - 500e-9) * 1e9, ($5 - 500e-9) * 1e9 }' preset.rows
@@ -481,9 +478,10 @@ preset() {
 # ring moves vreg by several millivolts for over 50 ns. The regulator's tail left at 30 ns reads the ring
 # slow, by 0.2% at tt (band 3, vctrl 0.8 V), 0.6% at ss (band 6, 0.35 V) and 0.2% at ff (band 4, 0.8 V)
 # against runs of 150 to 200 ns; 50 points a cycle read it another 0.2% below 90 points (tt).
-# The vctrl values go from the top down, and each run's time step is a fiftieth of the period found for the
-# same band at the vctrl before (a faster ring). The first vctrl's bands go from the top down on the same rule.
-ring_volts=(1.25 1.025 0.8 0.575 0.35)
+# The vctrl values go from the top down in two chains that run side by side, and each run's time step is a
+# fiftieth of the period found for the same band at the vctrl before (a faster ring). A chain's first vctrl takes
+# its bands from the top down on the same rule.
+ring_chains=("1.25 1.025 0.8" "0.575 0.35")
 ring_settle=30
 ring_deck() {     # $1 vctrl, $2 name, $3 shortest periods, $4 longest periods, $5 chain (1 for the first run)
     deck_head "$2"
@@ -534,24 +532,34 @@ end
 DECK
 }
 
-ring() {
+ring_chain() {     # $@ vctrl values, fastest first
     local vctrl name shortest longest chain=1
     shortest=$(printf '0.5n %.0s' 1 2 3 4 5 6 7 8)
     longest=$(printf '1.6n %.0s' 1 2 3 4 5 6 7 8)
-    : > ring.rows
-    for vctrl in "${ring_volts[@]}"; do
+    for vctrl in "$@"; do
         name=ring_${vctrl/./p}
         ring_deck "$vctrl" "$name" "$shortest" "$longest" "$chain" > "$name.sp"
         simulate "$name"
         tagged "$name.log" ring: 8 > "$name.rows" || fail "ring measures missing (see $run/$name.log)"
         awk '$6 < 50 { print "band " $2 " at " $3 " V had " $6 " points a cycle" > "/dev/stderr"; bad = 1 } END { exit bad }' \
             "$name.rows" || fail "ring time step too long (see $run/$name.log)"
-        cat "$name.rows" >> ring.rows
         shortest=$(sort -k2,2n "$name.rows" | awk '{ printf "%.4g ", 1 / $4 }')
         longest=$(sort -k2,2n "$name.rows" | awk '{ printf "%.4g ", 1.3 / $4 }')
         chain=0
     done
-    sort -k2,2n -k3,3n ring.rows | awk '{ printf "ring_freq %d %s %.6g\n", $2, $3, $4 }' >> "$rows"
+}
+
+ring() {
+    local chain vctrl pid pids=() status=0
+    for chain in "${ring_chains[@]}"; do
+        ( ring_chain $chain ) &
+        pids+=($!)
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    (( status == 0 )) || fail "a ring chain failed"
+    : > ring.rows
+    for vctrl in ${ring_chains[*]}; do cat "ring_${vctrl/./p}.rows" >> ring.rows; done
+    sort -k2,2n -k3,3n ring.rows | awk '{ printf "ring_freq %d %s %.6g\n", $2, $3, $4 }' >> "$part_rows"
     sort -k2,2n ring.rows | awk '$3 == 0.8 { printf "ring_b%d_0p8_mhz = %.2f\n", $2, $4 / 1e6 }'
     awk 'NR == 1 || $5 < low { low = $5 } NR == 1 || $5 > high { high = $5 }
          END { printf "ring_vreg_min_v = %.4f\nring_vreg_max_v = %.4f\n", low, high }' ring.rows
@@ -566,7 +574,7 @@ divider() {
            if (period < 17.9e-9 || period > 18.1e-9) { print "divider period " period " s is not 9 input periods" > "/dev/stderr"; exit 1 }
            if (delay <= 0 || delay > 2e-9 || first - delay > 5e-12 || delay - first > 5e-12) { print "divider delay " delay " s (first edge " first " s)" > "/dev/stderr"; exit 1 }
            printf "%.5g\n", delay }' divider.rows > divider.delay || fail "divider delay is not consistent (see $run/divider.log)"
-    echo "div_delay_s $(cat divider.delay)" >> "$rows"
+    echo "div_delay_s $(cat divider.delay)" >> "$part_rows"
     figure div_delay_ps "$(awk '{ printf "%.1f", $1 * 1e12 }' divider.delay)"
 }
 
@@ -578,7 +586,7 @@ refbuf() {
     awk '{ rise = $3 - $2; fall = $5 - $4
            if (rise <= 0 || rise > 1e-9 || fall <= 0 || fall > 1e-9) { print "reference buffer delays " rise " s, " fall " s" > "/dev/stderr"; exit 1 }
            printf "%.5g %.5g\n", rise, fall }' refbuf.rows > refbuf.delay || fail "reference buffer delay out of range"
-    echo "refbuf_delay_s $(awk '{ print $1 }' refbuf.delay)" >> "$rows"
+    echo "refbuf_delay_s $(awk '{ print $1 }' refbuf.delay)" >> "$part_rows"
     awk '{ printf "refbuf_rise_ps = %.1f\nrefbuf_fall_ps = %.1f\n", $1 * 1e12, $2 * 1e12 }' refbuf.delay
 }
 
@@ -593,15 +601,43 @@ regulator() {
            if (before > 0.99 * final || before < 0.8 * final) { print "vreg " before " V at code 6 against " final " V at code 7" > "/dev/stderr"; exit 1 }
            printf "%.5g %.5g %.5g\n", settled - 100e-9, final, before }' regulator.rows > regulator.step \
         || fail "regulator step out of range (see $run/regulator.log)"
-    echo "reg_step_s $(awk '{ print $1 }' regulator.step)" >> "$rows"
+    echo "reg_step_s $(awk '{ print $1 }' regulator.step)" >> "$part_rows"
     awk '{ printf "reg_step_us = %.3f\nreg_vreg_code7_v = %.4f\nreg_vreg_code6_v = %.4f\n", $1 * 1e6, $2, $3 }' regulator.step
 }
 
+# The pump part runs first, because the charge, memory and step parts read its currents. The others share no
+# deck or file and run side by side, each in a shell of its own whose rows, figures and messages are gathered in
+# the order asked; in the filter fault's rerun of the model bench the ring and regulator parts then run beside the
+# charge decks on cores that would stand idle. A part's CPU time is that of its shell.
+run_part() {     # $1 part
+    local shell=$BASHPID
+    part_rows=$run/rows.$1
+    : > "$part_rows"
+    "$1" > "figures.$1"
+    figure "blocks_$1_cpu_s" "$(cpu "$shell" | awk '{ printf "%.1f", $1 }')" >> "figures.$1"
+}
+if [[ " ${parts[*]} " = *" pump "* ]]; then
+    ( run_part pump ) 2> errors.pump || { cat errors.pump >&2; fail "the pump part failed"; }
+    cat rows.pump >> "$rows"
+fi
+declare -A part_pid
 for part in "${parts[@]}"; do
-    before=$(cpu)
-    "$part"
-    figure "blocks_${part}_cpu_s" "$(awk -v a="$before" -v b="$(cpu)" 'BEGIN { printf "%.1f", b - a }')"
+    [ "$part" = pump ] && continue
+    ( run_part "$part" ) 2> "errors.$part" &
+    part_pid[$part]=$!
 done
+failed=()
+for part in "${parts[@]}"; do
+    [ "$part" = pump ] && continue
+    wait "${part_pid[$part]}" || failed+=("$part")
+done
+for part in "${parts[@]}"; do
+    cat "errors.$part" >&2
+    (( ${#failed[@]} )) && continue
+    cat "figures.$part"
+    [ "$part" = pump ] || cat "rows.$part" >> "$rows"
+done
+(( ${#failed[@]} == 0 )) || fail "parts failed: ${failed[*]}"
 
 # Parameter file
 {

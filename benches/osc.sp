@@ -42,7 +42,10 @@ let duty_hi = 0
 let fails = 0
 
 * time step and stop time per band, control points
-compose time_step values 25p 22p 20p 17p 15p 13p 11p 10p
+* Each band's step gives 50 points a cycle at its fastest (1.25 V at ff, CI run of 54527d6), as the block
+* characterisation's ring part does. Against the steps before (about 70 points a cycle) band 3 read 0.05 to 0.12%
+* lower at tt, for a third less CPU.
+compose time_step values 35p 31p 28p 25p 22p 19p 16p 14p
 compose stop_time values 45n 40n 35n 30n 25n 22n 20n 18n
 compose volts values 0.35 0.575 0.8 1.025 1.25
 let freq = vector(40) * 0

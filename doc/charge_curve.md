@@ -16,9 +16,9 @@ filter at the output voltage, hold zero phase for a few cycles, and then step ou
 
 | region | spacing | cycles a point (CI) | cycles a point (`make charge-curve`) |
 |---|---|---|---|
-| zero phase | | 4 after one unmeasured cycle | 6 after one unmeasured cycle |
+| zero phase | | 2 after one unmeasured cycle | 6 after one unmeasured cycle |
 | 0.025 to 0.3 ns | 25 ps to 0.1 ns, then 50 ps | not taken | 6 |
-| 0.25 to 3.5 ns | 0.25 ns | 3 | 6 |
+| 0.25 to 3.5 ns | 0.25 ns | 2 | 6 |
 
 That is 29 points at each voltage in CI, 145 in all, and 43 (215) in `make charge-curve`. The last cycle of each
 point goes into the table, and the last two cycles must agree within 1% of the charge or 1 fC, whichever is
@@ -34,9 +34,12 @@ is the difference of two larger numbers: on the pump without memory single cycle
 by 0.03 fC a cycle (0.55 V, tt). So both the CI curve and the whole curve run at 1e-5, about 1.7 times the CPU of
 1e-4.
 
-The pump without memory settles within a cycle after a 0.25 ns step: at tt its first and second cycles agreed
-within 0.37 tolerances and its second and third within 0.48, so CI holds each point for three cycles. The pump
-before it needed four (its second cycle after a step moved by up to 1.23 tolerances at ff).
+The pump without memory settles within a cycle after a 0.25 ns step. In the CI run of 54527d6, which held three
+cycles a point and four at zero, its first and second cycles after every step agreed within 0.69 tolerances at
+every corner and output voltage (ff, 1.25 V, -0.75 ns at worst), and its second and third differed by 0.7 fC at
+most. At zero phase the first two measured cycles agreed within 0.17 fC. So CI now holds each point for two cycles
+and zero phase for two, which takes about a third off the decks' CPU. The pump before it needed four cycles a point
+(its second cycle after a step moved by up to 1.23 tolerances at ff).
 
 The 1 fC floor applies within about 1 ns of zero, where 1% of the charge is below 1 fC. It sits above the run's
 own scatter, since single cycles reverse by up to 0.68 fC (ff, 1.25 V, -0.75 ns). Design review case 27 puts 1 fC

@@ -298,7 +298,7 @@ from 6.5 kohm and these attempts are recorded in `doc/failures.md`.
 The model takes the charge that the PFD and pump put into the filter in one reference cycle from a curve measured
 on transistors (reference buffers, PFD, pump with its amplifier, filter and bias, with the top's wire loads). Each
 output voltage gets two runs that start at zero phase and step outwards 0.25 ns at a time to 3.5 ns, 29 points in
-all, each held for three cycles at reltol 1e-5. The bench fails if a point's last two cycles differ by more than 1%
+all, each held for two cycles at reltol 1e-5. The bench fails if a point's last two cycles differ by more than 1%
 or 1 fC. `make charge-curve` adds points 25 to 50 ps apart within 0.3 ns and holds every point for six cycles.
 `doc/charge_curve.md` gives the method and the runs behind it. The `pump_step` bench steps the phase across the
 window (to 1, 3 and 8 ns of either sign, at 0.35, 0.8 and 1.25 V) and judges the first cycle after each step and
