@@ -21,12 +21,19 @@ kit_cells() {
 # the one of the model bench's grid nearest the lock voltage, which the model then uses at every voltage. It goes
 # only as far out as the bench's model reads it ($1, LEAD or LEAD LAG in ns, see CHARGE_REACH_NS in
 # benches/blocks.sh), and its two decks run at once. With "bracket" the curve is taken instead at the three grid
-# voltages around the lock voltage, for the spur mode's cycle-by-cycle comparison across vctrl.
+# voltages around the lock voltage and at the lock voltage itself, for the spur mode's cycle-by-cycle comparison
+# across vctrl. The charge does not follow a straight line between grid voltages: at ss and 0.943 V it sat 0.5 fC
+# under the line between 0.8 and 1.05 V at every phase to +-1.25 ns (pump without memory, block characterisation).
 start_block_characterisation() {     # $1 reach, $2 optional: bracket
     local volts
     volts=$(awk -v v="${vctrl:?characterise the ring first}" -v bracket="${2:-}" 'BEGIN {
         if (bracket == "bracket") {
-            if (v < 0.55) print "0.35 0.55 0.8"; else if (v > 1.05) print "0.8 1.05 1.25"; else print "0.55 0.8 1.05"
+            if (v < 0.55) near = "0.35 0.55 0.8"; else if (v > 1.05) near = "0.8 1.05 1.25"; else near = "0.55 0.8 1.05"
+            n = split(near, three, " ")
+            lock = sprintf("%.3f", v); sub(/0+$/, "", lock); sub(/\.$/, "", lock)
+            if (v < 0.35 || v > 1.25) lock = ""
+            for (k = 1; k <= n; k++) { d = v - three[k]; if (d < 0) d = -d; if (d < 0.005) lock = "" }
+            print near (lock == "" ? "" : " " lock)
             exit
         }
         n = split("0.35 0.55 0.8 1.05 1.25", grid, " ")
