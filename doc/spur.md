@@ -122,6 +122,16 @@ The parts of the pump that act over microseconds are the follower's servo and th
 10 us. These figures were worked out after the bench from the same runs' records (`settle.dat`, `settle_phase.tsv`,
 `model_step.tsv` and the curve in `model_params.txt`).
 
+Part of that offset was the curve's, not the run's. The charge does not follow a straight line between the grid's
+voltages: a block characterisation at ss and 0.943 V, the lock voltage, read 0.5 fC under the line between 0.8 and
+1.05 V at every phase out to 1.25 ns. So the spur mode now also takes the curve at the lock voltage. `make spur
+CORNER=ss_125c_1v71` on commit 5cb04ed (two cycles a point) then read the charge off the curve at -0.34 fC mean and
+0.17 fC rms, and the run's and the curve's slopes within 0.5 uA on every side, but the rms difference stayed at 3.21
+ps, 13.2% of the run's 24.26 ps (12.8% without the line). The run's line read -63.5 dBc and the model's -53.5 dBc.
+The difference is still slow: a nine-cycle average holds 3.14 ps of it, and its 0.5 us averages go from -4.5 to
++5.2 ps and back over the window. Run and model agree in gain (a fit of one on the other gives 0.995, correlation
+0.991). So the slow difference does not come from the pump's mean charge, and its cause is still open.
+
 ## Earlier runs
 
 The same bench on earlier pumps gave the figures below, rms of the difference in % of the settling run's rms and
