@@ -13,7 +13,7 @@ xmnb gate_dn gate_dn vss vss sky130_fd_pr__nfet_01v8 w=42 l=4.2 nf=4 ad=6.09 as=
 xmno ota_bias gate_dn vss vss sky130_fd_pr__nfet_01v8 w=42 l=4.2 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74
 
 * replica branch, always on
-* 52 uA, gm/ID 8.5 at 0.62 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 1.7 uA/um, L 2.8 um, table at 1 um)
+* 52 uA at 0.31 uA/um, L 2.8 um
 * Six times the first design's area. The cascode takes 0.15 V of the headroom, so the source runs at about
 * 0.16 V of vdsat (ss, 125 C) to stay saturated under its cascode and switch while out rises to 1.33 V in an
 * 8 ns pulse at 1.25 V.
@@ -23,7 +23,7 @@ xmpsd replica vss replica_cascode_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 xmnsd replica_cascode_up vdd replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 xmpdd replica vss replica_cascode_dn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmndd replica_cascode_dn vdd replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
-* 52 uA, gm/ID 11 at 0.93 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 3.9 uA/um, L 4.2 um, table at 1 um)
+* 52 uA at 0.23 uA/um, L 4.2 um
 * Sixteen times the first design's area, about 0.12 V of vdsat at ss and 125 C, so that sink and cascode both
 * stay saturated while out falls to 0.27 V in an 8 ns pulse at 0.35 V.
 xmndn replica_dn gate_dn vss vss sky130_fd_pr__nfet_01v8 w=224 l=4.2 nf=32 ad=32.48 as=34.51 pd=233.28 ps=247.86
