@@ -510,6 +510,36 @@ memory first and the dynamic match second, at tt, ss and ff.
 - **The area script had no rule for xhigh_po.** `layout/device_area.py` stopped on the filter's resistor. Fix:
   xhigh_po counts its body as high_po does.
 
+## Pump with cascodes (landed)
+
+The pump without memory still lost about the switched node's capacitance over C1 in every pulse, so a cascode now
+sits between each source and its switches, in the output and the replica branch alike, and the switches shrank to
+8/4 um. Figures are from `signoff sim` of the `pump_step` bench on the schematic on commit 82e3511, memory first and
+dynamic match second, at tt, ss and ff, and from copies of its step decks where a run is named as separating.
+
+- **The cascodes cost headroom, so the sources grew.** A cascode takes about 0.15 V, so the sources run at lower
+  vdsat: UP 168/2.8 um (twice the area) and DN 224/4.2 um (four times), with the DN mirror diode trimmed to bring the
+  pump back to about 50 uA. The mismatch fell with the area (`pump_mismatch_3sigma` 1.36% at tt against 1.65%).
+- **The coupling capacitor loaded out.** With the 3 pF coupling and the park servo's inputs on out, the pump put 91
+  to 95 fF on out (AC at 10 MHz, tt). Out returned that charge in the next cycle as it relaxed, which left 2.30% of
+  memory and 2.57% of dynamic match at tt (separating runs). Fix: a 1/0.5 um native sense follower drives the
+  coupling, and the servo reads out through 1 Mohm, which leaves about 21 fF on out.
+- **Without the coupling, park lagged.** With the servo alone park lagged out and the slopes came 2% under DC (3.04%
+  of dynamic match at tt, separating run). Fix: the coupling stays, behind the sense follower.
+- **The switches as the cascodes kicked their bias rail.** With the switches themselves run as cascodes, their
+  gates swinging to a biased on-level instead of the rail, each edge dumped about 200 fC of gate charge into that
+  rail, which moved by 16 mV even with 10 pF on it: 27.9% of memory and 27.0% of dynamic match at tt. Not kept.
+- **A slower park servo made memory worse.** Ten times the servo resistor raised the memory to 6.3% (tt).
+- **What the pump as built reads.** 0.999, 2.832 and 0.911% of memory and 2.098, 3.335 and 1.657% of dynamic match
+  (against 2.873, 3.200 and 2.984% and 3.982, 5.201 and 3.414% on the pump before). The worst case at every corner
+  is the DN slope at 0.35 V, 0.979 of DC at tt and 0.967 at ss. Not fixed, for two reasons that separating runs at
+  ss show. With park an ideal copy of out the pump reads 1.15 and 2.45%, so the sink itself falls short: at the end
+  of an 8 ns DN pulse from 0.35 V out is at 0.27 V, where the sink and its cascode keep only 8 and 2 mV over vdsat.
+  And the sense chain follows out with a gain of about 0.7, so after an 8 ns hold park sits 14 to 22 mV under out
+  against a switched node of about 60 fF, most of it the cascode's drain overlap. Not yet tried: a wider DN sink or
+  cascode for the bottom of the window, and a park sense with a gain nearer one (an lvt follower, or one in an
+  isolated p-well without body effect).
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
