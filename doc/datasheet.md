@@ -152,19 +152,19 @@ set the analog total. The logic's row is the routed core of the `flow` bench in 
 | ldo | 65,342 | devices |
 | refbuf | 7 | devices |
 | pfd | 68 | devices |
-| cp | 22,830 | devices |
+| cp | 26,450 | devices |
 | lpf | 65,216 | devices |
 | vco | 2,873 | drawn |
 | ringbuf | 10 | devices |
 | mmd | 112 | devices |
 | clkmux | 73 | devices |
 | outbuf | 15 | devices |
-| analog total | 173,276 | |
+| analog total | 176,896 | |
 | `pll_digital` | 41,017 | routed core (`flow` bench) |
-| total | 214,293 | |
+| total | 217,913 | |
 
 The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other analog blocks and
-the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.214 mm2 before the analog
+the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.218 mm2 before the analog
 blocks' wells, spacing and wiring.
 
 
@@ -305,31 +305,32 @@ window (to 1, 3 and 8 ns of either sign, at 0.35, 0.8 and 1.25 V) and judges the
 the slopes between 0.3 and 8 ns against the DC currents.
 
 The pump parks each source, while its switch is off, on a node of its own that a native follower holds at the
-output: the follower's gate follows out through 3 pF, and a slow copy of the amplifier sets its DC level. The PFD's
-reset lasts 1.1 to 1.8 ns in lock, past the switches' turn-on, so at zero phase both pulses have settled and the
-curve keeps one slope through zero. The figures below are from `signoff sim` runs on the schematic: the model bench
-at tt on commit 5121c32 with the tolerance of commit 1f762d8 and four cycles a point, at ss and ff on 1f762d8, and
-the `pump_step` bench on 1f762d8.
+output: the follower's gate follows out through 3 pF behind a small native sense follower, and a slow copy of the
+amplifier sets its DC level. A cascode under each source holds the source's drain still, so only the cascode's
+drain and two 8/4 um switches follow out during a pulse. The PFD's reset lasts 1.1 to 1.8 ns in lock, past the
+switches' turn-on, so at zero phase both pulses have settled and the curve keeps one slope through zero. The
+figures below are from `signoff sim` runs on the schematic: the model bench at each corner on commit 02d0991 (two
+cycles a point), and the `pump_step` bench on commit 82e3511 (the same pump).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | PFD reset at 0.8 V, both pulses high (ps) | 1403 | 1788 | 1087 |
-| UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.959 | 0.953 | 0.971 |
-| DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.956 | 0.946 | 0.964 |
-| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 0.93 | 1.34 | 1.68 |
-| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 3.3 / 2.4 / 1.0 / 0.8 / 2.0 | 3.7 / 3.0 / 1.0 / 1.0 / 2.1 | 3.6 / 2.9 / 1.2 / 0.2 / 1.6 |
-| largest change between a point's last two cycles, of the tolerance | 0.43 | 0.68 | 0.51 |
-| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 2.87 | 3.20 | 2.98 |
-| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 3.98 | 5.20 | 3.41 |
-| charge curve CPU, model bench (s) | 1356 | 1068 | 1102 |
+| UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.977 | 0.976 | 0.983 |
+| DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.976 | 0.971 | 0.980 |
+| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 0.99 | 1.71 | 0.40 |
+| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.2 / 1.3 / 0.4 / 0.4 / 1.0 | 2.5 / 1.7 / 0.2 / 0.7 / 1.1 | 2.5 / 1.5 / 0.5 / -0.1 / 1.1 |
+| largest change between a point's last two cycles, of the tolerance | 0.09 | 0.17 | 0.19 |
+| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 1.00 | 2.83 | 0.91 |
+| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 2.10 | 3.34 | 1.66 |
+| charge curve CPU, model bench (s) | 917 | 890 | 957 |
 
-The UP and DN slopes agree within 1.3% of each other at every voltage and corner, and both sit 2 to 5% under the
-DC current. That shortfall comes from out's own ramp: during a pulse the switched node (about 110 fF) follows out,
-which C1 moves by about 10 mV/ns, and the charge that moved it returns to the parking node when the switch opens.
-With C1 made 5 nF in a copy of the step deck (0.8 V, tt) the slopes came within 0.6% of the DC current. So
-`pump_memory` and `pump_dynamic_match` are still open (`signoff/pending`), and the attempts are in
-`doc/failures.md`. The pump before this one had 18 to 40% of memory and slopes up to 23% off, and its slope within
-0.1 ns of zero was 1.35 to 1.56 times the DC current.
+The cascodes brought the slopes from 2 to 5% under the DC current to 1 to 3%, and the memory from about 3% to
+1% at tt and ff. Both rows are still missed at ss, and `pump_dynamic_match` at tt, on the DN slope at 0.35 V: at
+the end of an 8 ns DN pulse out has fallen to 0.27 V, where the sink and its cascode keep only millivolts over
+vdsat at ss, and park follows out with a gain of about 0.7 through its sense chain. Both rows stay open
+(`signoff/pending`), and the five designs tried are in `doc/failures.md`. The pump before the parking node had 18
+to 40% of memory and slopes up to 23% off, and its slope within 0.1 ns of zero was 1.35 to 1.56 times the DC
+current.
 
 ## The model against transistors at 451.584 MHz
 
