@@ -606,9 +606,13 @@ regulator() {
 }
 
 # The pump part runs first, because the charge, memory and step parts read its currents. The others share no
-# deck or file and run side by side, each in a shell of its own whose rows, figures and messages are gathered in
-# the order asked; in the filter fault's rerun of the model bench the ring and regulator parts then run beside the
-# charge decks on cores that would stand idle. A part's CPU time is that of its shell.
+# deck or file, and each runs in a shell of its own whose rows, figures and messages are gathered in the order
+# asked. A part's CPU time is that of its shell. The parts run side by side only where half the cores or more
+# stand idle, as in the filter fault's rerun of the model bench. In the spec phase every core is taken, and extra
+# processes there only slow the other benches: with every part side by side the spec phase of the CI run of
+# 3ec9fad took 2178 s against 2082 s for 54527d6, and the supply benches, which start beside the model benches,
+# took 1291 to 1550 s against 1084 to 1295 s. A busy machine also takes the charge decks five at a time at most.
+# The decks are the same either way.
 run_part() {     # $1 part
     local shell=$BASHPID
     part_rows=$run/rows.$1
@@ -616,23 +620,32 @@ run_part() {     # $1 part
     "$1" > "figures.$1"
     figure "blocks_$1_cpu_s" "$(cpu "$shell" | awk '{ printf "%.1f", $1 }')" >> "figures.$1"
 }
+cores=$(nproc)
+others=$(awk '{ split($4, running, "/"); print running[1] - 1 }' /proc/loadavg)
+together=0
+(( 2 * (cores - others) >= cores )) && together=1
+(( together || charge_jobs <= 5 )) || charge_jobs=5
+figure blocks_side_by_side "$together"
 if [[ " ${parts[*]} " = *" pump "* ]]; then
     ( run_part pump ) 2> errors.pump || { cat errors.pump >&2; fail "the pump part failed"; }
     cat rows.pump >> "$rows"
 fi
 declare -A part_pid
-for part in "${parts[@]}"; do
-    [ "$part" = pump ] && continue
-    ( run_part "$part" ) 2> "errors.$part" &
-    part_pid[$part]=$!
-done
 failed=()
 for part in "${parts[@]}"; do
     [ "$part" = pump ] && continue
-    wait "${part_pid[$part]}" || failed+=("$part")
+    if (( together )); then
+        ( run_part "$part" ) 2> "errors.$part" &
+        part_pid[$part]=$!
+    else
+        ( run_part "$part" ) 2> "errors.$part" || { failed+=("$part"); break; }
+    fi
 done
+if (( together )); then
+    for part in "${!part_pid[@]}"; do wait "${part_pid[$part]}" || failed+=("$part"); done
+fi
 for part in "${parts[@]}"; do
-    cat "errors.$part" >&2
+    [ -f "errors.$part" ] && cat "errors.$part" >&2
     (( ${#failed[@]} )) && continue
     cat "figures.$part"
     [ "$part" = pump ] || cat "rows.$part" >> "$rows"

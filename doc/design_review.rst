@@ -295,11 +295,13 @@ item stands in ``signoff/pending``.
        UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
      - serious
      - The sources are parked on a node of their own, held at out by a native follower whose gate follows out
-       through 3 pF and whose DC level a slow copy of the amplifier sets; 16/8 um switches; the amplifier's reference
-       is out through 2.6 Mohm and 4 pF. Memory went from 17.6, 39.9 and 33.3% to 2.9, 3.2 and 3.0% at tt, ss and ff,
-       and the slope error from 20.2, 16.5 and 22.8% to 4.0, 5.2 and 3.4%; the UP and DN slopes agree within 1.3%
-       and sit 2 to 5% under the DC current (``signoff sim`` of the ``pump_step`` bench on the schematic). Both rows
-       stay open in ``signoff/pending``; the attempts are in ``doc/failures.md``.
+       through 3 pF behind a small sense follower and whose DC level a slow copy of the amplifier sets; a cascode
+       under each source holds its drain still, behind 8/4 um switches; the amplifier's reference is out through
+       2.6 Mohm and 4 pF. Memory went from 17.6, 39.9 and 33.3% to 1.0, 2.8 and 0.9% at tt, ss and ff, and the slope
+       error from 20.2, 16.5 and 22.8% to 2.1, 3.3 and 1.7% (``signoff sim`` of the ``pump_step`` bench on the
+       schematic). The rows miss at ss, and the slope error at tt, on the DN side at the bottom of the window; both
+       stay open in ``signoff/pending``, and the five designs tried are in ``doc/failures.md``. ``make spur``
+       follows the settling run within 2.9, 6.5 and 1.7%.
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
        bench, both temperature ends); ``model`` bench, ``charge_slope_*`` figures; ``make charge-curve``,
        ``memory_*`` figures; ``make spur``.

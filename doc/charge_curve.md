@@ -72,32 +72,35 @@ five-voltage grid could not follow. On the pump without memory the charge at zer
 
 ## Results
 
-All figures are from the schematic. The CI columns are `signoff sim signoff/pll.toml model` at each corner on the
-0.25 ns grid at reltol 1e-5 (tt on commit 5121c32 with four cycles a point, ss and ff on 1f762d8 with three),
-and the whole column is `make charge-curve` at tt on 5e976cf (six cycles a point with the fine points), with other
-simulations sharing the machine, so the CPU figures are high. The zero slope is fitted over the points within
-0.3 ns (-0.25, 0 and +0.25 ns in CI, all thirteen fine points in the whole curve), and the UP and DN slopes over 0.5
-to 3.5 ns on each side, against the DC currents at 0.8 V.
+All figures are from the schematic. The CI columns are `signoff sim signoff/pll.toml model` at each corner on
+commit 02d0991 (the pump with cascodes), on the 0.25 ns grid at reltol 1e-5 with two cycles a point, the three
+corners at once with a loop bench beside them. The whole column is `make charge-curve` at tt on 5e976cf, on the pump
+without memory before the cascodes (six cycles a point with the fine points), with other simulations sharing the
+machine, so its CPU figure is high; it has not been run on the pump with cascodes. The zero slope is fitted over
+the points within 0.3 ns (-0.25, 0 and +0.25 ns in CI, all thirteen fine points in the whole curve), and the UP and
+DN slopes over 0.5 to 3.5 ns on each side, against the DC currents at 0.8 V.
 
-| figure | tt CI | ss CI | ff CI | tt whole |
+| figure | tt CI | ss CI | ff CI | tt whole, pump before the cascodes |
 |---|---|---|---|---|
-| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 3.27 / 2.38 / 0.97 / 0.77 / 2.01 | 3.73 / 2.97 / 1.00 / 1.05 / 2.11 | 3.58 / 2.85 / 1.24 / 0.19 / 1.64 | 3.28 / 2.38 / 0.97 / 0.77 / 2.01 |
-| UP slope over DC current, 0.8 V | 0.959 | 0.953 | 0.971 | 0.961 |
-| DN slope over DC current, 0.8 V | 0.956 | 0.946 | 0.964 | 0.958 |
-| largest deviation of the zero slope from the sides' mean, five voltages (%) | 0.93 | 1.34 | 1.68 | 0.95 |
+| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.17 / 1.34 / 0.36 / 0.36 / 0.97 | 2.53 / 1.68 / 0.25 / 0.69 / 1.07 | 2.49 / 1.50 / 0.48 / -0.09 / 1.08 | 3.28 / 2.38 / 0.97 / 0.77 / 2.01 |
+| UP slope over DC current, 0.8 V | 0.977 | 0.976 | 0.983 | 0.961 |
+| DN slope over DC current, 0.8 V | 0.976 | 0.971 | 0.980 | 0.958 |
+| largest deviation of the zero slope from the sides' mean, five voltages (%) | 0.99 | 1.71 | 0.40 | 0.95 |
 | slope within 0.1 ns over the sides' mean, 0.8 V | | | | 1.003 |
 | PFD reset pulse (ps) | 1403 | 1788 | 1087 | 1403 |
-| largest last-two change over its tolerance | 0.43 | 0.68 | 0.51 | 0.46 |
-| largest C2 offset (mV) | 38.2 | 21.7 | 37.1 | 61.0 |
-| charge part CPU (s) | 1356 | 1068 | 1102 | 2701 |
+| largest last-two change over its tolerance | 0.09 | 0.17 | 0.19 | 0.46 |
+| largest C2 offset (mV) | 17.9 | 13.8 | 23.4 | 61.0 |
+| charge part CPU (s) | 917 | 890 | 957 | 2701 |
 
-The curve is straight through zero: within 0.1 ns of zero its slope is 1.003 times the sides' mean at 0.8 V and
-tt, against 1.45 on the pump before, and the CI grid reads the same charge at zero as the whole curve within
-0.02 fC. The UP and DN slopes agree within 0.7% of each other and sit 3 to 5% under the DC current, for the reason
-given in the datasheet (the switched node's charge over C1). The memory part of the whole run, at 0.8 V and tt,
-reads the first cycle after the step to -3 ns 0.82% off the end of its hold and the first back at +1 ns 3.92%
-off, against 20.1 and 19.4% on the pump before (170 s of CPU); the counts to 1% (6 and 23 cycles) follow the
-filter's drift during each hold. The `pump_step` bench judges the memory across the window.
+The curve keeps one slope through zero at every corner: within 0.3 ns of zero its slope is within 1.71% of the
+sides' mean at every voltage. On the pump before the cascodes the whole curve put the slope within 0.1 ns at 1.003
+times the sides' mean at 0.8 V and tt, against 1.45 on the pump before that, and the CI grid read the same charge at
+zero as the whole curve within 0.02 fC. The UP and DN slopes agree within 0.6% of each other and sit 1.7 to 2.9%
+under the DC current, against 3 to 5% before the cascodes, for the reason given in the datasheet. The memory part of
+the whole run on the pump before the cascodes, at 0.8 V and tt, read the first cycle after the step to -3 ns 0.82%
+off the end of its hold and the first back at +1 ns 3.92% off, against 20.1 and 19.4% on the pump before (170 s of
+CPU); the counts to 1% (6 and 23 cycles) follow the filter's drift during each hold. The `pump_step` bench judges
+the memory across the window.
 
 ### The pump before this one
 
@@ -196,9 +199,10 @@ tt that drift alone moves the charge by several percent, so the cycles to 1% inc
 
 ## Cost
 
-A CI curve is now 460 reference cycles (ten decks of 46) at reltol 1e-5, and took 1068 and 1102 s of CPU at ss and
-ff in the model bench (1356 s at tt with four cycles a point), with other simulations sharing the machine; the
-earlier grid's 810 cycles at 3e-4 took 595 s, and the 0.25 ns grid at 1e-4 on the pump before 538 s. The model bench
+A CI curve is now 300 reference cycles (ten decks of 30) at reltol 1e-5, and took 917, 890 and 957 s of CPU at tt,
+ss and ff in the model bench, with other simulations sharing the machine; with three cycles a point and four at
+zero (460 cycles) it took 1356, 1068 and 1102 s, the earlier grid's 810 cycles at 3e-4 took 595 s, and the 0.25 ns
+grid at 1e-4 on the pump before 538 s. The model bench
 runs the curve at three corners, all ten decks at once, and again in the filter fault's rerun at tt.
 
 The loop and supply benches take the curve at one output voltage, the grid voltage nearest their lock voltage

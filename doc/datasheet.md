@@ -338,25 +338,25 @@ A line under about -30 dBc sits below the modulator's own noise in any transisto
 `make spur` compares the model with a 10.4 us settling run at 451.584 MHz cycle by cycle, from the same start
 state with the same modulator sequence (`doc/spur.md`). The output time error is taken at each reference edge from
 the ring's edges, and the first 150 cycles are left out as settling. The runs below are `make spur CORNER=...` on
-commit 1f762d8 (the pump without memory), outside CI, on a shared machine.
+commit a5073ce (the pump with cascodes), outside CI, the three corners at once on an otherwise idle machine. The
+model reads a curve taken at the three grid voltages around the lock voltage and at the lock voltage itself.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| output time error rms, settling run and model (ps) | 41.6, 41.5 | 24.3, 24.0 | 53.8, 54.0 |
-| rms of the difference, share of the settling run's rms (%) | 4.4 | 13.5 | 3.0 |
-| the same with the 1.584 MHz line removed from both (%) | 4.3 | 12.8 | 2.9 |
-| line at 1.584 MHz, settling run (dBc) | -52.2 | -63.5 | -50.4 |
-| line at 1.584 MHz, model on the same start (dBc) | -52.9 | -52.6 | -49.9 |
-| charge slope beyond 0.3 ns, UP and DN, settling run (uA) | 48.6, 48.3 | 42.5, 42.5 | 56.0, 55.7 |
-| charge slope within 0.3 ns of zero, settling run and curve (uA) | 48.5, 48.4 | 43.3, 42.7 | 55.5, 55.8 |
-| bench CPU (s), of which the settling run | 1430, 1212 | 1320, 1119 | 1413, 1186 |
+| output time error rms, settling run and model (ps) | 41.6, 41.5 | 24.4, 24.4 | 53.1, 53.1 |
+| rms of the difference, share of the settling run's rms (%) | 2.9 | 6.5 | 1.7 |
+| the same with the 1.584 MHz line removed from both (%) | 2.9 | 6.2 | 1.6 |
+| line at 1.584 MHz, settling run (dBc) | -49.4 | -54.5 | -49.6 |
+| line at 1.584 MHz, model on the same start (dBc) | -49.6 | -53.0 | -49.9 |
+| charge slope beyond 0.3 ns, UP and DN, settling run (uA) | 48.5, 48.2 | 42.8, 43.0 | 55.0, 54.9 |
+| charge slope within 0.3 ns of zero, settling run and curve (uA) | 48.9, 48.7 | 43.9, 43.5 | 55.2, 55.1 |
+| bench CPU (s), of which the settling run | 1608, 1341 | 1542, 1310 | 1687, 1426 |
 
 The settling run's charge against phase is one slope through zero at every corner, and the curve follows it within
-0.6 uA, so the model's spur figure now measures the pump. The line fell by 25 to 32 dB against the pump before
-(-26.0, -31.6 and -25.4 dBc in the run at tt, ss and ff). At ss the model misses the 10% aimed at: the difference
-there is slow (a swing of about 5 ps with a period near 6 us), and in the run the pump delivers about 0.9 fC a
-cycle less than the curve, which the model turns into a lock about 22 ps later; the cause is not found
-(`spur_model_match` in `signoff/pending`).
+0.4 uA, so the model's spur figure measures the pump. The model follows the run within the 10% aimed at
+everywhere. On the pump before the cascodes ss missed with 13.5%, from a slow difference (a swing of about 5 ps
+with a period near 6 us) that taking the curve at the lock voltage did not remove (13.2%) and the cascode pump did
+(`doc/spur.md`).
 
 ## Supply ripple
 

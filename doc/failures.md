@@ -357,8 +357,8 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   spur` the rms difference of the output time errors is 27%, 22% and 27% of the settling run's rms at tt, ss and ff,
   and 16%, 10.5% and 7.4% with the 1.584 MHz line removed. The steady-state curve carries all of the pump's memory
   (its UP slope is 58.9 uA at tt against 49.0 uA in the run, whose phase moves every cycle), so the model puts the
-  line 0.8 to 7.6 dB low. Not fixed: the pump has to lose its memory first (`spur_model_match` in
-  `signoff/pending`). The nine-point curve did no better (24.0% at tt).
+  line 0.8 to 7.6 dB low. Not fixed then: the pump had to lose its memory first. The nine-point curve did no
+  better (24.0% at tt). On the pump with cascodes the model follows the run to 2.9, 6.5 and 1.7% (`doc/spur.md`).
 - **The model bench hid the new figures.** It forwarded only the `blocks_*_cpu_s` lines of the block
   characterisation, so the charge-curve and memory figures stayed in its log. Fix: `benches/model.sh` forwards the
   `charge_*`, `memory_*` and `pfd_reset_ps` figures too.

@@ -37,28 +37,27 @@ beyond 0.3 ns on the UP side (reference leading), beyond 0.3 ns on the DN side, 
 
 ## Results
 
-The runs below are `make spur CORNER=...` on commit 1f762d8, the pump without memory with the PFD's reset at 1.2 ns
-(tt). The reference buffer, PFD, pump, filter and bias are schematics, and the ring is the XSPICE model fitted to
-the extracted ring. The model reads the charge curve of the bench's own block characterisation, 29 points from -3.5
-to 3.5 ns at each of 0.55, 0.8 and 1.05 V (the three voltages around the lock voltage at every corner), each held
-until it settles, at reltol 1e-5. Each corner was run once, one after another, while other simulations shared the
-machine.
+The runs below are `make spur CORNER=...` on commit a5073ce, the pump with cascodes under its switches and the PFD's
+reset at 1.4 ns (tt). The reference buffer, PFD, pump, filter and bias are schematics, and the ring is the XSPICE
+model fitted to the extracted ring. The model reads the charge curve of the bench's own block characterisation, 29
+points from -3.5 to 3.5 ns at each of the three grid voltages around the lock voltage and at the lock voltage
+itself, two cycles a point, at reltol 1e-5. The three corners ran at once, from three checkouts of the commit, with
+nothing else on the machine.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | band, lock voltage (V) | 2, 0.816 | 3, 0.943 | 0, 0.852 |
-| rms of the difference (ps) | 1.83 | 3.27 | 1.62 |
-| the same, in % of the settling run's rms | 4.4 | 13.5 | 3.0 |
-| the same without the line at 1.584 MHz (%) | 4.3 | 12.8 | 2.9 |
-| 10% aim | met | missed | met |
-| phase of the model's line against the run's (degrees) | -16.2 | 60.8 | 12.8 |
-| model step match over the first 64 cycles (% of 4 ns) | 0.34 | 0.98 | 0.20 |
-| lock phase, last 32 cycles (ps), settling run | 39.7 | 30.2 | 41.5 |
-| pump DC current at 0.8 V (uA), block characterisation | 50.51 | 44.32 | 57.94 |
-| charge per cycle rms (fC), settling run | 44.57 | 38.76 | 51.92 |
-| charge off the curve, mean and rms (fC) | -0.18, 0.14 | -0.93, 0.26 | -0.10, 0.15 |
-| share of that rms explained by this and the two previous phases (%) | 41.7 | 52.5 | 49.2 |
-| cycles on the UP side, DN side and within 0.3 ns | 136, 141, 91 | 137, 139, 92 | 135, 141, 92 |
+| rms of the difference (ps) | 1.20 | 1.58 | 0.93 |
+| the same, in % of the settling run's rms | 2.9 | 6.5 | 1.7 |
+| the same without the line at 1.584 MHz (%) | 2.9 | 6.2 | 1.6 |
+| 10% aim | met | met | met |
+| phase of the model's line against the run's (degrees) | -2.9 | 21.8 | 13.7 |
+| model step match over the first 64 cycles (% of 4 ns) | 0.27 | 0.48 | 0.22 |
+| lock phase, last 32 cycles (ps), settling run | 30.8 | 18.2 | 32.4 |
+| charge per cycle rms (fC), settling run | 44.62 | 39.23 | 51.22 |
+| charge off the curve, mean and rms (fC) | -0.06, 0.12 | -0.40, 0.11 | 0.07, 0.09 |
+| share of that rms explained by this and the two previous phases (%) | 47.2 | 26.6 | 11.4 |
+| cycles on the UP side, DN side and within 0.3 ns | 137, 141, 90 | 137, 137, 94 | 136, 141, 91 |
 
 Each corner's settling run and model side by side, with the slopes of the run and of the model's curve:
 
@@ -66,71 +65,60 @@ Each corner's settling run and model side by side, with the slopes of the run an
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 41.62 | 41.45 |
-| line at 1.584 MHz (ps peak, dBc) | 1.73, -52.2 | 1.59, -52.9 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 48.56 | 48.33 |
-| the same on the DN side (uA) | 48.26 | 48.06 |
-| the same within 0.3 ns of zero (uA) | 48.49 | 48.37 |
+| output time error rms (ps) | 41.58 | 41.45 |
+| line at 1.584 MHz (ps peak, dBc) | 2.38, -49.4 | 2.32, -49.6 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 48.45 | 48.21 |
+| the same on the DN side (uA) | 48.15 | 48.03 |
+| the same within 0.3 ns of zero (uA) | 48.90 | 48.74 |
 
 ### ss_125c_1v71
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 24.26 | 24.02 |
-| line at 1.584 MHz (ps peak, dBc) | 0.47, -63.5 | 1.65, -52.6 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 42.45 | 42.21 |
-| the same on the DN side (uA) | 42.54 | 42.15 |
-| the same within 0.3 ns of zero (uA) | 43.25 | 42.68 |
+| output time error rms (ps) | 24.36 | 24.39 |
+| line at 1.584 MHz (ps peak, dBc) | 1.32, -54.5 | 1.57, -53.0 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 42.78 | 42.71 |
+| the same on the DN side (uA) | 42.95 | 42.85 |
+| the same within 0.3 ns of zero (uA) | 43.93 | 43.52 |
 
 ### ff_m40c_1v89
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 53.80 | 54.01 |
-| line at 1.584 MHz (ps peak, dBc) | 2.13, -50.4 | 2.25, -49.9 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 55.95 | 56.00 |
-| the same on the DN side (uA) | 55.74 | 55.72 |
-| the same within 0.3 ns of zero (uA) | 55.54 | 55.84 |
+| output time error rms (ps) | 53.09 | 53.12 |
+| line at 1.584 MHz (ps peak, dBc) | 2.33, -49.6 | 2.25, -49.9 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 55.02 | 54.90 |
+| the same on the DN side (uA) | 54.87 | 54.75 |
+| the same within 0.3 ns of zero (uA) | 55.21 | 55.11 |
 
-The model follows the transistor run to 4.4% of its rms at tt and 3.0% at ff, within the 10% aimed at. At ss it
-misses the aim with 13.5%. The line has all but gone. The settling run puts it at -52.2, -63.5 and -50.4 dBc at tt,
-ss and ff, near the 1.05 ps (-56.6 dBc) that the model gives at tt with a straight-line pump, and the model agrees
-with it within 0.7 dB at tt and ff. At ss both lines are under 2 ps and the model's is 11 dB above the run's and 61
-degrees away, but the line carries little of the difference there (12.8% without it).
+The model follows the transistor run to 2.9, 6.5 and 1.7% of its rms at tt, ss and ff, within the 10% aimed at
+everywhere. The settling run puts the line at -49.4, -54.5 and -49.6 dBc, and the model agrees with it
+within 0.3 dB at tt and ff and 1.5 dB at ss. The run's charge against phase is one straight line through zero at
+every corner, and the curve gives the same slopes within 0.4 uA. Each cycle's charge leaves the curve by 0.09 to
+0.12 fC rms, of which the cycle's own phase and the two before it explain 11 to 47%, with slopes of 0.08 uA or
+less, so the settling run shows no memory that the curve misses.
 
-The run's charge against phase is one straight line through zero at every corner. At tt its slopes are 48.56 uA on
-the UP side, 48.26 uA on the DN side and 48.49 uA within 0.3 ns of zero, about 0.96 of the DC current, and the
-curve gives the same within 0.25 uA. At ss and ff run and curve agree within 0.6 uA on every side. Each cycle's
-charge leaves the curve by 0.14 to 0.26 fC rms, and the cycle's own phase and the two before it explain only 42 to
-53% of that, with slopes of 0.22 uA or less. The settling run therefore shows no memory that the curve misses.
+The settling run of 10.4 us took 1341, 1310 and 1426 s of CPU at tt, ss and ff, and the whole bench 1608, 1542 and
+1687 s, of which the charge curve (eight decks, two at a time) took 658, 635 and 718 s. `make spur` took 956, 917
+and 974 s of wall time with the three corners at once. These are single-thread times measured by the bench.
 
-The settling run of 10.4 us took 1212, 1119 and 1186 s of CPU at tt, ss and ff (1019, 943 and 985 s on the pump as
-built), and the whole bench 1430, 1320 and 1413 s, of which the charge curve took 639, 584 and 626 s. Two charge
-decks run beside the settling run, so `make spur` took 782, 727 and 778 s of wall time. These are single-thread
-times measured by the bench.
+## What limited the agreement at ss
 
-## What limits the agreement at ss
-
-At ss the difference is slow. A nine-cycle moving average of it holds 3.22 ps of its 3.27 ps rms, and in 0.5 us
-averages it swings from +4.7 to -5.2 ps and back over the window, a period of about 6 us. It follows the charge off
-the curve. The run delivers 0.93 fC a cycle less than the curve at the same phase and voltage, which at 42.5 uA is
-22 ps, and the model does lock 22 ps later at the PFD (mean phase error over the window -29.7 ps in the model, -7.4
-ps in the run). The run's offset also drifts, from -1.17 to -0.78 fC in 0.5 us averages while vctrl stays within
-0.3 mV, and a static curve cannot follow that. At tt and ff the offset is -0.18 and -0.10 fC and moves by 0.3 fC at
-most, which leaves 1.8 and 1.6 ps of difference. We have not found the cause of the offset at ss or of its drift.
-The parts of the pump that act over microseconds are the follower's servo and the amplifier's reference filtered at
-10 us. These figures were worked out after the bench from the same runs' records (`settle.dat`, `settle_phase.tsv`,
-`model_step.tsv` and the curve in `model_params.txt`).
+On the pump before the cascodes (commit 1f762d8) the model followed the run to 13.5% at ss. The difference was
+slow: a nine-cycle moving average held 3.22 ps of its 3.27 ps rms, and in 0.5 us averages it swung from +4.7 to
+-5.2 ps and back over the window, a period of about 6 us. The run then delivered 0.93 fC a cycle less than the
+curve at the same phase and voltage, drifting from -1.17 to -0.78 fC in 0.5 us averages while vctrl stayed within
+0.3 mV.
 
 Part of that offset was the curve's, not the run's. The charge does not follow a straight line between the grid's
 voltages: a block characterisation at ss and 0.943 V, the lock voltage, read 0.5 fC under the line between 0.8 and
-1.05 V at every phase out to 1.25 ns. So the spur mode now also takes the curve at the lock voltage. `make spur
-CORNER=ss_125c_1v71` on commit 5cb04ed (two cycles a point) then read the charge off the curve at -0.34 fC mean and
-0.17 fC rms, and the run's and the curve's slopes within 0.5 uA on every side, but the rms difference stayed at 3.21
-ps, 13.2% of the run's 24.26 ps (12.8% without the line). The run's line read -63.5 dBc and the model's -53.5 dBc.
-The difference is still slow: a nine-cycle average holds 3.14 ps of it, and its 0.5 us averages go from -4.5 to
-+5.2 ps and back over the window. Run and model agree in gain (a fit of one on the other gives 0.995, correlation
-0.991). So the slow difference does not come from the pump's mean charge, and its cause is still open.
+1.05 V at every phase out to 1.25 ns. So the spur mode now also takes the curve at the lock voltage. On that pump
+`make spur CORNER=ss_125c_1v71` (commit 5cb04ed) then read the charge off the curve at -0.34 fC mean, but the
+difference stayed at 13.2%, still slow, with run and model agreeing in gain (a fit of one on the other gave 0.995).
+On the pump with cascodes the same run reads 6.5%, so the slow part came from the pump before, most likely from
+its parked node, which followed out through the coupling capacitor and loaded it with about 90 fF that returned
+over later cycles (`doc/failures.md`, Pump with cascodes). That cause is inferred from the two runs, not separated
+by one.
 
 ## Earlier runs
 
@@ -147,6 +135,8 @@ earlier reset.
 | pump as built, steady-state curve | 27.0, -26.0 | 22.4, -31.6 | 26.9, -25.4 |
 | trial pump, commit 173d7c7 | 5.2, -23.5 | 9.2, -24.1 | stopped in block characterisation |
 | pump without memory, commit 1f762d8 | 4.4, -52.2 | 13.5, -63.5 | 3.0, -50.4 |
+| pump without memory, curve also at the lock voltage, commit 5cb04ed | | 13.2, -63.5 | |
+| pump with cascodes, commit a5073ce | 2.9, -49.4 | 6.5, -54.5 | 1.7, -49.6 |
 
 On the pump as built the steady-state curve carried all of the pump's memory. Held at one phase, the replica loop
 ended up delivering more than under the modulator, whose phase changes every cycle, so the curve's UP slope read
