@@ -103,9 +103,13 @@ flow:
 	flow/run.sh
 
 # Whole sign-off; only SIGNOFF PASS is signed off
+# Sign-off starts the benches in the order of the rows, one a core, so with as many workers as cores the loop
+# benches, the longest chains of runs one after another, started 15 to 20 minutes in and ended the spec phase alone.
+# Twice as many workers start every bench at once and let the system share the cores.
+SIGNOFF_JOBS := $(shell echo $$(( 2 * $$(nproc) )))
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -607,8 +607,9 @@ regulator() {
 
 # The pump part runs first, because the charge, memory and step parts read its currents. The others share no
 # deck or file, and each runs in a shell of its own whose rows, figures and messages are gathered in the order
-# asked. A part's CPU time is that of its shell. The parts run side by side only where half the cores or more
-# stand idle, as in the filter fault's rerun of the model bench. In the spec phase every core is taken, and extra
+# asked. A part's CPU time is that of its shell. The parts run side by side only where two cores or more stand
+# idle (the fewest running processes of three looks a second apart), as in the filter fault's rerun of the model
+# bench, where the other faults' short runs may still be ending. In the spec phase every core is taken, and extra
 # processes there only slow the other benches: with every part side by side the spec phase of the CI run of
 # 3ec9fad took 2178 s against 2082 s for 54527d6, and the supply benches, which start beside the model benches,
 # took 1291 to 1550 s against 1084 to 1295 s. A busy machine also takes the charge decks five at a time at most.
@@ -621,9 +622,12 @@ run_part() {     # $1 part
     figure "blocks_$1_cpu_s" "$(cpu "$shell" | awk '{ printf "%.1f", $1 }')" >> "figures.$1"
 }
 cores=$(nproc)
-others=$(awk '{ split($4, running, "/"); print running[1] - 1 }' /proc/loadavg)
+others=$(for look in 1 2 3; do
+             awk '{ split($4, running, "/"); print running[1] - 1 }' /proc/loadavg
+             if (( look < 3 )); then sleep 1; fi
+         done | sort -n | head -1)
 together=0
-(( 2 * (cores - others) >= cores )) && together=1
+(( cores - others >= 2 )) && together=1
 (( together || charge_jobs <= 5 )) || charge_jobs=5
 figure blocks_side_by_side "$together"
 if [[ " ${parts[*]} " = *" pump "* ]]; then

@@ -324,8 +324,9 @@ item stands in ``signoff/pending``.
      - With two long pulses a cycle the charge curve needs a tighter tolerance, which pushes CI over 45 minutes.
      - serious for the budget
      - CI takes the curve on the 0.25 ns grid alone, at reltol 1e-5 (the new pump scattered by 2 to 4 fC a cycle at
-       1e-4) and three cycles a point, since the pump settles within a cycle; the fine points within 0.3 ns stay in
-       ``make charge-curve``. The loop and supply benches take the curve at one output voltage.
+       1e-4) and two cycles a point, since the pump settles within a cycle; the fine points within 0.3 ns stay in
+       ``make charge-curve``. The loop and supply benches take the curve at one output voltage. The block
+       characterisation's parts run side by side only where half the cores stand idle (the filter fault's rerun).
      - ``blocks_charge_cpu_s`` in the ``model``, ``loop`` and ``supply`` benches; the whole CI's wall time in the
        README.
    * - 40

@@ -115,7 +115,7 @@ co-simulated logic and the ring's GDS):
 |---|---|
 | `make typical` | the main job: at the typical corner, the split closed loop (settling run, ten transistor cycles, model comparison) and the model bench (lock time, freeze, bandwidth, phase margin, jitter, spurs) side by side, writing `doc/plots/lock_transient.png` and `doc/plots/phase_noise.png`; each bench prints its CPU time as `cpu_s` |
 | `make typical RATIO=9.03168` | the same with the loop at another ratio, any from 9.0 to 12.0 (9.8304, 491.52 MHz, by default); the lock plot is then `doc/plots/lock_transient_9p03168.png` |
-| `make spur CORNER=ss_125c_1v71` | a 10.4 us settling run at 451.584 MHz (tt by default) and the model from the same start, compared by their output time error cycle by cycle and by the line at 1.584 MHz, outside CI (about 1400 s of CPU a corner); recorded in `doc/spur.md` |
+| `make spur CORNER=ss_125c_1v71` | a 10.4 us settling run at 451.584 MHz (tt by default) and the model from the same start, compared by their output time error cycle by cycle and by the line at 1.584 MHz, outside CI (about 1600 s of CPU a corner); recorded in `doc/spur.md` |
 | `make charge-curve CORNER=ss_125c_1v71` | the model bench with the PFD-and-pump charge curve held six cycles a point and with the fine points within 0.3 ns of zero that CI leaves out (tt by default), to check the shorter holds of CI and that the curve has no kink at zero; about 2700 s of CPU for the curve at reltol 1e-5; recorded in `doc/charge_curve.md` |
 | `make test` | the tests: unit tests of the measurement code, the model and the logic, the open-items list, and the whole sign-off (what `.ci/run` calls) |
 | `make gds` | draws the ring into `build/gds/vco.gds` (no GDS is committed) |

@@ -182,18 +182,18 @@ corner). The figures are from the CI run named above.
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | run |
 |---|---|---|---|---|
 | band, lock vctrl (V), ring gain (MHz/V) | 3, 0.732, 329 | 4, 0.798, 237 | 1, 0.816, 372 | ring characterisation |
-| first-cycle frequency error (ppm) | 3.3 | 2.0 | 0.02 | settling run |
-| lock_phase: worst 32-cycle mean phase error (ps) | 77.0 | 42.3 | 78.7 | settling run |
-| lock_freq (ppm) | 14.4 | 62.7 | 36.3 | settling run |
-| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.30 | 0.27 | 0.12 | model and settling run |
+| first-cycle frequency error (ppm) | 3.3 | 2.1 | 0.03 | settling run |
+| lock_phase: worst 32-cycle mean phase error (ps) | 61.9 | 23.8 | 65.5 | settling run |
+| lock_freq (ppm) | 12.5 | 59.1 | 33.5 | settling run |
+| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.21 | 0.29 | 0.08 | model and settling run |
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge: charge slope over the pump's current | 0.956 | 0.952 | 0.957 | ten transistor cycles |
-| pump DC current at 0.8 V (uA) | 50.5 | 44.3 | 57.9 | block characterisation |
-| bench CPU (s) | 1166 | 1012 | 1145 | |
+| ten_cycle_charge: charge slope over the pump's current | 0.977 | 0.976 | 0.976 | ten transistor cycles |
+| pump DC current at 0.8 V (uA) | 49.5 | 43.8 | 56.1 | block characterisation |
+| bench CPU (s) | 1195 | 1117 | 1280 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
-With the pump without memory the model follows the settling run to 0.1 to 0.3% of the step, against 1.7 to 2.1% on
-the pump before. Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
+With the pump with cascodes the model follows the settling run to 0.1 to 0.3% of the step, as on the pump without
+memory before it, against 1.7 to 2.1% on the pump before that. Before the pump's sources were parked, the ten cycles fitted 1.36, 1.39 and 1.35 times the pump's current and ff
 held a static phase offset of about 200 ps, from the pump's charge at zero phase; both are recorded in
 `doc/failures.md`.
 
@@ -249,26 +249,26 @@ are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
-| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 0.985 | 0.748 | 1.060 | 0.8 to 1.25 at tt |
-| crossover over N = 9.0 to 12.0 (MHz) | 0.81 to 1.00 | 0.63 to 0.84 | 1.00 to 1.14 | |
-| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.64, 2.18 | 1.23, 2.12 | 1.74, 2.58 | |
-| closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.47, 2.32 | 1.07, 2.29 | 1.71, 2.61 | |
-| phase_margin, worst over N = 9.0 to 12.0 (deg) | 54.6 (N = 11.11) | 55.6 (N = 12.0) | 53.0 (N = 11.62) | at least 45 |
+| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 0.987 | 0.757 | 1.048 | 0.8 to 1.25 at tt |
+| crossover over N = 9.0 to 12.0 (MHz) | 0.82 to 1.01 | 0.64 to 0.85 | 0.99 to 1.14 | |
+| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.65, 2.18 | 1.24, 2.11 | 1.72, 2.60 | |
+| closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.48, 2.32 | 1.09, 2.28 | 1.69, 2.63 | |
+| phase_margin, worst over N = 9.0 to 12.0 (deg) | 54.7 (N = 11.11) | 55.7 (N = 10.76) | 52.8 (N = 11.62) | at least 45 |
 | lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.92) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
 | freeze_edges, worst over 64 stopping phases | 4 | 4 | 4 | at most 4 |
 | band at 491.52 and at 451.584 MHz | 3, 2 | 4, 3 | 1, 0 | |
-| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 48.8 | | | at most 60 at tt (stretch 45) |
-| of which modulator and pump nonlinearity (ps) | 39.0 | 27.4 | 46.9 | |
-| of which ring (ps, estimate) | 29.1 | | | |
-| of which reference, pump and filter (ps, estimate) | 4.2 | | | |
-| jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 51.0 | | | at most 60 at tt |
-| of which modulator and pump nonlinearity (ps) | 37.9 | 24.7 | 50.6 | |
-| of which ring (ps, estimate) | 33.9 | | | |
-| of which reference, pump and filter (ps, estimate) | 3.9 | | | |
-| largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.3 (no line) | below -43.8 (no line) | |
-| largest spur at 451.584 MHz (dBc) | below -43.8 (no line) | below -46.4 (no line) | below -42.4 (no line) | |
-| spur_stretch: the worse of the two (dBc) | -43.8 | -46.3 | -42.4 | stretch -35 |
-| bench CPU (s) | 1764 | 1518 | 1705 | |
+| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 48.9 | | | at most 60 at tt (stretch 45) |
+| of which modulator and pump nonlinearity (ps) | 39.2 | 27.7 | 46.4 | |
+| of which ring (ps, estimate) | 29.0 | | | |
+| of which reference, pump and filter (ps, estimate) | 3.8 | | | |
+| jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 50.9 | | | at most 60 at tt |
+| of which modulator and pump nonlinearity (ps) | 37.9 | 24.9 | 49.8 | |
+| of which ring (ps, estimate) | 33.8 | | | |
+| of which reference, pump and filter (ps, estimate) | 3.6 | | | |
+| largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.1 (no line) | below -43.9 (no line) | |
+| largest spur at 451.584 MHz (dBc) | below -43.8 (no line) | below -46.3 (no line) | below -42.5 (no line) | |
+| spur_stretch: the worse of the two (dBc) | -43.8 | -46.1 | -42.5 | stretch -35 |
+| bench CPU (s) | 1686 | 1429 | 1629 | |
 
 The worse clock is 451.584 MHz at tt, by 2.1 ps of jitter; neither clock shows a fractional line now. Its ring part
 is taken from the ring's noise at 491.52 MHz, on band 3, since the noise estimate measures that band alone. At
@@ -283,9 +283,10 @@ Freeze is met with no margin: three missed edges when the reference stops high, 
 tt at both audio clocks, from the model (the ring, pump and reference parts are estimates). The ring's phase noise is -87.9 dBc/Hz at
 1 MHz (estimate, extracted ring). The model's linear loop takes the pump's gain from its steady-state charge per
 cycle, not from its DC current. On the pump before, whose curve was 1.45 times steeper near zero phase, the
-crossover was 1.114 MHz and the jitter 53.1 ps at tt (57.7 ps at 451.584 MHz); the pump without memory gives 0.96
-of its DC current per unit of phase, so the crossover fell to 0.985 MHz. The in-band part grew from 2.5 to 4.2 ps
-because the pump's on-state noise is now weighted by a 1.4 ns reset instead of 0.29 ns.
+crossover was 1.114 MHz and the jitter 53.1 ps at tt (57.7 ps at 451.584 MHz); the pump without memory gave 0.96
+of its DC current per unit of phase, so the crossover fell to 0.985 MHz, and the pump with cascodes gives 0.98 (0.987
+MHz). The in-band part grew from 2.5 to 3.8 ps because the pump's on-state noise is now weighted by a 1.4 ns reset
+instead of 0.29 ns.
 
 On the schematic ring with estimated wire loads the crossover was 1.03 MHz at tt and the jitter 47.1 ps (modulator
 39.1 ps). The extracted ring locks 491.52 MHz on band 3 at 0.73 V with a gain of 329 MHz/V, which put the
@@ -398,8 +399,8 @@ other blocks as schematics: the ring on the band nearest 600 MHz at 0.8 V, its c
 search and held, the reference at 50 MHz, the divider at modulus 12, the PFD and pump working near lock (their
 edges aligned at the start), the clock mux on the loop clock and the output buffer driving 200 fF and a flip-flop
 clock pin. Each block has its own supply meter, and the ring's share is its current from vreg counted at 1.8 V.
-The power is averaged over four reference periods. The figures are from `signoff sim signoff/pll.toml power
---corner tt_27c_1v80` on commit 5121c32 (the pump without memory), schematic.
+The power is averaged over four reference periods. The figures are from the power bench of the CI run named above
+(the pump with cascodes), schematic.
 
 | block | power (mW) | plan (mW) |
 |---|---|---|
@@ -408,18 +409,19 @@ The power is averaged over four reference periods. The figures are from `signoff
 | divider (`mmd`) | 0.217 | 1.0 |
 | ring buffer (`ringbuf`) | 0.131 | 0.5 |
 | output buffer and mux (`outbuf`, `clkmux`) | 0.485 + 0.109 | 1.3 |
-| pump with its amplifiers and park follower (`cp`) | 0.860 | |
+| pump with its amplifiers, cascode bias and park follower (`cp`) | 0.897 | |
 | bias (`bias`) | 0.348 | |
 | PFD (`pfd`) | 0.058 | |
 | reference buffer (`refbuf`) | 0.008 | |
 | filter (`lpf`, preset logic) | 0.000 | |
-| pump, amplifier, bias, PFD and reference buffer together | 1.274 | 0.8 |
-| power.total_mw | 4.622 | about 6, limit 12 |
+| pump, amplifier, bias, PFD and reference buffer together | 1.310 | 0.8 |
+| power.total_mw | 4.659 | about 6, limit 12 |
 
-The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 28 ps before the reference at the PFD, and
-the UP and DN pulses were 1400 and 1427 ps (the PFD's reset), so the pump ran as in lock. The bench took 195 s of
-CPU. The pump's share doubled: the park follower (120 uA) with its servo amplifier (a second `cp_ota`) and their
-bias add about 245 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
+The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
+the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 258 s of
+CPU. The pump's share doubled against the plan: the park follower (120 uA) with its servo amplifier (a second
+`cp_ota`) and their bias add about 245 uA, and the cascodes' two 10 uA bias diodes and the 5 uA park sense another
+25 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
 
 The logic is not in this bench. Its power from the routed block (`flow` bench, OpenSTA at the typical Liberty,
 inputs toggling once in ten cycles) is 3.11 mW at the signed-off periods (divider clock at 8 ns) and
@@ -476,7 +478,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 52 uA; UP 84/2.8 and DN 56/4.2 um sources with a replica branch, 235 um2 each; 16/8 um transmission-gate switches on the output, parking and replica paths; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF and whose DC level a second `cp_ota` sets through 370 kohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 59.0 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.65, 2.00 and 1.56% at tt, ss and ff (`pump` bench); memory 2.9 to 3.2% and slopes 2 to 5% under DC (see the charge curve and memory); 0.86 mW at 600 MHz (`power` bench, tt) (`signoff sim` on commit 1f762d8) |
+| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a 1/0.5 um native sense follower and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.9 to 2.8% and slopes 1.7 to 3.3% off DC (see the charge curve and memory); 0.90 mW at 600 MHz (`power` bench, tt) (CI run named above) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters 1 um long and two more, complementary outputs aligned by weak cross-coupled pairs | reset 1.40, 1.79 and 1.09 ns at tt, ss and ff in lock at 0.8 V (block characterisation of the `model` bench), past the 16/8 um switches' turn-on, about 0.45 ns at tt; no dead zone, up/upb aligned within 6 ps (design decks on the PFD before its reset was lengthened) |
