@@ -27,7 +27,7 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 54527d6 with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 667c2f1 with an empty
 HOME on the idle 8-core machine. `signoff/vco.toml` (the drawn ring) ended SIGNOFF PASS, and `signoff/pll.toml`
 SIGNOFF OPEN: lock and 3 of 3 faults passed, and 38 of 40 spec items, the two open ones being the pump's own
 `pump_memory` and `pump_dynamic_match` rows, which are listed in `signoff/pending`. The last column says where each
@@ -41,30 +41,30 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
-| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
-| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
-| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
+| tuning_low | <= 450 MHz | 276.9 | 229.6 | 335.8 | extracted ring |
+| tuning_high | >= 600 MHz | 1106 | 881.8 | 1366 | extracted ring |
+| band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 0.0001472 (-40 C) / 0.0003272 (125 C) | 0.0004436 (-40 C) / 0.0003309 (125 C) | 0.0001443 (-40 C) / 0.0003566 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.399 (-40 C) / 1.037 (125 C) | 1.593 (-40 C) / 1.074 (125 C) | 1.326 (-40 C) / 0.9885 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 1.645 (-40 C) / 1.292 (125 C) | 2 (-40 C) / 1.336 (125 C) | 1.558 (-40 C) / 1.246 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.96 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.79 | -46.35 | -42.38 | model |
-| supply_jitter | <= 120 ps | 18.22 | 32.09 | 22.94 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9846 |  |  | model |
-| phase_margin | >= 45 deg | 54.64 | 55.61 | 52.95 | model |
+| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 6.866e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.88 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.88 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.94 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.78 | -46.12 | -42.47 | model |
+| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.14 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9872 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.84 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.622 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 77.03 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 14.42 |  |  | settling run |
-| lock_phase | <= 200 ps | 77.03 | 42.32 | 78.73 | settling run |
-| lock_freq | <= 200 ppm | 14.42 | 62.74 | 36.35 | settling run |
-| model_match | <= 20% | 0.3 | 0.27 | 0.12 | model against settling run |
+| power | <= 12 mW (tt) | 4.659 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.91 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.53 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.91 | 23.79 | 65.48 | settling run |
+| lock_freq | <= 200 ppm | 12.53 | 59.06 | 33.49 | settling run |
+| model_match | <= 20% | 0.21 | 0.29 | 0.08 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -76,34 +76,37 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
 | ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
 | ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 67.3 (-40 C) / 61.04 (125 C) | 68.82 (-40 C) / 62.4 (125 C) | 65.39 (-40 C) / 58.98 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 2.873 | 3.2 | 2.984 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 3.982 | 5.201 | 3.414 | schematic (PFD, pump and filter) |
+| replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 0.999 | 2.832 | 0.911 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 2.098 | 3.335 | 1.657 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9559 | 0.9522 | 0.9572 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9767 | 0.9764 | 0.9762 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
-MASH 1-1 tonal near the loop's peaking: 51.0 ps of jitter at tt against 48.8 ps at 491.52 MHz (model, estimate).
-With the pump without memory and the PFD's reset past the switches' turn-on, the charge curve keeps one slope
-through zero (within 1.7% of its sides' mean at every corner and output voltage), and the model shows no line at
-either audio clock, only the bound that its 65536-cycle record sets, -43.8, -46.3 and -42.4 dBc at tt, ss and ff
-(model bench in the CI run above; the line at 1.584 MHz was -28.3 dBc at tt on the pump before). The datasheet
-gives both clocks at every corner, and `doc/spur.md` compares the model with a 10.4 us transistor settling run.
+MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.9 ps at 491.52 MHz (model, estimate).
+With the pump's sources parked and held still by cascodes and the PFD's reset past the switches' turn-on, the
+charge curve keeps one slope through zero (within 1.7% of its sides' mean at every corner and output voltage), and
+the model shows no line at either audio clock, only the bound that its 65536-cycle record sets, -43.8, -46.1 and
+-42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was -28.3 dBc at tt on the pump
+before the parking). `make spur` puts the transistor settling run's line at -49.4, -54.5 and -49.6 dBc, and the
+model follows that run to 2.9, 6.5 and 1.7% of its rms (`doc/spur.md`). The datasheet gives both clocks at every
+corner.
 
-That CI run took 2771 s (46 minutes) of wall time on the idle 8-core machine: spec 2082 s, faults 527 s. That is
-over the 45 minutes allowed, so `ci_time` in `signoff/pending` says so. The charge curve now runs at reltol 1e-5,
-which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4 fC), and costs the model bench 1.7 to
-2 times its earlier CPU; the loop and supply benches take the curve at one output voltage, which gave most of that
-back.
+That CI run took 2508 s (42 minutes) of wall time on the idle 8-core machine: spec 1909 s, faults 438 s. That is
+under the 45 minutes allowed and over the 35 aimed at (`ci_time` in `signoff/pending`). Sign-off runs with twice as
+many workers as cores, so that every bench starts at once and the loop benches no longer end the spec phase alone.
+The charge curve runs at reltol 1e-5, which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4
+fC), with two cycles a point, and the loop and supply benches take it at one output voltage.
 
-The pump's own rows show what is still open: after a phase step its first cycle is 2.9 to 3.2% off its steady
-charge, and its UP and DN slopes agree within 1.3% of each other but sit 2 to 5% under their DC currents, against
-the 2% of `pump_memory` and `pump_dynamic_match` (`pump_step` bench on the schematic; the pump before had 18 to 40%
-and up to 23%). Both rows are in `signoff/pending` with the designs tried and what sets the rest
-(`doc/failures.md`).
+The pump's own rows show what is still open: after a phase step its first cycle is 1.0, 2.8 and 0.9% off its
+steady charge at tt, ss and ff, and its UP and DN slopes sit 1.7 to 3.3% off their DC currents, against the 2% of
+`pump_memory` and `pump_dynamic_match` (`pump_step` bench on the schematic; the pump before the cascodes had 2.9 to
+3.2% and up to 5.2%, and the pump before the parking 18 to 40% and up to 23%). Both miss at ss, and the slopes at
+tt, on the DN side at the bottom of the window. Both rows are in `signoff/pending` with the designs tried and what
+sets the rest (`doc/failures.md`).
 
 ## Quick start
 

@@ -206,12 +206,13 @@ grid at 1e-4 on the pump before 538 s. The model bench
 runs the curve at three corners, all ten decks at once, and again in the filter fault's rerun at tt.
 
 The loop and supply benches take the curve at one output voltage, the grid voltage nearest their lock voltage
-(0.8 V at tt, where both lock at 0.73 V), which their models then use at every voltage:
+(0.8 V at tt, where both lock at 0.73 V), which their models then use at every voltage. The CPU figures are from the
+CI run of 667c2f1 (pump with cascodes, two cycles a point), with every core taken:
 
 | bench | what its model reads | reach | cycles | charge part CPU (s) |
 |---|---|---|---|---|
-| `loop` | the 4 ns step of `model_match`, which with the modulator moves the phase by one or two ring periods a cycle | 3.5 ns both sides | 92 | 186 (ss) |
-| `supply` | the pump's gain over +-1 ns in the linear loop | 1.25 ns both sides | 38 | 89 (tt), 73 (ss) |
+| `loop` | the 4 ns step of `model_match`, which with the modulator moves the phase by one or two ring periods a cycle | 3.5 ns both sides | 60 | 175 (tt), 178 (ss) |
+| `supply` | the pump's gain over +-1 ns in the linear loop | 1.25 ns both sides | 24 | 78 (tt), 84 (ss) |
 
 Before, both took three voltages (the loop bench out to 3.5 ns, the supply bench to 1.75 ns), 300 to 360 s of CPU
 a corner. The `charge_slope_ratio` of the ten transistor cycles takes the pump's DC current, not the curve. We ran

@@ -29,7 +29,7 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 54527d6 with an empty HOME made these figures, in 2771 s on the idle 8-core machine. The ring's
+clone of commit 667c2f1 with an empty HOME made these figures, in 2508 s on the idle 8-core machine. The ring's
 configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 38 of 40 spec items; the
 pump's own `pump_memory` and `pump_dynamic_match` rows are open in `signoff/pending`). Sections below that name an
 earlier run keep its figures. The last column says
@@ -45,30 +45,30 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
-| tuning_low | <= 450 MHz | 277 | 229.6 | 335.9 | extracted ring |
-| tuning_high | >= 600 MHz | 1107 | 882.3 | 1368 | extracted ring |
-| band_overlap | >= 8% | 23.29 | 17.95 | 28.84 | extracted ring |
+| tuning_low | <= 450 MHz | 276.9 | 229.6 | 335.8 | extracted ring |
+| tuning_high | >= 600 MHz | 1106 | 881.8 | 1366 | extracted ring |
+| band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 0.0001472 (-40 C) / 0.0003272 (125 C) | 0.0004436 (-40 C) / 0.0003309 (125 C) | 0.0001443 (-40 C) / 0.0003566 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.399 (-40 C) / 1.037 (125 C) | 1.593 (-40 C) / 1.074 (125 C) | 1.326 (-40 C) / 0.9885 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 1.645 (-40 C) / 1.292 (125 C) | 2 (-40 C) / 1.336 (125 C) | 1.558 (-40 C) / 1.246 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.96 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.79 | -46.35 | -42.38 | model |
-| supply_jitter | <= 120 ps | 18.22 | 32.09 | 22.94 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9846 |  |  | model |
-| phase_margin | >= 45 deg | 54.64 | 55.61 | 52.95 | model |
+| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 6.866e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.88 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.88 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.94 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.78 | -46.12 | -42.47 | model |
+| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.14 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9872 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.84 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.622 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 77.03 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 14.42 |  |  | settling run |
-| lock_phase | <= 200 ps | 77.03 | 42.32 | 78.73 | settling run |
-| lock_freq | <= 200 ppm | 14.42 | 62.74 | 36.35 | settling run |
-| model_match | <= 20% | 0.3 | 0.27 | 0.12 | model against settling run |
+| power | <= 12 mW (tt) | 4.659 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.91 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.53 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.91 | 23.79 | 65.48 | settling run |
+| lock_freq | <= 200 ppm | 12.53 | 59.06 | 33.49 | settling run |
+| model_match | <= 20% | 0.21 | 0.29 | 0.08 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -80,13 +80,13 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
 | ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
 | ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 67.3 (-40 C) / 61.04 (125 C) | 68.82 (-40 C) / 62.4 (125 C) | 65.39 (-40 C) / 58.98 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 2.873 | 3.2 | 2.984 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 3.982 | 5.201 | 3.414 | schematic (PFD, pump and filter) |
+| replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 0.999 | 2.832 | 0.911 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 2.098 | 3.335 | 1.657 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9559 | 0.9522 | 0.9572 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9767 | 0.9764 | 0.9762 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
@@ -189,7 +189,7 @@ corner). The figures are from the CI run named above.
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
 | ten_cycle_charge: charge slope over the pump's current | 0.977 | 0.976 | 0.976 | ten transistor cycles |
 | pump DC current at 0.8 V (uA) | 49.5 | 43.8 | 56.1 | block characterisation |
-| bench CPU (s) | 1195 | 1117 | 1280 | |
+| bench CPU (s) | 1021 | 972 | 1116 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 With the pump with cascodes the model follows the settling run to 0.1 to 0.3% of the step, as on the pump without
@@ -268,7 +268,7 @@ are from the CI run named above.
 | largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.1 (no line) | below -43.9 (no line) | |
 | largest spur at 451.584 MHz (dBc) | below -43.8 (no line) | below -46.3 (no line) | below -42.5 (no line) | |
 | spur_stretch: the worse of the two (dBc) | -43.8 | -46.1 | -42.5 | stretch -35 |
-| bench CPU (s) | 1686 | 1429 | 1629 | |
+| bench CPU (s) | 1459 | 1279 | 1406 | |
 
 The worse clock is 451.584 MHz at tt, by 2.1 ps of jitter; neither clock shows a fractional line now. Its ring part
 is taken from the ring's noise at 491.52 MHz, on band 3, since the noise estimate measures that band alone. At
@@ -418,7 +418,7 @@ The power is averaged over four reference periods. The figures are from the powe
 | power.total_mw | 4.659 | about 6, limit 12 |
 
 The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
-the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 258 s of
+the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 260 s of
 CPU. The pump's share doubled against the plan: the park follower (120 uA) with its servo amplifier (a second
 `cp_ota`) and their bias add about 245 uA, and the cascodes' two 10 uA bias diodes and the 5 uA park sense another
 25 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.

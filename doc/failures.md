@@ -313,6 +313,27 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   of four, the ten charge decks at once, and the loop and supply benches' one-voltage curves took back most of it,
   but not all. Not fixed: `ci_time` in `signoff/pending` names the next cut.
 
+- **Parts side by side slowed the other benches again.** With two cycles a charge point (a third less charge
+  CPU), the `osc` bench at 50 points a cycle and every block part side by side (the ring in two chains), the whole
+  `.ci/run` of 3ec9fad took 2694 s (spec 2178 s, faults 338 s). The filter fault's rerun of the model bench fell
+  from 527 to 338 s, but the spec phase grew: the model benches' sixteen processes each slowed the benches beside
+  them, so the supply benches took 1291 to 1550 s against 1084 to 1295 s, the mux benches 290 to 390 s against 108
+  to 146 s, and the loop benches, which sign-off starts after the mux benches, ran 1150 to 1310 s and ended the
+  phase alone. The pump with cascodes, new in that run, also costs its transistor decks about a tenth more CPU.
+- **Parts one after another on a busy machine did not start the loop benches sooner.** With the parts side by side
+  only where half the cores stood idle, and the charge decks five at a time otherwise, the run of df837a4 took
+  2899 s: spec 2170 s, and 538 s of faults, because the fault's rerun found the other faults' short runs still
+  ending and ran its parts one after another. The loop benches still started 15 to 19 minutes in, behind the mux
+  benches, and ended the phase alone. Fix: sign-off runs with twice as many workers as cores, so that every bench
+  starts at once, and the parts run side by side where two cores stand idle in the fewest of three looks a second
+  apart.
+
+- **The fault's rerun looked for idle cores too early.** With every bench started at once (twice as many workers as
+  cores), the whole `.ci/run` of 667c2f1 took 2508 s: the spec phase fell to 1909 s, but the filter fault's rerun
+  of the model bench took its look for idle cores before its pump part, while the other faults' short runs (the
+  logic bench's build among them) were still going, so it ran its parts one after another and the faults phase
+  took 438 s. Not fixed: the look belongs after the pump part (`ci_time` in `signoff/pending`).
+
 ## Stretch figures
 
 - **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
