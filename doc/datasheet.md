@@ -28,8 +28,8 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 
 ## Results against the specification
 
-The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`) from a clean
-clone of commit 667c2f1 with an empty HOME made these figures, in 2508 s on the idle 8-core machine. The ring's
+The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run -j 16 signoff/pll.toml`, with
+twice as many workers as cores) from a clean clone of commit 667c2f1 with an empty HOME made these figures, in 2508 s on the idle 8-core machine. The ring's
 configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 38 of 40 spec items; the
 pump's own `pump_memory` and `pump_dynamic_match` rows are open in `signoff/pending`). Sections below that name an
 earlier run keep its figures. The last column says
