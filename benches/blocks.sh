@@ -608,9 +608,10 @@ regulator() {
 # The pump part runs first, because the charge, memory and step parts read its currents. The others share no
 # deck or file, and each runs in a shell of its own whose rows, figures and messages are gathered in the order
 # asked. A part's CPU time is that of its shell. The parts run side by side only where two cores or more stand
-# idle (the fewest running processes of three looks a second apart), as in the filter fault's rerun of the model
-# bench, where the other faults' short runs may still be ending. In the spec phase every core is taken, and extra
-# processes there only slow the other benches: with every part side by side the spec phase of the CI run of
+# idle (the fewest running processes of three looks a second apart), which is meant for the filter fault's rerun of
+# the model bench. The look comes before the pump part, and in the CI run of 667c2f1 the other faults' short runs
+# were still going then, so that rerun too ran its parts one after another. In the spec phase every core is taken,
+# and extra processes there only slow the other benches: with every part side by side the spec phase of the CI run of
 # 3ec9fad took 2178 s against 2082 s for 54527d6, and the supply benches, which start beside the model benches,
 # took 1291 to 1550 s against 1084 to 1295 s. A busy machine also takes the charge decks five at a time at most.
 # The decks are the same either way.

@@ -11,9 +11,9 @@ fail() { echo "model: $*" >&2; exit 1; }
 cd "$run"
 start_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 
-# The charge curve's ten decks are independent and run at once, in one round, where the machine has idle cores (the
-# filter fault's rerun), and five at a time where it has not (benches/blocks.sh). The whole curve (CHARGE_CURVE=whole,
-# make charge-curve) takes the memory part too.
+# The charge curve's ten decks are independent and run at once, in one round, where the machine has idle cores, and
+# five at a time where it has not (benches/blocks.sh). The whole curve (CHARGE_CURVE=whole, make charge-curve) takes
+# the memory part too.
 parts=()
 [ "${CHARGE_CURVE:-ci}" = whole ] && parts=(pump charge memory filter preset ring divider refbuf regulator)
 (cd "$root" && CHARGE_JOBS=${CHARGE_JOBS:-10} benches/blocks.sh "$run/params.txt" "${parts[@]}") > blocks.log 2>&1 \

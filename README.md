@@ -97,7 +97,8 @@ corner.
 
 That CI run took 2508 s (42 minutes) of wall time on the idle 8-core machine: spec 1909 s, faults 438 s. That is
 under the 45 minutes allowed and over the 35 aimed at (`ci_time` in `signoff/pending`). Sign-off runs with twice as
-many workers as cores, so that every bench starts at once and the loop benches no longer end the spec phase alone.
+many workers as cores, so that every bench starts at once. The loop benches still end the spec phase, about 3 minutes
+after the other benches against about 6 minutes in the run of 3ec9fad.
 The charge curve runs at reltol 1e-5, which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4
 fC), with two cycles a point, and the loop and supply benches take it at one output voltage.
 

@@ -561,6 +561,12 @@ dynamic match second, at tt, ss and ff, and from copies of its step decks where 
   cascode for the bottom of the window, and a park sense with a gain nearer one (an lvt follower, or one in an
   isolated p-well without body effect).
 
+- **The curve at the lock voltage did not close the gap at ss.** `make spur` at ss on the pump without memory missed
+  its 10% aim (13.5%), with the run's charge 0.93 fC a cycle under the curve. A block characterisation at the lock
+  voltage (0.943 V) read 0.5 fC under the line between the 0.8 and 1.05 V curves, so the spur mode now takes the
+  lock voltage too; the offset fell to -0.34 fC, but the difference stayed at 13.2% (commit 5cb04ed). Fix: the pump
+  with cascodes, on which the same run reads 6.5% (`doc/spur.md`).
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
