@@ -607,14 +607,15 @@ regulator() {
 
 # The pump part runs first, because the charge, memory and step parts read its currents. The others share no
 # deck or file, and each runs in a shell of its own whose rows, figures and messages are gathered in the order
-# asked. A part's CPU time is that of its shell. The parts run side by side only where two cores or more stand
-# idle (the fewest running processes of three looks a second apart), which is meant for the filter fault's rerun of
-# the model bench. The look comes before the pump part, and in the CI run of 667c2f1 the other faults' short runs
-# were still going then, so that rerun too ran its parts one after another. In the spec phase every core is taken,
-# and extra processes there only slow the other benches: with every part side by side the spec phase of the CI run of
-# 3ec9fad took 2178 s against 2082 s for 54527d6, and the supply benches, which start beside the model benches,
-# took 1291 to 1550 s against 1084 to 1295 s. A busy machine also takes the charge decks five at a time at most.
-# The decks are the same either way.
+# asked. A part's CPU time is that of its shell. The next part starts when none is running, or beside the running
+# ones where two cores or more stand idle in each of three looks a second apart. That is meant for the filter fault's
+# rerun of the model bench, which starts beside the other faults' short runs and finds the machine idle some seconds
+# later; a single look at its start found them running, and in the CI run of 667c2f1 the rerun took its parts one
+# after another. In the spec phase every core is taken, and extra processes there only slow the other benches:
+# with every part side by side the spec phase of the CI run of 3ec9fad took 2178 s against 2082 s for 54527d6, and
+# the supply benches, which start beside the model benches, took 1291 to 1550 s against 1084 to 1295 s. The charge
+# part starts last, since its decks alone fill the machine, and on a busy machine it takes them five at a time at
+# most. The decks are the same either way.
 run_part() {     # $1 part
     local shell=$BASHPID
     part_rows=$run/rows.$1
@@ -623,32 +624,52 @@ run_part() {     # $1 part
     figure "blocks_$1_cpu_s" "$(cpu "$shell" | awk '{ printf "%.1f", $1 }')" >> "figures.$1"
 }
 cores=$(nproc)
-others=$(for look in 1 2 3; do
-             awk '{ split($4, running, "/"); print running[1] - 1 }' /proc/loadavg
-             if (( look < 3 )); then sleep 1; fi
-         done | sort -n | head -1)
-together=0
-(( cores - others >= 2 )) && together=1
-(( together || charge_jobs <= 5 )) || charge_jobs=5
-figure blocks_side_by_side "$together"
+idle_cores() {
+    local look running most=0
+    for look in 1 2 3; do
+        running=$(awk '{ split($4, count, "/"); print count[1] - 1 }' /proc/loadavg)
+        if (( running > most )); then most=$running; fi
+        if (( look < 3 )); then sleep 1; fi
+    done
+    echo $(( cores - most ))
+}
 if [[ " ${parts[*]} " = *" pump "* ]]; then
     ( run_part pump ) 2> errors.pump || { cat errors.pump >&2; fail "the pump part failed"; }
     cat rows.pump >> "$rows"
 fi
+waiting=()
+for part in "${parts[@]}"; do
+    if [ "$part" != pump ] && [ "$part" != charge ]; then waiting+=("$part"); fi
+done
+if [[ " ${parts[*]} " = *" charge "* ]]; then waiting+=(charge); fi
 declare -A part_pid
 failed=()
-for part in "${parts[@]}"; do
-    [ "$part" = pump ] && continue
-    if (( together )); then
-        ( run_part "$part" ) 2> "errors.$part" &
-        part_pid[$part]=$!
-    else
-        ( run_part "$part" ) 2> "errors.$part" || { failed+=("$part"); break; }
-    fi
+beside=0
+while (( ${#waiting[@]} )) && (( ${#failed[@]} == 0 )); do
+    running=0
+    for part in "${!part_pid[@]}"; do
+        if kill -0 "${part_pid[$part]}" 2> /dev/null; then
+            running=$(( running + 1 ))
+            continue
+        fi
+        wait "${part_pid[$part]}" || failed+=("$part")
+        unset "part_pid[$part]"
+    done
+    (( ${#failed[@]} == 0 )) || break
+    part=${waiting[0]}
+    idle=$cores
+    if (( running )) || [ "$part" = charge ]; then idle=$(idle_cores); fi
+    if (( running )) && (( idle < 2 )); then continue; fi
+    if (( running )); then beside=$(( beside + 1 )); fi
+    if [ "$part" = charge ] && (( idle < 2 && charge_jobs > 5 )); then charge_jobs=5; fi
+    ( run_part "$part" ) 2> "errors.$part" &
+    part_pid[$part]=$!
+    waiting=("${waiting[@]:1}")
 done
-if (( together )); then
-    for part in "${!part_pid[@]}"; do wait "${part_pid[$part]}" || failed+=("$part"); done
-fi
+for part in "${!part_pid[@]}"; do
+    wait "${part_pid[$part]}" || failed+=("$part")
+done
+figure blocks_side_by_side "$beside"
 for part in "${parts[@]}"; do
     [ -f "errors.$part" ] && cat "errors.$part" >&2
     (( ${#failed[@]} )) && continue
