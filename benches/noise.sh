@@ -407,7 +407,7 @@ awk -v j="$freeze_points" -v kvco="$kvco" -v kline="$kline" -v kreg="$kreg" -v p
 overlap=$( { awk '$1 == "pfd_reset_s" { print $2; exit }' "$out" 2>/dev/null || true; } )
 overlap=${overlap:-$overlap_default}
 awk -v t="$overlap" 'BEGIN { exit !(t > 0 && t < 20e-9) }' || fail "pfd_reset_s $overlap is not a time within the reference period"
-cat > pump.sp <<DECK
+cat > noise_pump.sp <<DECK
 * pump output noise, both switches on, then both off
 .include $header
 .include $netlist
@@ -437,7 +437,7 @@ destroy all
 DECK
 
 # Reference buffer: noise at the input level that puts its output at half supply, and the edge slope there
-cat > refbuf.sp <<DECK
+cat > noise_refbuf.sp <<DECK
 * reference buffer noise at its threshold, and its edge at 50 MHz
 .include $header
 .include $netlist
@@ -463,11 +463,11 @@ meas tran t_above when v(ref_clk)=$(awk -v h="$half" 'BEGIN { print h + 0.1 }') 
 .endc
 .end
 DECK
-spice_together refbuf pump
-measure refbuf.log threshold > /dev/null
+spice_together noise_refbuf noise_pump
+measure noise_refbuf.log threshold > /dev/null
 
-contributions pump_on.dat '\.(xcp|xbias)\.' > pump_on.tsv || fail "bad pump noise, switches on (see $run/pump.log)"
-contributions pump_off.dat '\.(xcp|xbias)\.' > pump_off.tsv || fail "bad pump noise, switches off (see $run/pump.log)"
+contributions pump_on.dat '\.(xcp|xbias)\.' > pump_on.tsv || fail "bad pump noise, switches on (see $run/noise_pump.log)"
+contributions pump_off.dat '\.(xcp|xbias)\.' > pump_off.tsv || fail "bad pump noise, switches off (see $run/noise_pump.log)"
 awk -v on="$overlap" -v fref="$fref" '
     $4 == "total" { next }
     FILENAME == "pump_on.tsv" { s[$1] += on * fref * $2; next }
@@ -477,11 +477,11 @@ awk -v on="$overlap" -v fref="$fref" '
 
 # Each 50 MHz edge samples the output noise, so the noise above 25 MHz folds into the band: the integrated
 # density over 1 kHz to 100 GHz is added as a white floor of 2 sigma^2 / fref.
-below=$(measure refbuf.log t_below)
-above=$(measure refbuf.log t_above)
+below=$(measure noise_refbuf.log t_below)
+above=$(measure noise_refbuf.log t_above)
 slope=$(awk -v a="$below" -v b="$above" 'BEGIN { if (b <= a) exit 1; printf "%.6e", 0.2 / (b - a) }') \
-    || fail "no rising edge on ref_clk (see $run/refbuf.log)"
-contributions refbuf_noise.dat '\.xrefbuf\.' > refbuf.tsv || fail "bad buffer noise (see $run/refbuf.log)"
+    || fail "no rising edge on ref_clk (see $run/noise_refbuf.log)"
+contributions refbuf_noise.dat '\.xrefbuf\.' > refbuf.tsv || fail "bad buffer noise (see $run/noise_refbuf.log)"
 awk -v fref="$fref" -v slope="$slope" '
     $4 == "total" { next }
     !($1 in s) { freq[++n] = $1 + 0; key[n] = $1 }
@@ -500,8 +500,8 @@ awk -v fref="$fref" -v slope="$slope" '
         }
     }' refbuf.tsv > ref_pn.tsv
 [ "$(wc -l < ref_pn.tsv)" -ge 8 ] || fail "reference buffer noise has fewer than 8 offsets (see $run/ref_pn.tsv)"
-pump_cpu=$(cpu_of pump.cpu)
-refbuf_cpu=$(cpu_of refbuf.cpu)
+pump_cpu=$(cpu_of noise_pump.cpu)
+refbuf_cpu=$(cpu_of noise_refbuf.cpu)
 
 # Rows for the loop model
 {
