@@ -567,6 +567,35 @@ dynamic match second, at tt, ss and ff, and from copies of its step decks where 
   lock voltage too; the offset fell to -0.34 fC, but the difference stayed at 13.2% (commit 5cb04ed). Fix: the pump
   with cascodes, on which the same run reads 6.5% (`doc/spur.md`).
 
+## Pump headroom at the ends of the window (trial, not landed)
+
+The DN slope at 0.35 V (0.9666 of DC at ss) and the UP slope at 1.25 V (0.9764) fall short through the cascodes'
+headroom, but not through the DC current. During an 8 ns DN pulse out runs from about 0.30 to 0.27 V, where the DC
+current falls by only 0.3 to 0.7%, while the capacitance that the DN side adds at out grows from 42 fF at 0.8 V to
+85, 133, 206 and 286 fF at 0.35, 0.30, 0.27 and 0.25 V (AC at 20 MHz, ss). The UP side shows the same rise near
+the top (51, 68, 93 and 138 fF at 1.25, 1.30, 1.33 and 1.36 V). Near its edge the cascode passes the sink node's
+capacitance and the sink's output conductance on to out, and that charge goes to park after the pulse. Figures are
+from copies of the `pump_step` decks of the ss run on the schematic (`signoff sim` on commit b8f071f), at 0.35 V
+unless another voltage is named, with the DN slope over DC first, then the deck's dynamic match and memory.
+
+- **More room for the cascode recovers the slope.** With the DN sink, its mirror and the cascode bias on a -0.3 V
+  rail (a separating copy), the DN slope read 0.9826 at ss and 0.9858 at tt, with 1.74 and 1.42% of dynamic match
+  and 1.72% of memory at ss. With the UP source and its cascode diode 0.3 V above vdd, the UP slope at 1.25 V read
+  0.9843. An ideal current source in place of the sink gave 0.9841, and an ideal gain-10 booster holding `sink_dn`
+  at `replica_dn` gave 0.9816 (1.84% and 1.42%).
+- **Wider sinks and cascodes add capacitance.** At the same bias, sinks of 336 and 448 um, cascodes of 36 and 48 um,
+  and cascodes 1 and 2 um long all raised the capacitance at out near 0.27 V. A 448 um sink under a 48 um cascode
+  read 0.9571 (4.29% and 3.66%).
+- **A lower cascode gate moves the loss into the sink.** Widening `xmndc` from 1.1 to 1.3 and 1.6 um gave 0.9703
+  and 0.9730, with the sink at 112 and 93 mV of vds and its current 3 and 9% low. The slope stops near 0.973 as the
+  sink leaves saturation. With `xmpdu` at 2 um as well, the three corners read 2.10, 3.01 and 1.72% of dynamic match
+  against 2.10, 3.34 and 1.66% as built. Not kept.
+- **Not fixed.** At 125 C each of the two devices needs about 4 kT/q (0.14 V), which the 0.27 V at the end of the
+  pulse cannot give both. At ss the slopes are already 1.6 to 1.7% under DC at 0.8 V, which is the switched node's
+  share over C1, so even the ideal booster leaves the row within 0.2 points of its limit there. A regulated cascode
+  on transistors (a fast booster on each source node, referenced to the replica's, with a copy in the replica) is
+  not built.
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
