@@ -596,6 +596,24 @@ unless another voltage is named, with the DN slope over DC first, then the deck'
   on transistors (a fast booster on each source node, referenced to the replica's, with a copy in the replica) is
   not built.
 
+## Pump park sense (trial, not landed)
+
+The native sense follower added its body effect to the park follower's, so only 0.62 to 0.69 of out's movement
+reached park (AC at 11 MHz, ss and tt). A new sense stage was built on the branch wip-park (commit 5c62352): out
+drives through 1 pF the gate of an lvt PMOS follower in its own nwell (4/1 um, 30 uA, gate at vss through 2.2 Mohm,
+so it works at a fixed level), and a native diode (4/0.9 um, 10 uA) on its source lifts the movement by 1 + gmb/gm
+(1.10) before the 3 pF coupling. The chain then follows out by 0.81 to 0.87 at every corner, with about 10 fF more
+on out and 25 uA more. `signoff sim` of `pump_step` on the schematic read 0.975, 1.419 and 1.740% of memory at ss,
+tt and ff (row met everywhere) and 2.907, 1.912 and 1.543% of dynamic match (ss still misses), with `replica_margin`
+and `pump_mismatch_3sigma` unchanged. It was not landed because no whole CI has run on it. Other findings:
+
+- **A body-free follower at out's own level has no headroom.** An lvt NMOS in an isolated p-well needs 0.55 to
+  0.58 V of vgs and an lvt PMOS in its own nwell 0.52 to 0.60 V, so neither follows out over 0.27 to 1.33 V at DC.
+- **Two lifts in series overshot.** Gain 0.87 to 0.93, 0.47% of memory at 0.35 V but 1.46% at 1.25 V (ss, copies
+  of the step decks).
+- **The memory at tt and ff is not park's.** With park an ideal copy of out, 1.25 V reads 1.04% at tt and 1.30% at
+  ff on the new sense; the lagging park had hidden part of this before.
+
 ## Supply bench
 
 - **Killed at sign-off's run limit.** The first supply run at tt was stopped after 30 minutes, the bench's
