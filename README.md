@@ -96,7 +96,7 @@ model follows that run to 2.9, 6.5 and 1.7% of its rms (`doc/spur.md`). The data
 corner.
 
 That CI run took 2508 s (42 minutes) of wall time on the idle 8-core machine: spec 1909 s, faults 438 s. The
-later CI run of d66bffa (same figures, with the block parts started one by one as cores stand idle and the noise
+later CI run of d66bffa (with the block parts started one by one as cores stand idle and the noise
 decks renamed) took 2210 s (37 minutes): spec 1620 s, faults 449 s. That is under the 45 minutes allowed and over
 the 35 aimed at (`ci_time` in `signoff/pending`). Sign-off runs with twice as
 many workers as cores, so that every bench starts at once. The loop benches still end the spec phase, about 3 minutes
