@@ -334,6 +334,14 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   logic bench's build among them) were still going, so it ran its parts one after another and the faults phase
   took 438 s. Not fixed: the look belongs after the pump part (`ci_time` in `signoff/pending`).
 
+- **Looks between the parts still found the machine busy.** Each block part now starts when none is running, or
+  beside the running ones where three looks a second apart all show two idle cores, with the charge part last. The
+  whole `.ci/run` of d66bffa took 2210 s (spec 1620 s, faults 449 s), but the filter fault's rerun still took its
+  parts one after another (`blocks_side_by_side` 0). A trial of the ring, divider and reference buffer parts on an
+  otherwise idle machine showed why: while the ring part's two chains ran, `/proc/loadavg` counted 5 to 7 runnable
+  tasks in every look, so two idle cores were never seen. Not fixed: the cause of that count (`ci_time` in
+  `signoff/pending`).
+
 ## Stretch figures
 
 - **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
