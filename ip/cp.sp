@@ -147,11 +147,20 @@ xccu cascode_gate_up vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccd cascode_gate_dn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * park sense
-* Out sees only this 1/0.5 um gate, not the 3 pF coupling and the follower's gate behind it, whose charge
-* came back into out over the next cycles (2.3% of memory at tt).
-xmnsense vdd out park_sense vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 uA
-xmnsink park_sense park_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Out drives a body-free follower through 1 pF, so it sees only that capacitor and one small gate. The lvt
+* PMOS sits in its own nwell at a fixed level set through 2.2 Mohm (2.2 us), since no follower without body
+* effect has the headroom to follow out over 0.27 to 1.33 V at DC. The native NMOS follower before it kept
+* only 0.62 to 0.69 of out's movement and left park 14 to 22 mV behind after an 8 ns hold at ss.
+xcsense out sense_gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xrsense sense_gate vss vss sky130_fd_pr__res_xhigh_po_0p35 l=297
+* 20 uA, twice the bias diode
+xmpss sense_source ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 4/1 um at 30 uA, vgs about 0.5 V; body on its source
+xmpsense vss sense_gate sense_source sense_source sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The native diode's body effect lifts the movement by 1 + gmb/gm (about 1.1), which makes up most of the
+* park follower's own loss; the chain from out to park then gains 0.81 to 0.87.
+xmplift park_sense ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnlift park_sense park_sense sense_source vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The servo's inputs load out by about 30 fF, so it reads out through 1 Mohm (30 ns, far inside its 1.1 us).
 xrsi out servo_in vss sky130_fd_pr__res_xhigh_po_0p35 l=135
 
@@ -163,5 +172,7 @@ cw_replica_cascode_dn replica_cascode_dn vss 4f
 cw_cascode_gate_up cascode_gate_up vss 5f
 cw_cascode_gate_dn cascode_gate_dn vss 5f
 cw_park_sense park_sense vss 5f
+cw_sense_gate sense_gate vss 3f
+cw_sense_source sense_source vss 4f
 cw_servo_in servo_in vss 3f
 .ends
