@@ -295,13 +295,14 @@ item stands in ``signoff/pending``.
        UP and DN sides give different charge per unit of phase in a transient. A static curve cannot hold memory.
      - serious
      - The sources are parked on a node of their own, held at out by a native follower whose gate follows out
-       through 3 pF behind a small sense follower and whose DC level a slow copy of the amplifier sets; a cascode
-       under each source holds its drain still, behind 8/4 um switches; the amplifier's reference is out through
-       2.6 Mohm and 4 pF. Memory went from 17.6, 39.9 and 33.3% to 1.0, 2.8 and 0.9% at tt, ss and ff, and the slope
-       error from 20.2, 16.5 and 22.8% to 2.1, 3.3 and 1.7% (``signoff sim`` of the ``pump_step`` bench on the
-       schematic). The rows miss at ss, and the slope error at tt, on the DN side at the bottom of the window; both
-       stay open in ``signoff/pending``, and the five designs tried are in ``doc/failures.md``. ``make spur``
-       follows the settling run within 2.9, 6.5 and 1.7%.
+       through 3 pF behind a sense stage (an lvt PMOS follower in its own nwell, driven from out through 1 pF and
+       lifted by a native diode) and whose DC level a slow copy of the amplifier sets; a cascode under each source
+       holds its drain still, behind 8/4 um switches; the amplifier's reference is out through 2.6 Mohm and 4 pF.
+       Memory went from 17.6, 39.9 and 33.3% to 1.41, 0.95 and 1.73% at tt, ss and ff, and the slope error from
+       20.2, 16.5 and 22.8% to 1.92, 2.91 and 1.55% (``pump_step`` bench on the schematic, CI run of 9dc9f87).
+       The slope error misses at ss, on the DN side at the bottom of the window, and stays open in
+       ``signoff/pending``; the designs tried, gain-boosted cascodes among them, are in ``doc/failures.md``.
+       ``make spur`` followed the settling run within 2.9, 6.5 and 1.7% on the pump before the park sense.
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
        bench, both temperature ends); ``model`` bench, ``charge_slope_*`` figures; ``make charge-curve``,
        ``memory_*`` figures; ``make spur``.

@@ -27,10 +27,10 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 667c2f1 with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 9dc9f87 with an empty
 HOME on the idle 8-core machine. `signoff/vco.toml` (the drawn ring) ended SIGNOFF PASS, and `signoff/pll.toml`
-SIGNOFF OPEN: lock and 3 of 3 faults passed, and 38 of 40 spec items, the two open ones being the pump's own
-`pump_memory` and `pump_dynamic_match` rows, which are listed in `signoff/pending`. The last column says where each
+SIGNOFF OPEN: lock and 3 of 3 faults passed, and 39 of 40 spec items, the open one being the pump's own
+`pump_dynamic_match` row at ss, which is listed in `signoff/pending`. The last column says where each
 figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics),
 the schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to
 the extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the
@@ -46,25 +46,25 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 6.866e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
+| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 7.363e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
 | pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
 | pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.88 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.88 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.94 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.78 | -46.12 | -42.47 | model |
-| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.14 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9872 |  |  | model |
-| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.84 | model |
+| jitter_rms | <= 60 ps (tt) | 48.86 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.86 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.92 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.12 | -42.48 | model |
+| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.16 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9866 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.69 | 52.83 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.659 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 61.91 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.53 |  |  | settling run |
-| lock_phase | <= 200 ps | 61.91 | 23.79 | 65.48 | settling run |
-| lock_freq | <= 200 ppm | 12.53 | 59.06 | 33.49 | settling run |
-| model_match | <= 20% | 0.21 | 0.29 | 0.08 | model against settling run |
+| power | <= 12 mW (tt) | 4.705 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.22 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.88 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.22 | 23.62 | 65.18 | settling run |
+| lock_freq | <= 200 ppm | 12.88 | 58.36 | 33.05 | settling run |
+| model_match | <= 20% | 0.24 | 0.29 | 0.12 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -77,39 +77,41 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 | ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
 | ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
 | replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 0.999 | 2.832 | 0.911 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 2.098 | 3.335 | 1.657 | schematic (PFD, pump and filter) |
+| pump_memory | <= 2% (own) | 1.408 | 0.951 | 1.731 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 1.916 | 2.91 | 1.548 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9767 | 0.9764 | 0.9762 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9753 | 0.9745 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
 MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.9 ps at 491.52 MHz (model, estimate).
 With the pump's sources parked and held still by cascodes and the PFD's reset past the switches' turn-on, the
-charge curve keeps one slope through zero (within 1.7% of its sides' mean at every corner and output voltage), and
-the model shows no line at either audio clock, only the bound that its 65536-cycle record sets, -43.8, -46.1 and
--42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was -28.3 dBc at tt on the pump
-before the parking). `make spur` puts the transistor settling run's line at -49.4, -54.5 and -49.6 dBc, and the
-model follows that run to 2.9, 6.5 and 1.7% of its rms (`doc/spur.md`). The datasheet gives both clocks at every
-corner.
+charge curve keeps one slope through zero (within 1.22, 2.15 and 0.54% of its sides' mean at tt, ss and ff, worst
+output voltage), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
+sets, -43.8, -46.1 and -42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was
+-28.3 dBc at tt on the pump before the parking). `make spur` on the pump before the park sense put the transistor
+settling run's line at -49.4, -54.5 and -49.6 dBc, with the model following that run to 2.9, 6.5 and 1.7% of its
+rms (`doc/spur.md`, commit a5073ce). It has not been run on the pump as it now stands. The datasheet gives both
+clocks at every corner.
 
-That CI run took 2508 s (42 minutes) of wall time on the idle 8-core machine: spec 1909 s, faults 438 s. The
-later CI run of d66bffa (with the block parts started one by one as cores stand idle and the noise
-decks renamed) took 2210 s (37 minutes): spec 1620 s, faults 449 s. That is under the 45 minutes allowed and over
-the 35 aimed at (`ci_time` in `signoff/pending`). Sign-off runs with twice as
-many workers as cores, so that every bench starts at once. The loop benches still end the spec phase, about 3 minutes
-after the other benches against about 6 minutes in the run of 3ec9fad.
+That CI run took 3042 s (51 minutes) of wall time on the idle 8-core machine: spec 2293 s, faults 581 s. This
+machine runs the benches about as slowly as the one behind the CI run of 239baf7 (2975 s, model bench 1502 to
+1737 s of CPU a corner against 1567 to 1744 s there), and the CI run of d66bffa on a faster one took 2210 s
+(37 minutes). That is over the 45 minutes allowed on the slower machine and over the 35 aimed at (`ci_time` in
+`signoff/pending`). Sign-off runs with twice as many workers as cores, so that every bench starts at once, and the
+loop benches end the spec phase. In the faults phase the filter fault's rerun of the model bench took 577 s, with
+its ring and regulator parts one after another before the charge part (`blocks_side_by_side` 0).
 The charge curve runs at reltol 1e-5, which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4
 fC), with two cycles a point, and the loop and supply benches take it at one output voltage.
 
-The pump's own rows show what is still open: after a phase step its first cycle is 1.0, 2.8 and 0.9% off its
-steady charge at tt, ss and ff, and its UP and DN slopes sit 1.7 to 3.3% off their DC currents, against the 2% of
-`pump_memory` and `pump_dynamic_match` (`pump_step` bench on the schematic; the pump before the cascodes had 2.9 to
-3.2% and up to 5.2%, and the pump before the parking 18 to 40% and up to 23%). Both miss at ss, and the slopes at
-tt, on the DN side at the bottom of the window. Both rows are in `signoff/pending` with the designs tried and what
-sets the rest (`doc/failures.md`).
+The pump's own rows show what is still open. After a phase step its first cycle is 1.41, 0.95 and 1.73% off its
+steady charge at tt, ss and ff, so `pump_memory` is met at every corner since the park sense follows out with an
+lvt follower. Its UP and DN slopes sit 1.5 to 2.9% off their DC currents, against the 2% of `pump_dynamic_match`,
+which misses at ss on the DN side at the bottom of the window (`pump_step` bench on the schematic). The row is in
+`signoff/pending` with the designs tried, among them gain-boosted cascodes that met it at the cost of the DC
+mismatch, and what sets the rest (`doc/failures.md`).
 
 ## Quick start
 

@@ -29,9 +29,9 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 ## Results against the specification
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run -j 16 signoff/pll.toml`, with
-twice as many workers as cores) from a clean clone of commit 667c2f1 with an empty HOME made these figures, in 2508 s on the idle 8-core machine. The ring's
-configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 38 of 40 spec items; the
-pump's own `pump_memory` and `pump_dynamic_match` rows are open in `signoff/pending`). Sections below that name an
+twice as many workers as cores) from a clean clone of commit 9dc9f87 with an empty HOME made these figures, in 3042 s on the idle 8-core machine. The ring's
+configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 39 of 40 spec items; the
+pump's own `pump_dynamic_match` row is open at ss in `signoff/pending`). Sections below that name an
 earlier run keep its figures. The last column says
 where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,
 bias and buffer as schematics), the schematic (pump, amplifier and mux benches), the settling run, the ten
@@ -50,25 +50,25 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 6.866e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
+| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 7.363e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
 | pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
 | pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.88 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.88 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.94 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.78 | -46.12 | -42.47 | model |
-| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.14 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9872 |  |  | model |
-| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.84 | model |
+| jitter_rms | <= 60 ps (tt) | 48.86 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.86 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.92 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.12 | -42.48 | model |
+| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.16 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9866 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.69 | 52.83 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.659 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 61.91 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.53 |  |  | settling run |
-| lock_phase | <= 200 ps | 61.91 | 23.79 | 65.48 | settling run |
-| lock_freq | <= 200 ppm | 12.53 | 59.06 | 33.49 | settling run |
-| model_match | <= 20% | 0.21 | 0.29 | 0.08 | model against settling run |
+| power | <= 12 mW (tt) | 4.705 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.22 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.88 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.22 | 23.62 | 65.18 | settling run |
+| lock_freq | <= 200 ppm | 12.88 | 58.36 | 33.05 | settling run |
+| model_match | <= 20% | 0.24 | 0.29 | 0.12 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -81,12 +81,12 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
 | ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
 | replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 0.999 | 2.832 | 0.911 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 2.098 | 3.335 | 1.657 | schematic (PFD, pump and filter) |
+| pump_memory | <= 2% (own) | 1.408 | 0.951 | 1.731 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 1.916 | 2.91 | 1.548 | schematic (PFD, pump and filter) |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.9767 | 0.9764 | 0.9762 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9753 | 0.9745 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
@@ -152,19 +152,19 @@ set the analog total. The logic's row is the routed core of the `flow` bench in 
 | ldo | 65,342 | devices |
 | refbuf | 7 | devices |
 | pfd | 68 | devices |
-| cp | 26,450 | devices |
+| cp | 27,124 | devices |
 | lpf | 65,216 | devices |
 | vco | 2,873 | drawn |
 | ringbuf | 10 | devices |
 | mmd | 112 | devices |
 | clkmux | 73 | devices |
 | outbuf | 15 | devices |
-| analog total | 176,896 | |
+| analog total | 177,570 | |
 | `pll_digital` | 41,017 | routed core (`flow` bench) |
-| total | 217,913 | |
+| total | 218,587 | |
 
 The ring's figure is sign-off's `vco.area_um2` (2873.2 um2). With the device areas of the other analog blocks and
-the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.218 mm2 before the analog
+the logic's routed core (203.8 by 201.3 um, 46% of it cells) the PLL comes to at least 0.219 mm2 before the analog
 blocks' wells, spacing and wiring.
 
 
@@ -306,32 +306,35 @@ window (to 1, 3 and 8 ns of either sign, at 0.35, 0.8 and 1.25 V) and judges the
 the slopes between 0.3 and 8 ns against the DC currents.
 
 The pump parks each source, while its switch is off, on a node of its own that a native follower holds at the
-output: the follower's gate follows out through 3 pF behind a small native sense follower, and a slow copy of the
-amplifier sets its DC level. A cascode under each source holds the source's drain still, so only the cascode's
-drain and two 8/4 um switches follow out during a pulse. The PFD's reset lasts 1.1 to 1.8 ns in lock, past the
+output: the follower's gate follows out through 3 pF behind a sense stage, and a slow copy of the amplifier sets
+its DC level. In the sense stage out drives, through 1 pF, an lvt PMOS follower in its own nwell, which has no body
+effect, and a native diode on its source lifts the movement by about a tenth, so park follows out by 0.81 to 0.87
+where the native sense follower before it gave 0.62 to 0.69 (AC runs of the first build of this stage). A cascode
+under each source holds the source's drain still, so only the cascode's drain and two 8/4 um switches follow out
+during a pulse. The PFD's reset lasts 1.1 to 1.8 ns in lock, past the
 switches' turn-on, so at zero phase both pulses have settled and the curve keeps one slope through zero. The
-figures below are from `signoff sim` runs on the schematic: the model bench at each corner on commit 02d0991 (two
-cycles a point), and the `pump_step` bench on commit 82e3511 (the same pump).
+figures below are from the model and `pump_step` benches of the CI run named above, on the schematic.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | PFD reset at 0.8 V, both pulses high (ps) | 1403 | 1788 | 1087 |
-| UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.977 | 0.976 | 0.983 |
-| DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.976 | 0.971 | 0.980 |
-| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 0.99 | 1.71 | 0.40 |
-| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.2 / 1.3 / 0.4 / 0.4 / 1.0 | 2.5 / 1.7 / 0.2 / 0.7 / 1.1 | 2.5 / 1.5 / 0.5 / -0.1 / 1.1 |
-| largest change between a point's last two cycles, of the tolerance | 0.09 | 0.17 | 0.19 |
-| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 1.00 | 2.83 | 0.91 |
-| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 2.10 | 3.34 | 1.66 |
-| charge curve CPU, model bench (s) | 917 | 890 | 957 |
+| UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.975 | 0.975 | 0.979 |
+| DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.974 | 0.970 | 0.976 |
+| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 1.22 | 2.15 | 0.54 |
+| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.2 / 1.3 / 0.4 / 0.3 / 0.9 | 2.6 / 1.7 / 0.2 / 0.7 / 1.1 | 2.5 / 1.5 / 0.5 / -0.1 / 1.1 |
+| largest change between a point's last two cycles, of the tolerance | 0.20 | 0.19 | 0.18 |
+| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 1.41 | 0.95 | 1.73 |
+| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 1.92 | 2.91 | 1.55 |
+| charge curve CPU, model bench (s) | 1195 | 1153 | 1188 |
 
-The cascodes brought the slopes from 2 to 5% under the DC current to 1 to 3%, and the memory from about 3% to
-1% at tt and ff. Both rows are still missed at ss, and `pump_dynamic_match` at tt, on the DN slope at 0.35 V: at
-the end of an 8 ns DN pulse out has fallen to 0.27 V, where the sink and its cascode keep only millivolts over
-vdsat at ss, and park follows out with a gain of about 0.7 through its sense chain. Both rows stay open
-(`signoff/pending`), and the five designs tried are in `doc/failures.md`. The pump before the parking node had 18
-to 40% of memory and slopes up to 23% off, and its slope within 0.1 ns of zero was 1.35 to 1.56 times the DC
-current.
+The cascodes brought the slopes from 2 to 5% under the DC current to 1 to 3%, and the park sense brought the memory
+under 2% at every corner (it was 2.8% at ss behind the native sense follower). `pump_dynamic_match` still misses at
+ss, on the DN slope at 0.35 V: at the end of an 8 ns DN pulse out has fallen to 0.27 V, where the sink and its
+cascode keep only millivolts over vdsat at ss, and even at 0.8 V both slopes sit 1.5% under DC, the switched node's
+charge over C1. The row stays open (`signoff/pending`), and the designs tried are in `doc/failures.md`. The park
+sense also moved the slope at zero at ss from 1.71 to 2.15% off its sides' mean (1.022 of the mean at 0.35 V), with
+the sides' slopes at 0.8 V unchanged within 0.001; the cause is not yet separated. The pump before the parking node had 18 to 40% of memory and slopes up to 23%
+off, and its slope within 0.1 ns of zero was 1.35 to 1.56 times the DC current.
 
 ## The model against transistors at 451.584 MHz
 
@@ -400,7 +403,7 @@ search and held, the reference at 50 MHz, the divider at modulus 12, the PFD and
 edges aligned at the start), the clock mux on the loop clock and the output buffer driving 200 fF and a flip-flop
 clock pin. Each block has its own supply meter, and the ring's share is its current from vreg counted at 1.8 V.
 The power is averaged over four reference periods. The figures are from the power bench of the CI run named above
-(the pump with cascodes), schematic.
+(the pump with its park sense), schematic.
 
 | block | power (mW) | plan (mW) |
 |---|---|---|
@@ -409,23 +412,23 @@ The power is averaged over four reference periods. The figures are from the powe
 | divider (`mmd`) | 0.217 | 1.0 |
 | ring buffer (`ringbuf`) | 0.131 | 0.5 |
 | output buffer and mux (`outbuf`, `clkmux`) | 0.485 + 0.109 | 1.3 |
-| pump with its amplifiers, cascode bias and park follower (`cp`) | 0.897 | |
+| pump with its amplifiers, cascode bias and park follower (`cp`) | 0.942 | |
 | bias (`bias`) | 0.348 | |
 | PFD (`pfd`) | 0.058 | |
 | reference buffer (`refbuf`) | 0.008 | |
 | filter (`lpf`, preset logic) | 0.000 | |
-| pump, amplifier, bias, PFD and reference buffer together | 1.310 | 0.8 |
-| power.total_mw | 4.659 | about 6, limit 12 |
+| pump, amplifier, bias, PFD and reference buffer together | 1.356 | 0.8 |
+| power.total_mw | 4.705 | about 6, limit 12 |
 
 The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
-the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 260 s of
+the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 281 s of
 CPU. The pump's share doubled against the plan: the park follower (120 uA) with its servo amplifier (a second
-`cp_ota`) and their bias add about 245 uA, and the cascodes' two 10 uA bias diodes and the 5 uA park sense another
-25 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
+`cp_ota`) and their bias add about 245 uA, and the cascodes' two 10 uA bias diodes and the 30 uA park sense another
+50 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
 
 The logic is not in this bench. Its power from the routed block (`flow` bench, OpenSTA at the typical Liberty,
 inputs toggling once in ten cycles) is 3.11 mW at the signed-off periods (divider clock at 8 ns) and
-2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.8 mW at
+2.15 mW with the divider clock at 20 ns as in lock, which brings the whole PLL to about 6.9 mW at
 600 MHz. The regulator's own share is over the plan's 0.4 mW (gate driver and diode 136 uA, bleed and feedback
 84 uA, amplifier tail 61 uA, device currents averaged over 30 to 40 ns of a ring-only run of the power bench's
 decks at the same band and control voltage, schematic regulator, outside CI), as its design comments set, and the row still has wide margin.
@@ -478,7 +481,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a 1/0.5 um native sense follower and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.9 to 2.8% and slopes 1.7 to 3.3% off DC (see the charge curve and memory); 0.90 mW at 600 MHz (`power` bench, tt) (CI run named above) |
+| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.95 to 1.73% and slopes 1.5 to 2.9% off DC (see the charge curve and memory); 0.94 mW at 600 MHz (`power` bench, tt) (CI run named above) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters 1 um long and two more, complementary outputs aligned by weak cross-coupled pairs | reset 1.40, 1.79 and 1.09 ns at tt, ss and ff in lock at 0.8 V (block characterisation of the `model` bench), past the 16/8 um switches' turn-on, about 0.45 ns at tt; no dead zone, up/upb aligned within 6 ps (design decks on the PFD before its reset was lengthened) |

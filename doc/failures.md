@@ -604,16 +604,18 @@ unless another voltage is named, with the DN slope over DC first, then the deck'
   on transistors (a fast booster on each source node, referenced to the replica's, with a copy in the replica) is
   not built.
 
-## Pump park sense (trial, not landed)
+## Pump park sense (landed)
 
 The native sense follower added its body effect to the park follower's, so only 0.62 to 0.69 of out's movement
-reached park (AC at 11 MHz, ss and tt). A new sense stage was built on the branch wip-park (commit 5c62352): out
-drives through 1 pF the gate of an lvt PMOS follower in its own nwell (4/1 um, 30 uA, gate at vss through 2.2 Mohm,
-so it works at a fixed level), and a native diode (4/0.9 um, 10 uA) on its source lifts the movement by 1 + gmb/gm
-(1.10) before the 3 pF coupling. The chain then follows out by 0.81 to 0.87 at every corner, with about 10 fF more
-on out and 25 uA more. `signoff sim` of `pump_step` on the schematic read 0.975, 1.419 and 1.740% of memory at ss,
-tt and ff (row met everywhere) and 2.907, 1.912 and 1.543% of dynamic match (ss still misses), with `replica_margin`
-and `pump_mismatch_3sigma` unchanged. It was not landed because no whole CI has run on it. Other findings:
+reached park (AC at 11 MHz, ss and tt). The sense stage in `ip/cp.sp` now has out drive, through 1 pF, the gate of an
+lvt PMOS follower in its own nwell (4/1 um, 30 uA, gate at vss through 2.2 Mohm, so it works at a fixed level). A
+native diode (4/0.9 um, 10 uA) on its source lifts the movement by 1 + gmb/gm (about 1.10) before the 3 pF
+coupling. In the trial's AC runs the chain followed out by 0.81 to 0.87 at every corner, with about 10 fF more on
+out and 25 uA more. It was first built on a branch (wip-park, commit 5c62352) that was lost with its session, and
+it was rebuilt from this record (commit eac3f4c). `signoff sim` of `pump_step` on the schematic of eac3f4c reads
+1.408, 0.951 and 1.731% of memory at tt, ss and ff, so `pump_memory` is met at every corner, and 1.916, 2.910 and
+1.548% of dynamic match, so ss still misses. `replica_margin` (57.6 degrees or more) and `pump_mismatch_3sigma`
+(1.36% at tt) read as on the pump before. Other findings:
 
 - **A body-free follower at out's own level has no headroom.** An lvt NMOS in an isolated p-well needs 0.55 to
   0.58 V of vgs and an lvt PMOS in its own nwell 0.52 to 0.60 V, so neither follows out over 0.27 to 1.33 V at DC.
@@ -621,6 +623,46 @@ and `pump_mismatch_3sigma` unchanged. It was not landed because no whole CI has 
   of the step decks).
 - **The memory at tt and ff is not park's.** With park an ideal copy of out, 1.25 V reads 1.04% at tt and 1.30% at
   ff on the new sense; the lagging park had hidden part of this before.
+- **The charge curve's slope at zero grew at ss.** The model bench at ss (`signoff sim`, eac3f4c) puts the slope
+  within 0.3 ns of zero 2.15% above the mean of its sides' slopes at the worst output voltage (1.0215 at 0.35 V),
+  against 1.71% on the pump before, while the sides' slopes at 0.8 V stayed within 0.001 of theirs. The line at
+  451.584 MHz stays at the model's bound (-46.1 dBc at ss, -43.8 dBc at tt). The cause is not yet separated.
+
+## Gain-boosted cascodes (trial, not landed)
+
+To hold the sinks' and sources' drains still at the ends of the window, a booster amplifier drove the gate of each
+output cascode, comparing `sink_dn` with `replica_dn` (PMOS pair) and `source_up` with `replica_up` (NMOS pair), as
+folded cascodes with a native follower onto the cascode gate, about 40 uA each. The replica cascodes kept their
+diode bias, since the booster already sets the output sink's vds to the replica's at DC. The local loops cross at
+22 to 56 MHz (DN) and 45 to 84 MHz (UP) with 63 degrees or more over the corners (AC injection, out 0.27 to
+1.33 V), and no faster loop was stable: the cascode drives `sink_dn`'s 1 to 2 pF from its source, with a pole near
+100 MHz at ss. The commits are on the branches wip-boost (a54a204, f91cee7 and af4674f) and wip-boost-room
+(5159fd4), on top of the park sense. Figures are from `signoff sim` of `pump_step` and `pump` on the schematic.
+
+- **An unbuffered booster made the pump worse.** Driving the cascode gate straight from the folded output gave a
+  DN slope of 0.962 at 0.35 V and ss (3.81% of dynamic match and 4.38% of memory, copies of the step decks). The
+  high-impedance gate followed the cascode drain's step at each switch edge through its overlap. Fix: a native
+  follower onto the gate.
+- **The fold sinks on `gate_dn` closed a second loop.** `sink_dn` moves `gate_dn` through the sink's gate-drain
+  capacitance, and that loop through the fold sinks peaked near 40 MHz, with negative phase margin at ss. Fix: the
+  boosters' bias takes `gate_dn` through 260 kohm.
+- **The boosters alone left ss short.** The later boosters without the park sense read 1.548, 2.679 and 1.150% at
+  tt, ss and ff, and 1.74% of mismatch at tt (1.36% before). The first boosters with the park sense (a54a204) read
+  2.19% at ss (DN slope 0.978 at 0.35 V).
+- **Room for the cascode costs mismatch.** On the first boosters (a54a204: 4/1 and 2/1 um mirrors, 24 kohm and
+  200 fF of lead on the DN side), widening the DN cascode bias diode from 1.1 to 1.5 um and the UP one from 1.5 to
+  2 um, with the DN mirror diode narrowed to 39.2 um to keep the current, leaves the sinks less vds and the cascodes
+  more. That met the row at every corner (1.391, 1.873 and 1.139%, with 1.33, 1.00 and 1.68% of memory), but the
+  boosters' offset then lands on a sink near triode, and `pump_mismatch_3sigma` read 4.79% at tt, with
+  `pump_mismatch_mc` over its 3% in 4 of 20 samples (branch wip-boost-room). Mirrors of 4/4 and 2/4 um brought it
+  to 2.95%, input pairs of 40/2 um and UP fold sources of 16/4 um as well to 2.11%, and the DN diode back at 1.3 um
+  to 1.70%, but the larger pairs cost the boosters' margin (2.46% of dynamic match at ss and 93% of memory at ff).
+  On the later boosters (f91cee7: 84/8.4 um fold sinks, 8/4 um mirrors, 40 kohm of lead) with the DN diode at
+  1.3 um the row read 2.09% at ss and the mismatch 2.39% at tt (af4674f).
+- **Not fixed.** At ss the slopes sit 1.5% under DC even at 0.8 V, which is the switched node's charge over C1, so
+  the window's ends have 0.5% to spend, and every design that gives the cascode that room makes the DC current
+  depend on a sink vds that some amplifier's offset sets. Not yet tried: a larger C1 (the mid-window share halves
+  at 10 pF, at the cost of the loop's phase margin), and a booster with less offset at the same speed.
 
 ## Supply bench
 
