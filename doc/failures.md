@@ -659,10 +659,16 @@ diode bias, since the booster already sets the output sink's vds to the replica'
   to 1.70%, but the larger pairs cost the boosters' margin (2.46% of dynamic match at ss and 93% of memory at ff).
   On the later boosters (f91cee7: 84/8.4 um fold sinks, 8/4 um mirrors, 40 kohm of lead) with the DN diode at
   1.3 um the row read 2.09% at ss and the mismatch 2.39% at tt (af4674f).
+- **A larger C1 leaves the ends room.** With C1 at 10.2 pF in a separating copy of the filter (outside the
+  product, `pump_step` at ss only), the slopes at 0.8 V came to 0.988 of DC, and the row read 1.50% with the later
+  boosters at the diode bias as built (1.64% of memory) and 2.01% with the park sense alone (1.98%). The filter was
+  not changed: with C1 at a twelfth of C2 instead of a twenty-fourth the loop's pole above its zero moves down by
+  half, which would take several degrees off a phase margin that is 52.8 degrees at ff, and no model run of it was
+  made.
 - **Not fixed.** At ss the slopes sit 1.5% under DC even at 0.8 V, which is the switched node's charge over C1, so
   the window's ends have 0.5% to spend, and every design that gives the cascode that room makes the DC current
-  depend on a sink vds that some amplifier's offset sets. Not yet tried: a larger C1 (the mid-window share halves
-  at 10 pF, at the cost of the loop's phase margin), and a booster with less offset at the same speed.
+  depend on a sink vds that some amplifier's offset sets. Not yet tried: a loop filter with a larger C1, retuned for
+  its phase margin, and a booster with less offset at the same speed.
 
 ## Supply bench
 
