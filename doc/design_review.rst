@@ -302,7 +302,7 @@ item stands in ``signoff/pending``.
        20.2, 16.5 and 22.8% to 1.92, 2.91 and 1.55% (``pump_step`` bench on the schematic, CI run of 9dc9f87).
        The slope error misses at ss, on the DN side at the bottom of the window, and stays open in
        ``signoff/pending``; the designs tried, gain-boosted cascodes among them, are in ``doc/failures.md``.
-       ``make spur`` followed the settling run within 2.9, 6.5 and 1.7% on the pump before the park sense.
+       ``make spur`` follows the settling run within 3.2, 8.5 and 1.7% (commit 8993a22).
      - Rows ``pump_memory`` and ``pump_dynamic_match`` (``pump_step`` bench) and ``replica_margin`` (``replica``
        bench, both temperature ends); ``model`` bench, ``charge_slope_*`` figures; ``make charge-curve``,
        ``memory_*`` figures; ``make spur``.

@@ -91,10 +91,9 @@ With the pump's sources parked and held still by cascodes and the PFD's reset pa
 charge curve keeps one slope through zero (within 1.22, 2.15 and 0.54% of its sides' mean at tt, ss and ff, worst
 output voltage), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
 sets, -43.8, -46.1 and -42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was
--28.3 dBc at tt on the pump before the parking). `make spur` on the pump before the park sense put the transistor
-settling run's line at -49.4, -54.5 and -49.6 dBc, with the model following that run to 2.9, 6.5 and 1.7% of its
-rms (`doc/spur.md`, commit a5073ce). It has not been run on the pump as it now stands. The datasheet gives both
-clocks at every corner.
+-28.3 dBc at tt on the pump before the parking). `make spur` puts the transistor settling run's line at -49.2,
+-54.2 and -49.4 dBc, with the model following that run to 3.2, 8.5 and 1.7% of its rms (`doc/spur.md`, commit
+8993a22). The datasheet gives both clocks at every corner.
 
 That CI run took 3042 s (51 minutes) of wall time on the idle 8-core machine: spec 2293 s, faults 581 s. This
 machine runs the benches about as slowly as the one behind the CI run of 239baf7 (2975 s, model bench 1502 to

@@ -342,19 +342,19 @@ A line under about -30 dBc sits below the modulator's own noise in any transisto
 `make spur` compares the model with a 10.4 us settling run at 451.584 MHz cycle by cycle, from the same start
 state with the same modulator sequence (`doc/spur.md`). The output time error is taken at each reference edge from
 the ring's edges, and the first 150 cycles are left out as settling. The runs below are `make spur CORNER=...` on
-commit a5073ce (the pump with cascodes), outside CI, the three corners at once on an otherwise idle machine. The
-model reads a curve taken at the three grid voltages around the lock voltage and at the lock voltage itself.
+commit 8993a22 (the pump with its park sense), outside CI, the three corners at once on an otherwise idle machine.
+The model reads a curve taken at the three grid voltages around the lock voltage and at the lock voltage itself.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| output time error rms, settling run and model (ps) | 41.6, 41.5 | 24.4, 24.4 | 53.1, 53.1 |
-| rms of the difference, share of the settling run's rms (%) | 2.9 | 6.5 | 1.7 |
-| the same with the 1.584 MHz line removed from both (%) | 2.9 | 6.2 | 1.6 |
-| line at 1.584 MHz, settling run (dBc) | -49.4 | -54.5 | -49.6 |
-| line at 1.584 MHz, model on the same start (dBc) | -49.6 | -53.0 | -49.9 |
-| charge slope beyond 0.3 ns, UP and DN, settling run (uA) | 48.5, 48.2 | 42.8, 43.0 | 55.0, 54.9 |
-| charge slope within 0.3 ns of zero, settling run and curve (uA) | 48.9, 48.7 | 43.9, 43.5 | 55.2, 55.1 |
-| bench CPU (s), of which the settling run | 1608, 1341 | 1542, 1310 | 1687, 1426 |
+| output time error rms, settling run and model (ps) | 41.5, 41.4 | 24.4, 24.4 | 53.0, 53.0 |
+| rms of the difference, share of the settling run's rms (%) | 3.2 | 8.5 | 1.7 |
+| the same with the 1.584 MHz line removed from both (%) | 3.1 | 8.4 | 1.5 |
+| line at 1.584 MHz, settling run (dBc) | -49.2 | -54.2 | -49.4 |
+| line at 1.584 MHz, model on the same start (dBc) | -49.3 | -53.1 | -49.3 |
+| charge slope beyond 0.3 ns, UP and DN, settling run (uA) | 48.4, 48.1 | 42.7, 42.9 | 54.9, 54.7 |
+| charge slope within 0.3 ns of zero, settling run and curve (uA) | 48.8, 48.7 | 43.9, 43.5 | 55.1, 55.0 |
+| bench CPU (s), of which the settling run | 1634, 1374 | 1599, 1356 | 1708, 1392 |
 
 The settling run's charge against phase is one slope through zero at every corner, and the curve follows it within
 0.4 uA, so the model's spur figure measures the pump. The model follows the run within the 10% aimed at

@@ -37,27 +37,27 @@ beyond 0.3 ns on the UP side (reference leading), beyond 0.3 ns on the DN side, 
 
 ## Results
 
-The runs below are `make spur CORNER=...` on commit a5073ce, the pump with cascodes under its switches and the PFD's
-reset at 1.4 ns (tt). The reference buffer, PFD, pump, filter and bias are schematics, and the ring is the XSPICE
-model fitted to the extracted ring. The model reads the charge curve of the bench's own block characterisation, 29
-points from -3.5 to 3.5 ns at each of the three grid voltages around the lock voltage and at the lock voltage
-itself, two cycles a point, at reltol 1e-5. The three corners ran at once, from three checkouts of the commit, with
-nothing else on the machine.
+The runs below are `make spur CORNER=...` on commit 8993a22, the pump with cascodes under its switches and the lvt
+park sense, and the PFD's reset at 1.4 ns (tt). The reference buffer, PFD, pump, filter and bias are schematics,
+and the ring is the XSPICE model fitted to the extracted ring. The model reads the charge curve of the bench's own
+block characterisation, 29 points from -3.5 to 3.5 ns at each of the three grid voltages around the lock voltage
+and at the lock voltage itself, two cycles a point, at reltol 1e-5. The three corners ran at once, from three
+checkouts of the commit, with nothing else on the machine.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | band, lock voltage (V) | 2, 0.816 | 3, 0.943 | 0, 0.852 |
-| rms of the difference (ps) | 1.20 | 1.58 | 0.93 |
-| the same, in % of the settling run's rms | 2.9 | 6.5 | 1.7 |
-| the same without the line at 1.584 MHz (%) | 2.9 | 6.2 | 1.6 |
+| rms of the difference (ps) | 1.31 | 2.07 | 0.92 |
+| the same, in % of the settling run's rms | 3.2 | 8.5 | 1.7 |
+| the same without the line at 1.584 MHz (%) | 3.1 | 8.4 | 1.5 |
 | 10% aim | met | met | met |
-| phase of the model's line against the run's (degrees) | -2.9 | 21.8 | 13.7 |
-| model step match over the first 64 cycles (% of 4 ns) | 0.27 | 0.48 | 0.22 |
-| lock phase, last 32 cycles (ps), settling run | 30.8 | 18.2 | 32.4 |
-| charge per cycle rms (fC), settling run | 44.62 | 39.23 | 51.22 |
-| charge off the curve, mean and rms (fC) | -0.06, 0.12 | -0.40, 0.11 | 0.07, 0.09 |
-| share of that rms explained by this and the two previous phases (%) | 47.2 | 26.6 | 11.4 |
-| cycles on the UP side, DN side and within 0.3 ns | 137, 141, 90 | 137, 137, 94 | 136, 141, 91 |
+| phase of the model's line against the run's (degrees) | -3.6 | 16.2 | 15.2 |
+| model step match over the first 64 cycles (% of 4 ns) | 0.38 | 0.61 | 0.30 |
+| lock phase, last 32 cycles (ps), settling run | 30.8 | 18.3 | 32.3 |
+| charge per cycle rms (fC), settling run | 44.54 | 39.17 | 51.11 |
+| charge off the curve, mean and rms (fC) | -0.05, 0.10 | -0.39, 0.10 | 0.08, 0.09 |
+| share of that rms explained by this and the two previous phases (%) | 12.1 | 1.7 | 11.6 |
+| cycles on the UP side, DN side and within 0.3 ns | 137, 141, 90 | 138, 137, 93 | 136, 141, 91 |
 
 Each corner's settling run and model side by side, with the slopes of the run and of the model's curve:
 
@@ -65,42 +65,47 @@ Each corner's settling run and model side by side, with the slopes of the run an
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 41.58 | 41.45 |
-| line at 1.584 MHz (ps peak, dBc) | 2.38, -49.4 | 2.32, -49.6 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 48.45 | 48.21 |
-| the same on the DN side (uA) | 48.15 | 48.03 |
-| the same within 0.3 ns of zero (uA) | 48.90 | 48.74 |
+| output time error rms (ps) | 41.53 | 41.41 |
+| line at 1.584 MHz (ps peak, dBc) | 2.44, -49.2 | 2.42, -49.3 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 48.35 | 48.15 |
+| the same on the DN side (uA) | 48.06 | 47.98 |
+| the same within 0.3 ns of zero (uA) | 48.83 | 48.72 |
 
 ### ss_125c_1v71
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 24.36 | 24.39 |
-| line at 1.584 MHz (ps peak, dBc) | 1.32, -54.5 | 1.57, -53.0 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 42.78 | 42.71 |
-| the same on the DN side (uA) | 42.95 | 42.85 |
-| the same within 0.3 ns of zero (uA) | 43.93 | 43.52 |
+| output time error rms (ps) | 24.39 | 24.40 |
+| line at 1.584 MHz (ps peak, dBc) | 1.37, -54.2 | 1.57, -53.1 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 42.72 | 42.70 |
+| the same on the DN side (uA) | 42.87 | 42.86 |
+| the same within 0.3 ns of zero (uA) | 43.87 | 43.50 |
 
 ### ff_m40c_1v89
 
 | figure | settling run | model or its curve |
 |---|---|---|
-| output time error rms (ps) | 53.09 | 53.12 |
-| line at 1.584 MHz (ps peak, dBc) | 2.33, -49.6 | 2.25, -49.9 |
-| charge slope beyond 0.3 ns on the UP side (uA) | 55.02 | 54.90 |
-| the same on the DN side (uA) | 54.87 | 54.75 |
-| the same within 0.3 ns of zero (uA) | 55.21 | 55.11 |
+| output time error rms (ps) | 53.02 | 53.00 |
+| line at 1.584 MHz (ps peak, dBc) | 2.40, -49.4 | 2.43, -49.3 |
+| charge slope beyond 0.3 ns on the UP side (uA) | 54.86 | 54.76 |
+| the same on the DN side (uA) | 54.74 | 54.61 |
+| the same within 0.3 ns of zero (uA) | 55.12 | 55.02 |
 
-The model follows the transistor run to 2.9, 6.5 and 1.7% of its rms at tt, ss and ff, within the 10% aimed at
-everywhere. The settling run puts the line at -49.4, -54.5 and -49.6 dBc, and the model agrees with it
-within 0.3 dB at tt and ff and 1.5 dB at ss. The run's charge against phase is one straight line through zero at
-every corner, and the curve gives the same slopes within 0.4 uA. Each cycle's charge leaves the curve by 0.09 to
-0.12 fC rms, of which the cycle's own phase and the two before it explain 11 to 47%, with slopes of 0.08 uA or
-less, so the settling run shows no memory that the curve misses.
+The model follows the transistor run to 3.2, 8.5 and 1.7% of its rms at tt, ss and ff, within the 10% aimed at
+everywhere. The settling run puts the line at -49.2, -54.2 and -49.4 dBc, and the model agrees with it within
+0.1 dB at tt and ff and 1.1 dB at ss. The run's charge against phase is one straight line through zero at every
+corner, and the curve gives the same slopes within 0.4 uA. Each cycle's charge leaves the curve by 0.09 to 0.10 fC
+rms, of which the cycle's own phase and the two before it explain 2 to 12%, with slopes of 0.04 uA or less, so the
+settling run shows no memory that the curve misses. At ss the run delivers 0.39 fC a cycle less than the curve, as
+on the pump before, and the difference there grew from 6.5 to 8.5%.
 
-The settling run of 10.4 us took 1341, 1310 and 1426 s of CPU at tt, ss and ff, and the whole bench 1608, 1542 and
-1687 s, of which the charge curve (eight decks, two at a time) took 658, 635 and 718 s. `make spur` took 956, 917
-and 974 s of wall time with the three corners at once. These are single-thread times measured by the bench.
+On the pump before the park sense (commit a5073ce) the same runs read 2.9, 6.5 and 1.7% of difference and put the
+line at -49.4, -54.5 and -49.6 dBc.
+
+The settling run of 10.4 us took 1374, 1356 and 1392 s of CPU at tt, ss and ff, and the whole bench 1634, 1599 and
+1708 s, of which the charge curve (eight decks, two at a time) took 710, 689 and 725 s. `make spur`, with its
+build, took 1056, 1049 and 1122 s of wall time with the three corners at once. These are single-thread times
+measured by the bench.
 
 ## What limited the agreement at ss
 
