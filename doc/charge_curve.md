@@ -72,35 +72,39 @@ five-voltage grid could not follow. On the pump without memory the charge at zer
 
 ## Results
 
-All figures are from the schematic. The CI columns are `signoff sim signoff/pll.toml model` at each corner on
-commit 02d0991 (the pump with cascodes), on the 0.25 ns grid at reltol 1e-5 with two cycles a point, the three
-corners at once with a loop bench beside them. The whole column is `make charge-curve` at tt on 5e976cf, on the pump
-without memory before the cascodes (six cycles a point with the fine points), with other simulations sharing the
-machine, so its CPU figure is high; it has not been run on the pump with cascodes. The zero slope is fitted over
-the points within 0.3 ns (-0.25, 0 and +0.25 ns in CI, all thirteen fine points in the whole curve), and the UP and
+All figures are from the schematic. The CI columns are the model bench of the whole CI run of 9dc9f87 (the pump
+with cascodes and its lvt park sense), on the 0.25 ns grid at reltol 1e-5 with two cycles a point, with every core
+taken. The whole columns are `make charge-curve` at each corner on 8993a22 (the same pump), six cycles a point
+with the fine points, the three corners at once on an otherwise idle machine. The zero slope is fitted over the
+points within 0.3 ns (-0.25, 0 and +0.25 ns in CI, all thirteen fine points in the whole curve), and the UP and
 DN slopes over 0.5 to 3.5 ns on each side, against the DC currents at 0.8 V.
 
-| figure | tt CI | ss CI | ff CI | tt whole, pump before the cascodes |
-|---|---|---|---|---|
-| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.17 / 1.34 / 0.36 / 0.36 / 0.97 | 2.53 / 1.68 / 0.25 / 0.69 / 1.07 | 2.49 / 1.50 / 0.48 / -0.09 / 1.08 | 3.28 / 2.38 / 0.97 / 0.77 / 2.01 |
-| UP slope over DC current, 0.8 V | 0.977 | 0.976 | 0.983 | 0.961 |
-| DN slope over DC current, 0.8 V | 0.976 | 0.971 | 0.980 | 0.958 |
-| largest deviation of the zero slope from the sides' mean, five voltages (%) | 0.99 | 1.71 | 0.40 | 0.95 |
-| slope within 0.1 ns over the sides' mean, 0.8 V | | | | 1.003 |
-| PFD reset pulse (ps) | 1403 | 1788 | 1087 | 1403 |
-| largest last-two change over its tolerance | 0.09 | 0.17 | 0.19 | 0.46 |
-| largest C2 offset (mV) | 17.9 | 13.8 | 23.4 | 61.0 |
-| charge part CPU (s) | 917 | 890 | 957 | 2701 |
+| figure | tt CI | ss CI | ff CI | tt whole | ss whole | ff whole |
+|---|---|---|---|---|---|---|
+| charge at zero, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.17 / 1.34 / 0.37 / 0.34 / 0.94 | 2.56 / 1.70 / 0.25 / 0.65 / 1.08 | 2.49 / 1.49 / 0.48 / -0.09 / 1.08 | 2.17 / 1.34 / 0.36 / 0.34 / 1.08 | 2.56 / 1.70 / 0.24 / 0.67 / 1.09 | 2.42 / 1.46 / 0.48 / -0.09 / 1.08 |
+| UP slope over DC current, 0.8 V | 0.975 | 0.975 | 0.979 | 0.967 | 0.968 | 0.973 |
+| DN slope over DC current, 0.8 V | 0.974 | 0.970 | 0.976 | 0.965 | 0.958 | 0.970 |
+| largest deviation of the zero slope from the sides' mean, five voltages (%) | 1.22 | 2.15 | 0.54 | 2.71 | 3.80 | 1.66 |
+| PFD reset pulse (ps) | 1403 | 1788 | 1087 | 1403 | 1788 | 1087 |
+| largest last-two change over its tolerance | 0.20 | 0.19 | 0.18 | 0.11 | 0.15 | 0.19 |
+| largest C2 offset (mV) | 17.8 | 13.8 | 23.3 | 59.6 | 47.1 | 76.6 |
+| charge part CPU (s) | 1195 | 1153 | 1188 | 3867 | 3742 | 4049 |
 
-The curve keeps one slope through zero at every corner: within 0.3 ns of zero its slope is within 1.71% of the
-sides' mean at every voltage. On the pump before the cascodes the whole curve put the slope within 0.1 ns at 1.003
-times the sides' mean at 0.8 V and tt, against 1.45 on the pump before that, and the CI grid read the same charge at
-zero as the whole curve within 0.02 fC. The UP and DN slopes agree within 0.6% of each other and sit 1.7 to 2.9%
-under the DC current, against 3 to 5% before the cascodes, for the reason given in the datasheet. The memory part of
-the whole run on the pump before the cascodes, at 0.8 V and tt, read the first cycle after the step to -3 ns 0.82%
-off the end of its hold and the first back at +1 ns 3.92% off, against 20.1 and 19.4% on the pump before (170 s of
-CPU); the counts to 1% (6 and 23 cycles) follow the filter's drift during each hold. The `pump_step` bench judges
-the memory across the window.
+The charge at zero agrees between the grid and the whole curve within 0.15 fC at every corner and voltage. The
+slopes do not: with six cycles a point the sides' slopes read 0.6 to 1.3% lower against the DC current and the
+slope within 0.3 ns of zero 1.1 to 1.7 points further from the sides' mean, at every corner. The whole curve's
+longer holds let the filter drift further from its start (47 to 77 mV on C2 against 14 to 23 mV in CI), so each
+point is taken at an output a little away from its nominal voltage; whether that drift or the fine points
+themselves make the difference is not separated. The spur runs, which take the grid's curve at the lock voltage,
+find the settling run's charge slopes within 0.4 uA of that curve on both sides and within 0.3 ns of zero
+(`doc/spur.md`). The memory part at 0.8 V read the first cycle after the step to -3 ns 1.32, 0.93 and 1.18% off
+the end of its hold and the first back at +1 ns 2.83, 1.87 and 4.06% off, with 10 to 25 cycles to come within 1%
+as the filter drifts during each hold (182 to 212 s of CPU); the `pump_step` bench judges the memory across the
+window against the mean of each hold's last cycles. `make charge-curve` took 1965, 1781 and 1907 s of wall time at
+tt, ss and ff.
+
+The pump before the cascodes had a whole curve at tt (5e976cf) that put the slope within 0.1 ns at 1.003 times the
+sides' mean at 0.8 V, against 1.45 on the pump before that.
 
 ### The pump before this one
 
