@@ -88,8 +88,9 @@ marks the project's own rows, and the stretch rows gate nothing. The table is pr
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
 MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.9 ps at 491.52 MHz (model, estimate).
 With the pump's sources parked and held still by cascodes and the PFD's reset past the switches' turn-on, the
-charge curve keeps one slope through zero (within 1.22, 2.15 and 0.54% of its sides' mean at tt, ss and ff, worst
-output voltage), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
+slope of the charge curve within 0.3 ns of zero is 1.22, 2.15 and 0.54% off its sides' mean at tt, ss and ff (CI's
+0.25 ns grid, worst output voltage; 2.71, 3.80 and 1.66% in `make charge-curve` with the fine points and six cycles a
+point, `doc/charge_curve.md`), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
 sets, -43.8, -46.1 and -42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was
 -28.3 dBc at tt on the pump before the parking). `make spur` puts the transistor settling run's line at -49.2,
 -54.2 and -49.4 dBc, with the model following that run to 3.2, 8.5 and 1.7% of its rms (`doc/spur.md`, commit

@@ -312,7 +312,8 @@ effect, and a native diode on its source lifts the movement by about a tenth, so
 where the native sense follower before it gave 0.62 to 0.69 (AC runs of the first build of this stage). A cascode
 under each source holds the source's drain still, so only the cascode's drain and two 8/4 um switches follow out
 during a pulse. The PFD's reset lasts 1.1 to 1.8 ns in lock, past the
-switches' turn-on, so at zero phase both pulses have settled and the curve keeps one slope through zero. The
+switches' turn-on, so at zero phase both pulses have settled. The slope within 0.3 ns of zero still sits 0.5 to
+2.2% off its sides' mean on CI's grid and 1.7 to 3.8% in `make charge-curve` (`doc/charge_curve.md`). The
 figures below are from the model and `pump_step` benches of the CI run named above, on the schematic.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
@@ -332,7 +333,8 @@ under 2% at every corner (it was 2.8% at ss behind the native sense follower). `
 ss, on the DN slope at 0.35 V: at the end of an 8 ns DN pulse out has fallen to 0.27 V, where the sink and its
 cascode keep only millivolts over vdsat at ss, and even at 0.8 V both slopes sit 1.5% under DC, the switched node's
 charge over C1. The row stays open (`signoff/pending`), and the designs tried are in `doc/failures.md`. The park
-sense also moved the slope at zero at ss from 1.71 to 2.15% off its sides' mean (1.022 of the mean at 0.35 V), with
+sense also moved the slope at zero at ss from 1.71% (model bench, `signoff sim` on 02d0991) to 2.15% off its sides'
+mean (1.022 of the mean at 0.35 V), with
 the sides' slopes at 0.8 V unchanged within 0.001; the cause is not yet separated. The pump before the parking node had 18 to 40% of memory and slopes up to 23%
 off, and its slope within 0.1 ns of zero was 1.35 to 1.56 times the DC current.
 

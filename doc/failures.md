@@ -625,8 +625,10 @@ it was rebuilt from this record (commit eac3f4c). `signoff sim` of `pump_step` o
   ff on the new sense; the lagging park had hidden part of this before.
 - **The charge curve's slope at zero grew at ss.** The model bench at ss (`signoff sim`, eac3f4c) puts the slope
   within 0.3 ns of zero 2.15% above the mean of its sides' slopes at the worst output voltage (1.0215 at 0.35 V),
-  against 1.71% on the pump before, while the sides' slopes at 0.8 V stayed within 0.001 of theirs. The line at
-  451.584 MHz stays at the model's bound (-46.1 dBc at ss, -43.8 dBc at tt). The cause is not yet separated.
+  against 1.71% on the pump before, while the sides' slopes at 0.8 V stayed within 0.001 of theirs. `make
+  charge-curve` on 8993a22, with the fine points and six cycles a point, reads 2.71, 3.80 and 1.66% at tt, ss and ff
+  (`doc/charge_curve.md`). The line at 451.584 MHz stays at the model's bound (-46.1 dBc at ss, -43.8 dBc at tt).
+  The cause is not yet separated, and the issue's 2% for this slope is missed at ss.
 
 ## Gain-boosted cascodes (trial, not landed)
 
@@ -636,8 +638,15 @@ folded cascodes with a native follower onto the cascode gate, about 40 uA each. 
 diode bias, since the booster already sets the output sink's vds to the replica's at DC. The local loops cross at
 22 to 56 MHz (DN) and 45 to 84 MHz (UP) with 63 degrees or more over the corners (AC injection, out 0.27 to
 1.33 V), and no faster loop was stable: the cascode drives `sink_dn`'s 1 to 2 pF from its source, with a pole near
-100 MHz at ss. The commits are on the branches wip-boost (a54a204, f91cee7 and af4674f) and wip-boost-room
-(5159fd4), on top of the park sense. Figures are from `signoff sim` of `pump_step` and `pump` on the schematic.
+100 MHz at ss. The commits are on the local branches wip-boost (a54a204, f91cee7 and af4674f) and wip-boost-room
+(5159fd4), on top of the park sense, and may not outlive the session, so the later boosters' sizes are given here.
+The DN booster has a 10 uA tail (8/2 um from `ibias`), a PMOS pair of 20/1 um on `sink_dn` and `replica_dn`, fold
+sinks of 84/8.4 um at 10 uA, lvt NMOS cascodes of 12/0.5 um on `cascode_gate_dn`, a PMOS mirror of 8/4 um, 40 kohm
+and 200 fF of lead on the folded output, and a 10/0.5 um native follower with a 20 uA sink (84/4.2 um) onto the new
+gate node of `xmncd`. The UP booster mirrors it with an NMOS pair of 20/1 um, PMOS fold sources of 8/2 um, lvt PMOS
+cascodes of 12/0.5 um, an NMOS mirror of 2/4 um, 13 kohm and 150 fF of lead, and a 4/0.9 um native follower. The
+boosters' NMOS sources take `gate_dn` through 260 kohm. Figures are from `signoff sim` of `pump_step` and `pump` on
+the schematic.
 
 - **An unbuffered booster made the pump worse.** Driving the cascode gate straight from the folded output gave a
   DN slope of 0.962 at 0.35 V and ss (3.81% of dynamic match and 4.38% of memory, copies of the step decks). The
@@ -659,6 +668,11 @@ diode bias, since the booster already sets the output sink's vds to the replica'
   to 1.70%, but the larger pairs cost the boosters' margin (2.46% of dynamic match at ss and 93% of memory at ff).
   On the later boosters (f91cee7: 84/8.4 um fold sinks, 8/4 um mirrors, 40 kohm of lead) with the DN diode at
   1.3 um the row read 2.09% at ss and the mismatch 2.39% at tt (af4674f).
+- **Mirror sizes have narrow limits.** A 2/8 um PMOS DN mirror needed about 1.7 V of vsg, collapsed the fold and
+  gave 5% of nominal mismatch; 4/4 um left the replica-side booster cascode 14 mV into triode at ss and 125 C; 8/3 um
+  gave one mismatch sample at tt and -40 C a spurious DC point (park and `sink_dn` at 0 V). 8/4 um converged in all
+  180 mismatch runs over the three corners. A 10/0.5 um native follower on the UP side left the folded output 0.3 V
+  under its mirror diode (2.3 mV of offset at ss); 4/0.9 um corrects it.
 - **A larger C1 leaves the ends room.** With C1 at 10.2 pF in a separating copy of the filter (outside the
   product, `pump_step` at ss only), the slopes at 0.8 V came to 0.988 of DC, and the row read 1.50% with the later
   boosters at the diode bias as built (1.64% of memory) and 2.01% with the park sense alone (1.98%). The filter was

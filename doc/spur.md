@@ -93,8 +93,8 @@ Each corner's settling run and model side by side, with the slopes of the run an
 
 The model follows the transistor run to 3.2, 8.5 and 1.7% of its rms at tt, ss and ff, within the 10% aimed at
 everywhere. The settling run puts the line at -49.2, -54.2 and -49.4 dBc, and the model agrees with it within
-0.1 dB at tt and ff and 1.1 dB at ss. The run's charge against phase is one straight line through zero at every
-corner, and the curve gives the same slopes within 0.4 uA. Each cycle's charge leaves the curve by 0.09 to 0.10 fC
+0.1 dB at tt and ff and 1.1 dB at ss. In the run the charge slope within 0.3 ns of zero is 1.3, 2.5 and 0.6% above
+the mean of its two sides, and the curve gives the same slopes within 0.4 uA on each side and at zero. Each cycle's charge leaves the curve by 0.09 to 0.10 fC
 rms, of which the cycle's own phase and the two before it explain 2 to 12%, with slopes of 0.04 uA or less, so the
 settling run shows no memory that the curve misses. At ss the run delivers 0.39 fC a cycle less than the curve, as
 on the pump before, and the difference there grew from 6.5 to 8.5%.
