@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Supply-induced jitter at one corner: 10 mV of 1 MHz ripple on the ring and output paths, closed by the model's loop
+# Supply-induced jitter at one corner: 10 mV amplitude of 1 MHz ripple on every block, closed by the model's loop
 set -euo pipefail
 
 root=$PWD
@@ -35,17 +35,52 @@ characterise_ring
 # fraction of a picosecond short of its nominal phase, so the curve goes one step further.
 start_block_characterisation 1.25
 
+# Pump ripple run
+# The reference buffer, PFD, pump with its amplifier, filter and bias sit on the rippled supply, with both PFD
+# inputs in phase and the filter at the lock voltage, and the net charge of each reference cycle into the filter is
+# fitted at 1 MHz. Both inputs come through the same buffer cell, so their delays move alike and the reference
+# part below keeps the buffer's own delay. In lock the PFD's reset turns both switches on for 1.1 to 1.8 ns every
+# cycle, so a ripple that moves the UP and DN currents unequally nets a charge every cycle, and the model's loop
+# takes it as a phase at the PFD. The charge of a cycle is a change of the filter's voltages by tens of microvolts,
+# so the run is at the charge curve's reltol of 1e-5 (at 1e-4 the cycles scattered by 0.25 fC, ten times as much).
+# The replica and park servo loops start from their operating point, so the first 300 ns are left out and the fit
+# takes a quadratic drift. One ripple period took about 210 s of CPU.
+pump_lead_ns=300
+pump_stop_ns=$(( pump_lead_ns + ripple_periods * 1000 + 20 ))
+{
+    echo "* pump supply ripple at $corner"
+    echo ".include $header"
+    echo ".include $netlist"
+    sed "s/^vsupply vdd 0 {vdd}\$/vsupply vdd 0 sin({vdd} $ripple_v $ripple_hz)/" "$root/benches/blocks/charge.sp"
+    cat <<DECK
+vfbclk fb_src 0 pulse(0 1.8 5n 1n 1n 9n 20n)
+.ic v(cp_out)=$vctrl v(xlpf.c2top)=$vctrl v(vctrl)=$vctrl
+.save v(ref_clk)
+.option reltol=1e-5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 10p ${pump_stop_ns}n 0 100p
+let iq = @c.xlpf.xc1.c1[i] + @c.xlpf.xc2a.c1[i] + @c.xlpf.xc2b.c1[i] + @c.xlpf.xc2c.c1[i] + @c.xlpf.xc2d.c1[i]
+let iq = iq + @c.xlpf.xc3.c1[i] + @c.xlpf.cw_in[i] + @c.xlpf.cw_c2[i] + @c.xlpf.cw_vctrl[i] + @cw_cp_out[i] + @cw_vctrl[i]
+let pump_charge = integ(iq)
+wrdata pump_ripple.dat v(ref_clk) pump_charge
+.endc
+.end
+DECK
+} > pump_ripple.sp
+grep -q "^vsupply vdd 0 sin(" pump_ripple.sp || fail "benches/blocks/charge.sp has no supply line to ripple"
+ngspice -b pump_ripple.sp > pump_ripple.log 2>&1 &
+pump_pid=$!
+trap 'kill "$blocks_pid" "$pump_pid" 2>/dev/null || true' EXIT
+
 # Ripple run
-# Left out: the supply's coupling into vctrl through the pump, the PFD and the filter, and the ripple's harmonics.
-# The filter is passive and returns to vss, and in lock the pump delivers almost no net charge, so the ripple can
-# reach vctrl only through the pump's leakage and its charge per cycle at zero phase (2.2 fC at 0.8 V, tt, block
-# characterisation). If 10 mV moved that charge by 1%, the PFD would see 0.4 ps against 50 uA; a nanoampere of
-# leakage at 1 MHz moves vctrl by 3.8 uV (|Z| = 3.8 kohm), which the ring's 328 MHz/V turns into 0.4 ps. The PFD's
-# two inputs go through alike flops, so their delays move together but for mismatch. The response to 10 mV is
-# linear: at reltol 1e-4 the ring's second harmonic was 0.4 ps and the fit's residual 0.37 ps rms (tt).
-#
 # Every block of the ring and output paths, and the bias, sits on the rippled supply, and the ring runs open loop
-# at the held lock voltage. The codes sit at the supply, as the logic's drivers would put them. The regulator
+# at the held lock voltage. The pump ripple run above gives the PFD and pump, and the ripple's harmonics are left
+# out. The response to 10 mV is linear: at reltol 1e-4 the ring's second harmonic was 0.4 ps and the fit's
+# residual 0.37 ps rms (tt). The codes sit at the supply, as the logic's drivers would put them. The regulator
 # starts from its settled state of the curve run and the ring from a kick. The mux's synchroniser passes the loop
 # clock a few ring cycles after its reset, which is released at 2 ns.
 #
@@ -145,6 +180,12 @@ grep -q '^\.ic v(vreg)=' ripple.sp || fail "no settled regulator state in $run/c
 ngspice -b ripple.sp > ripple.log 2>&1 || fail "ripple run failed (see $run/ripple.log)"
 grep -q "^Error\|Timestep too small" ripple.log && fail "ngspice reported an error (see $run/ripple.log)"
 
+wait "$pump_pid" || fail "pump ripple run failed (see $run/pump_ripple.log)"
+grep -Eq "^Error|Timestep too small|singular matrix" pump_ripple.log && fail "ngspice reported an error (see $run/pump_ripple.log)"
+"$pllmeas" ripple-charge pump_ripple.dat --ref ref_clk --charge pump_charge --thr "$half" --fref 50meg \
+    --freq "$ripple_hz" --from "${pump_lead_ns}n" --to "$(( pump_lead_ns + ripple_periods * 1000 ))n" > pump_meas.txt \
+    || fail "no pump charge figures from $run/pump_ripple.dat"
+
 "$pllmeas" supply ripple.dat --ring pll_clk --out clk_out --div div_out --ref-in ref_in --ref ref_clk --vreg vreg \
     --thr "$half" --freq "$ripple_hz" --from "${window_from_ns}n" --to "${window_to_ns}n" --ring-degree 1 > ripple_meas.txt \
     || fail "no supply measures from $run/ripple.dat"
@@ -166,11 +207,16 @@ for name in ring_freq_hz ring_residual_s output_delay_s divider_delay_s referenc
     number=$(value "$name" ripple_meas.txt) || fail "supply measures incomplete (see $run/ripple_meas.txt)"
     declare "$name=$number"
 done
+for name in charge_re_c charge_im_c charge_mean_c charge_residual_c; do
+    number=$(value "$name" pump_meas.txt) || fail "pump charge figures incomplete (see $run/pump_meas.txt)"
+    declare "pump_$name=$number"
+done
 
 # Loop response from the model at the band's lock voltage
 model_params
-printf 'ring %s %s\noutput %s %s\ndivider %s %s\nreference %s %s\n' "$ring_re" "$ring_im" "$output_re" "$output_im" \
-    "$divider_re" "$divider_im" "$reference_re" "$reference_im" > supply_parts.txt
+printf 'ring %s %s\noutput %s %s\ndivider %s %s\nreference %s %s\npump %s %s\n' "$ring_re" "$ring_im" "$output_re" \
+    "$output_im" "$divider_re" "$divider_im" "$reference_re" "$reference_im" "$pump_charge_re_c" "$pump_charge_im_c" \
+    > supply_parts.txt
 "$pllmodel" supply model_params.txt --band "$band" --ratio "$ratio" --parts supply_parts.txt --frequency "$ripple_hz" \
     > supply_model.log 2>&1 || { cat supply_model.log >&2; fail "the model gave no supply figures (see $run/supply_model.log)"; }
 value jitter_pp_ps supply_model.log > /dev/null || fail "no jitter_pp_ps from the model (see $run/supply_model.log)"
@@ -191,6 +237,10 @@ awk -v re="$vreg_re_v" -v im="$vreg_im_v" -v ripple="$ripple_v" -v xre="$ring_re
     printf "divider_delay_mean_ps = %.1f\n", div * 1e12
     printf "refbuf_delay_mean_ps = %.1f\n", ref * 1e12
 }' || fail "no regulator figures"
+awk -v mean="$pump_charge_mean_c" -v residual="$pump_charge_residual_c" 'BEGIN {
+    printf "pump_charge_mean_fc = %.3f\n", mean * 1e15
+    printf "pump_charge_residual_fc = %.4f\n", residual * 1e15
+}'
 
 end_cpu=$(awk '{print $14 + $15 + $16 + $17}' /proc/$$/stat)
 awk -v a="$start_cpu" -v b="$end_cpu" -v hz="$(getconf CLK_TCK)" 'BEGIN { printf "cpu_s = %.1f\n", (b - a) / hz }'

@@ -30,6 +30,8 @@ const char* const usage_text =
     "  pllmeas edges FILE --sig NAME --thr VOLTS [--hyst 0.05]\n"
     "  pllmeas supply FILE --ring NAME --out NAME --div NAME --ref-in NAME --ref NAME --vreg NAME\n"
     "               --thr VOLTS --freq HZ --from T --to T [--ring-degree 2] [--hyst 0.05]\n"
+    "  pllmeas ripple-charge FILE --ref NAME --charge NAME --thr VOLTS --fref HZ --freq HZ --from T --to T\n"
+    "               [--hyst 0.05]\n"
     "FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.\n"
     "NAME is a column name such as v(fb), or the bare node name fb.\n"
     "EDGES lists the output's rising-edge times in seconds, one a line. Blank lines and lines\n"
@@ -47,7 +49,10 @@ const char* const usage_text =
     "the delays --ring to --out, --ring to --div and --ref-in to --ref (each effect edge from the\n"
     "latest cause edge before it, linear drift) and to --vreg averaged over each ring period\n"
     "(quadratic drift). Each amplitude is\n"
-    "printed as _re and _im with x(t) = re sin(2 pi f t) + im cos(2 pi f t).\n";
+    "printed as _re and _im with x(t) = re sin(2 pi f t) + im cos(2 pi f t).\n"
+    "ripple-charge takes the change of --charge (coulombs) over the reference period centred on\n"
+    "each rising edge of --ref inside [--from, --to], and fits a sinusoid at --freq, with a quadratic\n"
+    "drift, to those charges at their edge times, printed as charge_re_c and charge_im_c.\n";
 
 const double default_hysteresis = 0.05;
 
@@ -497,6 +502,20 @@ ToneFit delay_tone(const std::vector<EdgeDelay>& delays, double frequency, doubl
     return fit_tone(times, times, values, frequency, 1);
 }
 
+// A whole record holding at least one ripple period between from and to
+Table load_ripple_window(const std::string& path, double from, double to, double frequency)
+{
+    if ((to - from) * frequency < 1.0 - 1e-9)
+        throw MeasureError("the window from " + format(from) + " s to " + format(to) +
+                           " s holds less than one period of --freq");
+    Table table = load_complete(path);
+    const std::vector<double>& time = table.time();
+    if (from < time.front() || to > time.back())
+        throw MeasureError("the window from " + format(from) + " s to " + format(to) + " s is not inside the record, " +
+                           format(time.front()) + " s to " + format(time.back()) + " s");
+    return table;
+}
+
 int supply_command(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Arguments parsed = parse_arguments(
@@ -512,15 +531,8 @@ int supply_command(const std::vector<std::string>& arguments, std::ostream& out)
         throw UsageError("--freq must be positive");
     if (ring_degree > 2)
         throw UsageError("--ring-degree must be 0, 1 or 2");
-    if ((to - from) * frequency < 1.0 - 1e-9)
-        throw MeasureError("the window from " + format(from) + " s to " + format(to) +
-                           " s holds less than one period of --freq");
-
-    const Table table = load_complete(parsed.file);
+    const Table table = load_ripple_window(parsed.file, from, to, frequency);
     const std::vector<double>& time = table.time();
-    if (from < time.front() || to > time.back())
-        throw MeasureError("the window from " + format(from) + " s to " + format(to) + " s is not inside the record, " +
-                           format(time.front()) + " s to " + format(time.back()) + " s");
     auto rising = [&](const std::string& option) {
         return find_edges(time, table.column(parsed.text(option)), threshold, hysteresis).rising;
     };
@@ -586,6 +598,51 @@ int supply_command(const std::vector<std::string>& arguments, std::ostream& out)
     return 0;
 }
 
+int ripple_charge_command(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Arguments parsed =
+        parse_arguments(arguments, {"ref", "charge", "thr", "fref", "freq", "from", "to", "hyst"});
+    const double threshold = parsed.number("thr");
+    const double reference_frequency = parsed.number("fref");
+    const double frequency = parsed.number("freq");
+    const double from = parsed.number("from");
+    const double to = parsed.number("to");
+    const double hysteresis = parsed.number("hyst", default_hysteresis);
+    if (!(reference_frequency > 0.0) || !(frequency > 0.0))
+        throw UsageError("--fref and --freq must be positive");
+    const Table table = load_ripple_window(parsed.file, from, to, frequency);
+    const std::vector<double>& time = table.time();
+    const std::vector<double>& charge = table.column(parsed.text("charge"));
+    const std::vector<double> reference =
+        find_edges(time, table.column(parsed.text("ref")), threshold, hysteresis).rising;
+    check_reference(reference, reference_frequency, parsed.text("fref"), "reference " + parsed.text("ref"));
+    const double period = 1.0 / reference_frequency;
+    require_edges(reference, from, to, period, "reference " + parsed.text("ref"));
+
+    // charge over the period centred on each edge
+    std::vector<double> edges;
+    std::vector<double> charges;
+    double mean = 0.0;
+    for (double edge : reference) {
+        if (edge < from || edge > to)
+            continue;
+        if (edge - 0.5 * period < time.front() || edge + 0.5 * period > time.back())
+            throw MeasureError("the reference period around the edge at " + format(edge) +
+                               " s is not inside the record");
+        edges.push_back(edge);
+        charges.push_back(value_at(time, charge, edge + 0.5 * period) - value_at(time, charge, edge - 0.5 * period));
+        mean += charges.back();
+    }
+    mean /= static_cast<double>(charges.size());
+    const ToneFit tone = fit_tone(edges, edges, charges, frequency, 2);
+
+    out << "ripple_cycles = " << charges.size() << '\n';
+    print(out, "charge_mean_c", mean);
+    print_tone(out, "charge", "c", tone);
+    print(out, "charge_residual_c", tone.residual_rms);
+    return 0;
+}
+
 }  // namespace
 
 int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
@@ -608,6 +665,8 @@ int run_pllmeas(const std::vector<std::string>& arguments, std::ostream& out, st
             return edges_command(arguments, out, err);
         if (command == "supply")
             return supply_command(arguments, out);
+        if (command == "ripple-charge")
+            return ripple_charge_command(arguments, out);
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         err << "pllmeas: " << error.what() << '\n' << usage_text;

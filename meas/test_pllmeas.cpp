@@ -996,3 +996,116 @@ TEST(supply_line_drift_leaves_the_quadratic_in)
     CHECK(std::abs(result.figures.at("ring_im_s") - 20e-12 * std::sin(supply.ring_phase)) > 0.1e-12);
     CHECK(result.figures.at("ring_residual_s") > 0.1e-12);
 }
+
+// ripple charge
+
+namespace {
+
+struct RippleCase {
+    std::string path;
+    double amplitude = 4e-15;  // charge per cycle 0.3 fC + amplitude sin(w t + phase) + 0.2 fC (t / 1 us)^2
+    double phase = 0.7;
+    std::size_t skipped_edge = 0;  // a reference edge left out, 0 for none
+};
+
+double cycle_charge(const RippleCase& ripple, double edge)
+{
+    return 0.3e-15 + ripple.amplitude * std::sin(2 * pi * 1e6 * edge + ripple.phase) + 0.2e-15 * (edge * 1e6) * (edge * 1e6);
+}
+
+// 50 MHz reference from 5 ns; each cycle's charge arrives as a ramp from 0.3 to 1.8 ns after its edge
+void write_ripple(RippleCase& ripple)
+{
+    const double stop = 1.45e-6;
+    const std::vector<double> all_edges = synthetic::series(5e-9, 20e-9, 72);
+    std::vector<double> rising, falling;
+    for (std::size_t edge = 0; edge < all_edges.size(); ++edge) {
+        if (ripple.skipped_edge && edge == ripple.skipped_edge)
+            continue;
+        rising.push_back(all_edges[edge]);
+        falling.push_back(all_edges[edge] + 10e-9);
+    }
+    synthetic::Signal charge;
+    charge.name = "pump_charge";
+    const RippleCase copy = ripple;
+    charge.value = [copy, all_edges](double time) {
+        double total = 0.0;
+        for (double edge : all_edges) {
+            const double start = edge + 0.3e-9;
+            const double end = edge + 1.8e-9;
+            if (time <= start)
+                break;
+            total += cycle_charge(copy, edge) * std::min(1.0, (time - start) / (end - start));
+        }
+        return total;
+    };
+    for (double edge : all_edges) {
+        charge.corners.push_back(edge + 0.3e-9);
+        charge.corners.push_back(edge + 1.8e-9);
+    }
+    ripple.path = synthetic::scratch("ripple.txt");
+    synthetic::write_table(ripple.path, {synthetic::square("v(ref_clk)", rising, falling), charge}, stop, 100e-12);
+}
+
+std::vector<std::string> ripple_arguments(const std::string& path)
+{
+    return {"ripple-charge", path, "--ref", "ref_clk", "--charge", "pump_charge", "--thr", "0.9", "--fref", "50meg",
+            "--freq", "1meg", "--from", "0.3u", "--to", "1.3u"};
+}
+
+}  // namespace
+
+TEST(ripple_charge_recovers_the_tone)
+{
+    RippleCase ripple;
+    write_ripple(ripple);
+    Result result = run(ripple_arguments(ripple.path));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("ripple_cycles"), 50, 0.5);
+    CHECK_NEAR(result.figures.at("charge_re_c"), 4e-15 * std::cos(0.7), 0.005e-15);
+    CHECK_NEAR(result.figures.at("charge_im_c"), 4e-15 * std::sin(0.7), 0.005e-15);
+    CHECK(result.figures.at("charge_residual_c") < 0.005e-15);
+
+    // the other sign, at a tenth of the size
+    ripple.amplitude = -0.4e-15;
+    ripple.phase = -1.2;
+    write_ripple(ripple);
+    result = run(ripple_arguments(ripple.path));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("charge_re_c"), -0.4e-15 * std::cos(-1.2), 0.002e-15);
+    CHECK_NEAR(result.figures.at("charge_im_c"), -0.4e-15 * std::sin(-1.2), 0.002e-15);
+}
+
+TEST(ripple_charge_fails_on_a_short_window_or_a_missing_edge)
+{
+    RippleCase ripple;
+    write_ripple(ripple);
+    std::vector<std::string> arguments = ripple_arguments(ripple.path);
+    arguments.back() = "1.2u";
+    Result result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("less than one period") != std::string::npos);
+
+    arguments.back() = "1.5u";
+    result = run(arguments);
+    CHECK(result.status == 1);
+    CHECK(result.err.find("not inside the record") != std::string::npos);
+
+    arguments = ripple_arguments(ripple.path);
+    arguments[9] = "25meg";
+    CHECK(run(arguments).status == 1);
+
+    arguments = ripple_arguments(ripple.path);
+    arguments[5] = "nothing";
+    CHECK(run(arguments).status == 1);
+
+    ripple.skipped_edge = 30;
+    write_ripple(ripple);
+    result = run(ripple_arguments(ripple.path));
+    CHECK(result.status == 1);
+    CHECK(result.err.find("no rising edge") != std::string::npos);
+
+    const std::string text = synthetic::read_text(ripple.path);
+    synthetic::write_text(ripple.path, text.substr(0, text.size() / 2));
+    CHECK(run(ripple_arguments(ripple.path)).status == 1);
+}

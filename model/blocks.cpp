@@ -344,11 +344,17 @@ ClosedLoop closed_loop(const Params& params, const LoopPoint& point) {
     return {std::sqrt(low * high), 20 * std::log10(peak / level)};
 }
 
+Complex pump_time(const LoopPoint& point, const SupplyParts& parts) {
+    return -parts.pump / point.pump_current;
+}
+
 // The loop takes out the ring's own deviation as the error transfer does, and follows the phase error at the PFD,
-// reference delay minus divider delay, as the closed-loop transfer does; the output path adds its own.
+// reference delay minus divider delay plus the pump's part, as the closed-loop transfer does; the output path adds
+// its own.
 Complex supply_deviation(const Params& params, const LoopPoint& point, double frequency, const SupplyParts& parts) {
     const Complex gain = open_loop(params, point, frequency);
-    return parts.ring / (1.0 + gain) + parts.output + (parts.reference - parts.divider) * gain / (1.0 + gain);
+    return parts.ring / (1.0 + gain) + parts.output +
+           (parts.reference - parts.divider + pump_time(point, parts)) * gain / (1.0 + gain);
 }
 
 void Worst::offer(double value, double label) {

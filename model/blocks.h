@@ -104,10 +104,14 @@ struct SupplyParts {
     Complex output;     // delay from the ring buffer output to clk_out
     Complex divider;    // delay from the ring buffer output to div_out
     Complex reference;  // delay from ref_in to ref_clk
+    Complex pump;       // net charge a reference cycle into the filter from the PFD and pump, coulombs (UP positive)
 };
 
 // output time deviation with the loop closed
 Complex supply_deviation(const Params& params, const LoopPoint& point, double frequency, const SupplyParts& parts);
+
+// the pump's part alone, as a time at the PFD: a charge Q a cycle acts as the reference Q / Icp early
+Complex pump_time(const LoopPoint& point, const SupplyParts& parts);
 
 // worst of a set of labelled figures
 class Worst {

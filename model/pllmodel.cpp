@@ -468,7 +468,7 @@ int command_rows(const Params& params, const Options& options) {
     return 0;
 }
 
-// supply ripple parts, one line each: name, real and imaginary amplitude in seconds
+// supply ripple parts, one line each: name, real and imaginary amplitude in seconds, or in coulombs for pump
 SupplyParts read_supply_parts(const std::string& path) {
     std::ifstream file(path);
     if (!file) throw std::runtime_error("cannot open " + path);
@@ -483,7 +483,7 @@ SupplyParts read_supply_parts(const std::string& path) {
         if (!(words >> name)) continue;
         if (!(words >> real >> imaginary) || (words >> extra))
             throw std::runtime_error(where + ": expected a name and two numbers");
-        if (name != "ring" && name != "output" && name != "divider" && name != "reference")
+        if (name != "ring" && name != "output" && name != "divider" && name != "reference" && name != "pump")
             throw std::runtime_error(where + ": unknown part " + name);
         if (parts.count(name)) throw std::runtime_error(where + ": " + name + " given twice");
         size_t used_real = 0, used_imaginary = 0;
@@ -498,9 +498,9 @@ SupplyParts read_supply_parts(const std::string& path) {
             throw std::runtime_error(where + ": unparsable number");
         parts[name] = Complex(re, im);
     }
-    for (const char* name : {"ring", "output", "divider", "reference"})
+    for (const char* name : {"ring", "output", "divider", "reference", "pump"})
         if (!parts.count(name)) throw std::runtime_error(path + ": no " + name + " line");
-    return {parts["ring"], parts["output"], parts["divider"], parts["reference"]};
+    return {parts["ring"], parts["output"], parts["divider"], parts["reference"], parts["pump"]};
 }
 
 int command_supply(const Params& params, const Options& options) {
@@ -525,6 +525,10 @@ int command_supply(const Params& params, const Options& options) {
     print("output_path_ps", std::abs(parts.output) * 1e12);
     print("divider_ps", std::abs(parts.divider) * 1e12);
     print("reference_ps", std::abs(parts.reference) * 1e12);
+    print("pump_charge_fc", std::abs(parts.pump) * 1e15);
+    print("pump_ps", std::abs(pump_time(point, parts)) * 1e12);
+    print("pump_pp_ps", 2 * std::abs(pump_time(point, parts) * gain / (1.0 + gain)) * 1e12);
+    print("pump_current_ua", point.pump_current * 1e6);
     print("error_transfer", std::abs(1.0 / (1.0 + gain)));
     print("closed_transfer", std::abs(gain / (1.0 + gain)));
     print("crossover_mhz", crossover(params, point) / 1e6);

@@ -393,20 +393,26 @@ TEST(noise_transfer_limits) {
 TEST(supply_ring_far_from_crossover) {
     const Params& params = typical();
     const LoopPoint point = loop_point(params, 4, 9.8304);
-    const SupplyParts ring{Complex(10e-12, 0), 0, 0, 0};
+    const SupplyParts ring{Complex(10e-12, 0), 0, 0, 0, 0};
     check(std::abs(supply_deviation(params, point, 1e3, ring)) < 1e-3 * 10e-12, "ring taken out inside the loop");
     near(std::abs(supply_deviation(params, point, 100e6, ring) - ring.ring), 0, 1e-3 * 10e-12,
          "ring passed beyond the loop");
 
     // the PFD compares reference delay with divider delay, which the ring follows inside the loop
-    const SupplyParts reference{0, 0, 0, Complex(0, 1e-12)};
+    const SupplyParts reference{0, 0, 0, Complex(0, 1e-12), 0};
     near(std::abs(supply_deviation(params, point, 1e3, reference) - reference.reference), 0, 1e-15,
          "reference delay followed");
-    const SupplyParts divider{0, 0, Complex(0, 1e-12), 0};
+    const SupplyParts divider{0, 0, Complex(0, 1e-12), 0, 0};
     near(std::abs(supply_deviation(params, point, 1e3, divider) + divider.divider), 0, 1e-15,
          "divider delay followed with the opposite sign");
     check(std::abs(supply_deviation(params, point, 100e6, divider)) < 1e-3 * 1e-12, "divider delay beyond the loop");
-    const SupplyParts output{0, Complex(2e-12, -1e-12), 0, 0};
+    // UP charge a cycle acts as an early reference, so the output comes early by Q / Icp inside the loop
+    const SupplyParts pump{0, 0, 0, 0, Complex(5.2e-15, 0)};
+    near(std::abs(supply_deviation(params, point, 1e3, pump) + pump.pump / point.pump_current), 0, 1e-15,
+         "pump charge followed as an early reference");
+    check(std::abs(supply_deviation(params, point, 100e6, pump)) < 1e-3 * std::abs(pump.pump / point.pump_current),
+          "pump charge beyond the loop");
+    const SupplyParts output{0, Complex(2e-12, -1e-12), 0, 0, 0};
     for (double frequency : {1e3, 1e6, 100e6})
         near(std::abs(supply_deviation(params, point, frequency, output) - output.output), 0, 1e-18,
              "output path added as it is");
@@ -418,12 +424,14 @@ TEST(supply_second_order_closed_form) {
     params.lpf_c3_f = 1e-18;
     params.lpf_r3_ohm = 1e-3;
     const LoopPoint point{50e-6, 250e6, 10, 1e15};
-    const SupplyParts parts{Complex(10e-12, 2e-12), Complex(1e-12, 0), Complex(0.5e-12, -0.5e-12), Complex(0, 0.3e-12)};
+    const SupplyParts parts{Complex(10e-12, 2e-12), Complex(1e-12, 0), Complex(0.5e-12, -0.5e-12), Complex(0, 0.3e-12),
+                            Complex(2e-15, -1e-15)};
     for (double frequency : {0.2e6, 1e6, 5e6}) {
         const Complex s(0, 2 * pi * frequency);
         const Complex gain = 50e-6 * 250e6 * (params.lpf_r2_ohm + 1.0 / (s * params.lpf_c2_f)) / (10.0 * s);
         const Complex expected =
-            parts.ring / (1.0 + gain) + parts.output + (parts.reference - parts.divider) * gain / (1.0 + gain);
+            parts.ring / (1.0 + gain) + parts.output +
+            (parts.reference - parts.divider - parts.pump / 50e-6) * gain / (1.0 + gain);
         near(std::abs(supply_deviation(params, point, frequency, parts) - expected), 0, 1e-6 * std::abs(expected),
              "deviation at " + std::to_string(frequency) + " Hz");
     }
@@ -520,7 +528,8 @@ TEST(command_supply) {
     const std::string output = options["root"] + "/build/model/test_supply.txt";
     {
         std::ofstream file(parts);
-        file << "# parts in seconds\nring 20e-12 0\noutput 1e-12 0\ndivider 0 0\nreference 0 0\n";
+        file << "# parts in seconds, the pump's in coulombs\nring 20e-12 0\noutput 1e-12 0\ndivider 0 0\nreference 0 0\n"
+             << "pump 0 1e-15\n";
     }
     const std::string command = options["pllmodel"] + " supply " + cases("params_tt.txt") +
                                 " --band 4 --ratio 9.8304 --parts " + parts;
@@ -530,18 +539,29 @@ TEST(command_supply) {
     std::string name, equals;
     double value;
     while (file >> name >> equals >> value) figures[name] = value;
-    for (const char* figure : {"jitter_pp_ps", "ring_closed_ps", "error_transfer", "cpu_s"})
+    for (const char* figure : {"jitter_pp_ps", "ring_closed_ps", "error_transfer", "closed_transfer", "pump_ps",
+                               "pump_pp_ps", "pump_current_ua", "cpu_s"})
         check(figures.count(figure) == 1, std::string("no ") + figure);
+    near(figures["pump_ps"], 1e-15 / (figures["pump_current_ua"] * 1e-6) * 1e12, 1e-3 * figures["pump_ps"],
+         "pump part as charge over the pump current");
+    near(figures["pump_pp_ps"], 2 * figures["pump_ps"] * figures["closed_transfer"], 1e-3 * figures["pump_pp_ps"],
+         "pump part after the loop");
     near(figures["ring_closed_ps"], 20 * figures["error_transfer"], 1e-4 * figures["ring_closed_ps"], "ring after the loop");
-    check(figures["jitter_pp_ps"] > 2 * (figures["ring_closed_ps"] - 1) &&
-              figures["jitter_pp_ps"] < 2 * (figures["ring_closed_ps"] + 1),
-          "jitter within the output path of the ring part");
+    const double others = 1 + figures["pump_pp_ps"] / 2;
+    check(figures["jitter_pp_ps"] > 2 * (figures["ring_closed_ps"] - others) &&
+              figures["jitter_pp_ps"] < 2 * (figures["ring_closed_ps"] + others),
+          "jitter within the output path and pump parts of the ring part");
 
     {
         std::ofstream file(parts);
         file << "ring 20e-12 0\noutput 1e-12\n";
     }
     check(run(command) != 0, "supply on a short parts file exits 0");
+    {
+        std::ofstream file(parts);
+        file << "ring 20e-12 0\noutput 1e-12 0\ndivider 0 0\nreference 0 0\n";
+    }
+    check(run(command) != 0, "supply without the pump part exits 0");
     check(run(options["pllmodel"] + " supply " + cases("params_tt.txt") + " --band 4 --parts " + parts) != 0,
           "supply without --ratio exits 0");
 }

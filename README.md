@@ -38,6 +38,9 @@ same corner, the logic bench, or the routed logic (`flow` bench, timed at the sl
 listed at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
 schematics) closed by the model's loop response. Jitter is an estimate. Limits are the specification's; `(own)`
 marks the project's own rows, and the stretch rows gate nothing. The table is printed by `doc/results_table.py`.
+Since that run the `supply` bench also puts the ripple on the PFD and pump, and with the pump as it stands
+`supply_jitter` reads 98.1, 197.1 and 46.7 ps at tt, ss and ff (`signoff sim`), so it fails at ss; it and the own
+row `supply_jitter_pump` stand in `signoff/pending` (datasheet, "Supply ripple").
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
@@ -157,8 +160,9 @@ slope within 30% of the pump's current.
 
 The `model` bench characterises every block at its corner (`benches/blocks.sh`, and at tt the noise estimates of
 `benches/noise.sh`) and runs the event-driven loop model around the Verilated logic (`model/`). The `logic` bench
-closes the Verilated `pll_digital` around the same model. The `supply` bench puts 10 mV of 1 MHz ripple on the
-bias, regulator, ring and buffers and closes the loop on what it measures with the model's loop response, the
+closes the Verilated `pll_digital` around the same model. The `supply` bench puts 10 mV amplitude (20 mV peak to
+peak) of 1 MHz ripple on the supply of every block, in one run the bias, regulator, ring and buffers and in another
+the reference buffer, PFD, pump and filter, and closes the loop on what they measure with the model's loop response, the
 `power` bench runs every analog block at 600 MHz with a supply meter each, and the `flow` bench takes the logic
 through the stock OpenROAD flow and times the routed block at the slow and fast corners.
 

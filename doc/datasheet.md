@@ -366,36 +366,43 @@ with a period near 6 us) that taking the curve at the lock voltage did not remov
 
 ## Supply ripple
 
-The `supply` bench puts 10 mV of 1 MHz ripple on the 1.8 V supply of the bias block (vref reaching it through its
-10 kohm source resistance), the regulator, the extracted ring, the ring buffer, the divider, the reference buffer,
-the clock mux and the output buffer, with the ring held open at its lock voltage for 491.52 MHz on the band that
-band search picks. It shares the loop bench's ring characterisation (`benches/ring_char.sh`), runs one ripple
-period after a 200 ns lead at 50 points a ring cycle, and fits each part's time deviation at 1 MHz as a complex
-amplitude: the ring's edges at the ring buffer output, the output path (ring buffer to `clk_out`), the divider and
-the reference buffer. The loop model then closes the loop at the same corner (`pllmodel supply`): the ring part is
-multiplied by 1 / (1 + G), the divider and reference parts by G / (1 + G), and the output path is added as it is.
-Twice the magnitude of the sum is the peak-to-peak jitter. The figures are from the CI run named above.
+The `supply` bench puts 10 mV amplitude (20 mV peak to peak) of 1 MHz ripple on the 1.8 V supply of every block,
+as the specification's row reads it, at each corner. Two transistor runs share the ripple source's phase. The
+first holds the bias block (vref reaching it through its 10 kohm source resistance), the regulator, the extracted
+ring, the ring buffer, the divider, the reference buffer, the clock mux and the output buffer, with the ring held
+open at its lock voltage for 491.52 MHz on the band that band search picks. It shares the loop bench's ring
+characterisation (`benches/ring_char.sh`), runs one ripple period after a 200 ns lead at 50 points a ring cycle,
+and fits each part's time deviation at 1 MHz as a complex amplitude: the ring's edges at the ring buffer output,
+the output path (ring buffer to `clk_out`), the divider and the reference buffer. The second holds the reference
+buffer, PFD, pump with its amplifier, filter and bias, with both PFD inputs in phase through the same buffer cell
+and the filter at the lock voltage, and fits the net charge of each reference cycle into the filter at 1 MHz
+(one period after a 300 ns lead, reltol 1e-5). The loop model then closes the loop at the same corner
+(`pllmodel supply`): the ring part is multiplied by 1 / (1 + G), the divider and reference parts by G / (1 + G),
+the pump's charge Q a cycle acts as the reference Q / Icp early and is multiplied by G / (1 + G), and the output
+path is added as it is. Twice the magnitude of the sum is the peak-to-peak jitter, and twice that of the pump's
+term alone is the own row `supply_jitter_pump` (30 ps, a quarter of the specification's limit).
+
+In lock the PFD's reset holds both pump switches on for 1.1 to 1.8 ns every cycle, so a ripple that moves the UP
+and DN currents unequally nets a charge every cycle. With the pump as it stands the UP source's gate comes from the
+replica amplifier, whose output stage is referred to vss and cannot follow vdd at 1 MHz, so 10 mV moves the UP
+current by 4.8% of Icp at ss and the DN current by 0.5% (AC run of the pump with its bias, output at 0.8 V).
+`signoff sim signoff/pll.toml supply`, on the commit that brought the pump ripple run, gave these figures
+(schematics, with the extracted ring in the ring run):
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| supply_jitter, peak to peak (ps) | 16.7 | 31.0 | 21.5 |
-| ring part open loop / closed loop (ps) | 8.70 / 8.70 | 9.92 / 11.32 | 10.76 / 10.57 |
+| supply_jitter, peak to peak (ps) | 98.1 | 197.1 | 46.7 |
+| supply_jitter_pump, peak to peak (ps) | 91.9 | 165.1 | 40.7 |
+| pump charge a cycle at 1 MHz (fC), as a time at the PFD (ps) | 2.07, 43.1 | 4.09, 95.8 | 0.95, 17.4 |
+| ring part open loop / closed loop (ps) | 8.70 / 9.39 | 9.92 / 11.72 | 10.76 / 11.42 |
 | output path / divider / reference buffer (ps) | 3.73 / 3.28 / 0.14 | 4.46 / 4.51 / 0.23 | 2.77 / 1.87 / 0.15 |
-| abs(1 / (1 + G)) at 1 MHz, crossover (MHz) | 1.00, 1.12 | 1.14, 0.86 | 0.98, 1.20 |
-| regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
-| ring frequency deviation (kHz), against the supply (MHz/V) | 26.9, 2.69 | 30.7, 3.07 | 33.3, 3.32 |
-| bench CPU (s) | 857 | 820 | 992 |
+| regulator rejection at 1 MHz (dB) | 42.3 | 38.1 | 40.7 |
+| bench CPU (s) | 1623 | 1542 | 1751 |
 
-The regulator rejects 38.1 dB at ss with 1.71 V, below the 40 dB that the plan assumed, and the row is still met
-with a wide margin, so the regulator was left as it is. The pump, PFD and filter are not on the rippled supply in
-this bench. The filter is passive and returns to vss, and in lock the pump delivers almost no net charge: a 1%
-change of its charge at zero phase would move the PFD by about 0.4 ps, and so would a nanoampere of leakage at
-1 MHz. The ripple run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an earlier version of the
-ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps at 2.4 times the CPU, so the figures above
-may be about a quarter low. The
-bench's cost, 820 to 990 s of CPU a corner in that run against about 600 s budgeted, is listed in `signoff/pending`.
-The loop's figures moved slightly from the run before because the model's pump gain now comes from the
-steady-state charge curve.
+So supply_jitter fails at ss, and both rows stand in `signoff/pending` until the pump is mended. The ring run keeps
+ngspice's default reltol of 1e-3, which reads low: in a trial of an earlier version of the ripple deck at tt,
+outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps for the ring and output paths at 2.4 times the CPU. The
+bench's cost is listed in `signoff/pending`.
 
 ## Power
 
@@ -480,7 +487,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | block | design | figures (schematic unless said) and the run that made them |
 |---|---|---|
 | `bias` | Iref = vref / 120 kohm through an opamp, three 10 uA sinks, vrefb buffer, class-AB tap buffers for 0.35, 0.8 and 1.25 V, start-up kick | vrefb 1.195 V, taps 0.349, 0.796, 1.244 V, ibias 10.35 uA at tt; Iref -10% to +19% over the corners (resistor spread and tempco); vrefb rejection 51 dB at 1 MHz at tt, 40.0 dB worst (ff 125 C 1.71 V); supply-ramp start-up at every corner (design decks in `benches/design`); presets settle to 1% in 190, 273 and 136 ns at tt, ss and ff (vlow to vmid, block characterisation of the `model` bench) |
-| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
+| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
 | `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.95 to 1.73% and slopes 1.5 to 2.9% off DC (see the charge curve and memory); 0.94 mW at 600 MHz (`power` bench, tt) (CI run named above) |

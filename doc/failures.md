@@ -698,6 +698,25 @@ the schematic.
   and saved no CPU. The bench keeps 1e-3, which still reads about a quarter low against 1e-4 (recorded in the
   datasheet).
 
+## Pump on the rippled supply
+
+- **The supply bench left the pump off the ripple.** The `supply` bench put the ripple on the bias, regulator,
+  ring and buffers alone, on the reasoning that in lock the pump nets almost no charge, so a 1% change of its
+  charge at zero phase would move the PFD by 0.4 ps. A closed transistor run of the whole top at ss (`pll_ctrl`
+  co-simulated in warm start, extracted ring, 10 mV amplitude on vdd, edges taken against the same run without
+  ripple) read a clean 1 MHz swing of 221 ps peak to peak in lock, against the bench's 32 ps. The PFD's reset holds
+  both switches on for 1.1 to 1.8 ns every cycle, and what counts is how unequally the UP and DN currents follow
+  the ripple in that overlap, not the net charge at DC. Fix: the bench's second run puts the reference buffer, PFD,
+  pump, filter and bias on the rippled supply and feeds the net charge a cycle at 1 MHz into the model's loop, and
+  the own row `supply_jitter_pump` holds the PFD and pump to 30 ps. It read 197.1 ps at ss for the whole row,
+  within 11% of the closed transistor run.
+- **The UP source's gate did not follow vdd.** An AC run of the pump with its bias (output at 0.8 V, logic levels
+  on vdd) gave, at 1 MHz, 131, 210 and 80 uA/V from the UP source alone at tt, ss and ff against 19 to 22 uA/V
+  from the DN sink, and `gate_up` moved 1.11 to 1.23 V per volt of vdd. The replica amplifier's output stage was an
+  NMOS common source with a PMOS current-source load, which Miller feedback holds to vss above the amplifier's
+  bandwidth, so the UP source's vgs carried the ripple, while the replica loop (crossover 2 to 6 MHz) corrected it
+  only in part.
+
 ## Logic flow
 
 - **Ripple-carry adders in the modulator.** The platform's full-adder map made the modulator's 24-bit adds ripple
