@@ -6,7 +6,8 @@ The plan was reviewed before design work by readers who had no part in it, worki
 A second reading of the plan added cases 15 to 19, and a review of the split closed-loop run and the completed
 logic added cases 20 to 25. With the specification's table met, a review of the signed-off design added cases 26 to
 30, a reading of the plan beyond the table added cases 31 to 35, case 36 came from rerunning the pump's charge
-deck with finer phases and several cycles at each, and a review of the ring-timed PFD reset added cases 37 to 42.
+deck with finer phases and several cycles at each, a review of the ring-timed PFD reset added cases 37 to 42, and
+case 43 came from a closed transistor run with supply ripple.
 Each row gives the failing case, how serious it is, what was done
 about it, and the test or run that covers it. Where the covering test belongs to later work, the row says so and the
 item stands in ``signoff/pending``.
@@ -353,3 +354,9 @@ item stands in ``signoff/pending``.
        measures the loop gain by Tian's two injections; the pump has no parameter that a bench sets.
      - ``replica_margin`` at every corner and both temperature ends (61.0, 62.4 and 59.0 degrees or more at tt, ss
        and ff, ``signoff sim``).
+   * - 43
+     - The supply bench left the PFD and pump off the ripple, which moved the UP current through a vss-referred
+       amplifier output: 197 ps at ss.
+     - serious
+     - The amplifier's driver sits on vdd, and the bench ripples every block.
+     - ``supply_jitter``, ``supply_jitter_pump``.

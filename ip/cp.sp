@@ -49,7 +49,7 @@ xrf out outf vss sky130_fd_pr__res_xhigh_po_0p35 l=352
 * 4 pF
 xcf outf vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 xota replica outf gate_up ota_bias vdd vss cp_ota
-* 10 kohm, crossover 1.1 to 7.9 MHz with 63 degrees or more over the corners at -40 to 125 C
+* 10 kohm, crossover 1.4 to 6.0 MHz with 60 degrees or more over the corners at -40 to 125 C (replica bench)
 xrz replica comp vss sky130_fd_pr__res_high_po_0p35 l=9
 * 20 pF, zero near 0.8 MHz
 xcz comp vss sky130_fd_pr__cap_mim_m3_1 w=99 l=99

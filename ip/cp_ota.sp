@@ -59,15 +59,17 @@ xmns1 sink1 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 xmns2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output stage
-* 50 uA, gm/ID 7 at 1.2 uA/um (gmid_pfet_01v8_l1p0_tt_27c_1v80 read at 2.5 uA/um, L 2 um, table at 1 um)
-* 50 uA puts the output pole near 60 MHz with 1.5 pF of pump gates
-xmpo out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* gm/ID 9.5 at 2.5 uA/um (gmid_nfet_01v8_l1p0_tt_27c_1v80 read at 5 uA/um, L 2 um, table at 1 um)
-* same density as the sink mirror
-xmno out first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* The driver is a PMOS on vdd, as the UP sources are, so that above the amplifier's bandwidth its output, and so
+* gate_up, follows the supply and the sources' vgs does not. With an NMOS driver the Miller feedback held the
+* output to vss, and 10 mV of 1 MHz on vdd moved the UP current by 4.8% of Icp at ss against 0.5% for DN.
+* 50 uA, gm/ID 13.7 (operating point, tt); 140/1.2 um sets its vgs so that first sits at 0.49 to 0.95 V over the
+* corners and temperature ends, where the folded cascode keeps 95 mV or more over vdsat
+xmpo out first vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1.2 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+* load at the sink mirror's density
+xmno out bias_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Miller compensation
-* 4 kohm, about 2/gm of the output stage
+* 4 kohm, about 3/gm of the output stage
 xrc out comp vss sky130_fd_pr__res_high_po_0p35 l=3
 * 6 pF, unity gain near 0.5 MHz for one pair
 xcc comp first sky130_fd_pr__cap_mim_m3_1 w=55 l=55

@@ -38,9 +38,10 @@ same corner, the logic bench, or the routed logic (`flow` bench, timed at the sl
 listed at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
 schematics) closed by the model's loop response. Jitter is an estimate. Limits are the specification's; `(own)`
 marks the project's own rows, and the stretch rows gate nothing. The table is printed by `doc/results_table.py`.
-Since that run the `supply` bench also puts the ripple on the PFD and pump, and with the pump as it stands
-`supply_jitter` reads 98.1, 197.1 and 46.7 ps at tt, ss and ff (`signoff sim`), so it fails at ss; it and the own
-row `supply_jitter_pump` stand in `signoff/pending` (datasheet, "Supply ripple").
+Since that run the `supply` bench also puts the ripple on the PFD and pump, and the replica amplifier's output
+stage sits on vdd, so that the UP sources' gates follow the supply: `supply_jitter` reads 21.0, 30.5 and 27.3 ps at
+tt, ss and ff, and the PFD and pump's own part (`supply_jitter_pump`, 30 ps) 5.8, 4.2 and 7.3 ps (`signoff sim`,
+datasheet "Supply ripple").
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|

@@ -383,26 +383,29 @@ path is added as it is. Twice the magnitude of the sum is the peak-to-peak jitte
 term alone is the own row `supply_jitter_pump` (30 ps, a quarter of the specification's limit).
 
 In lock the PFD's reset holds both pump switches on for 1.1 to 1.8 ns every cycle, so a ripple that moves the UP
-and DN currents unequally nets a charge every cycle. With the pump as it stands the UP source's gate comes from the
-replica amplifier, whose output stage is referred to vss and cannot follow vdd at 1 MHz, so 10 mV moves the UP
-current by 4.8% of Icp at ss and the DN current by 0.5% (AC run of the pump with its bias, output at 0.8 V).
-`signoff sim signoff/pll.toml supply`, on the commit that brought the pump ripple run, gave these figures
+and DN currents unequally nets a charge every cycle. The replica amplifier's output stage is a PMOS driver on vdd,
+as the UP sources are, so `gate_up` follows the supply above the replica loop's bandwidth and the UP source's vgs
+stays still: at 1 MHz the UP source alone moves by 21, 23 and 19 uA per volt of vdd at tt, ss and ff against 21,
+22 and 19 uA/V for the DN sink, and with both on the net current moves by 1.4, 3.2 and 0.8 uA/V (AC run of the
+pump with its bias, output at 0.8 V). `signoff sim signoff/pll.toml supply` on the mended pump gave these figures
 (schematics, with the extracted ring in the ring run):
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| supply_jitter, peak to peak (ps) | 98.1 | 197.1 | 46.7 |
-| supply_jitter_pump, peak to peak (ps) | 91.9 | 165.1 | 40.7 |
-| pump charge a cycle at 1 MHz (fC), as a time at the PFD (ps) | 2.07, 43.1 | 4.09, 95.8 | 0.95, 17.4 |
-| ring part open loop / closed loop (ps) | 8.70 / 9.39 | 9.92 / 11.72 | 10.76 / 11.42 |
+| supply_jitter, peak to peak (ps) | 21.0 | 30.5 | 27.3 |
+| supply_jitter_pump, peak to peak (ps) | 5.8 | 4.2 | 7.3 |
+| pump charge a cycle at 1 MHz (fC), as a time at the PFD (ps) | 0.130, 2.71 | 0.103, 2.42 | 0.170, 3.11 |
+| ring part open loop / closed loop (ps) | 8.70 / 9.39 | 9.92 / 11.72 | 10.76 / 11.41 |
 | output path / divider / reference buffer (ps) | 3.73 / 3.28 / 0.14 | 4.46 / 4.51 / 0.23 | 2.77 / 1.87 / 0.15 |
-| regulator rejection at 1 MHz (dB) | 42.3 | 38.1 | 40.7 |
-| bench CPU (s) | 1623 | 1542 | 1751 |
+| abs(1 / (1 + G)) and abs(G / (1 + G)) at 1 MHz, crossover (MHz) | 1.08, 1.07, 0.99 | 1.18, 0.86, 0.76 | 1.06, 1.17, 1.09 |
+| regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
+| bench CPU (s) | 1658 | 1554 | 1873 |
 
-So supply_jitter fails at ss, and both rows stand in `signoff/pending` until the pump is mended. The ring run keeps
-ngspice's default reltol of 1e-3, which reads low: in a trial of an earlier version of the ripple deck at tt,
-outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps for the ring and output paths at 2.4 times the CPU. The
-bench's cost is listed in `signoff/pending`.
+With the amplifier's earlier output stage, an NMOS driver held to vss, the same bench read 98.1, 197.1 and 46.7 ps
+(the PFD and pump alone 91.9, 165.1 and 40.7 ps), and a closed transistor run of the whole top at ss had read
+221 ps (`doc/failures.md`). The ring run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an
+earlier version of the ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps for the ring and
+output paths at 2.4 times the CPU. The bench's cost is listed in `signoff/pending`.
 
 ## Power
 
@@ -487,10 +490,10 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | block | design | figures (schematic unless said) and the run that made them |
 |---|---|---|
 | `bias` | Iref = vref / 120 kohm through an opamp, three 10 uA sinks, vrefb buffer, class-AB tap buffers for 0.35, 0.8 and 1.25 V, start-up kick | vrefb 1.195 V, taps 0.349, 0.796, 1.244 V, ibias 10.35 uA at tt; Iref -10% to +19% over the corners (resistor spread and tempco); vrefb rejection 51 dB at 1 MHz at tt, 40.0 dB worst (ff 125 C 1.71 V); supply-ramp start-up at every corner (design decks in `benches/design`); presets settle to 1% in 190, 273 and 136 ns at tt, ss and ff (vlow to vmid, block characterisation of the `model` bench) |
-| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
+| `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes, a 50 uA output stage, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.95 to 1.73% and slopes 1.5 to 2.9% off DC (see the charge curve and memory); 0.94 mW at 600 MHz (`power` bench, tt) (CI run named above) |
+| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes and a 50 uA output stage whose PMOS driver sits on vdd, so that `gate_up` follows the supply, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.95 to 1.73% and slopes 1.5 to 2.9% off DC (see the charge curve and memory); 0.94 mW at 600 MHz (`power` bench, tt) (CI run named above) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters 1 um long and two more, complementary outputs aligned by weak cross-coupled pairs | reset 1.40, 1.79 and 1.09 ns at tt, ss and ff in lock at 0.8 V (block characterisation of the `model` bench), past the 16/8 um switches' turn-on, about 0.45 ns at tt; no dead zone, up/upb aligned within 6 ps (design decks on the PFD before its reset was lengthened) |

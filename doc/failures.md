@@ -716,6 +716,17 @@ the schematic.
   NMOS common source with a PMOS current-source load, which Miller feedback holds to vss above the amplifier's
   bandwidth, so the UP source's vgs carried the ripple, while the replica loop (crossover 2 to 6 MHz) corrected it
   only in part.
+  Fix: the driver became a PMOS on vdd with an NMOS current-source load from the amplifier's own bias, so that its
+  output follows the supply as the UP sources' sources do. A 40/2 um driver (first trial) met the bench but put the
+  first stage's output at 0.52 V at ss and 125 C, below the NMOS cascode's range (-70 mV of saturation margin in the
+  `ota` bench, gain 58.4 dB at ss and -40 C), and the replica bench's operating point at ff and -40 C reached a
+  singular matrix on the park gate on its way. 160/2 um (second trial) left 59 mV at ss and -40 C and 160/1 um 66 mV
+  at ff and 125 C, from the spread of the driver's vgs over the corners, and 140/1.2 um centres that node at 0.49 to
+  0.95 V with 95 mV or more of margin, gain 90.5 dB or more. The UP source alone now moves by 19 to 23 uA/V at 1 MHz,
+  as the DN sink does, and both on by 0.8 to 3.2 uA/V; `supply_jitter` reads 21.0, 30.5 and 27.3 ps and
+  `supply_jitter_pump` 5.8, 4.2 and 7.3 ps at tt, ss and ff (`signoff sim`). The replica margin rose to 60.4 degrees
+  or more, `ota_saturation`'s worst fell from 113.8 to 94.6 mV, `pump_memory` reads 1.42, 1.06 and 1.68% against
+  1.41, 0.95 and 1.73% before, and `pump_dynamic_match` 1.89, 2.80 and 1.55% against 1.92, 2.91 and 1.55%.
 
 ## Logic flow
 
