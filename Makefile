@@ -103,10 +103,9 @@ flow:
 	flow/run.sh
 
 # Whole sign-off; only SIGNOFF PASS is signed off
-# Sign-off starts the benches in the order of the rows, one a core, so with as many workers as cores the loop
-# benches, the longest chains of runs one after another, started 15 to 20 minutes in and ended the spec phase alone.
-# Twice as many workers start every bench at once and let the system share the cores.
-SIGNOFF_JOBS := $(shell echo $$(( 2 * $$(nproc) )))
+# One worker a core. With twice as many, every bench started at once and the decks of the busy machine ran about 1.6
+# times their CPU alone, so on a slow machine the loop bench at tt passed its 45 minutes.
+SIGNOFF_JOBS := $(shell nproc)
 signoff: all
 	$(SIGNOFF) run signoff/vco.toml
 	$(SIGNOFF) run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -60,8 +60,8 @@ xmns2 sink2 mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 
 * output stage
 * The driver is a PMOS on vdd, as the UP sources are, so that above the amplifier's bandwidth its output, and so
-* gate_up, follows the supply and the sources' vgs does not. With an NMOS driver the Miller feedback held the
-* output to vss, and 10 mV of 1 MHz on vdd moved the UP current by 4.8% of Icp at ss against 0.5% for DN.
+* gate_up, follows the supply and the sources' vgs does not. The Miller feedback would hold an NMOS driver's
+* output to vss there.
 * 50 uA, gm/ID 13.7 (operating point, tt); 140/1.2 um sets its vgs so that first sits at 0.49 to 0.95 V over the
 * corners and temperature ends, where the folded cascode keeps 95 mV or more over vdsat
 xmpo out first vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1.2 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64

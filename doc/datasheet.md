@@ -401,9 +401,7 @@ pump with its bias, output at 0.8 V). `signoff sim signoff/pll.toml supply` on t
 | regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
 | bench CPU (s) | 1658 | 1554 | 1873 |
 
-With the amplifier's earlier output stage, an NMOS driver held to vss, the same bench read 98.1, 197.1 and 46.7 ps
-(the PFD and pump alone 91.9, 165.1 and 40.7 ps), and a closed transistor run of the whole top at ss had read
-221 ps (`doc/failures.md`). The ring run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an
+The ring run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an
 earlier version of the ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps for the ring and
 output paths at 2.4 times the CPU. The bench's cost is listed in `signoff/pending`.
 

@@ -342,6 +342,15 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   tasks in every look, so two idle cores were never seen. Not fixed: the cause of that count (`ci_time` in
   `signoff/pending`).
 
+- **Twice as many workers as cores timed out on a slower machine.** The whole `.ci/run` of 03bfb6e (the supply
+  bench with its pump ripple run, the amplifier with its PMOS driver) took 5029 s and ended SIGNOFF FAIL with no
+  design row missed: the `loop` bench at tt passed its 45 minutes, `pump_step` at ff its 20, and the stock flow its
+  own 1500 s. Load stood at 28 to 38 on the 8 cores, the `model` benches' charge decks took about 1.6 times their
+  CPU alone (a tt deck 135 s alone against about 220 s in the run), and this machine ran the `power` bench in 345
+  to 437 s of CPU alone against 281 s in the CI run of 9dc9f87. A charge deck with the new amplifier took 135 s
+  against 131 s with the old one, and the `power` bench 345 against 356 s, so the amplifier did not slow the decks.
+  Fix: sign-off runs one worker a core.
+
 ## Stretch figures
 
 - **Jitter stretch missed by the filter alone.** The integrated jitter at tt is 50.5 ps against the 45 ps stretch
