@@ -128,12 +128,37 @@ step_mhz() {
 
 bits() { local k; for k in 0 1 2 3 4 5 6 7; do level $(( k >> $1 & 1 )); done; }
 
+# ngspice on a characterisation deck ($1) into its log ($2), once a sign-off run
+# The loop and supply benches characterise the ring at each corner with the same deck, so the first bench to reach
+# it runs it and the other waits for that run and copies its log, which is all that the characterisation reads. The
+# runs are found by the deck's text with the header's and netlist's contents in place of their include lines, less
+# comment lines, in a folder beside the benches' run folders, which sign-off empties at the start of every run. A
+# bench that takes the log counts no CPU for it in its cpu_s.
+ring_runs=$run/../../ring_runs
+char_run() {
+    local key
+    key=$( { grep -v '^\.include ' "$1"; grep -v '^\*' "$header"; grep -v '^\*' "$netlist"; } | sha256sum | cut -c1-32)
+    mkdir -p "$ring_runs"
+    (
+        flock 9
+        if [ -f "$ring_runs/$key.log" ]; then
+            cp "$ring_runs/$key.log" "$2"
+            echo "ring characterisation: the log of $1 is that of $(cat "$ring_runs/$key.from")" >&2
+            exit 0
+        fi
+        ngspice -b "$1" > "$2" 2>&1 || exit 1
+        echo "$run/$1" > "$ring_runs/$key.from"
+        cp "$2" "$ring_runs/$key.tmp"
+        mv "$ring_runs/$key.tmp" "$ring_runs/$key.log"
+    ) 9> "$ring_runs/$key.lock"
+}
+
 # Every band at 0.8 V, then five points of the band nearest the target; sets band, volts, curve, vctrl and
 # div_delay, and prints the char_ figures
 characterise_ring() {
     band_pwl="$(staircase $(bits 0))|$(staircase $(bits 1))|$(staircase $(bits 2))"
     char_deck "$band_pwl" "$(staircase 0.8 0.8 0.8 0.8 0.8 0.8 0.8 0.8)" 8 > bands.sp
-    ngspice -b bands.sp > bands.log 2>&1 || fail "band characterisation failed (see $run/bands.log)"
+    char_run bands.sp bands.log || fail "band characterisation failed (see $run/bands.log)"
     mapfile -t at_mid < <(step_mhz bands.log) || fail "band characterisation gave no frequency (see $run/bands.log)"
     [ "${#at_mid[@]}" -eq 8 ] || fail "expected 8 band frequencies, found ${#at_mid[@]} (see $run/bands.log)"
 
@@ -149,7 +174,7 @@ characterise_ring() {
         fixed+="$(staircase $(for v in "${volts[@]}"; do level $(( band >> bit & 1 )); done))|"
     done
     char_deck "${fixed%|}" "$(staircase "${volts[@]}")" 5 > curve.sp
-    ngspice -b curve.sp > curve.log 2>&1 || fail "tuning characterisation failed (see $run/curve.log)"
+    char_run curve.sp curve.log || fail "tuning characterisation failed (see $run/curve.log)"
     mapfile -t curve < <(step_mhz curve.log) || fail "tuning characterisation gave no frequency (see $run/curve.log)"
     [ "${#curve[@]}" -eq 5 ] || fail "expected 5 tuning points, found ${#curve[@]} (see $run/curve.log)"
 
