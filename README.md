@@ -27,21 +27,18 @@ extracted from that layout; the other blocks are simulated from their schematics
 
 ## Results
 
-The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 9dc9f87 with an empty
+The figures below come from the whole `.ci/run` (`make test`) from a clean clone of commit 6eb85ff with an empty
 HOME on the idle 8-core machine. `signoff/vco.toml` (the drawn ring) ended SIGNOFF PASS, and `signoff/pll.toml`
-SIGNOFF OPEN: lock and 3 of 3 faults passed, and 39 of 40 spec items, the open one being the pump's own
+SIGNOFF OPEN: lock and 3 of 3 faults passed, and 40 of 41 spec items, the open one being the pump's own
 `pump_dynamic_match` row at ss, which is listed in `signoff/pending`. The last column says where each
 figure comes from: the extracted ring (drawn ring and band bank, with the regulator, bias and buffer as schematics),
 the schematic, the settling run (transistor reference buffer, PFD, pump, filter and bias around the ring fitted to
 the extracted ring), the ten transistor cycles of the whole PLL, the loop model on block characterisation at the
 same corner, the logic bench, or the routed logic (`flow` bench, timed at the slow and fast Liberty; its rows are
-listed at tt because the bench runs once). The supply row is a transistor bench (extracted ring, other blocks as
-schematics) closed by the model's loop response. Jitter is an estimate. Limits are the specification's; `(own)`
-marks the project's own rows, and the stretch rows gate nothing. The table is printed by `doc/results_table.py`.
-Since that run the `supply` bench also puts the ripple on the PFD and pump, and the replica amplifier's output
-stage sits on vdd, so that the UP sources' gates follow the supply: `supply_jitter` reads 21.0, 30.5 and 27.3 ps at
-tt, ss and ff, and the PFD and pump's own part (`supply_jitter_pump`, 30 ps) 5.8, 4.2 and 7.3 ps (`signoff sim`,
-datasheet "Supply ripple").
+listed at tt because the bench runs once). The supply rows are a transistor bench (extracted ring, other blocks as
+schematics, every block on the rippled supply) closed by the model's loop response. Jitter is an estimate. Limits
+are the specification's; `(own)` marks the project's own rows, and the stretch rows gate nothing. The table is
+printed by `doc/results_table.py`.
 
 | row | limit | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | from |
 |---|---|---|---|---|---|
@@ -50,25 +47,25 @@ datasheet "Supply ripple").
 | band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 7.363e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.86 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.86 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.92 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.12 | -42.48 | model |
-| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.16 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9866 |  |  | model |
-| phase_margin | >= 45 deg | 54.65 | 55.69 | 52.83 | model |
+| pump_mismatch | <= 3% | 0.001024 (-40 C) / 0.00109 (125 C) | 0.002372 (-40 C) / 0.0001079 (125 C) | 0.0005539 (-40 C) / 0.002427 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.9133 (125 C) | 1.221 (-40 C) / 0.9208 (125 C) | 1.17 (-40 C) / 0.8995 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.36 (-40 C) / 1.025 (125 C) | 1.399 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.02 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.89 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.14 | -42.48 | model |
+| supply_jitter | <= 120 ps | 20.96 | 30.53 | 27.29 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9867 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.83 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.705 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 61.22 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.88 |  |  | settling run |
-| lock_phase | <= 200 ps | 61.22 | 23.62 | 65.18 | settling run |
-| lock_freq | <= 200 ppm | 12.88 | 58.36 | 33.05 | settling run |
-| model_match | <= 20% | 0.24 | 0.29 | 0.12 | model against settling run |
+| power | <= 12 mW (tt) | 4.714 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.23 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.84 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.23 | 23.66 | 64.91 | settling run |
+| lock_freq | <= 200 ppm | 12.84 | 58.32 | 32.84 | settling run |
+| model_match | <= 20% | 0.25 | 0.29 | 0.11 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -78,41 +75,45 @@ datasheet "Supply ripple").
 | flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
-| ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
-| ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 1.408 | 0.951 | 1.731 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 1.916 | 2.91 | 1.548 | schematic (PFD, pump and filter) |
+| ota_gain | >= 60 dB (own) | 96.14 (-40 C) / 93 (125 C) | 90.83 (-40 C) / 90.53 (125 C) | 98.02 (-40 C) / 93.29 (125 C) | schematic |
+| ota_saturation | >= 50 mV (own) | 122.1 (-40 C) / 135.6 (125 C) | 94.64 (-40 C) / 150.1 (125 C) | 113.3 (-40 C) / 100.5 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 68.92 (-40 C) / 63 (125 C) | 71.1 (-40 C) / 64.92 (125 C) | 66.32 (-40 C) / 60.38 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 1.419 | 1.061 | 1.679 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 1.894 | 2.804 | 1.552 | schematic (PFD, pump and filter) |
+| supply_jitter_pump | <= 30 ps (own) | 5.772 | 4.178 | 7.282 | extracted ring and schematics, model's loop |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9753 | 0.9745 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9752 | 0.9742 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 A converter team judges the IP by its worse clock. That is 451.584 MHz (N = 9.03168), whose small fraction makes
-MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.9 ps at 491.52 MHz (model, estimate).
+MASH 1-1 tonal near the loop's peaking: 50.9 ps of jitter at tt against 48.8 ps at 491.52 MHz (model, estimate).
 With the pump's sources parked and held still by cascodes and the PFD's reset past the switches' turn-on, the
-slope of the charge curve within 0.3 ns of zero is 1.22, 2.15 and 0.54% off its sides' mean at tt, ss and ff (CI's
+slope of the charge curve within 0.3 ns of zero is 1.25, 1.79 and 0.55% off its sides' mean at tt, ss and ff (CI's
 0.25 ns grid, worst output voltage; 2.71, 3.80 and 1.66% in `make charge-curve` with the fine points and six cycles a
-point, `doc/charge_curve.md`), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
+point on commit 8993a22, before the amplifier's PMOS driver, `doc/charge_curve.md`), and the model shows no line at either audio clock, only the bound that its 65536-cycle record
 sets, -43.8, -46.1 and -42.5 dBc at tt, ss and ff (model bench in the CI run above; the line at 1.584 MHz was
 -28.3 dBc at tt on the pump before the parking). `make spur` puts the transistor settling run's line at -49.2,
 -54.2 and -49.4 dBc, with the model following that run to 3.2, 8.5 and 1.7% of its rms (`doc/spur.md`, commit
-8993a22). The datasheet gives both clocks at every corner.
+8993a22, before the amplifier's PMOS driver). The datasheet gives both clocks at every corner.
 
-That CI run took 3042 s (51 minutes) of wall time on the idle 8-core machine: spec 2293 s, faults 581 s. This
-machine runs the benches about as slowly as the one behind the CI run of 239baf7 (2975 s, model bench 1502 to
-1737 s of CPU a corner against 1567 to 1744 s there), and the CI run of d66bffa on a faster one took 2210 s
-(37 minutes). That is over the 45 minutes allowed on the slower machine and over the 35 aimed at (`ci_time` in
-`signoff/pending`). Sign-off runs with twice as many workers as cores, so that every bench starts at once, and the
-loop benches end the spec phase. In the faults phase the filter fault's rerun of the model bench took 577 s, with
-its ring and regulator parts one after another before the charge part (`blocks_side_by_side` 0).
+That CI run took 5312 s (89 minutes) of wall time on the idle 8-core machine: spec 4138 s, faults 917 s. This
+machine runs the benches slowly: the model bench took 2367 to 2846 s of CPU a corner in that run, against 1502 to
+1737 s in the CI run of 9dc9f87 (3042 s), and the CI run of d66bffa on a faster machine took 2210 s (37 minutes).
+That is over the 45 minutes allowed on the slower machine and over the 35 aimed at (`ci_time` in
+`signoff/pending`). Sign-off runs one worker a core. The first eight took the model, supply, mux and power benches,
+so the loop benches started 1435 to 1998 s in, spent 450 to 1040 s characterising the ring, and ended the spec
+phase, the one at tt 13 s inside its 45 minutes. Since that run the loop bench takes those logs from the supply
+bench, which runs the same decks at the same corner and gave the same logs (`benches/ring_char.sh`). In the faults
+phase the filter fault's rerun of the model bench took 911 s with its parts one after another
+(`blocks_side_by_side` 0).
 The charge curve runs at reltol 1e-5, which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4
 fC), with two cycles a point, and the loop and supply benches take it at one output voltage.
 
-The pump's own rows show what is still open. After a phase step its first cycle is 1.41, 0.95 and 1.73% off its
+The pump's own rows show what is still open. After a phase step its first cycle is 1.42, 1.06 and 1.68% off its
 steady charge at tt, ss and ff, so `pump_memory` is met at every corner since the park sense follows out with an
-lvt follower. Its UP and DN slopes sit 1.5 to 2.9% off their DC currents, against the 2% of `pump_dynamic_match`,
+lvt follower. Its UP and DN slopes sit 1.55 to 2.80% off their DC currents, against the 2% of `pump_dynamic_match`,
 which misses at ss on the DN side at the bottom of the window (`pump_step` bench on the schematic). The row is in
 `signoff/pending` with the designs tried, among them gain-boosted cascodes that met it at the cost of the DC
 mismatch, and what sets the rest (`doc/failures.md`).

@@ -28,10 +28,10 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 
 ## Results against the specification
 
-The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run -j 16 signoff/pll.toml`, with
-twice as many workers as cores) from a clean clone of commit 9dc9f87 with an empty HOME made these figures, in 3042 s on the idle 8-core machine. The ring's
-configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults passed, 39 of 40 spec items; the
-pump's own `pump_dynamic_match` row is open at ss in `signoff/pending`). Sections below that name an
+The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run -j 8 signoff/pll.toml`, one
+worker a core) from a clean clone of commit 6eb85ff with an empty HOME made these figures, in 5312 s on the idle
+8-core machine. The ring's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults
+passed, 40 of 41 spec items; the pump's own `pump_dynamic_match` row is open at ss in `signoff/pending`). Sections below that name an
 earlier run keep its figures. The last column says
 where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,
 bias and buffer as schematics), the schematic (pump, amplifier and mux benches), the settling run, the ten
@@ -50,25 +50,25 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | band_overlap | >= 8% | 23.21 | 17.92 | 28.76 | extracted ring |
 | regulator_low | >= 1.45 V | 1.489 | 1.505 | 1.473 | extracted ring |
 | regulator_high | <= 1.55 V | 1.5 | 1.517 | 1.483 | extracted ring |
-| pump_mismatch | <= 3% | 5.855e-05 (-40 C) / 0.0001728 (125 C) | 7.363e-05 (-40 C) / 0.0001607 (125 C) | 6.891e-05 (-40 C) / 0.0002044 (125 C) | schematic |
-| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.912 (125 C) | 1.223 (-40 C) / 0.9205 (125 C) | 1.17 (-40 C) / 0.897 (125 C) | schematic |
-| pump_mismatch_3sigma | <= 3% | 1.361 (-40 C) / 1.024 (125 C) | 1.4 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.018 (125 C) | schematic |
-| jitter_rms | <= 60 ps (tt) | 48.86 |  |  | model |
-| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.86 |  |  | model |
-| jitter_rms_44k1 | <= 60 ps (tt) | 50.92 |  |  | model |
-| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.12 | -42.48 | model |
-| supply_jitter | <= 120 ps | 18.2 | 32.01 | 23.16 | extracted ring and schematics, model's loop |
-| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9866 |  |  | model |
-| phase_margin | >= 45 deg | 54.65 | 55.69 | 52.83 | model |
+| pump_mismatch | <= 3% | 0.001024 (-40 C) / 0.00109 (125 C) | 0.002372 (-40 C) / 0.0001079 (125 C) | 0.0005539 (-40 C) / 0.002427 (125 C) | schematic |
+| pump_mismatch_mc | <= 3% | 1.2 (-40 C) / 0.9133 (125 C) | 1.221 (-40 C) / 0.9208 (125 C) | 1.17 (-40 C) / 0.8995 (125 C) | schematic |
+| pump_mismatch_3sigma | <= 3% | 1.36 (-40 C) / 1.025 (125 C) | 1.399 (-40 C) / 1.034 (125 C) | 1.328 (-40 C) / 1.02 (125 C) | schematic |
+| jitter_rms | <= 60 ps (tt) | 48.83 |  |  | model |
+| jitter_rms_stretch | <= 45 ps (tt, stretch) | 48.83 |  |  | model |
+| jitter_rms_44k1 | <= 60 ps (tt) | 50.89 |  |  | model |
+| spur_stretch | <= -35 dBc (stretch) | -43.8 | -46.14 | -42.48 | model |
+| supply_jitter | <= 120 ps | 20.96 | 30.53 | 27.29 | extracted ring and schematics, model's loop |
+| loop_bandwidth | 0.8 to 1.25 MHz (tt) | 0.9867 |  |  | model |
+| phase_margin | >= 45 deg | 54.65 | 55.68 | 52.83 | model |
 | lock_time | <= 30 us | 17.83 | 17.81 | 19.49 | model |
 | freeze_edges | <= 4 | 4 | 4 | 4 | model |
 | mux_min_phase | >= 0.5 ns | 0.803 | 0.78 | 0.8137 | schematic |
-| power | <= 12 mW (tt) | 4.705 |  |  | extracted ring and schematics |
-| lock_phase_tt | <= 200 ps (tt) | 61.22 |  |  | settling run |
-| lock_freq_tt | <= 200 ppm (tt) | 12.88 |  |  | settling run |
-| lock_phase | <= 200 ps | 61.22 | 23.62 | 65.18 | settling run |
-| lock_freq | <= 200 ppm | 12.88 | 58.36 | 33.05 | settling run |
-| model_match | <= 20% | 0.24 | 0.29 | 0.12 | model against settling run |
+| power | <= 12 mW (tt) | 4.714 |  |  | extracted ring and schematics |
+| lock_phase_tt | <= 200 ps (tt) | 61.23 |  |  | settling run |
+| lock_freq_tt | <= 200 ppm (tt) | 12.84 |  |  | settling run |
+| lock_phase | <= 200 ps | 61.23 | 23.66 | 64.91 | settling run |
+| lock_freq | <= 200 ppm | 12.84 | 58.32 | 32.84 | settling run |
+| model_match | <= 20% | 0.25 | 0.29 | 0.11 | model against settling run |
 | logic_failures | <= 0 (tt) | 0 |  |  | logic bench |
 | logic_scenarios | >= 6 (tt) | 8 |  |  | logic bench |
 | logic_reset | <= 0 (tt) | 0 |  |  | logic bench |
@@ -78,15 +78,16 @@ plus three standard deviations of 30. The table is printed by `doc/results_table
 | flow_loop_clock | <= 8 ns (tt) | 8 |  |  | routed logic, slow and fast Liberty |
 | flow_ref_clock | <= 20 ns (tt) | 20 |  |  | routed logic, slow and fast Liberty |
 | flow_bus_clock | <= 10 ns (tt) | 10 |  |  | routed logic, slow and fast Liberty |
-| ota_gain | >= 60 dB (own) | 96.66 (-40 C) / 89.49 (125 C) | 96.58 (-40 C) / 88.43 (125 C) | 96.59 (-40 C) / 89.9 (125 C) | schematic |
-| ota_saturation | >= 50 mV (own) | 123.7 (-40 C) / 149.1 (125 C) | 134.2 (-40 C) / 148.6 (125 C) | 113.8 (-40 C) / 148.6 (125 C) | schematic |
-| replica_margin | >= 45 deg (own) | 65.57 (-40 C) / 60.5 (125 C) | 67.9 (-40 C) / 62.59 (125 C) | 62.71 (-40 C) / 57.6 (125 C) | schematic |
-| pump_memory | <= 2% (own) | 1.408 | 0.951 | 1.731 | schematic (PFD, pump and filter) |
-| pump_dynamic_match | <= 2% (own) | 1.916 | 2.91 | 1.548 | schematic (PFD, pump and filter) |
+| ota_gain | >= 60 dB (own) | 96.14 (-40 C) / 93 (125 C) | 90.83 (-40 C) / 90.53 (125 C) | 98.02 (-40 C) / 93.29 (125 C) | schematic |
+| ota_saturation | >= 50 mV (own) | 122.1 (-40 C) / 135.6 (125 C) | 94.64 (-40 C) / 150.1 (125 C) | 113.3 (-40 C) / 100.5 (125 C) | schematic |
+| replica_margin | >= 45 deg (own) | 68.92 (-40 C) / 63 (125 C) | 71.1 (-40 C) / 64.92 (125 C) | 66.32 (-40 C) / 60.38 (125 C) | schematic |
+| pump_memory | <= 2% (own) | 1.419 | 1.061 | 1.679 | schematic (PFD, pump and filter) |
+| pump_dynamic_match | <= 2% (own) | 1.894 | 2.804 | 1.552 | schematic (PFD, pump and filter) |
+| supply_jitter_pump | <= 30 ps (own) | 5.772 | 4.178 | 7.282 | extracted ring and schematics, model's loop |
 | hold_vctrl_low | >= 0.35 V (own) | 0.6331 | 0.7685 | 0.6826 | extracted ring |
 | hold_vctrl_high | <= 1.25 V (own) | 0.9435 | 0.9323 | 1.144 | extracted ring |
 | ten_cycle_count | <= 0 (own) | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9753 | 0.9745 | ten transistor cycles |
+| ten_cycle_charge | 0.7 to 1.3 of Icp (own) | 0.975 | 0.9752 | 0.9742 | ten transistor cycles |
 | ring_top | >= 600 MHz | 1107 | 883.8 | 1366 | extracted ring |
 
 The four planted faults all failed their checks in that run (bank plates drawn without their link: LVS of the
@@ -183,13 +184,13 @@ corner). The figures are from the CI run named above.
 |---|---|---|---|---|
 | band, lock vctrl (V), ring gain (MHz/V) | 3, 0.732, 329 | 4, 0.798, 237 | 1, 0.816, 372 | ring characterisation |
 | first-cycle frequency error (ppm) | 3.3 | 2.1 | 0.03 | settling run |
-| lock_phase: worst 32-cycle mean phase error (ps) | 61.9 | 23.8 | 65.5 | settling run |
-| lock_freq (ppm) | 12.5 | 59.1 | 33.5 | settling run |
-| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.21 | 0.29 | 0.08 | model and settling run |
+| lock_phase: worst 32-cycle mean phase error (ps) | 61.2 | 23.7 | 64.9 | settling run |
+| lock_freq (ppm) | 12.8 | 58.3 | 32.8 | settling run |
+| model_match: worst model minus settling run over 64 cycles, share of the 4 ns step (%) | 0.25 | 0.29 | 0.11 | model and settling run |
 | ten_cycle_count: periods off 8 + p, of 10 | 0 | 0 | 0 | ten transistor cycles |
-| ten_cycle_charge: charge slope over the pump's current | 0.977 | 0.976 | 0.976 | ten transistor cycles |
+| ten_cycle_charge: charge slope over the pump's current | 0.975 | 0.975 | 0.974 | ten transistor cycles |
 | pump DC current at 0.8 V (uA) | 49.5 | 43.8 | 56.1 | block characterisation |
-| bench CPU (s) | 1021 | 972 | 1116 | |
+| bench CPU (s) | 2204 | 2157 | 2430 | |
 
 The judged window's mean phase error carries the modulator's own pattern, about 20 to 100 ps over 32 cycles.
 With the pump with cascodes the model follows the settling run to 0.1 to 0.3% of the step, as on the pump without
@@ -249,26 +250,26 @@ are from the CI run named above.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
-| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 0.987 | 0.757 | 1.048 | 0.8 to 1.25 at tt |
-| crossover over N = 9.0 to 12.0 (MHz) | 0.82 to 1.01 | 0.64 to 0.85 | 0.99 to 1.14 | |
-| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.65, 2.18 | 1.24, 2.11 | 1.72, 2.60 | |
+| loop_bandwidth (crossover) at 491.52 MHz (MHz) | 0.987 | 0.757 | 1.047 | 0.8 to 1.25 at tt |
+| crossover over N = 9.0 to 12.0 (MHz) | 0.82 to 1.01 | 0.64 to 0.85 | 0.99 to 1.13 | |
+| closed loop -3 dB, peaking at 491.52 MHz (MHz, dB) | 1.65, 2.18 | 1.25, 2.11 | 1.72, 2.60 | |
 | closed loop -3 dB, peaking at 451.584 MHz (MHz, dB) | 1.48, 2.32 | 1.09, 2.28 | 1.69, 2.63 | |
 | phase_margin, worst over N = 9.0 to 12.0 (deg) | 54.7 (N = 11.11) | 55.7 (N = 10.76) | 52.8 (N = 11.62) | at least 45 |
-| lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.92) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
+| lock_time, worst over N = 9.00 to 12.00 and both audio ratios (us) | 17.8 (N = 11.59) | 17.8 (N = 9.05) | 19.5 (N = 9.07) | at most 30 |
 | freeze_edges, worst over 64 stopping phases | 4 | 4 | 4 | at most 4 |
 | band at 491.52 and at 451.584 MHz | 3, 2 | 4, 3 | 1, 0 | |
-| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 48.9 | | | at most 60 at tt (stretch 45) |
-| of which modulator and pump nonlinearity (ps) | 39.2 | 27.7 | 46.4 | |
+| jitter_rms, 10 kHz to 25 MHz at 491.52 MHz (ps, estimate) | 48.8 | | | at most 60 at tt (stretch 45) |
+| of which modulator and pump nonlinearity (ps) | 39.1 | 27.7 | 46.3 | |
 | of which ring (ps, estimate) | 29.0 | | | |
-| of which reference, pump and filter (ps, estimate) | 3.8 | | | |
+| of which reference, pump and filter (ps, estimate) | 3.3 | | | |
 | jitter_rms_44k1, 10 kHz to 25 MHz at 451.584 MHz (ps, estimate) | 50.9 | | | at most 60 at tt |
-| of which modulator and pump nonlinearity (ps) | 37.9 | 24.9 | 49.8 | |
+| of which modulator and pump nonlinearity (ps) | 37.9 | 24.9 | 49.7 | |
 | of which ring (ps, estimate) | 33.8 | | | |
-| of which reference, pump and filter (ps, estimate) | 3.6 | | | |
-| largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.1 (no line) | below -43.9 (no line) | |
+| of which reference, pump and filter (ps, estimate) | 3.2 | | | |
+| largest spur at 491.52 MHz (dBc) | below -44.3 (no line) | below -46.1 (no line) | below -44.0 (no line) | |
 | largest spur at 451.584 MHz (dBc) | below -43.8 (no line) | below -46.3 (no line) | below -42.5 (no line) | |
 | spur_stretch: the worse of the two (dBc) | -43.8 | -46.1 | -42.5 | stretch -35 |
-| bench CPU (s) | 1459 | 1279 | 1406 | |
+| bench CPU (s) | 2846 | 2367 | 2714 | |
 
 The worse clock is 451.584 MHz at tt, by 2.1 ps of jitter; neither clock shows a fractional line now. Its ring part
 is taken from the ring's noise at 491.52 MHz, on band 3, since the noise estimate measures that band alone. At
@@ -285,8 +286,8 @@ tt at both audio clocks, from the model (the ring, pump and reference parts are 
 cycle, not from its DC current. On the pump before, whose curve was 1.45 times steeper near zero phase, the
 crossover was 1.114 MHz and the jitter 53.1 ps at tt (57.7 ps at 451.584 MHz); the pump without memory gave 0.96
 of its DC current per unit of phase, so the crossover fell to 0.985 MHz, and the pump with cascodes gives 0.98 (0.987
-MHz). The in-band part grew from 2.5 to 3.8 ps because the pump's on-state noise is now weighted by a 1.4 ns reset
-instead of 0.29 ns.
+MHz). The in-band part is 3.3 ps, against 2.5 ps with a reset of 0.29 ns, because the pump's on-state noise is
+weighted by a 1.4 ns reset.
 
 On the schematic ring with estimated wire loads the crossover was 1.03 MHz at tt and the jitter 47.1 ps (modulator
 39.1 ps). The extracted ring locks 491.52 MHz on band 3 at 0.73 V with a gain of 329 MHz/V, which put the
@@ -313,7 +314,8 @@ where the native sense follower before it gave 0.62 to 0.69 (AC runs of the firs
 under each source holds the source's drain still, so only the cascode's drain and two 8/4 um switches follow out
 during a pulse. The PFD's reset lasts 1.1 to 1.8 ns in lock, past the
 switches' turn-on, so at zero phase both pulses have settled. The slope within 0.3 ns of zero still sits 0.5 to
-2.2% off its sides' mean on CI's grid and 1.7 to 3.8% in `make charge-curve` (`doc/charge_curve.md`). The
+1.8% off its sides' mean on CI's grid, and sat 1.7 to 3.8% off in `make charge-curve` on commit 8993a22, before the
+amplifier's PMOS driver (`doc/charge_curve.md`). The
 figures below are from the model and `pump_step` benches of the CI run named above, on the schematic.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
@@ -321,21 +323,21 @@ figures below are from the model and `pump_step` benches of the CI run named abo
 | PFD reset at 0.8 V, both pulses high (ps) | 1403 | 1788 | 1087 |
 | UP charge slope over the UP DC current, 0.5 to 3.5 ns, 0.8 V | 0.975 | 0.975 | 0.979 |
 | DN charge slope over the DN DC current, 0.5 to 3.5 ns, 0.8 V | 0.974 | 0.970 | 0.976 |
-| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 1.22 | 2.15 | 0.54 |
-| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.2 / 1.3 / 0.4 / 0.3 / 0.9 | 2.6 / 1.7 / 0.2 / 0.7 / 1.1 | 2.5 / 1.5 / 0.5 / -0.1 / 1.1 |
-| largest change between a point's last two cycles, of the tolerance | 0.20 | 0.19 | 0.18 |
-| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 1.41 | 0.95 | 1.73 |
-| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 1.92 | 2.91 | 1.55 |
-| charge curve CPU, model bench (s) | 1195 | 1153 | 1188 |
+| largest deviation of the slope within 0.3 ns of zero from the sides' mean, five voltages (%) | 1.25 | 1.79 | 0.55 |
+| charge at zero phase, 0.35 / 0.55 / 0.8 / 1.05 / 1.25 V (fC) | 2.2 / 1.3 / 0.4 / 0.3 / 1.0 | 2.5 / 1.7 / 0.2 / 0.6 / 1.1 | 2.5 / 1.5 / 0.5 / -0.1 / 1.1 |
+| largest change between a point's last two cycles, of the tolerance | 0.12 | 0.19 | 0.17 |
+| first cycle after a step against the hold's steady charge, worst (%), `pump_memory` | 1.42 | 1.06 | 1.68 |
+| slope error against DC and between UP and DN, worst (%), `pump_dynamic_match` | 1.89 | 2.80 | 1.55 |
+| charge curve CPU, model bench (s) | 2016 | 1878 | 2102 |
 
 The cascodes brought the slopes from 2 to 5% under the DC current to 1 to 3%, and the park sense brought the memory
 under 2% at every corner (it was 2.8% at ss behind the native sense follower). `pump_dynamic_match` still misses at
 ss, on the DN slope at 0.35 V: at the end of an 8 ns DN pulse out has fallen to 0.27 V, where the sink and its
 cascode keep only millivolts over vdsat at ss, and even at 0.8 V both slopes sit 1.5% under DC, the switched node's
 charge over C1. The row stays open (`signoff/pending`), and the designs tried are in `doc/failures.md`. The park
-sense also moved the slope at zero at ss from 1.71% (model bench, `signoff sim` on 02d0991) to 2.15% off its sides'
-mean (1.022 of the mean at 0.35 V), with
-the sides' slopes at 0.8 V unchanged within 0.001; the cause is not yet separated. The pump before the parking node had 18 to 40% of memory and slopes up to 23%
+sense moved the slope at zero at ss from 1.71% (model bench, `signoff sim` on 02d0991) to 2.15% off its sides'
+mean (CI run of 9dc9f87), with the sides' slopes at 0.8 V unchanged within 0.001, and with the amplifier's PMOS
+driver it reads 1.79%; the cause is not yet separated. The pump before the parking node had 18 to 40% of memory and slopes up to 23%
 off, and its slope within 0.1 ns of zero was 1.35 to 1.56 times the DC current.
 
 ## The model against transistors at 451.584 MHz
@@ -387,8 +389,8 @@ and DN currents unequally nets a charge every cycle. The replica amplifier's out
 as the UP sources are, so `gate_up` follows the supply above the replica loop's bandwidth and the UP source's vgs
 stays still: at 1 MHz the UP source alone moves by 21, 23 and 19 uA per volt of vdd at tt, ss and ff against 21,
 22 and 19 uA/V for the DN sink, and with both on the net current moves by 1.4, 3.2 and 0.8 uA/V (AC run of the
-pump with its bias, output at 0.8 V). `signoff sim signoff/pll.toml supply` on the mended pump gave these figures
-(schematics, with the extracted ring in the ring run):
+pump with its bias, output at 0.8 V). The supply benches of the CI run named above gave these figures (schematics,
+with the extracted ring in the ring run):
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -399,7 +401,7 @@ pump with its bias, output at 0.8 V). `signoff sim signoff/pll.toml supply` on t
 | output path / divider / reference buffer (ps) | 3.73 / 3.28 / 0.14 | 4.46 / 4.51 / 0.23 | 2.77 / 1.87 / 0.15 |
 | abs(1 / (1 + G)) and abs(G / (1 + G)) at 1 MHz, crossover (MHz) | 1.08, 1.07, 0.99 | 1.18, 0.86, 0.76 | 1.06, 1.17, 1.09 |
 | regulator rejection at 1 MHz (dB), vreg ripple (mV) | 42.3, 0.077 | 38.1, 0.124 | 40.7, 0.092 |
-| bench CPU (s) | 1658 | 1554 | 1873 |
+| bench CPU (s) | 1939 | 1813 | 2167 |
 
 The ring run keeps ngspice's default reltol of 1e-3, which reads low: in a trial of an
 earlier version of the ripple deck at tt, outside CI, reltol 1e-4 gave 20.2 ps against 16.3 ps for the ring and
@@ -412,8 +414,7 @@ other blocks as schematics: the ring on the band nearest 600 MHz at 0.8 V, its c
 search and held, the reference at 50 MHz, the divider at modulus 12, the PFD and pump working near lock (their
 edges aligned at the start), the clock mux on the loop clock and the output buffer driving 200 fF and a flip-flop
 clock pin. Each block has its own supply meter, and the ring's share is its current from vreg counted at 1.8 V.
-The power is averaged over four reference periods. The figures are from the power bench of the CI run named above
-(the pump with its park sense), schematic.
+The power is averaged over four reference periods. The figures are from the power bench of the CI run named above, schematic.
 
 | block | power (mW) | plan (mW) |
 |---|---|---|
@@ -422,16 +423,16 @@ The power is averaged over four reference periods. The figures are from the powe
 | divider (`mmd`) | 0.217 | 1.0 |
 | ring buffer (`ringbuf`) | 0.131 | 0.5 |
 | output buffer and mux (`outbuf`, `clkmux`) | 0.485 + 0.109 | 1.3 |
-| pump with its amplifiers, cascode bias and park follower (`cp`) | 0.942 | |
+| pump with its amplifiers, cascode bias and park follower (`cp`) | 0.951 | |
 | bias (`bias`) | 0.348 | |
 | PFD (`pfd`) | 0.058 | |
 | reference buffer (`refbuf`) | 0.008 | |
 | filter (`lpf`, preset logic) | 0.000 | |
-| pump, amplifier, bias, PFD and reference buffer together | 1.356 | 0.8 |
-| power.total_mw | 4.705 | about 6, limit 12 |
+| pump, amplifier, bias, PFD and reference buffer together | 1.365 | 0.8 |
+| power.total_mw | 4.714 | about 6, limit 12 |
 
-The ring ran at 600.04 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
-the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 281 s of
+The ring ran at 600.05 MHz on band 4 at 0.8195 V. The divider edge came 27 ps before the reference at the PFD, and
+the UP and DN pulses were 1400 and 1426 ps (the PFD's reset), so the pump ran as in lock. The bench took 472 s of
 CPU. The pump's share doubled against the plan: the park follower (120 uA) with its servo amplifier (a second
 `cp_ota`) and their bias add about 245 uA, and the cascodes' two 10 uA bias diodes and the 30 uA park sense another
 50 uA, which the plan's 0.8 mW for the pump, PFD and bias did not count.
@@ -491,7 +492,7 @@ against 45 (loop model), where the passives' low corner meets slow transistors h
 | `ldo` | PMOS pass 960/0.3 um, lvt PMOS-pair amplifier, NMOS driver, mirror ratio 10, 120 pF output MIM, target (ss + 1) / 8 of 1.5 V from a ladder on vrefb | vreg 1.486 to 1.499 V at 0.1 to 3 mA (tt), phase margin 47 degrees or more at every corner, supply rejection at 1 MHz 48 to 51 dB at tt and 33.6 dB worst at 1.71 V with 2 mA (design deck); with the ring as load in the `supply` bench 42.3, 38.1 and 40.7 dB at tt, ss and ff, which leaves supply_jitter at a quarter of its limit; soft-start codes 0 to 3 miss their targets (design decks `ldo_loop.sp`, `ldo_psrr.sp`, `ldo_codes.sp`); one ring-loaded soft-start step settles to 1% in 3.1, 4.0 and 2.3 us at tt, ss and ff (block characterisation) |
 | `vco` (drawn) | five current-starved stages on vreg, lvt switching pairs at minimum length, starving devices 100/0.5 and 50/0.5 in five fingers, V-to-I with a degenerated floor device (62 uA within 3% from -40 to 125 C), 22/44/88 fF MIM bank on every stage behind transmission gates | see the `osc` rows and the drawn ring; gain at 0.8 V 0.48 (band 7) to 0.66 (band 0) of the band's frequency per volt at tt (`osc` bench, extracted ring) |
 | `ringbuf` | two inverters on vdd | duty cycle 49.0 to 52.6% over the corners (`osc` bench, extracted ring) |
-| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes and a 50 uA output stage whose PMOS driver sits on vdd, so that `gate_up` follows the supply, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 88 dB or more and every device but the input pairs and their tails 113 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 57.6 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 0.95 to 1.73% and slopes 1.5 to 2.9% off DC (see the charge curve and memory); 0.94 mW at 600 MHz (`power` bench, tt) (CI run named above) |
+| `cp`, `cp_ota` | 50 uA; UP 168/2.8 and DN 224/4.2 um sources with a replica branch, 470 and 940 um2 each, with a cascode under each (PMOS 48/0.5 um in its own nwell, NMOS 24/0.5 um) biased from 10 uA diodes of its own type and length with 1 pF; 8/4 um transmission-gate switches on the output, parking and replica paths, out on the inner stripe; while off, each source or sink is parked on its own node, held at the output by a native follower (60/0.9 um, 120 uA) whose gate follows out through 3 pF behind a sense stage (out drives through 1 pF an lvt PMOS follower of 4/1 um at 30 uA in its own nwell, lifted by a 4/0.9 um native diode at 10 uA) and whose DC level a second `cp_ota` sets through 370 kohm, reading out through 1 Mohm, with 2 pF on the node; the amplifier holds the replica at out filtered through 2.6 Mohm and 4 pF (10 us); rail-to-rail folded-cascode amplifier with lvt cascodes and a 50 uA output stage whose PMOS driver sits on vdd, so that `gate_up` follows the supply, 10 kohm and 20 pF on the replica node | see the `pump` rows; amplifier gain 90.5 dB or more and every device but the input pairs and their tails 94.6 mV or more over vdsat over common mode 0.3 to 1.3 V at every corner and both temperature ends (rows `ota_gain` and `ota_saturation`); replica-loop margin by injection at the amplifier's output 60.4 degrees or more over every switch state, output voltage, corner and temperature end (row `replica_margin`); mean plus three sigma of the mismatch over 30 samples 1.36, 1.40 and 1.33% at tt, ss and ff (`pump` bench); memory 1.06 to 1.68% and slopes 1.55 to 2.80% off DC (see the charge curve and memory); 0.95 mW at 600 MHz (`power` bench, tt) (CI run named above) |
 | `lpf` | C1 5.1 pF, R2 3.8 kohm with C2 123 pF, R3 4 kohm with C3 2 pF, transmission-gate presets on vctrl and the C2 node | zero 340 kHz, C1 pole 8.5 MHz, R3 C3 pole 19 MHz; values at the corner read by the block characterisation (tt: 5.18 pF, 3.85 kohm, 123.3 pF, 4.01 kohm, 2.07 pF with wiring); presets: see `bias` |
 | `refbuf` | two inverters | edges 116/98 ps at tt, 137/123 ps at ss; duty 49.9 to 50.3% |
 | `pfd` | two static resettable flip-flops, NAND reset with two inverters 1 um long and two more, complementary outputs aligned by weak cross-coupled pairs | reset 1.40, 1.79 and 1.09 ns at tt, ss and ff in lock at 0.8 V (block characterisation of the `model` bench), past the 16/8 um switches' turn-on, about 0.45 ns at tt; no dead zone, up/upb aligned within 6 ps (design decks on the PFD before its reset was lengthened) |
