@@ -105,9 +105,12 @@ That is over the 45 minutes allowed on the slower machine and over the 35 aimed 
 `signoff/pending`). Sign-off runs one worker a core. The first eight took the model, supply, mux and power benches,
 so the loop benches started 1435 to 1998 s in, spent 450 to 1040 s characterising the ring, and ended the spec
 phase, the one at tt 13 s inside its 45 minutes. Since that run the loop bench takes those logs from the supply
-bench, which runs the same decks at the same corner and gave the same logs (`benches/ring_char.sh`). In the faults
-phase the filter fault's rerun of the model bench took 911 s with its parts one after another
-(`blocks_side_by_side` 0).
+bench, which runs the same decks at the same corner and gave the same logs (`benches/ring_char.sh`). The whole
+`.ci/run` of 6ca15ed, with that change, took 5086 s on the same machine (spec 3823 s, faults 985 s) and wrote the
+same `spec/values.csv`. The machine ran slower in it (model bench 2683 to 3226 s of CPU a corner); the loop benches
+started 1607 to 2329 s in and took 1711 to 2179 s of their 45 minutes, and the power bench 1503 s of its 30. In the
+faults phase the filter fault's rerun of the model bench took 911 s (6eb85ff) with its parts one after another
+(`blocks_side_by_side` 0) and its noise estimates after them.
 The charge curve runs at reltol 1e-5, which the pump without memory needs (at 1e-4 single cycles scattered by 2 to 4
 fC), with two cycles a point, and the loop and supply benches take it at one output voltage.
 
