@@ -133,7 +133,7 @@ bits() { local k; for k in 0 1 2 3 4 5 6 7; do level $(( k >> $1 & 1 )); done; }
 # it runs it and the other waits for that run and copies its log, which is all that the characterisation reads. The
 # runs are found by the deck's text with the header's and netlist's contents in place of their include lines, less
 # comment lines, in a folder beside the benches' run folders, which sign-off empties at the start of every run. A
-# bench that takes the log counts no CPU for it in its cpu_s.
+# bench that takes the log counts no CPU for it in its cpu_s, but its wait counts in its wall time and time-out.
 ring_runs=$run/../../ring_runs
 char_run() {
     local key

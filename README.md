@@ -104,8 +104,8 @@ machine runs the benches slowly: the model bench took 2367 to 2846 s of CPU a co
 That is over the 45 minutes allowed on the slower machine and over the 35 aimed at (`ci_time` in
 `signoff/pending`). Sign-off runs one worker a core. The first eight took the model, supply, mux and power benches,
 so the loop benches started 1435 to 1998 s in, spent 450 to 1040 s characterising the ring, and ended the spec
-phase, the one at tt 13 s inside its 45 minutes. Since that run the loop bench takes those logs from the supply
-bench, which runs the same decks at the same corner and gave the same logs (`benches/ring_char.sh`). The whole
+phase, the one at tt 13 s inside its 45 minutes. The supply bench had run the same decks at the same corner and
+written the same logs, so since that run the two benches run each such deck once between them (`benches/ring_char.sh`). The whole
 `.ci/run` of 6ca15ed, with that change, took 5086 s on the same machine (spec 3823 s, faults 985 s) and wrote the
 same `spec/values.csv`. The machine ran slower in it (model bench 2683 to 3226 s of CPU a corner); the loop benches
 started 1607 to 2329 s in and took 1711 to 2179 s of their 45 minutes, and the power bench 1503 s of its 30. In the

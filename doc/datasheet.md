@@ -30,8 +30,8 @@ the bus clock, the reference and the divider output, with a two-flop synchronise
 
 The whole `.ci/run` (`make test`: `signoff run signoff/vco.toml`, then `signoff run -j 8 signoff/pll.toml`, one
 worker a core) from a clean clone of commit 6eb85ff with an empty HOME made these figures, in 5312 s on the idle
-8-core machine; that of 6ca15ed, whose loop bench takes the supply bench's ring characterisation, wrote the same
-figures in 5086 s. The ring's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults
+8-core machine; that of 6ca15ed, whose loop and supply benches run each ring characterisation deck once between
+them, wrote the same `spec/values.csv` in 5086 s (bench CPU figures below are those of 6eb85ff). The ring's configuration ended SIGNOFF PASS and the PLL's SIGNOFF OPEN (lock and 3 of 3 faults
 passed, 40 of 41 spec items; the pump's own `pump_dynamic_match` row is open at ss in `signoff/pending`). Sections below that name an
 earlier run keep its figures. The last column says
 where each figure comes from: the extracted ring (the `osc`, `band_hold` and `ring` benches, with the regulator,

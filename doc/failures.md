@@ -351,7 +351,7 @@ with every bench using about 0.6 times the CPU that the 270e301 run measured for
   against 131 s with the old one, and the `power` bench 345 against 356 s, so the amplifier did not slow the decks.
   Fix: sign-off runs one worker a core.
 
-- **One worker a core left the loop benches late.** The same commit with one worker a core (6eb85ff) took 6331 s in
+- **One worker a core left the loop benches late.** The design of 03bfb6e with one worker a core (6eb85ff) took 6331 s in
   the project's CI and failed its spec check; only the tail of that log was seen. On this machine, idle, it took
   5312 s and ended SIGNOFF OPEN (spec 4138 s, faults 917 s). The first eight workers took the model, supply, mux and
   power benches, so the loop benches started 1435, 1831 and 1998 s in, spent 450 to 1040 s characterising the
